@@ -1,0 +1,51 @@
+# Baltrim: build, benches and tests. Needs ngspice, the IHP SG13G2 kit under $PDK_ROOT and `signoff`.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/baltrim.toml
+SIM := signoff sim $(CONFIG)
+export PDK := ihp-sg13g2
+export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+.PHONY: all results test deps pytest signoff char sizing trim-table clean
+
+# The main job: everything built is built; the burst, wake and trimmed benches run at typical and a
+# results table is printed (each figure from the schematic, at tt).
+all: results
+
+results:
+	@mkdir -p build
+	@set -o pipefail; for bench in burst wake trimmed; do \
+	  echo "== $$bench at tt (schematic)"; \
+	  $(SIM) $$bench --corner tt | tee build/$$bench.tt.txt || exit 1; \
+	done
+	@$(PYTHON) -m baltrim.results build/burst.tt.txt build/wake.tt.txt build/trimmed.tt.txt
+
+# The tests: Python packages, the project's own tests, then the sign-off check, whole.
+test: deps pytest signoff
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -o pipefail; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).txt || exit 1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
+	done
+
+# Short runs that feed the typed-in numbers of baltrim/sizing.py and the trim table.
+char:
+	@mkdir -p build/char && cp benches/char.sp build/char/ && cd build/char && ngspice -b char.sp | grep ' = '
+
+sizing:
+	$(PYTHON) -m baltrim.sizing
+
+trim-table:
+	$(PYTHON) -m baltrim.trim_table
+
+clean:
+	rm -rf build

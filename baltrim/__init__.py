@@ -1,0 +1,1 @@
+"""Baltrim: sizing, production trim and measurements of the burst-mode transimpedance amplifier macro."""

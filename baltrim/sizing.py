@@ -1,0 +1,285 @@
+"""Sizing of Baltrim's amplifier: the two-stage Miller procedure, then the whole loop's nodal model.
+
+The procedure is the textbook one for a two-stage Miller op amp (lecture notes "Simple CMOS op amps and
+OTAs", section VIII.3, "Two-Stage Op Amp Design"): Cc > 0.22 CL; I5 from the slew rate; S3 from the
+highest input common mode; gm1 = GB Cc; S5 from the lowest input common mode; gm6 = max(2.2 gm1 CL/Cc,
+10 gm1) so that |p2| >= 2.2 GB and the zero is far; S6 and I6 by proper mirroring; S7 by balance; Rz = 1/gm6
+removes the right-half-plane zero. One departure from the notes' worked example: S5 uses K'N (M5 is an
+NMOS), where the example's step 7 divides by K'P.
+
+For Baltrim the two-pole rule alone is not enough (design review R3): with C1 about Cc the output pole
+falls near 1 GHz. So `loop` evaluates a small-signal nodal model of the whole closed loop (in, the
+mirror node, n1, the Mz-Cc node, out; Rf and Cf) and its return ratio, and `first_cut` picks Cf for a
+maximally flat response on that model and reports the bandwidth and phase margin at typical, slow and fast.
+
+    python3 -m baltrim.sizing      prints the textbook example, the first cut and the loop figures
+"""
+
+import dataclasses
+import math
+import sys
+
+import numpy as np
+
+TWO_PI = 2 * math.pi
+
+
+def _need(name, value, positive=True):
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
+    if positive and value <= 0:
+        raise ValueError(f"{name} must be positive, not {value!r}")
+    return float(value)
+
+
+@dataclasses.dataclass(frozen=True)
+class Process:
+    """Square-law parameters: K' in A/V2, threshold magnitudes and their +- spread in V, lambda in 1/V."""
+
+    kn: float
+    kp: float
+    vtn: float
+    vtp: float
+    dvt: float
+    lambda_n: float
+    lambda_p: float
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            _need(field.name, getattr(self, field.name), positive=field.name != "dvt")
+        if self.dvt < 0:
+            raise ValueError("dvt must not be negative")
+
+
+@dataclasses.dataclass(frozen=True)
+class Requirement:
+    """What the two-stage procedure is given: GB in Hz, CL and Cc in F, SR in V/s, the supplies and the
+    input common-mode range in V."""
+
+    gb: float
+    cl: float
+    cc: float
+    sr: float
+    vdd: float
+    vss: float
+    vin_max: float
+    vin_min: float
+
+    def __post_init__(self):
+        for name in ("gb", "cl", "cc", "sr"):
+            _need(name, getattr(self, name))
+        for name in ("vdd", "vss", "vin_max", "vin_min"):
+            _need(name, getattr(self, name), positive=False)
+        if self.cc <= 0.22 * self.cl:
+            raise ValueError(f"Cc = {self.cc:g} F is not above 0.22 CL = {0.22 * self.cl:g} F (phase margin)")
+        if not self.vss < self.vin_min < self.vin_max < self.vdd:
+            raise ValueError("the input range must lie inside the supplies, vin_min below vin_max")
+
+
+def two_stage(req, proc):
+    """The textbook procedure, step by step. Returns a dict of the first cut (SI units, W/L as ratios)."""
+    if not isinstance(req, Requirement) or not isinstance(proc, Process):
+        raise TypeError("two_stage takes a Requirement and a Process")
+    i5 = req.sr * req.cc                                                       # step 3
+    head3 = req.vdd - req.vin_max - (proc.vtp + proc.dvt) + (proc.vtn - proc.dvt)
+    if head3 <= 0:
+        raise ValueError("no headroom for the mirror at the highest input common mode (step 4)")
+    s3 = i5 / (proc.kp * head3 ** 2)                                           # step 4
+    gm3 = math.sqrt(2 * proc.kp * s3 * i5 / 2)
+    gm1 = TWO_PI * req.gb * req.cc                                             # step 6
+    s1 = gm1 ** 2 / (proc.kn * i5)
+    vds5 = req.vin_min - req.vss - math.sqrt(i5 / (proc.kn * s1)) - (proc.vtn + proc.dvt)   # step 7
+    if vds5 < 0.1:
+        raise ValueError(f"VDS5(sat) = {vds5:.3f} V leaves the tail less than 100 mV (step 7)")
+    s5 = 2 * i5 / (proc.kn * vds5 ** 2)
+    gm6 = max(2.2 * gm1 * req.cl / req.cc, 10 * gm1)                           # step 8
+    s6 = s3 * gm6 / gm3
+    i6 = (s6 / s3) * (i5 / 2)                                                  # step 9
+    s7 = (i6 / i5) * s5                                                        # step 10
+    lam = proc.lambda_n + proc.lambda_p
+    gain = 2 * gm1 * gm6 / (i5 * lam * i6 * lam)                               # step 11
+    return {"cc": req.cc, "i5": i5, "s3": s3, "gm3": gm3, "gm1": gm1, "s1": s1, "vds5": vds5, "s5": s5,
+            "gm6": gm6, "s6": s6, "i6": i6, "s7": s7, "gain": gain, "rz": 1 / gm6,
+            "power": (i5 + i6) * (req.vdd - req.vss)}
+
+
+# ---- The whole loop ------------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    """Small-signal values of the closed loop (S, F, ohm). gm1 is one input device's; gm3 and cm the
+    mirror diode's transconductance and node capacitance; go1, go2 the stages' output conductances;
+    c1 all capacitance on n1; cl on out (post-amplifier, wiring, drains); cin on the input (photodiode,
+    pad, input device, wiring); cmil a capacitance straight from n1 to out (M6's gate-drain overlap)."""
+
+    gm1: float
+    gm3: float
+    cm: float
+    go1: float
+    c1: float
+    gm6: float
+    go2: float
+    cl: float
+    cc: float
+    rz: float
+    cin: float
+    rf: float
+    cf: float
+    cmil: float = 0.0
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            _need(field.name, getattr(self, field.name), positive=field.name != "cmil")
+        if self.cmil < 0:
+            raise ValueError("cmil must not be negative")
+
+    def scaled(self, gm=1.0, cap=1.0, res=1.0, **changes):
+        """A corner: transconductances, capacitances and resistances scaled."""
+        new = {f.name: getattr(self, f.name) for f in dataclasses.fields(self)}
+        for name in ("gm1", "gm3", "gm6", "go1", "go2"):
+            new[name] *= gm
+        for name in ("cc", "cf"):
+            new[name] *= cap
+        new["rf"] *= res
+        new["rz"] /= gm
+        new.update(changes)
+        return Loop(**new)
+
+
+def _solve(loop, s, vt=None):
+    """Node voltages [in, m, n1, x, out] at complex frequency s for a 1 A photocurrent (vt None), or with
+    the input pair's controlled sources driven by vt in place of v(in) and no photocurrent (return ratio)."""
+    p = loop
+    yf = 1 / p.rf + s * p.cf
+    a = np.zeros((5, 5), complex)
+    b = np.zeros(5, complex)
+    IN, M, N1, X, OUT = range(5)
+    # in: Yf (out - in) - s Cin in - Iin = 0
+    a[IN, IN] += -yf - s * p.cin
+    a[IN, OUT] += yf
+    b[IN] += 1.0 if vt is None else 0.0
+    # m: -(gm3 + s Cm) m - i1 = 0
+    a[M, M] += -(p.gm3 + s * p.cm)
+    # n1: -gm3 m - i2 - (go1 + s C1) n1 - (n1 - x)/Rz (- s Cmil (n1 - out), below) = 0
+    a[N1, M] += -p.gm3
+    a[N1, N1] += -(p.go1 + s * p.c1) - 1 / p.rz
+    a[N1, X] += 1 / p.rz
+    # x: (n1 - x)/Rz - s Cc (x - out) = 0
+    a[X, N1] += 1 / p.rz
+    a[X, X] += -1 / p.rz - s * p.cc
+    a[X, OUT] += s * p.cc
+    # M6's gate-drain capacitance from n1 to out
+    a[N1, N1] += -s * p.cmil
+    a[N1, OUT] += s * p.cmil
+    a[OUT, OUT] += -s * p.cmil
+    a[OUT, N1] += s * p.cmil
+    # out: -gm6 n1 - (go2 + s CL) out + s Cc (x - out) + Yf (in - out) = 0
+    a[OUT, N1] += -p.gm6
+    a[OUT, OUT] += -(p.go2 + s * p.cl) - s * p.cc - yf
+    a[OUT, X] += s * p.cc
+    a[OUT, IN] += yf
+    # the pair's half-currents (ideal tail): i1 = gm1 v/2 drawn from m, i2 = -gm1 v/2 drawn from n1
+    half = p.gm1 / 2
+    if vt is None:
+        a[M, IN] += -half       # -i1 with i1 = +half v(in)
+        a[N1, IN] += +half      # -i2 with i2 = -half v(in)
+    else:
+        b[M] += half * vt
+        b[N1] += -half * vt
+    return np.linalg.solve(a, b)
+
+
+def response(loop, freq):
+    """Closed-loop transimpedance v(out)/Iin (ohm, complex) and return ratio T at each frequency."""
+    zt, t = [], []
+    for f in np.asarray(freq, float):
+        s = 1j * TWO_PI * f
+        zt.append(_solve(loop, s)[4])
+        t.append(-_solve(loop, s, vt=1.0)[0])
+    return np.array(zt), np.array(t)
+
+
+def figures(loop, freq=None):
+    """(bw_mhz, peak_db, pm_deg, t0_db) of the model, the same definitions as the `trimmed` bench."""
+    freq = np.logspace(5, 10, 801) if freq is None else freq
+    zt, t = response(loop, freq)
+    mag = np.abs(zt)
+    at1 = np.interp(6.0, np.log10(freq), mag)
+    above = freq >= 1e6
+    low = np.nonzero(mag[above] < at1 / math.sqrt(2))[0]
+    bw = freq[above][low[0]] / 1e6 if len(low) else math.inf
+    peak = 20 * math.log10(mag[above].max() / at1)
+    tm, tp = np.abs(t), np.unwrap(np.angle(t))
+    cross = np.nonzero(tm < 1)[0]
+    pm = 180 + math.degrees(tp[cross[0]]) if len(cross) and tm[0] > 1 else math.nan
+    return bw, peak, pm, 20 * math.log10(tm[0])
+
+
+def flat_cf(loop, low=0.05e-12, high=1.0e-12):
+    """The least Cf whose response has no peaking above 0.05 dB (maximally flat on the model)."""
+    if figures(loop.scaled(cf=high))[1] > 0.05:
+        raise ValueError("even the largest Cf leaves peaking")
+    for _ in range(40):
+        mid = (low + high) / 2
+        if figures(loop.scaled(cf=mid))[1] > 0.05:
+            low = mid
+        else:
+            high = mid
+    return high
+
+
+# ---- Baltrim's first cut ---------------------------------------------------------------------------
+
+# sg13_lv square-law parameters at L = 0.5 um, 27 C, typical: from benches/char.sp (make char), run at tt.
+# K' and VT come from the sqrt(Id) line between |VGS| = 0.55 and 0.75 V; lambda at |VGS| = 0.65 V.
+SG13_LV = Process(kn=287e-6, kp=69.8e-6, vtn=0.254, vtp=0.342, dvt=0.1, lambda_n=0.29, lambda_p=0.15)
+
+# What Baltrim asks of the amplifier (architecture.md, "Sizing"): GB about 500 MHz with Cc = 0.22 pF; CL
+# about 0.35 pF (100 fF post-amplifier, Cf, drains, wiring); 1.08 V worst supply; input common mode 0.65 V.
+BALTRIM = Requirement(gb=500e6, cl=0.35e-12, cc=0.22e-12, sr=320e6, vdd=1.08, vss=0.0, vin_max=0.7, vin_min=0.6)
+
+RF_OHM = 10 ** (74 / 20)
+
+
+def baltrim_loop(cut=None, cf=0.30e-12):
+    """The nodal model at typical from the first cut, with capacitances estimated for sg13_lv:
+    C1 = Cgs6 + Cdb2 + Cdb4 + Mz + wiring ~ Cc; Cm ~ 2 Cgs3; CL = 100 fF + drains + wiring."""
+    cut = two_stage(BALTRIM, SG13_LV) if cut is None else cut
+    gm1 = 0.70e-3
+    gm6 = max(cut["gm6"], 7.0e-3)
+    return Loop(gm1=gm1, gm3=0.35e-3, cm=40e-15, go1=70e-6 / 2 * (SG13_LV.lambda_n + SG13_LV.lambda_p),
+                c1=0.22e-12, gm6=gm6, go2=550e-6 * (SG13_LV.lambda_n + SG13_LV.lambda_p),
+                cl=0.20e-12, cc=0.22e-12, rz=1 / gm6, cin=0.55e-12, rf=RF_OHM, cf=cf)
+
+
+# Corners of the model (architecture.md): slow GB -30 %, gm6 -25 %, MIM +10 %; fast the opposite.
+CORNERS = {"tt": dict(gm=1.0, cap=1.0, res=1.0), "ss": dict(gm=0.72, cap=1.1, res=1.1),
+           "ff": dict(gm=1.28, cap=0.9, res=0.9)}
+
+
+def first_cut():
+    cut = two_stage(BALTRIM, SG13_LV)
+    loop = baltrim_loop(cut)
+    cf = flat_cf(loop)
+    table = {name: figures(baltrim_loop(cut, cf).scaled(**k)) for name, k in CORNERS.items()}
+    return cut, cf, table
+
+
+TEXTBOOK_PROCESS = Process(kn=110e-6, kp=50e-6, vtn=0.7, vtp=0.7, dvt=0.15, lambda_n=0.04, lambda_p=0.05)
+TEXTBOOK_EXAMPLE = Requirement(gb=5e6, cl=10e-12, cc=3e-12, sr=10e6, vdd=2.5, vss=-2.5, vin_max=2.0, vin_min=-1.0)
+
+
+def main():
+    ex = two_stage(TEXTBOOK_EXAMPLE, TEXTBOOK_PROCESS)
+    print("textbook example (section VIII.3): " + ", ".join(
+        f"{k} = {v:.4g}" for k, v in ex.items() if k in ("cc", "i5", "s3", "gm1", "gm6", "s6", "i6", "gain")))
+    cut, cf, table = first_cut()
+    print("baltrim first cut (sg13_lv, tt): " + ", ".join(f"{k} = {v:.4g}" for k, v in cut.items()))
+    print(f"maximally flat cf_pf = {cf * 1e12:.4f}")
+    for name, (bw, peak, pm, t0) in table.items():
+        print(f"model {name}: bw_mhz = {bw:.1f}, peak_db = {peak:.2f}, pm_deg = {pm:.1f}, t0_db = {t0:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,309 @@
+"""The `trimmed` command bench: one sample's production trim and its small-signal figures.
+
+Run by the sign-off tool once for each corner and mismatch sample, with $SIGNOFF_HEADER (the corner's model
+lines, seed, temperature and parameters), $SIGNOFF_NETLIST (the blocks) and $SIGNOFF_DIR (the run folder).
+The macro is instantiated as bias + tia_core with a Tian loop-gain probe between out and fb in every step,
+so that both ngspice runs below hold the same netlist, header and seed: the same mismatch draw.
+
+  run 1 (trim): 27 C, 1.2 V, code 16: Zt at 1 MHz -> baltrim.trim.pick_code -> the code
+  run 2 (figures): first Zt16 again at 27 C and 1.2 V (it must equal run 1's, which shows that the two runs
+    drew the same sample), then at the corner's own supply and temperature with the picked code: AC sweep
+    (zt_db at 1 MHz, bw_mhz, peak_db), the two-injection loop probe (pm_deg, t0_db) and .noise (inoise_na,
+    10 kHz to 100 MHz, per-device totals in the log).
+
+Small-signal figures are taken with 20 uA of photocurrent flowing (a '1'; the trim table's point). Every
+figure is printed as `name = number`; nothing is printed for a circuit that is not alive (Zt at 1 MHz not
+within 50 to 150 % of 74 dBOhm). Any ngspice error, failed measure or missing output exits non-zero.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+ZT_TARGET_OHM = 10 ** (74 / 20)
+PHOTO_DC_A = 20e-6
+TRIM_TEMP_C, TRIM_VDD_V, MID_CODE = 27.0, 1.2, 16
+
+CIRCUIT = """\
+.include "{netlist}"
+.include "{root}/spice/tia_core.sp"
+.param b4=1 b3=0 b2=0 b1=0 b0=0 pv=0 pi=0 pa=1
+vdd vdd 0 {{vdd}}
+* pd low (awake) and the code, through 1 kohm
+vpd pdd 0 0
+rpd pdd pd 1k
+vg4 g4d 0 {{vdd*b4}}
+rg4 g4d g4 1k
+vg3 g3d 0 {{vdd*b3}}
+rg3 g3d g3 1k
+vg2 g2d 0 {{vdd*b2}}
+rg2 g2d g2 1k
+vg1 g1d 0 {{vdd*b1}}
+rg1 g1d g1 1k
+vg0 g0d 0 {{vdd*b0}}
+rg0 g0d g0 1k
+* vref through 50 ohm with 10 pF
+vrs vrs 0 {{vref}}
+rr vrs vref 50
+cr vref 0 10p
+* the photodiode: 20 uA drawn from the input, 0.4 pF and a 0.1 pF pad
+iin in 0 dc {photo} ac {{pa}}
+cpd in 0 0.4p
+cpad in 0 0.1p
+* the macro as bias + tia_core, with baltrim.sp's wire loads, and the loop probe between out and fb:
+* vprobe injects a voltage (run pv = 1), iprobe a current (run pi = 1); both are 0 V / 0 A at DC and in
+* every other step, where they leave fb joined to out.
+xb vdd 0 pd ibn hold holdb bias
+xc vdd 0 in vref out fb ibn hold holdb g4 g3 g2 g1 g0 tia_core
+cw_ibn ibn 0 20f
+cw_hold hold 0 20f
+cw_holdb holdb 0 20f
+vprobe out fb dc 0 ac {{pv}}
+iprobe 0 out dc 0 ac {{pi}}
+* the post-amplifier
+cl out 0 100f
+"""
+
+
+def bits(code):
+    return " ".join(f"alterparam b{k}={code >> k & 1}" for k in range(4, -1, -1)).replace(" alterparam", "\nalterparam")
+
+
+def step(temp_c, vdd_v, code):
+    """Control lines that set one step's conditions. reset re-reads the netlist, then the temperature."""
+    return f"{bits(code)}\nalterparam vdd={vdd_v}\nreset\noption temp={temp_c}\n"
+
+
+def header_without_temp(text):
+    """The corner's header with its .temp taken out: every step sets its own temperature by `option temp`,
+    which a .temp line would override on reset."""
+    if len(re.findall(r"(?im)^\.temp\b", text)) != 1:
+        raise ValueError("the header must hold exactly one .temp line")
+    return re.sub(r"(?im)^\.temp\b.*$", "* .temp set by each step", text)
+
+
+def run_ngspice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|transient op finished|"
+                        r"no such vector|failed!|gmin stepping failed|source stepping failed", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise RuntimeError(f"{name} printed {len(found)} times, once expected")
+    number = float(found[0])
+    if not math.isfinite(number):
+        raise RuntimeError(f"{name} is not a finite number")
+    return number
+
+
+def read_columns(path, count):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count or len(data) < 10:
+        raise RuntimeError(f"{path.name}: {data.shape} where {count} vectors were written")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def ac_figures(freq, zt):
+    """zt_db at 1 MHz, bw_mhz (first fall 3 dB below it, above 1 MHz) and peak_db (from 1 MHz up)."""
+    mag = np.abs(zt)
+    at1 = float(np.interp(6.0, np.log10(freq), mag))
+    above = freq >= 1e6
+    f, m = freq[above], mag[above]
+    low = np.nonzero(m < at1 / math.sqrt(2))[0]
+    if len(low) == 0 or low[0] == 0:
+        raise RuntimeError("the response never falls 3 dB below its 1 MHz value within the sweep")
+    k = low[0]
+    lf = np.interp(at1 / math.sqrt(2), [m[k], m[k - 1]], [math.log10(f[k]), math.log10(f[k - 1])])
+    return 20 * math.log10(at1), 10 ** lf / 1e6, 20 * math.log10(m.max() / at1)
+
+
+def tian(vx1, ii1, vx2, ii2):
+    """Tian's loop gain from the two injections: run 1 a voltage in series (vprobe from out to fb), run 2 a
+    current into out (iprobe); vx is v(out), ii the current into vprobe's + pin, in each run."""
+    return -1 / (1 - 1 / (2 * (ii1 * vx2 - vx1 * ii2) + vx1 + ii2))
+
+
+def phase_margin(freq, t):
+    """(pm_deg, t0_db, fc_mhz): 180 degrees plus the phase of T where |T| first falls through 1."""
+    mag, phase = np.abs(t), np.unwrap(np.angle(t))
+    if mag[0] <= 1:
+        raise RuntimeError(f"the loop gain at {freq[0]:g} Hz is {mag[0]:.3g}, not above 1")
+    if abs(phase[0]) > math.pi / 2:
+        raise RuntimeError(f"the loop gain's phase at {freq[0]:g} Hz is {math.degrees(phase[0]):.0f} degrees: "
+                           "the feedback is positive there")
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0:
+        raise RuntimeError("the loop gain never falls below 1 within the sweep")
+    k = below[0]
+    w = (0 - math.log10(mag[k - 1])) / (math.log10(mag[k]) - math.log10(mag[k - 1]))
+    ph = phase[k - 1] + w * (phase[k] - phase[k - 1])
+    fc = 10 ** (math.log10(freq[k - 1]) + w * (math.log10(freq[k]) - math.log10(freq[k - 1])))
+    return 180 + math.degrees(ph), 20 * math.log10(mag[0]), fc / 1e6
+
+
+def noise_breakdown(log, total):
+    """Each device's share of the input-referred noise power, largest first, from ngspice's per-device
+    totals (lines inoise_total_<device> = amperes rms, without a noise-source suffix)."""
+    shares = {}
+    for name, number in re.findall(r"(?m)^inoise_total_(\S+?)\s*=\s*(\S+)$", log):
+        parts = name.rsplit(".", 1)
+        if len(parts) == 1:
+            continue  # not a device (the total echoed above)
+        if "_" in parts[1].removeprefix("nsg13_lv_nmos").removeprefix("nsg13_lv_pmos"):
+            continue  # a component (flicker, idid, ...) of a MOS's total
+        device = parts[0].removeprefix("n.")
+        shares[device] = shares.get(device, 0.0) + float(number) ** 2 / total ** 2
+    return sorted(shares.items(), key=lambda item: -item[1])
+
+
+# The small-signal values that the loop's nodal model (baltrim.sizing.Loop) takes from the operating point
+# of the transistors at the run's corner and code: (name, device, PSP output). Mz in triode at VDS = 0: its
+# gds is its channel conductance, 1/Rz.
+OP_VALUES = [("gm1", "xc.x1.xm1", "gm"), ("gm2", "xc.x1.xm2", "gm"), ("gds2", "xc.x1.xm2", "gds"),
+             ("cdd1", "xc.x1.xm1", "cdd"), ("cdd2", "xc.x1.xm2", "cdd"), ("cgg1", "xc.x1.xm1", "cgg"),
+             ("gm3", "xc.x1.xm3", "gm"), ("cgg3", "xc.x1.xm3", "cgg"), ("cgg4", "xc.x1.xm4", "cgg"),
+             ("cdd3", "xc.x1.xm3", "cdd"), ("cdd4", "xc.x1.xm4", "cdd"), ("gds4", "xc.x1.xm4", "gds"),
+             ("gm6", "xc.x2.xm6", "gm"), ("gds6", "xc.x2.xm6", "gds"), ("cgg6", "xc.x2.xm6", "cgg"),
+             ("cgd6", "xc.x2.xm6", "cgd"), ("cdd6", "xc.x2.xm6", "cdd"), ("gds7", "xc.x2.xm7", "gds"),
+             ("cdd7", "xc.x2.xm7", "cdd"), ("gz", "xc.x2.xmz", "gds"), ("cggz", "xc.x2.xmz", "cgg")]
+
+
+def op_lines():
+    kind = {"x1.xm1": "nmos", "x1.xm2": "nmos", "x2.xm7": "nmos"}
+    lines = []
+    for name, device, out in OP_VALUES:
+        model = "nsg13_lv_" + kind.get(device[3:], "pmos")
+        lines += [f"let {name} = @n.{device}.{model}[{out}]", f'echo "op_{name} = $&{name}"']
+    return "\n".join(lines)
+
+
+def model_loop(log, rf_ohm, cf_f):
+    """The nodal model of the loop from the operating point: capacitances lumped as sizing.Loop wants them,
+    with the bench's photodiode (0.5 pF), post-amplifier (100 fF) and tia_core's estimated wire loads."""
+    from .sizing import Loop
+    v = {name: abs(value(log, f"op_{name}")) for name, _, _ in OP_VALUES}
+    return Loop(gm1=(v["gm1"] + v["gm2"]) / 2, gm3=v["gm3"], cm=v["cgg3"] + v["cgg4"] + v["cdd1"] + v["cdd3"],
+                go1=v["gds2"] + v["gds4"], c1=v["cgg6"] + v["cdd2"] + v["cdd4"] + v["cggz"] / 2 + 5e-15,
+                gm6=v["gm6"], go2=v["gds6"] + v["gds7"], cl=100e-15 + 10e-15 + v["cdd6"] + v["cdd7"],
+                cc=0.22e-12, rz=1 / v["gz"], cin=0.5e-12 + 10e-15 + v["cgg1"] / 2, rf=rf_ohm, cf=cf_f,
+                cmil=v["cgd6"])
+
+
+def main():
+    env = os.environ
+    folder = Path(env["SIGNOFF_DIR"])
+    header = header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text())
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    netlist.read_text()
+    corner_temp, corner_vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    body = header + CIRCUIT.format(netlist=netlist, root=ROOT, photo=PHOTO_DC_A)
+
+    # run 1: the tester's one measurement, at 27 C and 1.2 V with the mid code
+    control = ("\n.control\nset num_threads=1\n" + step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE) +
+               "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt16_ohm = $&z\"\n.endc\n.end\n")
+    log1 = run_ngspice(folder, "trim_step", "* trimmed: trim step\n" + body + control)
+    zt16 = value(log1, "zt16_ohm")
+    print(f"trim_temp_c = {TRIM_TEMP_C:g}\ntrim_vdd_v = {TRIM_VDD_V:g}\ntrim_code_in = {MID_CODE}")
+    print(f"zt16_db = {20 * math.log10(zt16):.4f}")
+    if not 0.5 * ZT_TARGET_OHM <= zt16 <= 1.5 * ZT_TARGET_OHM:
+        print(f"trimmed: Zt at code 16 is {zt16:.0f} ohm, not within 50 to 150 % of 74 dBOhm; no figure")
+        return 0
+    try:
+        code = trim.pick_code(zt16)
+    except ValueError as error:
+        print(f"trimmed: the part is rejected by the trim ({error}); no figure")
+        return 0
+    print(f"code = {code}")
+
+    # run 2: the same sample again at the trim's conditions, then the figures at the corner's own
+    control = f"""
+.control
+set num_threads=1
+{step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE)}ac lin 1 1meg 1meg
+let z = mag(v(out))
+echo "zt16_again_ohm = $&z"
+{step(corner_temp, corner_vdd, code)}ac dec 40 100k 10g
+let zr = real(v(out))
+let zi = imag(v(out))
+wrdata zt.txt zr zi
+alterparam pa=0
+alterparam pv=1
+{step(corner_temp, corner_vdd, code)}ac dec 40 100k 10g
+let vr = real(v(out))
+let vi = imag(v(out))
+let ir = real(i(vprobe))
+let ii = imag(i(vprobe))
+wrdata probe1.txt vr vi ir ii
+alterparam pv=0
+alterparam pi=1
+{step(corner_temp, corner_vdd, code)}ac dec 40 100k 10g
+let vr = real(v(out))
+let vi = imag(v(out))
+let ir = real(i(vprobe))
+let ii = imag(i(vprobe))
+wrdata probe2.txt vr vi ir ii
+alterparam pi=0
+alterparam pa=1
+{step(corner_temp, corner_vdd, code)}noise v(out) iin dec 20 10k 100meg 1
+* the current plot after .noise holds the integrated totals
+let inz = inoise_total
+echo "inoise_total_a = $&inz"
+print all
+op
+{op_lines()}
+.endc
+.end
+"""
+    log2 = run_ngspice(folder, "figures", "* trimmed: figures\n" + body + control)
+    again = value(log2, "zt16_again_ohm")
+    if abs(again / zt16 - 1) > 1e-6:
+        raise RuntimeError(f"Zt16 is {again:.6g} ohm in run 2 and {zt16:.6g} ohm in run 1: not the same sample")
+    print(f"run_temp_c = {corner_temp:g}\nrun_vdd_v = {corner_vdd:g}")
+    freq, (zr, zi) = read_columns(folder / "zt.txt", 2)
+    zt_db, bw, peak = ac_figures(freq, zr + 1j * zi)
+    f1, (v1r, v1i, i1r, i1i) = read_columns(folder / "probe1.txt", 4)
+    f2, (v2r, v2i, i2r, i2i) = read_columns(folder / "probe2.txt", 4)
+    if not (np.array_equal(freq, f1) and np.array_equal(freq, f2)):
+        raise RuntimeError("the AC sweeps of the probe runs differ in frequency")
+    pm, t0, fc = phase_margin(freq, tian(v1r + 1j * v1i, i1r + 1j * i1i, v2r + 1j * v2i, i2r + 1j * i2i))
+    inoise = value(log2, "inoise_total_a")
+    if not 0.5 * ZT_TARGET_OHM <= 10 ** (zt_db / 20) <= 1.5 * ZT_TARGET_OHM:
+        print(f"trimmed: Zt at 1 MHz is {zt_db:.2f} dBOhm, outside 50 to 150 % of 74 dBOhm; no figure")
+        return 0
+    print(f"zt_db = {zt_db:.4f}\nbw_mhz = {bw:.3f}\npeak_db = {peak:.4f}")
+    print(f"pm_deg = {pm:.3f}\nt0_db = {t0:.3f}\nfc_mhz = {fc:.3f}\ninoise_na = {inoise * 1e9:.4f}")
+    from .sizing import figures
+    table = trim.load_table()
+    model = model_loop(log2, table[code] * zt16 / table[MID_CODE], 0.30e-12)
+    mbw, mpeak, mpm, mt0 = figures(model)
+    print(f"model_bw_mhz = {mbw:.3f}\nmodel_peak_db = {mpeak:.4f}\nmodel_pm_deg = {mpm:.3f}\nmodel_t0_db = {mt0:.3f}")
+    top = noise_breakdown(log2, inoise)[:10]
+    print("noise breakdown, share of the input-referred noise power: " +
+          ", ".join(f"{device} {share * 100:.1f} %" for device, share in top))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"trimmed: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,52 @@
+* linearity: large-signal transimpedance against the small-signal one, 0 to 60 uA (stretch row linearity)
+* DC sweep of the photocurrent at code 16, awake. Zt0 is the slope over the first 0.5 uA; error_pct is the
+* greatest |(out(I) - out(0)) / I - Zt0| / Zt0 over 5 to 60 uA in 0.5 uA steps, in %. No figure unless Zt0 lies within
+* 50 to 150 % of 74 dBOhm (a dead or railed amplifier has a slope near 0).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include macro.inc
+.param vdd=1.2 vref=0.65
+
+vdd vdd 0 {vdd}
+vpd pdd 0 0
+rpd pdd pd 1k
+vg4 g4d 0 {vdd}
+rg4 g4d g4 1k
+vg0 g0d 0 0
+rg3 g0d g3 1k
+rg2 g0d g2 1k
+rg1 g0d g1 1k
+rg0 g0d g0 1k
+vrs vrs 0 {vref}
+rr vrs vref 50
+cr vref 0 10p
+ip in 0 dc 0
+cpd in 0 0.4p
+cpad in 0 0.1p
+x1 vdd 0 in vref out pd g4 g3 g2 g1 g0 baltrim
+cl out 0 100f
+
+.control
+set num_threads=1
+dc ip 0 60u 0.5u
+let zt0 = (v(out)[1] - v(out)[0]) / 0.5u
+let sig = v(out) - v(out)[0]
+let n = length(sig)
+let worst = 0
+let k = 10
+while k lt n
+  let e = abs(sig[k] / (k * 0.5u) - zt0) / zt0 * 100
+  if e gt worst
+    let worst = e
+  end
+  let k = k + 1
+end
+echo "zt0_ohm = $&zt0"
+if (zt0 ge 2506) & (zt0 le 7518)
+  echo "error_pct = $&worst"
+else
+  echo "linearity: small-signal transimpedance $&zt0 ohm is outside 50 to 150 % of 74 dBOhm; no figure"
+end
+.endc
+.end

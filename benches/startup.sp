@@ -1,0 +1,214 @@
+Baltrim bias start-up: from vss, from vdd, from the power-down state, and under a 100 us supply ramp
+* Three copies of the bias, each with its ibn feeding the core's NMOS diode (as in tia_core) through a 0 V
+* ammeter, pd held low through 1 kOhm, hold and holdb loaded with 100 fF each (the hold switches' gates),
+* about 20 fF of wire on ibn. One transient of 2 us; each copy starts from its own .ic:
+*   low  - every bias net at vss;  high - every bias net at vdd;
+*   off  - the state that power-down leaves: PMOS gates (vbp) and resistor ends at vdd, NMOS gates (vbnc,
+*          x, vbd) at vss, detector output y high, hold high; pd decode awake (pd is low).
+* ibn of each copy is written to startup_low.txt, startup_high.txt, startup_off.txt (time, ibn in A), for
+* baltrim/benchpost.py, which prints from_low_ns, from_high_ns, from_off_ns (time until ibn stays within
+* 1 % of its value at 2 us, only when that value is within +-20 % of design_ibn) and ramp_ok.
+* A fourth copy sees vdd ramp from 0 over 100 us (pd low); its ibn goes to startup_ramp.txt.
+* The deck's own checks, from the same waveforms, against the design current computed here:
+*   design_ibn_deck_ua; ibn_final_{l,h,o,r}_ua (value at the end);
+*   settle_{l,h,o}_ns: time until ibn stays within 1 %  } printed only when the copy's ibn at 2 us lies
+*   hold_{l,h,o}_ns, hold_{l,h,o}_pct: hold's last fall,  } within +-20 % of the design current
+*     and ibn then in % of its value at 2 us;             }
+*   hold_first_{l,h,o}_ns, _pct: the same at its first fall }
+*   ramp_deck_ok: 1 when the ramp copy's ibn at 110 us is within +-20 % of design, else 0.
+* Design current: the constant-gm equation of the core, I = 2 (1 - 1/sqrt(K))^2 / (K' (W/L) Rs^2),
+* ibn = 2 I, with K' fitted on the core's own PMOS pair (unit and K = 4, diodes, wells on sources) at
+* branch currents of 3 to 8 uA, and Rs measured on the core's own resistor, both at this corner, solved for
+* the current at which the fitted K' was taken (as baltrim/bias_design.py does from benches/bias_char.sp).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2 vref=0.65
+.include ../spice/bias.sp
+
+vdd vdd 0 {vdd}
+vpd pdsrc 0 0
+
+* ---- copy from vss ----
+rpdl pdsrc pdl 1k
+xbl vdd 0 pdl ibnl holdl holdbl bias
+vaml ibnl ibll 0
+xmbnl ibll ibll 0 0 sg13_lv_nmos w=2u l=1u ng=1
+cwl ibnl 0 20f
+chl holdl 0 100f
+chbl holdbl 0 100f
+.ic v(xbl.pdb)=0 v(xbl.pdi)=0 v(xbl.vbp)=0 v(xbl.s2)=0 v(xbl.vbnc)=0 v(xbl.x)=0 v(xbl.vbd)=0
+.ic v(xbl.y)=0 v(xbl.sd)=0 v(xbl.yb)=0 v(xbl.nh)=0 v(holdl)=0 v(holdbl)=0 v(ibnl)=0 v(ibll)=0
+
+* ---- copy from vdd ----
+rpdh pdsrc pdh 1k
+xbh vdd 0 pdh ibnh holdh holdbh bias
+vamh ibnh ibl_h 0
+xmbnh ibl_h ibl_h 0 0 sg13_lv_nmos w=2u l=1u ng=1
+cwh ibnh 0 20f
+chh holdh 0 100f
+chbh holdbh 0 100f
+.ic v(xbh.pdb)={vdd} v(xbh.pdi)={vdd} v(xbh.vbp)={vdd} v(xbh.s2)={vdd} v(xbh.vbnc)={vdd}
+.ic v(xbh.x)={vdd} v(xbh.vbd)={vdd} v(xbh.y)={vdd} v(xbh.sd)={vdd} v(xbh.yb)={vdd} v(xbh.nh)={vdd}
+.ic v(holdh)={vdd} v(holdbh)={vdd} v(ibnh)={vdd} v(ibl_h)={vdd}
+
+* ---- copy from the power-down state ----
+rpdo pdsrc pdo 1k
+xbo vdd 0 pdo ibno holdo holdbo bias
+vamo ibno iblo 0
+xmbno iblo iblo 0 0 sg13_lv_nmos w=2u l=1u ng=1
+cwo ibno 0 20f
+cho holdo 0 100f
+chbo holdbo 0 100f
+.ic v(xbo.pdb)={vdd} v(xbo.pdi)=0 v(xbo.vbp)={vdd} v(xbo.s2)={vdd} v(xbo.sd)={vdd} v(xbo.vbnc)=0
+.ic v(xbo.x)=0 v(xbo.vbd)=0 v(xbo.y)={vdd} v(xbo.yb)=0 v(xbo.nh)=0 v(holdo)={vdd} v(holdbo)=0
+.ic v(ibno)=0 v(iblo)=0
+
+* ---- copy under a supply ramp ----
+vddr vddr 0 pwl(0 0 100u {vdd})
+rpdr 0 pdr 1k
+xbr vddr 0 pdr ibnr holdr holdbr bias
+vamr ibnr iblr 0
+xmbnr iblr iblr 0 0 sg13_lv_nmos w=2u l=1u ng=1
+cwr ibnr 0 20f
+chr holdr 0 100f
+chbr holdbr 0 100f
+
+* ---- design current: the core's PMOS pair (unit, K = 4) at five branch currents, and Rs ----
+i1a a1 0 3u
+i1b b1 0 3u
+xu1 a1 a1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xk1 b1 b1 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+i2a a2 0 4u
+i2b b2 0 4u
+xu2 a2 a2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xk2 b2 b2 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+i3a a3 0 5u
+i3b b3 0 5u
+xu3 a3 a3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xk3 b3 b3 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+i4a a4 0 6.5u
+i4b b4 0 6.5u
+xu4 a4 a4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xk4 b4 b4 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+i5a a5 0 8u
+i5b b5 0 8u
+xu5 a5 a5 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xk5 b5 b5 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+vrc vrc 0 0.14
+xrc vrc rrc 0 rppd w=0.5u l=53u b=0
+vrca rrc 0 0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) i(vaml) i(vamh) i(vamo) i(vamr) v(holdl) v(holdh) v(holdo) v(holdr) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5) i(vrca)
+tran 0.05n 2u
+* -- design ibn at this corner: fixed point of I = 0.25 / (K'(I) Rs^2) over the characterised currents --
+meas tran rsv find i(vrca) at=2u
+let rs = 0.14/rsv
+let ic = vector(5)
+let ic[0] = 3u
+let ic[1] = 4u
+let ic[2] = 5u
+let ic[3] = 6.5u
+let ic[4] = 8u
+let dv = vector(5)
+meas tran d1 find v(a1) at=2u
+meas tran e1 find v(b1) at=2u
+meas tran d2 find v(a2) at=2u
+meas tran e2 find v(b2) at=2u
+meas tran d3 find v(a3) at=2u
+meas tran e3 find v(b3) at=2u
+meas tran d4 find v(a4) at=2u
+meas tran e4 find v(b4) at=2u
+meas tran d5 find v(a5) at=2u
+meas tran e5 find v(b5) at=2u
+let dv[0] = e1 - d1
+let dv[1] = e2 - d2
+let dv[2] = e3 - d3
+let dv[3] = e4 - d4
+let dv[4] = e5 - d5
+* K'fit = 2 I (1-1/sqrt(4))^2 / ((W/L) dV^2) = 0.25 I / dV^2;  I_pred = 0.25 / (K'fit Rs^2) = (dV/Rs)^2 / I
+let kp = 0.25*ic/(dv*dv)
+let ip = 0.25/(kp*rs*rs)
+let g = ip - ic
+let idesign = 0
+let j = 0
+while j < 4
+  if idesign = 0
+    if g[j] >= 0
+      if g[j+1] < 0
+        let idesign = ic[j] + (ic[j+1]-ic[j])*g[j]/(g[j]-g[j+1])
+      end
+    end
+  end
+  let j = j + 1
+end
+let ibn_design = 2*idesign
+* the solution lies outside 3 to 8 uA: the characterisation does not cover it, no design value
+if ibn_design = 0
+  echo startup: design current outside the characterised range
+  let ibn_design = 1
+end
+let ibn_design_ua = ibn_design*1e6
+echo design_ibn_deck_ua = $&ibn_design_ua
+set ibn_des = $&ibn_design
+
+* -- write the four currents (time, ibn in A); baltrim/benchpost.py reads them --
+wrdata startup_low.txt i(vaml)
+wrdata startup_high.txt i(vamh)
+wrdata startup_off.txt i(vamo)
+
+* -- the deck's own check of each case: final ibn, settling to 1 %, hold release --
+* A settling time is taken only when ibn at 2 us lies within 20 % of design and ibn starts outside the
+* 1 % band (then its last crossing of the band's edge exists); a hold release only when hold was high and
+* ends low. No measure here can fail.
+let n = length(time)
+foreach case l h o
+  let ii = i(vam$case)
+  let ifin = ii[n-1]
+  let ifinu = ifin*1e6
+  echo ibn_final_{$case}_ua = $&ifinu
+  let alive = abs(ifin/ibn_design - 1) le 0.2
+  if alive
+    let err = abs(ii/ifin - 1) - 0.01
+    if err[0] > 0
+      meas tran tsx when err=0 cross=last
+      let tsn = tsx*1e9
+      echo settle_{$case}_ns = $&tsn
+    end
+    let hn = v(hold$case)/v(vdd)
+    if vecmax(hn) > 0.5
+      if hn[n-1] < 0.5
+        meas tran thx when hn=0.5 fall=last
+        meas tran ihx find i(vam$case) at=thx
+        let thn = thx*1e9
+        let ihp = 100*ihx/ifin
+        echo hold_{$case}_ns = $&thn
+        echo hold_{$case}_pct = $&ihp
+        meas tran thf when hn=0.5 fall=1
+        meas tran ihf find i(vam$case) at=thf
+        let thn = thf*1e9
+        let ihp = 100*ihf/ifin
+        echo hold_first_{$case}_ns = $&thn
+        echo hold_first_{$case}_pct = $&ihp
+      end
+    end
+  end
+end
+
+* -- supply ramp: vdd from 0 over 100 us, pd low --
+tran 10n 110u
+wrdata startup_ramp.txt i(vamr)
+meas tran ifr find i(vamr) at=110u
+let ifru = ifr*1e6
+echo ibn_final_r_ua = $&ifru
+let rok = abs(ifr/$ibn_des - 1) le 0.2
+let rampok = 0
+if rok
+  let rampok = 1
+end
+echo ramp_deck_ok = $&rampok
+.endc
+.end

@@ -1,0 +1,49 @@
+* supply: supply current awake and asleep, from a transient (rows idd_awake, idd_asleep)
+* The macro starts asleep, pd falls at 0.1 us, it runs awake with no light until 2.1 us (idd_awake_ua is
+* the mean over the last 200 ns of that), then pd rises and it sleeps for 2 us (idd_asleep_ua is the mean
+* over the last 200 ns). Neither is printed unless the awake current is 50 to 150 % of its design value,
+* 735 uA (stage2 550, stage1 70, replica 55, bias 40, diode 10, plus the ready detector): a dead bias
+* would otherwise pass both maxima (review R9).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include macro.inc
+.param vdd=1.2 vref=0.65
+
+vdd vdd 0 {vdd}
+vpd pdd 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0 2.1u 0 2.1001u {vdd})
+rpd pdd pd 1k
+vg4 g4d 0 {vdd}
+rg4 g4d g4 1k
+vg0 g0d 0 0
+rg3 g0d g3 1k
+rg2 g0d g2 1k
+rg1 g0d g1 1k
+rg0 g0d g0 1k
+vrs vrs 0 {vref}
+rr vrs vref 50
+cr vref 0 10p
+* the photodiode, dark
+ip in 0 0
+cpd in 0 0.4p
+cpad in 0 0.1p
+x1 vdd 0 in vref out pd g4 g3 g2 g1 g0 baltrim
+cl out 0 100f
+
+.control
+set num_threads=1
+save i(vdd) v(out)
+tran 0.5n 4.1u 0 2n
+meas tran iawake avg i(vdd) from=1.9u to=2.1u
+meas tran iasleep avg i(vdd) from=3.9u to=4.1u
+let awake_ua = -iawake*1e6
+let asleep_ua = -iasleep*1e6
+let design_ua = 735
+if (awake_ua ge 0.5*design_ua) & (awake_ua le 1.5*design_ua)
+  echo "idd_awake_ua = $&awake_ua"
+  echo "idd_asleep_ua = $&asleep_ua"
+else
+  echo "supply: awake current $&awake_ua uA is outside 50 to 150 % of its design value; no figure"
+end
+.endc
+.end

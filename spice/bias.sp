@@ -1,0 +1,77 @@
+* Baltrim bias: constant-gm (beta-multiplier) current reference with static start-up, power-down and a
+* ready detector. Hand-written. sg13_lv MOS and kit rppd only.
+*
+* Pins: vdd vss; pd (high = asleep, a 0/vdd pin); ibn: 10 uA at typical sourced into the core's NMOS diode
+* (tia_core: xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1); hold: vdd while pd is high or until the
+* core current passes about 80 % of its settled value; holdb: its complement. Both full swing.
+*
+* Core: PMOS beta multiplier. mp1 (W/L = 2, diode) and mp2 (K = 4 times mp1, source resistor rs, own n-well
+* tied to its source so that it has no body effect) carry equal currents forced by the NMOS mirror
+* mn1/mn2. The loop settles where  I = 2 (1 - 1/sqrt(K))^2 / (K'p (W/L)1 Rs^2) = 1/(2 K'p (W/L)1 Rs^2),
+* i.e. gm(mp1) = 1/Rs: about 5 uA a branch at typical with Rs = 27 kOhm. The PMOS sit in moderate
+* inversion, so K'p is fitted on the pair at its own density (baltrim/bias_design.py, benches/bias_char.sp).
+* ibn is a two-finger copy of mp1: about 10 uA.
+* Current at typical: core 2 x 5 uA, ibn 10 uA, ready detector 2 x 2.5 uA, start-up sense under 1 uA;
+* 25.6 uA in all from vdd (benches/bias_tb.sp at tt, ibn included).
+*
+* Zero-current state: vbp at vdd, vbnc at vss. The start-up (mst1) pulls vbp down only while vbnc is
+* low (mst2 off, x held high by the weak mst3); once the core conducts, mst2 pulls x to vss and mst1 is off.
+*
+.subckt bias vdd vss pd ibn hold holdb
+
+* ---- power-down decode: pd -> pdb -> pdi (buffered pd) -------------------------------------------------
+xmi1n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small inverters: they drive only switch gates
+xmi1p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmi2n pdi pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi2p pdi pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* ---- core --------------------------------------------------------------------------------------------
+* L = 1 um on the PMOS: channel-length modulation a few % between mirror sides, while the gate area on vbp
+* (mp1 2, mp2 8, mp3 4, md1 1, md2 4: 19 um^2) lets the core settle within tens of ns at 5 uA.
+xmp1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1        ; unit, W/L = 2: Vov ~0.27 V (2 I/gm) at 5 uA
+xmp2 vbnc vbp s2 s2 sg13_lv_pmos w=8u l=1u ng=4         ; K = 4 units; well on its source: no body effect
+xrs vdd s2 vss rppd w=0.5u l=53u b=0                    ; Rs: gm(mp1) = 1/Rs; ~105 squares, ~27 kOhm typical
+xmn1 vbp vbnc vss vss sg13_lv_nmos w=1u l=4u ng=1       ; 1:1 mirror; W/L = 0.25, L = 4u: strong inversion,
+xmn2 vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u ng=1      ; ~0.1 % error from unequal VDS at tt (l=1u: 8 %)
+
+* ---- output: ibn = 2 x the branch current -------------------------------------------------------------
+xmp3 ibn vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2        ; two units of mp1: 10 uA at typical
+
+* ---- static start-up ----------------------------------------------------------------------------------
+xmst3 x pdi vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1    ; weak pull-up of x, ~0.3 uA; off asleep (gate = pdi)
+xmst2 x vbnc vss vss sg13_lv_nmos w=1u l=1u ng=1        ; senses the core: 4x mn2's W/L, outruns mst3 at once
+xmst1 vbp x vss vss sg13_lv_nmos w=0.15u l=2u ng=1      ; the start-up device: pulls vbp down while x is high;
+*                                                         weak (~10 uA) so the core does not overshoot 2x
+
+* ---- power-down switches: zero-current state (vbp at vdd, vbnc, x and vbd at vss, y at vdd) ---------------
+xmpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; pmos gates to vdd: core, ibn and detector off
+xmpd2 vbnc pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; nmos mirror gates to vss
+xmpd3 x pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up gate to vss (mst3 is off too)
+xmpd4 vbd pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; detector mirror gate to vss
+xmpd5 y pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; detector output high asleep: not ready
+
+* ---- ready detector -----------------------------------------------------------------------------------
+* A half copy of each core branch from vbp: md1 (of mp1) against md2 (of mp2, with Rd = 2 x 1.12 Rs). At
+* the same vbp the two carry equal currents where gm(md1) = 1/Rd: in square law at (Rs/Rd)^2 = 0.8 of the
+* core current; below that md2 carries more (y high), above it md1's mirrored copy wins (y low). Both
+* copies follow the core's own equation, so the threshold moves with the corner. In moderate inversion the
+* static crossing lies lower (about 60 % at tt, vbp swept); y's current-mode edge is slow, so from the
+* power-down state hold falls once ibn is at 90 to 98 % (benches/startup.sp). At the settled current y
+* sits at about 0.2 V.
+xmd1 vbd vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1        ; half copy of mp1 (halves its load on vbp)
+xmd3 vbd vbd vss vss sg13_lv_nmos w=0.5u l=4u ng=1      ; diode, half of mn2
+xmd4 y vbd vss vss sg13_lv_nmos w=0.5u l=4u ng=1        ; 1:1 sink of md1's copy into y
+xmd2 y vbp sd sd sg13_lv_pmos w=4u l=1u ng=4            ; half copy of mp2 (4 x md1), well on its source
+xrd vdd sd vss rppd w=0.5u l=118u b=0                   ; Rd = 2 x 1.12 Rs for the half copy
+
+* ---- hold logic: hold = not(ready and awake) ---------------------------------------------------------
+xmy1n yb y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; restores y's slow current-mode edge
+xmy1p yb y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmh1n hold yb nh vss sg13_lv_nmos w=2u l=0.13u ng=1     ; NAND(yb, pdb): drives hold's ~100 fF in < 1 ns
+xmh2n nh pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmh1p hold yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmh2p hold pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmhbn holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holdb: ~100 fF in < 1 ns
+xmhbp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+.ends bias

@@ -1,0 +1,27 @@
+* tia_core: the amplifier, its compensation and its feedback network (the cell that gets drawn).
+* Hand-written. Ports: vdd vss in vref out fb ibn hold holdb g4 g3 g2 g1 g0.
+*   in    the photodiode node (the inverting input); photocurrent is drawn from it, so out rises.
+*   vref  the non-inverting input's reference, 0.65 V from outside. Asleep it also feeds the input hold,
+*         so it carries the photocurrent that flows while the macro sleeps (up to 60 uA).
+*   out   the amplifier's output; fb the feedback network's far end. They are separate pins so that a
+*         loop-gain probe can break Rf and Cf together (the macro, baltrim.sp, joins them).
+*   ibn   the bias current from bias.sp (10 uA at typical), turned into vbn here.
+*   hold  high while asleep and until the bias is ready; holdb its complement.
+*   g4..g0 the trim code, 0/vdd static pins; a larger code is a larger Rf.
+.subckt tia_core vdd vss in vref out fb ibn hold holdb g4 g3 g2 g1 g0
+* The one NMOS diode that every current source of the core mirrors: ibn (10 uA) in one 2 um x 1 um
+* finger; its gate and drain are the ibn pin, which is the core's vbn. L = 1 um for mirror accuracy
+* (lambda) and matching; every sink off vbn is N such fingers for N x 10 uA.
+xmbn ibn ibn vss vss sg13_lv_nmos w=2u l=1u ng=1
+x1 vdd vss vref in n1 ibn hold holdb stage1
+x2 vdd vss n1 out ibn vrz vref hold holdb stage2
+x3 vdd vss ibn vrz holdb replica
+x4 in fb vdd vss g4 g3 g2 g1 g0 feedback
+* Estimated wire loads of the schematic (not kit devices: they stand for routing, about 0.1 fF/um on
+* Metal2-3, and leave with the extraction once the core is drawn).
+cw_in in vss 10f      $ photodiode pad to the input pair and Rf, about 100 um
+cw_n1 n1 vss 5f       $ first-stage output to M6's gate, about 50 um
+cw_out out vss 10f    $ M6/M7 drains to Rf, Cf and the post-amplifier, about 100 um
+cw_fb fb vss 5f       $ fb pin to the trim chain's last segment, about 50 um
+cw_vbn ibn vss 10f    $ vbn (= ibn) across the core to M5, M7 and the replica's sinks
+.ends tia_core
