@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all results test deps pytest signoff char sizing trim-table clean
+.PHONY: all results readme-table test deps pytest signoff char sizing trim-table clean
 
 # The main job: everything built is built; the burst, wake and trimmed benches run at typical and a
 # results table is printed (each figure from the schematic, at tt).
@@ -15,10 +15,18 @@ all: results
 results:
 	@mkdir -p build
 	@set -o pipefail; for bench in burst wake trimmed; do \
-	  echo "== $$bench at tt (schematic)"; \
+	  echo "== signoff sim $(CONFIG) $$bench --corner tt"; \
 	  $(SIM) $$bench --corner tt | tee build/$$bench.tt.txt || exit 1; \
 	done
-	@$(PYTHON) -m baltrim.results build/burst.tt.txt build/wake.tt.txt build/trimmed.tt.txt
+	@echo "== results at tt"
+	@$(PYTHON) -m baltrim.results --corners tt --only-run \
+	  --need function_typical,wake,wake_vref_1k,zt,bandwidth,peaking,phase_margin,noise \
+	  build/signoff/baltrim.sim.burst/spec build/signoff/baltrim.sim.wake/spec \
+	  build/signoff/baltrim.sim.trimmed/spec
+
+# The results table of README.md, from the last whole `signoff run` (build/signoff/baltrim).
+readme-table:
+	@$(PYTHON) -m baltrim.results build/signoff/baltrim/spec
 
 # The tests: Python packages, the project's own tests, then the sign-off check, whole.
 test: deps pytest signoff
@@ -30,6 +38,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@mkdir -p build
 	@set -o pipefail; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -8,9 +8,11 @@ removes the right-half-plane zero. One departure from the notes' worked example:
 NMOS), where the example's step 7 divides by K'P.
 
 For Baltrim the two-pole rule alone is not enough (design review R3): with C1 about Cc the output pole
-falls near 1 GHz. So `loop` evaluates a small-signal nodal model of the whole closed loop (in, the
-mirror node, n1, the Mz-Cc node, out; Rf and Cf) and its return ratio, and `first_cut` picks Cf for a
-maximally flat response on that model and reports the bandwidth and phase margin at typical, slow and fast.
+falls near 1 GHz. So `Loop` is a small-signal nodal model of the whole closed loop (in, the mirror node
+m, n1, the Mz-Cc node x, out, Mz's gate node vrz; Rf and Cf to fb) whose loop gain is taken by Tian's probe
+between out and fb, as the `trimmed` bench takes it; `first_cut` picks Cf for a maximally flat response on
+that model and reports the bandwidth and phase margin at typical, slow and fast. baltrim.trimmed fills the
+model from the transistors' operating point at each corner and prints its figures beside theirs.
 
     python3 -m baltrim.sizing      prints the textbook example, the first cut and the loop figures
 """
@@ -107,10 +109,17 @@ def two_stage(req, proc):
 
 @dataclasses.dataclass(frozen=True)
 class Loop:
-    """Small-signal values of the closed loop (S, F, ohm). gm1 is one input device's; gm3 and cm the
-    mirror diode's transconductance and node capacitance; go1, go2 the stages' output conductances;
-    c1 all capacitance on n1; cl on out (post-amplifier, wiring, drains); cin on the input (photodiode,
-    pad, input device, wiring); cmil a capacitance straight from n1 to out (M6's gate-drain overlap)."""
+    """Small-signal values of the closed loop (S, F, ohm).
+
+    gm1 is one input device's transconductance; gm3 and cm the mirror diode's transconductance and the
+    capacitance of its node m; gdm the rest of m's conductance (the diode's own gds and M1's, which take a
+    share of M1's current from the mirror); go1, go2 the stages' output conductances; c1 the capacitance
+    from n1 to ground (M6's gate, M2's drain, wiring); cl from out to ground (post-amplifier, drains,
+    wiring); cin from the input to ground (photodiode, pad, input device, hold, wiring); cmil a capacitance
+    straight from n1 to out (M6's gate-drain overlap). cim (in to m: M1's gate-drain) and cmn (m to n1:
+    M4's gate-drain) bridge the mirror; cx is the Mz-Cc node's own capacitance to ground. czn and czx are
+    the nulling device's gate capacitances from n1 and from x to its gate node vrz, which the replica holds
+    through gvrz with cvrz on it; czn = czx = 0 leaves the gate node out (an AC ground)."""
 
     gm1: float
     gm3: float
@@ -126,17 +135,29 @@ class Loop:
     rf: float
     cf: float
     cmil: float = 0.0
+    gdm: float = 0.0
+    cim: float = 0.0
+    cmn: float = 0.0
+    cx: float = 0.0
+    czn: float = 0.0
+    czx: float = 0.0
+    gvrz: float = 0.0
+    cvrz: float = 0.0
+
+    OPTIONAL = ("cmil", "gdm", "cim", "cmn", "cx", "czn", "czx", "gvrz", "cvrz")
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
-            _need(field.name, getattr(self, field.name), positive=field.name != "cmil")
-        if self.cmil < 0:
-            raise ValueError("cmil must not be negative")
+            _need(field.name, getattr(self, field.name), positive=field.name not in self.OPTIONAL)
+            if getattr(self, field.name) < 0:
+                raise ValueError(f"{field.name} must not be negative")
+        if (self.czn or self.czx) and not self.gvrz:
+            raise ValueError("the nulling device's gate node needs its conductance gvrz")
 
     def scaled(self, gm=1.0, cap=1.0, res=1.0, **changes):
         """A corner: transconductances, capacitances and resistances scaled."""
         new = {f.name: getattr(self, f.name) for f in dataclasses.fields(self)}
-        for name in ("gm1", "gm3", "gm6", "go1", "go2"):
+        for name in ("gm1", "gm3", "gm6", "go1", "go2", "gdm", "gvrz"):
             new[name] *= gm
         for name in ("cc", "cf"):
             new[name] *= cap
@@ -146,72 +167,111 @@ class Loop:
         return Loop(**new)
 
 
-def _solve(loop, s, vt=None):
-    """Node voltages [in, m, n1, x, out] at complex frequency s for a 1 A photocurrent (vt None), or with
-    the input pair's controlled sources driven by vt in place of v(in) and no photocurrent (return ratio)."""
+NODES = ("in", "m", "n1", "x", "out", "vrz", "fb", "probe")
+
+
+def _solve(loop, s, drive):
+    """Node voltages (NODES) at complex frequency s. The loop is closed as the `trimmed` bench closes it:
+    out and fb are joined by a probe source (its branch current is the last unknown), so that the model's
+    loop gain is taken where the bench's is. drive: "photo" a 1 A photocurrent drawn from in (the closed
+    loop), "voltage" 1 V in the probe source, "current" 1 A into out (Tian's two injections)."""
     p = loop
-    yf = 1 / p.rf + s * p.cf
-    a = np.zeros((5, 5), complex)
-    b = np.zeros(5, complex)
-    IN, M, N1, X, OUT = range(5)
-    # in: Yf (out - in) - s Cin in - Iin = 0
-    a[IN, IN] += -yf - s * p.cin
-    a[IN, OUT] += yf
-    b[IN] += 1.0 if vt is None else 0.0
-    # m: -(gm3 + s Cm) m - i1 = 0
-    a[M, M] += -(p.gm3 + s * p.cm)
-    # n1: -gm3 m - i2 - (go1 + s C1) n1 - (n1 - x)/Rz (- s Cmil (n1 - out), below) = 0
-    a[N1, M] += -p.gm3
-    a[N1, N1] += -(p.go1 + s * p.c1) - 1 / p.rz
-    a[N1, X] += 1 / p.rz
-    # x: (n1 - x)/Rz - s Cc (x - out) = 0
-    a[X, N1] += 1 / p.rz
-    a[X, X] += -1 / p.rz - s * p.cc
-    a[X, OUT] += s * p.cc
-    # M6's gate-drain capacitance from n1 to out
-    a[N1, N1] += -s * p.cmil
-    a[N1, OUT] += s * p.cmil
-    a[OUT, OUT] += -s * p.cmil
-    a[OUT, N1] += s * p.cmil
-    # out: -gm6 n1 - (go2 + s CL) out + s Cc (x - out) + Yf (in - out) = 0
-    a[OUT, N1] += -p.gm6
-    a[OUT, OUT] += -(p.go2 + s * p.cl) - s * p.cc - yf
-    a[OUT, X] += s * p.cc
-    a[OUT, IN] += yf
-    # the pair's half-currents (ideal tail): i1 = gm1 v/2 drawn from m, i2 = -gm1 v/2 drawn from n1
-    half = p.gm1 / 2
-    if vt is None:
-        a[M, IN] += -half       # -i1 with i1 = +half v(in)
-        a[N1, IN] += +half      # -i2 with i2 = -half v(in)
+    IN, M, N1, X, OUT, VRZ, FB, PROBE = range(len(NODES))
+    a = np.zeros((len(NODES), len(NODES)), complex)   # each node row: the currents that leave it = b
+    b = np.zeros(len(NODES), complex)
+
+    def branch(i, j, y):
+        """An admittance y between nodes i and j (j None: ground)."""
+        a[i, i] += y
+        if j is not None:
+            a[j, j] += y
+            a[i, j] -= y
+            a[j, i] -= y
+
+    branch(IN, None, s * p.cin)                 # photodiode, pad, input pair's gate, input hold, wiring
+    branch(IN, FB, 1 / p.rf + s * p.cf)         # Rf || Cf, its far end at fb
+    branch(IN, M, s * p.cim)                    # M1's gate-drain capacitance
+    branch(M, None, p.gm3 + p.gdm + s * p.cm)   # the mirror diode M3 (with M1's and M3's gds) and its node
+    a[N1, M] += p.gm3                           # M4 copies the diode's current into n1: it draws gm3 v(m)
+    branch(M, N1, s * p.cmn)                    # M4's gate-drain capacitance
+    branch(N1, None, p.go1 + s * p.c1)          # stage 1's output conductance and n1's capacitance
+    branch(N1, X, 1 / p.rz)                     # the nulling device Mz's channel
+    branch(X, OUT, s * p.cc)                    # Cc
+    branch(X, None, s * p.cx)                   # x's own capacitance (the x hold)
+    branch(N1, OUT, s * p.cmil)                 # M6's gate-drain capacitance
+    a[OUT, N1] += p.gm6                         # M6 draws gm6 v(n1) from out (a PMOS: out rises as n1 falls)
+    branch(OUT, None, p.go2 + s * p.cl)         # stage 2's output conductance and out's capacitance
+    if p.czn or p.czx:
+        branch(N1, VRZ, s * p.czn)              # Mz's gate to its n1 side (channel half, overlap, well)
+        branch(X, VRZ, s * p.czx)               # Mz's gate to its x side
+        branch(VRZ, None, p.gvrz + s * p.cvrz)  # the replica holding the gate
     else:
-        b[M] += half * vt
-        b[N1] += -half * vt
+        a[VRZ, VRZ] = 1.0                       # no gate node: v(vrz) = 0
+    # the input pair, ideal tail: M1 draws gm1 v(in)/2 from m, M2 draws -gm1 v(in)/2 from n1
+    half = p.gm1 / 2
+    a[M, IN] += half
+    a[N1, IN] -= half
+    # the probe source from out (+) to fb: its current leaves out and enters fb; v(out) - v(fb) = its voltage
+    a[OUT, PROBE] += 1
+    a[FB, PROBE] -= 1
+    a[PROBE, OUT], a[PROBE, FB] = 1, -1
+    if drive == "photo":
+        b[IN] = -1.0
+    elif drive == "voltage":
+        b[PROBE] = 1.0
+    elif drive == "current":
+        b[OUT] = 1.0
+    else:
+        raise ValueError(f"unknown drive {drive!r}")
     return np.linalg.solve(a, b)
 
 
+def tian(vx1, ii1, vx2, ii2):
+    """Tian's loop gain from the two injections (the `trimmed` bench's formula): run 1 a voltage in series,
+    run 2 a current into out; vx is v(out), ii the probe source's current, in each run."""
+    return -1 / (1 - 1 / (2 * (ii1 * vx2 - vx1 * ii2) + vx1 + ii2))
+
+
 def response(loop, freq):
-    """Closed-loop transimpedance v(out)/Iin (ohm, complex) and return ratio T at each frequency."""
+    """Closed-loop transimpedance v(out)/Iin (ohm, complex) and the loop gain T at each frequency, T taken
+    by Tian's probe between out and fb as the `trimmed` bench takes it."""
+    out, probe = NODES.index("out"), NODES.index("probe")
     zt, t = [], []
     for f in np.asarray(freq, float):
         s = 1j * TWO_PI * f
-        zt.append(_solve(loop, s)[4])
-        t.append(-_solve(loop, s, vt=1.0)[0])
+        zt.append(_solve(loop, s, "photo")[out])
+        v1, v2 = _solve(loop, s, "voltage"), _solve(loop, s, "current")
+        t.append(tian(v1[out], v1[probe], v2[out], v2[probe]))
     return np.array(zt), np.array(t)
 
 
 def figures(loop, freq=None):
-    """(bw_mhz, peak_db, pm_deg, t0_db) of the model, the same definitions as the `trimmed` bench."""
-    freq = np.logspace(5, 10, 801) if freq is None else freq
+    """(bw_mhz, peak_db, pm_deg, t0_db) of the model, the same definitions as the `trimmed` bench: bw the
+    first fall 3 dB below the 1 MHz value (interpolated on log f), pm 180 degrees plus the phase of T where
+    |T| first falls through 1 (interpolated on log |T|)."""
+    freq = np.logspace(5, 10, 801) if freq is None else np.asarray(freq, float)
     zt, t = response(loop, freq)
-    mag = np.abs(zt)
-    at1 = np.interp(6.0, np.log10(freq), mag)
+    mag, lf = np.abs(zt), np.log10(freq)
+    at1 = np.interp(6.0, lf, mag)
     above = freq >= 1e6
-    low = np.nonzero(mag[above] < at1 / math.sqrt(2))[0]
-    bw = freq[above][low[0]] / 1e6 if len(low) else math.inf
-    peak = 20 * math.log10(mag[above].max() / at1)
+    f, m = lf[above], mag[above]
+    low = np.nonzero(m < at1 / math.sqrt(2))[0]
+    if len(low) == 0:
+        bw = math.inf
+    elif low[0] == 0:
+        bw = freq[above][0] / 1e6
+    else:
+        k = low[0]
+        bw = 10 ** np.interp(at1 / math.sqrt(2), [m[k], m[k - 1]], [f[k], f[k - 1]]) / 1e6
+    peak = 20 * math.log10(m.max() / at1)
     tm, tp = np.abs(t), np.unwrap(np.angle(t))
     cross = np.nonzero(tm < 1)[0]
-    pm = 180 + math.degrees(tp[cross[0]]) if len(cross) and tm[0] > 1 else math.nan
+    if len(cross) and tm[0] > 1:
+        k = cross[0]
+        w = -math.log10(tm[k - 1]) / (math.log10(tm[k]) - math.log10(tm[k - 1]))
+        pm = 180 + math.degrees(tp[k - 1] + w * (tp[k] - tp[k - 1]))
+    else:
+        pm = math.nan
     return bw, peak, pm, 20 * math.log10(tm[0])
 
 

@@ -175,36 +175,68 @@ def noise_breakdown(log, total):
 
 
 # The small-signal values that the loop's nodal model (baltrim.sizing.Loop) takes from the operating point
-# of the transistors at the run's corner and code: (name, device, PSP output). Mz in triode at VDS = 0: its
-# gds is its channel conductance, 1/Rz.
-OP_VALUES = [("gm1", "xc.x1.xm1", "gm"), ("gm2", "xc.x1.xm2", "gm"), ("gds2", "xc.x1.xm2", "gds"),
-             ("cdd1", "xc.x1.xm1", "cdd"), ("cdd2", "xc.x1.xm2", "cdd"), ("cgg1", "xc.x1.xm1", "cgg"),
-             ("gm3", "xc.x1.xm3", "gm"), ("cgg3", "xc.x1.xm3", "cgg"), ("cgg4", "xc.x1.xm4", "cgg"),
-             ("cdd3", "xc.x1.xm3", "cdd"), ("cdd4", "xc.x1.xm4", "cdd"), ("gds4", "xc.x1.xm4", "gds"),
-             ("gm6", "xc.x2.xm6", "gm"), ("gds6", "xc.x2.xm6", "gds"), ("cgg6", "xc.x2.xm6", "cgg"),
-             ("cgd6", "xc.x2.xm6", "cgd"), ("cdd6", "xc.x2.xm6", "cdd"), ("gds7", "xc.x2.xm7", "gds"),
-             ("cdd7", "xc.x2.xm7", "cdd"), ("gz", "xc.x2.xmz", "gds"), ("cggz", "xc.x2.xmz", "cgg")]
+# of the transistors at the run's corner and code: (name, device, PSP output). PSP's cgg, cgs, cgd, cgb,
+# cdd and cdb are the intrinsic charges only: the overlaps (cgsol, cgdol) and the junctions (cjs, cjd) are
+# separate outputs and are added here. Mz in triode at VDS = 0: its gds is its channel conductance, 1/Rz.
+# Cc and Cf are read from their cap_cmim elements, so that they follow the corner's cap library.
+_MOS_OP = {
+    "1": ("xc.x1.xm1", "gm gds cgs cgd cgb cgsol cgdol cjd"), "2": ("xc.x1.xm2", "gm gds cgdol cjd"),
+    "3": ("xc.x1.xm3", "gm gds cgs cgb cgsol cjd"), "4": ("xc.x1.xm4", "gds cgs cgd cgb cgsol cgdol cjd"),
+    "6": ("xc.x2.xm6", "gm gds cgs cgd cgb cgsol cgdol cjd cdb"), "7": ("xc.x2.xm7", "gds cgd cgdol cjd cdb"),
+    "z": ("xc.x2.xmz", "gds cgs cgd cgb cgsol cgdol"), "h1": ("xc.x2.xmh1", "cgdol cjd"),
+    "hn": ("xc.x1.xmhn", "cgdol cjd"), "hp": ("xc.x1.xmhp", "cgdol cjd"),
+    "h2n": ("xc.x2.xmh2n", "cgdol cjd"), "h2p": ("xc.x2.xmh2p", "cgdol cjd"),
+    "h3n": ("xc.x2.xmh3n", "cgdol cjd"), "h3p": ("xc.x2.xmh3p", "cgdol cjd"),
+    "zr": ("xc.x3.xmzr", "gm gds cgs cgb cgsol"), "6r": ("xc.x3.xm6r", "gm gds"), "b": ("xc.x3.xmb", "gds cgdol cjd"),
+}
+_NMOS = {"xc.x1.xm1", "xc.x1.xm2", "xc.x2.xm7", "xc.x1.xmhn", "xc.x2.xmh2n", "xc.x2.xmh3n", "xc.x3.xmb"}
+OP_VALUES = [(out + key, device, out) for key, (device, outs) in _MOS_OP.items() for out in outs.split()]
+CAP_VALUES = [("cc", "xc.x2.xcc"), ("cf", "xc.x4.xcf")]
 
 
 def op_lines():
-    kind = {"x1.xm1": "nmos", "x1.xm2": "nmos", "x2.xm7": "nmos"}
     lines = []
     for name, device, out in OP_VALUES:
-        model = "nsg13_lv_" + kind.get(device[3:], "pmos")
+        model = "nsg13_lv_" + ("nmos" if device in _NMOS else "pmos")
         lines += [f"let {name} = @n.{device}.{model}[{out}]", f'echo "op_{name} = $&{name}"']
+    for name, device in CAP_VALUES:
+        lines += [f"let {name} = @c.{device}.c1[capacitance]", f'echo "op_{name} = $&{name}"']
     return "\n".join(lines)
 
 
-def model_loop(log, rf_ohm, cf_f):
-    """The nodal model of the loop from the operating point: capacitances lumped as sizing.Loop wants them,
-    with the bench's photodiode (0.5 pF), post-amplifier (100 fF) and tia_core's estimated wire loads."""
+def model_loop(log, rf_ohm):
+    """The nodal model of the loop from the operating point: each element of sizing.Loop from the devices
+    that make it, with the bench's photodiode (0.5 pF), post-amplifier (100 fF) and tia_core's wire loads.
+    Left out: M7's gate is taken as an AC ground (it is held by Mg7 from vbn, which out moves through M7's
+    gate-drain capacitance and which moves the tail through M5), and PSP's non-reciprocal transcapacitances."""
     from .sizing import Loop
-    v = {name: abs(value(log, f"op_{name}")) for name, _, _ in OP_VALUES}
-    return Loop(gm1=(v["gm1"] + v["gm2"]) / 2, gm3=v["gm3"], cm=v["cgg3"] + v["cgg4"] + v["cdd1"] + v["cdd3"],
-                go1=v["gds2"] + v["gds4"], c1=v["cgg6"] + v["cdd2"] + v["cdd4"] + v["cggz"] / 2 + 5e-15,
-                gm6=v["gm6"], go2=v["gds6"] + v["gds7"], cl=100e-15 + 10e-15 + v["cdd6"] + v["cdd7"],
-                cc=0.22e-12, rz=1 / v["gz"], cin=0.5e-12 + 10e-15 + v["cgg1"] / 2, rf=rf_ohm, cf=cf_f,
-                cmil=v["cgd6"])
+    v = {name: value(log, f"op_{name}") for name, _, _ in OP_VALUES}
+    v.update({name: value(log, f"op_{name}") for name, _ in CAP_VALUES})
+    gm1, gm3 = (v["gm1"] + v["gm2"]) / 2, v["gm3"]
+    # m: M3's gate (intrinsic, gate-source overlap, to its n-well) and drain junction; M4's gate; M1's drain
+    cm = (v["cgs3"] + v["cgsol3"] + v["cgb3"] + v["cjd3"] + v["cgs4"] + v["cgsol4"] + v["cgb4"] + v["cjd1"])
+    gdm = v["gds3"] + v["gds1"]
+    # M2's gds current returns half through the ideal tail, M1 and the mirror (ratio gm3 / (gm3 + gdm))
+    go1 = v["gds4"] + v["gds2"] * (1 + gm3 / (gm3 + gdm)) / 2
+    # n1: M6's gate to vdd, M2's drain (gate-drain overlap to vref, junction), M4's and Mh1's drains, wiring
+    c1 = (v["cgs6"] + v["cgsol6"] + v["cgb6"] + v["cgdol2"] + v["cjd2"] + v["cjd4"] + v["cgdolh1"]
+          + v["cjdh1"] + 5e-15)
+    # out: post-amplifier, cw_out and cw_fb; M6's and M7's drains (M7's gate-drain to its gate, see above);
+    # the output hold
+    cl = (100e-15 + 10e-15 + 5e-15 + v["cjd6"] + v["cdb6"] + v["cjd7"] + v["cdb7"] + v["cgd7"] + v["cgdol7"]
+          + v["cgdolh3n"] + v["cjdh3n"] + v["cgdolh3p"] + v["cjdh3p"])
+    # in: photodiode and pad, cw_in; M1's gate to the tail (which moves by half the input) and to the
+    # substrate; the input hold's drains
+    cin = (0.5e-12 + 10e-15 + (v["cgs1"] + v["cgsol1"]) / 2 + v["cgb1"] + v["cgdolhn"] + v["cjdhn"]
+           + v["cgdolhp"] + v["cjdhp"])
+    # vrz: held by the replica's diodes Mzr and M6r in series, and the sink Mb's gds
+    gvrz = 1 / (1 / (v["gmzr"] + v["gdszr"]) + 1 / (v["gm6r"] + v["gds6r"])) + v["gdsb"]
+    return Loop(gm1=gm1, gm3=gm3, cm=cm, go1=go1, c1=c1, gm6=v["gm6"], go2=v["gds6"] + v["gds7"], cl=cl,
+                cc=v["cc"], rz=1 / v["gdsz"], cin=cin, rf=rf_ohm, cf=v["cf"],
+                cmil=v["cgd6"] + v["cgdol6"], gdm=gdm, cim=v["cgd1"] + v["cgdol1"],
+                cmn=v["cgd4"] + v["cgdol4"], cx=v["cgdolh2n"] + v["cjdh2n"] + v["cgdolh2p"] + v["cjdh2p"],
+                czn=v["cgdz"] + v["cgdolz"] + v["cgbz"], czx=v["cgsz"] + v["cgsolz"], gvrz=gvrz,
+                cvrz=v["cgszr"] + v["cgsolzr"] + v["cgbzr"] + v["cgdolb"] + v["cjdb"])
 
 
 def main():
@@ -292,7 +324,7 @@ op
     print(f"pm_deg = {pm:.3f}\nt0_db = {t0:.3f}\nfc_mhz = {fc:.3f}\ninoise_na = {inoise * 1e9:.4f}")
     from .sizing import figures
     table = trim.load_table()
-    model = model_loop(log2, table[code] * zt16 / table[MID_CODE], 0.30e-12)
+    model = model_loop(log2, table[code] * zt16 / table[MID_CODE])
     mbw, mpeak, mpm, mt0 = figures(model)
     print(f"model_bw_mhz = {mbw:.3f}\nmodel_peak_db = {mpeak:.4f}\nmodel_pm_deg = {mpm:.3f}\nmodel_t0_db = {mt0:.3f}")
     top = noise_breakdown(log2, inoise)[:10]

@@ -6,6 +6,8 @@
 * The light flows from t = 0; pd falls at 1 us with a 100 ps edge. At 3.2 us each input current steps up
 * by 10 % so that the post script (baltrim/benchpost.py) can measure the transimpedance in the same run
 * and check that the settled signal is the one the transimpedance predicts (review R9).
+* Asleep the input is held on vref, so the vref pin sources the light; vref60_peak_ua and vref_hiz_sag_mv
+* give the pin's peak current at 60 uA and the sag of the 1 kohm reference for the pin list.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -56,8 +58,18 @@ clc out_c 0 100f
 
 .control
 set num_threads=1
-save v(pd) v(out_a) v(vref_a) v(out_b) v(vref_b) v(out_c) v(vref_c)
+save v(pd) v(out_a) v(vref_a) v(out_b) v(vref_b) v(out_c) v(vref_c) v(vrs_c) i(vrb)
 tran 0.2n 3.6u 0 0.5n
+* The vref pin (printed for the pin list, no row): the greatest current that copy b's 60 uA draws out of
+* its vref source from pd falling to the light's step, and the lowest that copy c's 1 kohm, 100 pF reference
+* falls below its source over that time (20 mV of it is the light through 1 kohm, held on vref asleep).
+meas tran vrefb_min min i(vrb) from=1u to=3.2u
+meas tran vrefc_min min v(vref_c) from=1u to=3.2u
+meas tran vrefc_set avg v(vrs_c) from=1u to=3.2u
+let vref60_peak_ua = -1e6*vrefb_min
+let vref_hiz_sag_mv = 1e3*(vrefc_set - vrefc_min)
+echo "vref60_peak_ua = $&vref60_peak_ua"
+echo "vref_hiz_sag_mv = $&vref_hiz_sag_mv"
 wrdata wake.txt v(pd) v(out_a) v(vref_a) v(out_b) v(vref_b) v(out_c) v(vref_c)
 .endc
 .end

@@ -37,10 +37,11 @@
 *   (0.37 pF on the LSB's gate) the gate floats and follows the channel, so the gates do not load the
 *   chain nodes where the loop crosses over (100 MHz to 1 GHz). benches/feedback_tb.sp measures at most
 *   34 fF from a chain node to ground at 100 MHz (budget 50 fF).
-* Cf: cap_cmim 14.45u x 14.45u, 0.31 pF; top plate on in, bottom plate on fb, the driven end. Cf's zero
-*   against the input's pole (0.5 pF photodiode and pad) is the loop's phase ceiling: 0.30 pF, the
-*   maximally flat value of the nodal model, left 57.8 degrees at tt and 57.2 at ff_cold with the amplifier
-*   as it is; 0.31 pF gives 58 or more at every corner for 4 to 5 % of bandwidth (ss_cold 108 MHz).
+* Cf: cap_cmim 14.1u x 14.1u, 0.30 pF; top plate on in, bottom plate on fb, the driven end. The first cut
+*   (baltrim/sizing.py, maximally flat on its generic capacitance estimates) gives 0.26 pF; on the
+*   transistors 13.2u x 13.2u (0.26 pF) left 56.1 deg at tt and 55.6 at ff_cold against the 55 deg limit
+*   (bandwidth 160 and 187 MHz). 0.30 pF buys about 3 deg for 11 to 13 % of bandwidth: 59.0 deg and
+*   143 MHz at tt, 58.4 deg at ff_cold, 112.5 MHz at ss_cold (`trimmed`, schematic).
 .subckt feedback in fb vdd vss g4 g3 g2 g1 g0
 * fixed part: 8 units in series
 xrf1 in f1 vss rppd w=2u l=3.49u b=0
@@ -84,5 +85,5 @@ xr0h c0 fb vss rppd w=2u l=3.49u b=0
 xm0 c0 gg0 fb fb sg13_lv_pmos w=256u l=0.13u ng=64
 xrg0 g0 gg0 vss rhigh w=0.5u l=50u b=0
 * Cf
-xcf in fb cap_cmim w=14.45u l=14.45u
+xcf in fb cap_cmim w=14.1u l=14.1u
 .ends feedback

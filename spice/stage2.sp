@@ -28,10 +28,10 @@ xmz n1 vrz x n1 sg13_lv_pmos w=88u l=0.13u ng=44
 * M6's gate-drain overlap (about 53 fF) adds to it. Sized with the 90 uA tail for the loop's crossover:
 * the loop's phase margin stays within 0.5 degree from 10 x 10 to 12 x 12 um (the feedback network's lag
 * falls as the crossover rises, as fast as the amplifier's own lag grows), while the bandwidth at ss_cold,
-* the least (the nulling device is too resistive there, replica.sp), rises from 102 to 108 MHz. Cc stays
+* the least (the nulling device is too resistive there, replica.sp), rises by about 6 MHz. Cc stays
 * above 0.22 CL. The amplifier alone at unity feedback keeps 56 degrees (benches/openloop.sp).
 xcc x out cap_cmim w=10u l=10u
-* Holds. Mh1: n1 to vdd while asleep (M6 off); it also carries stage1's 35 uA while the bias starts.
+* Holds. Mh1: n1 to vdd while asleep (M6 off); it also carries stage1's 45 uA while the bias starts.
 xmh1 n1 holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Mh2n/Mh2p: x to vref (no DC current; small to keep x light). Awake, x sits at n1's level (0.5 to 0.9 V),
 * so the PMOS n-well stays on vdd (a well on vref would forward-bias).

@@ -102,3 +102,52 @@ def test_first_cut_runs_and_is_flat_at_typical():
     assert 0.05e-12 < cf < 1e-12
     assert table["tt"][1] <= 0.06
     assert cut["gm6"] >= 10 * cut["gm1"] * 0.999
+
+
+@pytest.mark.parametrize("name", ["gdm", "cim", "cmn", "cx", "czn", "czx", "gvrz", "cvrz"])
+def test_the_parasitic_fields_default_to_zero_and_refuse_negative(name):
+    assert getattr(_loop(), name) == 0.0
+    with pytest.raises(ValueError):
+        _loop(**{name: -1e-15})
+
+
+def test_a_nulling_gate_node_needs_its_conductance():
+    with pytest.raises(ValueError):
+        _loop(czn=50e-15, czx=50e-15)
+
+
+def test_mirror_node_conductance_known_answer():
+    # One pole as above, with the diode's node also loaded by gdm = gm3: the mirror then passes gm3/(gm3 +
+    # gdm) = 1/2 of M1's half-current, so the low-frequency loop gain is gm1 (1 + 1/2)/2 / go1 x gm6/go2.
+    loop = _loop(gm6=10.0, go2=1e-3, cl=1e-18, cc=1e-18, c1=1e-18, cm=1e-18, rz=1e-3, cf=1e-18, go1=1e-3,
+                 gdm=0.35e-3)
+    t0 = sizing.figures(loop)[3]
+    assert t0 == pytest.approx(20 * math.log10(0.7e-3 * 0.75 / 1e-3 * 10.0 / 1e-3), abs=0.2)
+
+
+def test_a_firmly_held_nulling_gate_is_two_capacitances_to_ground():
+    # With the gate node held by a huge conductance, Mz's gate capacitances are plain loads on n1 and x.
+    freq = [1e6, 1e8, 1e9]
+    held = _loop(czn=60e-15, czx=60e-15, gvrz=1e3)
+    lumped = _loop(c1=0.22e-12 + 60e-15, cx=60e-15)
+    for a, b in zip(sizing.response(held, freq), sizing.response(lumped, freq)):
+        assert a == pytest.approx(b, rel=1e-6)
+
+
+def test_a_floating_nulling_gate_costs_less_than_a_held_one():
+    # The replica holds vrz weakly: Mz's gate capacitance then rides on n1 and x and loads them less.
+    held = sizing.figures(_loop(czn=60e-15, czx=60e-15, gvrz=1e3))
+    weak = sizing.figures(_loop(czn=60e-15, czx=60e-15, gvrz=0.2e-3))
+    assert weak[2] > held[2]
+
+
+def test_the_probe_loop_gain_of_a_unilateral_loop_is_its_return_ratio():
+    # No capacitance bridges the amplifier and Rf is tiny against the input: T = gm1/go1 gm6/go2 Zin/(Zin+Rf)
+    # with Zin the input capacitance alone: the probe sees the same as the controlled source.
+    loop = _loop(gm6=10.0, go2=1e-3, cl=1e-18, cc=1e-18, c1=1e-18, cm=1e-18, rz=1e-3, cf=1e-18, go1=1e-3,
+                 rf=1.0)
+    f = 1e6
+    zt, t = sizing.response(loop, [f])
+    zin = 1 / (2j * math.pi * f * 0.55e-12)
+    want = 0.7e-3 / 1e-3 * 10.0 / 1e-3 * zin / (zin + 1.0)
+    assert t[0] == pytest.approx(want, rel=0.01)

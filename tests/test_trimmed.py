@@ -121,3 +121,18 @@ def test_value_must_be_printed_once():
     with pytest.raises(RuntimeError):
         trimmed.value("x = nan\n", "x")
     assert trimmed.value("  x = 2.5\n", "x") == 2.5
+
+
+def test_model_loop_reads_every_op_value_and_the_capacitors():
+    from baltrim import sizing
+    names = [name for name, _, _ in trimmed.OP_VALUES] + [name for name, _ in trimmed.CAP_VALUES]
+    values = {name: (1e-3 if name.startswith("g") else 1e-15) for name in names}
+    values.update(cc=0.15e-12, cf=0.30e-12)
+    log = "\n".join(f"op_{name} = {number:g}" for name, number in values.items())
+    loop = trimmed.model_loop(log, 5000.0)
+    assert isinstance(loop, sizing.Loop)
+    assert loop.cc == 0.15e-12 and loop.cf == 0.30e-12
+    assert loop.cm == pytest.approx(8e-15)
+    assert loop.gvrz == pytest.approx(1 / (1 / 2e-3 + 1 / 2e-3) + 1e-3)
+    with pytest.raises(RuntimeError):
+        trimmed.model_loop(log.replace("op_cgdol6 =", "op_other ="), 5000.0)

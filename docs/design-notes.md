@@ -1,5 +1,160 @@
 # Design notes
 
-Each design failure met on the way, with its cause and its fix. Figures name the run that showed them and
-come from the schematic (transistors, estimated wire loads) unless stated.
+Each design failure met on the way, with its cause and its fix. Figures come from the schematic
+(transistors with the kit's junction areas and estimated wire loads), from the bench named beside them or
+from a one-off ngspice run of the block at the corner named; none is from an extracted layout yet.
 
+## Bias (spice/bias.sp; benches/startup.sp, benches/bias_tb.sp, benches/bias_char.sp)
+
+- **First core ran 9 to 44 % above its equation.** With the NMOS mirror at w=2u l=1u (moderate inversion)
+  the branches differed by 7.8 % (mn1 at VDS 0.56 V, mn2 at 0.38 V) and ibn was 14.3 uA at tt. Cause:
+  channel-length modulation and DIBL of a short mirror with unequal drain voltages, which the beta
+  multiplier amplifies. Fix: mn1/mn2 at w=1u l=4u (0.1 % at tt); l=2u still left ff_cold at +21.7 % of
+  design (ibn 12.76 against 10.48 uA), l=4u brings it to +12.3 %. The rest at ff is the output mirror
+  (mp3 at VSD 0.92 V against mp1's 0.57 V, L = 1 um).
+- **The plain square law missed the design current.** At 3 to 8 uA the core PMOS (W/L = 2, L = 1 um) are
+  in moderate inversion: K' from the strong-inversion slope (74.5 uA/V^2) puts ibn about 9 % low at tt, and
+  the K' that reproduces the pair's own VSG difference rises from 63.7 to 75.5 uA/V^2 over 3 to 8 uA.
+  Fix: K' fitted on the core's own pair (unit and K = 4 diodes) at five currents, and the design current
+  solved as the fixed point I = 0.25 / (K'(I) Rs^2) (benches/bias_char.sp, baltrim/bias_design.py).
+  Result: settled ibn lies at -6 to +12 % of design at the five corners.
+- **A strong start-up device overshot.** mst1 at w=0.3u l=1u pulled vbp 0.1 V past its settled value:
+  ibn peaked at 2.0x and settled to 1 % only after 42 ns at tt. Fix: w=0.15u l=2u; ibn rises from the
+  power-down state with no overshoot at tt.
+- **The ready detector loaded vbp and slowed the core.** Full copies of mp1 and mp2 added 10 of 24 um^2 of
+  gate on vbp. Fix: half copies (md1 w=1u, md2 4 x 1u, Rd doubled).
+- **The long NMOS mirror slowed the start-up.** l=4u (against l=2u) moved from_off_ns at tt from 30 to
+  53 ns and at ss_hot from 61 to 89 ns (budget 60 typical, 120 worst corner, limit 200): kept for the
+  design current's accuracy at ff.
+- **uic did not hold the .ic states.** With `tran ... uic` the bias nets did not start at their .ic values
+  (vbp at 0.67 V where .ic gave 1.2 V). Fix: .ic without uic; ngspice then holds the .ic nets in the
+  initial operating point and releases them at t = 0.
+- **A failed .meas voids a sign-off run.** `meas ... cross=last` on a band edge that is never crossed
+  prints an error. Fix: each settle or hold measure runs only when its crossing must exist (signal outside
+  the band at t = 0; hold high at some time and low at the end).
+- **Open: hold from the all-vdd and all-vss states.** From every net at vdd, the detector's mirror node
+  (vbd) starts charged, so y is pulled low and hold falls within 0.6 ns, while ibn is at 43 to 186 % of its
+  final value; from every net at vss hold falls once during the first current spike and rises again
+  during the following dip. From the state that power-down leaves (the only one a wake sees), hold falls
+  once, at 92 to 99 % of the settled ibn.
+
+## Amplifier stages (spice/stage1.sp, stage2.sp, replica.sp; benches/rz.sp, benches/openloop.sp)
+
+1. Nulling device off at the slow corners (design review R1, not fixed; the rz_tracking row is pending).
+   rz_gm6 = 3.06 at ss_hot and 15.1 at ss_cold, where the target is 1 +- 0.2. Cause: headroom. The
+   replica puts vrz at vdd - VSG6 - VSG(Mzr) = 1.08 - 0.59 - 0.47 V, about 0.01 V at ss_cold, so the sink
+   Mb leaves saturation, Iz falls from 54 to 32 uA, and Mz's VSG can be no more than n1 = 0.48 V. With
+   its gate at vss, a PMOS whose source sits at n1 would need about 600 um to reach 1/gm6 at ss_cold.
+   Tracking holds where vrz stays above about 0.12 V: 0.81 to 1.18 over tt, ff_cold and ff_hot. The
+   textbook stack needs about 1.25 V at ss_cold. Three attempts (benches/rz.sp unless stated):
+   (a) each PMOS of the stack and Mz in a well tied to its own source: saves about 60 mV; 3.06 and 15.1
+   (kept). (b) Mz and Mzr doubled in width: 1.99 at ss_hot and 8.72 at ss_cold, but 0.75 at ff_cold and
+   0.63 at ff_hot (0.92 at tt): a wider Mz only rescales Rz, so four corners missed instead of two; not
+   kept (phase margin moved less than 1 deg at tt, ff_cold). (c) an NMOS Mz (gate above n1) with an NMOS diode
+   in the replica: benches/rz_nmos.sp, an op run of one 2 um finger at 10 to 20 uA with its source at n1's 0.49 V
+   (ss, 0 C, body on vss) gave VGS 0.61 to 0.65 V, so vrz would have to sit at 1.10 to 1.14 V, above the
+   1.08 V supply: ruled out before it was drawn. Effect of the miss: at ss_cold Rz = 1.8 kohm moves the
+   zero into the left half-plane near 400 MHz; the loop stays stable with margin (phase margin 70.9 deg,
+   peaking 0.13 dB, bandwidth 112.5 MHz at ss_cold, `trimmed`).
+2. Mz's n-well on x forward-biased asleep. 16 uA at ff_hot asleep. Cause: asleep x is on vref
+   (0.65 V) while n1 is at vdd, so n1's p+ faced an n-well 0.67 V lower. Fix: the well goes on n1.
+   Mzr's well in the replica is on n1r to match. n1r is pulled to vdd asleep along with vrz, so that
+   Mzr's junctions never forward-bias either (that had been 48 nA).
+3. Unit NMOS sinks leak asleep. The l = 1 um unit has a low threshold and leaks about 20 to 25 nA per
+   unit at ff_hot with its gate at vss. The replica's 5 units and the tail's 7 units leaked about
+   0.25 uA. Fix: a footer switch (gate holdb) under the replica's sinks and under M5, about 2 mV awake.
+   (An earlier header on M6r cost 10 mV of vrz headroom and did not stop the path through Mb; it was
+   dropped.)
+4. Asleep current floor at ff_hot: 0.49 uA for the three blocks, against 0.3 uA (not fixed). Cause:
+   subthreshold drain leakage of the minimum-L PMOS devices that span vdd to vref asleep. M6 (132 um)
+   leaks 0.25 uA into out. Mz (88 um, n1 at vdd to x at vref) leaks 0.19 uA. At ff_hot L = 0.13 um
+   leaks 1.9 nA/um, L = 0.18 um 0.74 nA/um and L = 0.25 um 0.44 nA/um, but a longer L on M6 or Mz
+   costs C1 roughly as L squared. M7's own off-state leakage (about 1 uA at ff_hot) is drawn from out,
+   that is from the vref pin and M6, not from vdd.
+5. Mirror pole. With M3/M4 at 12 um x 0.5 um and the pair at 28 um, the open-loop phase fell to -135 deg
+   at 470 MHz against 630 MHz with a small mirror. The mirror pole (gm3 over about 0.15 pF) sat near
+   280 MHz. At 10 um x 0.5 um with the 40 um pair it took the loop's phase margin to 51 deg at tt (limit
+   55). Fix: a third of the gate area (pair L 0.3 um, mirror 6 um x 0.3 um): 58.8 deg at tt
+   (`signoff sim ... trimmed --corner tt`). The cost is the input flicker corner, 0.9 to 2.2 MHz; the
+   integral from 10 kHz is set by the white noise above 10 MHz.
+6. M1 out of saturation at ss_hot. With M3/M4 at 6 um, VSG3 left M1 0.09 V of VDS against a VDS,sat of
+   0.14 V. gm1 seen through the mirror fell, the open-loop GB dropped to 193 MHz and en rose to 10.8 nV/rtHz.
+   Fix: M3/M4 at 10 um (lower VSG). Result at ss_hot: 231 MHz, 9.8 nV/rtHz.
+6a. Wake at ff_hot printed nothing. With the mirror at 6 um x 0.3 um its VSG was 0.05 V above M6's, so M1
+   and M2 saw unequal VDS: 12 mV of input offset at ff_hot with 20 uA flowing, and the wake bench's
+   final signal fell outside its +-10 % window of 20 uA x Zt (R9's sanity check), so no wake_ns was
+   printed. Fix: mirror 8 um x 0.22 um, the same gate area, VSG 0.55 V near VSG6: 2.7 mV at tt, 6.7 mV
+   at ff_hot; wake at ff_hot 71.7 ns, phase margin 59.0 deg at tt, 58.4 at ff_cold (Cf back at the
+   maximally flat 0.30 pF).
+7. Input hold too weak at 1.08 V. A 20 um + 20 um transmission gate dropped 103 mV at 60 uA at ss_cold,
+   because the NMOS has 0.43 V of drive and the PMOS body effect (well at vdd, source at 0.65 V) is
+   large. Fix: the PMOS's well goes on inp (inn and inp stay within millivolts of each other); 24 um NMOS
+   + 48 um PMOS: 7 mV at tt, 16 mV at ss_cold. The out and x holds keep their wells on vdd, because awake
+   those nodes rise above vref.
+8. Bench servo found a false operating point. The rz bench's first DC servo, a linear CCVS of gain 1e5,
+   converged with n1 at 22 V. Fix: a tanh-limited servo, clamped within the rails.
+
+9. M7 pulled current out of the vref pin while the bias started (review case: M7 on while hold is high).
+   Until hold falls, M6 is off and out is tied to vref, but vbn is already up, so M7 sank up to about
+   0.44 mA from vref; a 1 kohm, 100 pF source would sag and miss the wake. Fix: M7's gate is switched
+   from vbn to vss while hold is high (Mg7, Mg7p). Cost: at release M7's gate (about 1.5 pF) shares its
+   charge with vbn, which falls from 0.41 to 0.18 V and recovers in about 30 ns. The wake bench now also
+   wakes a copy fed through 1 kohm and 100 pF (row wake_vref_1k): 74.7 ns at tt, 123.7 ns at ss_cold.
+
+## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
+
+**F1. Code 15 to 16 stepped only 0.4 LSB (DNL -0.58).** First cut: switches scaled exactly with their
+segments (Ron_k = rho R_k, rho about 0.4), segment 16 nearest in. Cause: at 20 uA the chain drops about
+10 to 20 mV from fb to segment 16, so its PMOS has less overdrive and more Ron than the ratio assumes, and
+the MSB weighs 3.6 % less. Fix: segments 16, 8 and 4 switches 15, 7 and 3 % wider than binary; worst DNL
+at the table's level now -0.06 LSB (tt), -0.22 LSB at the worst crossing (ss, res bcs, 0 C).
+
+**F2. The trim law moved with the DC level: range only +-11 % and +0.45 dB after trim at ss with no
+photocurrent.** Cause: with the gate at 0 V a PMOS on a 0.65 V channel has about 0.2 V of overdrive (less
+at ss): Ron at 0.65 V is 1.5 to 2 times Ron at 0.75 V, the table's level, so both the step and the offset
+of the law change, and a part trimmed at 0 uA with the 20 uA table lands off target. Fix: every switch
+doubled (rho from about 0.6 to 0.3, LSB switch 256 um); the error fell to +0.30 dB (ss, 0 C, trim and use
+at 0 uA) and stays within 0.12 dB when trim and use are at the table's 20 uA. The residue is the PMOS's
+overdrive at 0.65 V; a trim measured at the table's DC level removes it.
+
+**F3. The table generator failed to load the kit's models.** Cause: the shell's PDK variable named another
+kit, and the kit's ngspice start-up file loads its OSDI models from $PDK_ROOT/$PDK. Fix: the generator
+sets PDK=ihp-sg13g2 and SPICE_USERINIT_DIR for its own ngspice run.
+
+**F4. Copies of the network in one bench disturbed each other (Rf at code 16 read 5005.5 instead of
+4999.5 ohm).** Cause: the copies shared one 1 kohm pin resistor, so their gates coupled through it. Fix:
+each copy has its own pin resistors from an ideal 0 V or vdd node.
+
+**F5. The bench printed nothing or garbage.** Cause: in ngspice's control language > and < are
+redirections, a vector named c is the speed of light, and an echo whose text holds "gnd" lost its spaces.
+Fix: gt, lt and "and" in conditions; no one-letter vector names; the figure is named cground_*.
+
+Not a failure, a consequence to watch: Zt at code 16 is 5.13 k at 0 uA and 4.94 k at 60 uA (small-signal),
+a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is expected to miss.
+
+## The macro and its benches (spice/tia_core.sp, baltrim.sp; benches/; baltrim/trimmed.py)
+
+- **The core had no bias.** The first tia_core.sp drew the vbn diode on an internal node and left the ibn
+  pin unconnected: ibn sat at 1.2 V, vbn at 7 mV, and the linearity bench read a transimpedance of
+  -8 kohm (the loop unbiased). Fix: the diode's gate and drain are the ibn pin itself (ibn is vbn); the
+  same bench then read 5.09 kohm at tt.
+- **The trim step ran at the corner's temperature.** In one ngspice run, `option temp=27` before `reset`
+  was overridden by the header's `.temp` on reset (a resistor read its 85 C value). Fix: the `trimmed`
+  bench takes the `.temp` line out of its copy of the corner's header and sets every step's temperature
+  with `option temp` after `reset`; each step prints the temperature, supply and code it used.
+- **The noise totals were read from a plot name that ngspice does not give.** `setplot noise2` failed after
+  four AC runs; the integrated totals are the current plot right after `.noise`. Fix: read them there.
+- **Tian's probe formula, orientation checked.** On an ideal inverting amplifier with Rf and Cin (one pole
+  known by hand), the two-injection formula with vprobe from out to fb and iprobe into out gave the
+  return ratio exactly (tests/test_trimmed.py); at tt on the transistors it agrees with the loop opened
+  by a 1 kH inductor within 0.001 dB at 100 kHz (benches/loopcheck.sp).
+- **The nodal loop model (baltrim/sizing.py) was 11.6 degrees optimistic on phase margin at tt** (70.6 against the
+  schematic's 59.0) and 21.7 at ss_cold. Cause: the op readout in baltrim/trimmed.py took PSP's cgg, cdd and
+  cgd, which are the intrinsic charges only; the overlaps (cgsol, cgdol) and junctions (cjs, cjd) are separate
+  outputs and were missed, so M6's gate-drain came in at -1.3 fF instead of 51 fF and the mirror node at 19 fF
+  instead of 31 fF plus an 18 fF bridge from in (M1's gate-drain). Cc was a stale 0.22 pF (the cap_cmim is 0.152
+  pF) and Cf a fixed 0.30 pF over cap corners; the mirror diode's node also carries M1's and M3's gds (stage 1's
+  Gm is 0.89, not 0.97 mS), and Mz's gate rides on the replica's diodes (vrz follows n1 at -8.5 dB).
+  Fix: all overlaps and junctions read, Cc and Cf read from their elements, nodes m (with cim, cmn, gdm), x and
+  vrz added, and the loop gain taken by Tian's probe at out/fb as the bench does: within 1.8 degrees and 3.2 %
+  of the schematic at all five corners (trimmed bench, tt 60.5 against 59.0 degrees).
