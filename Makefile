@@ -45,6 +45,8 @@ signoff:
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).txt || exit 1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
+	@echo "== open items (signoff/pending): every figure not met yet and every part not built yet"
+	@cat signoff/pending
 
 # Short runs that feed the typed-in numbers of baltrim/sizing.py and the trim table.
 char:
