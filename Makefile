@@ -14,9 +14,9 @@ all: results
 
 results:
 	@mkdir -p build
-	@set -o pipefail; for bench in burst wake trimmed; do \
+	@for bench in burst wake trimmed; do \
 	  echo "== signoff sim $(CONFIG) $$bench --corner tt"; \
-	  $(SIM) $$bench --corner tt | tee build/$$bench.tt.txt || exit 1; \
+	  $(SIM) $$bench --corner tt || exit 1; \
 	done
 	@echo "== results at tt"
 	@$(PYTHON) -m baltrim.results --corners tt --only-run \

@@ -12,12 +12,14 @@ report.json, the row's verdict is copied from it; this table judges nothing itse
 
 A row whose bench has no run folder at all reads "not built", one that did not run at a corner "not run"
 (or "-" where the row is judged at fewer corners); a run folder that printed no line for the figure reads
-"none printed". A line `name = text` that is not a number, a run folder with no log, or a row named with
---need that printed nothing at some corner that ran is an error (exit 1).
+"none printed". A line `name = text` that is not a finite number, a row's figure printed twice with two
+values, a run folder with no log, or a row named with --need that has no figure at one of the corners asked
+for (and judged there) is an error (exit 1).
 """
 
 import argparse
 import json
+import math
 import re
 import sys
 import tomllib
@@ -25,6 +27,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LOGS = ("run.log", "post.log", "command.log")
+TWICE = None   # a name printed with two values in one run folder
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -68,10 +71,13 @@ def read_figures(run):
                 continue
             name, text = match.groups()
             try:
-                figures[name] = float(text)
+                number = float(text)
             except ValueError:
-                # ngspice's own prints (`x = 1.0e-3` forms) parse; anything else named as a figure is garbled
                 raise ValueError(f"{log}: '{line.strip()}' is not a number") from None
+            if not math.isfinite(number):
+                raise ValueError(f"{log}: '{line.strip()}' is not a finite number")
+            # a deck may reuse a measure's name for its own steps; only a row's figure must be printed once
+            figures[name] = number if figures.get(name, number) == number else TWICE
     return figures
 
 
@@ -126,6 +132,8 @@ def cell(runs, corner, name, samples):
     """The figure at one corner as text: the value, the range over mismatch samples, or why none."""
     if samples:
         values = [figs[name] for run, figs in runs.items() if run.startswith(f"{corner}_sample_") and name in figs]
+        if TWICE in values:
+            raise ValueError(f"{corner} samples: {name} printed twice with two values")
         tried = [run for run in runs if run.startswith(f"{corner}_sample_")]
         if not tried:
             return None, "-"
@@ -137,11 +145,13 @@ def cell(runs, corner, name, samples):
     if name not in runs[corner]:
         return None, "none printed"
     value = runs[corner][name]
+    if value is TWICE:
+        raise ValueError(f"{corner}: {name} printed twice with two values")
     return [value], f"{value:.4g}"
 
 
 def table(rows, found, status, corners=CORNERS, only_run=False):
-    """Markdown lines of the results table; also the list of (row, corner) that ran and printed nothing."""
+    """Markdown lines of the results table; also the (row, corner) pairs, judged there, that have no figure."""
     head = ["Row", "Limit", "Unit"] + list(corners) + ["Sign-off"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     silent = []
@@ -155,7 +165,8 @@ def table(rows, found, status, corners=CORNERS, only_run=False):
             values, text = cell(runs, corner, name, row["samples"])
             if not runs:
                 text = "not built"
-            if text == "none printed":
+                silent.append((row["name"], corner))
+            if text in ("none printed", "not run") and corner in row["corners"]:
                 silent.append((row["name"], corner))
             if corner not in row["corners"]:
                 text = "-" if values is None else text + " (not judged)"
@@ -175,7 +186,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/baltrim.toml")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--only-run", action="store_true", help="leave out rows whose bench did not run")
-    parser.add_argument("--need", default="", help="ROW,ROW: rows that must print at every corner that ran")
+    parser.add_argument("--need", default="", help="ROW,ROW: rows that must have a figure at every corner asked for")
     args = parser.parse_args(argv)
     try:
         rows = rows_of(args.config)
@@ -184,14 +195,18 @@ def main(argv=None):
         print(f"results: {err}", file=sys.stderr)
         return 1
     status = verdicts(args.spec_dirs, pending_rows())
-    lines, silent = table(rows, found, status, tuple(args.corners.split(",")), args.only_run)
+    try:
+        lines, silent = table(rows, found, status, tuple(args.corners.split(",")), args.only_run)
+    except ValueError as err:
+        print(f"results: {err}", file=sys.stderr)
+        return 1
     print("Figures from the schematic (transistors, estimated wire loads; no extracted layout yet).")
     print("'-': the row is judged at fewer corners (or on mismatch samples at tt only) and did not run there.")
     print()
     print("\n".join(lines))
     missing = [(row, corner) for row, corner in silent if row in args.need.split(",")]
     for row, corner in missing:
-        print(f"results: row {row} printed no figure at {corner}", file=sys.stderr)
+        print(f"results: row {row} has no figure at {corner}", file=sys.stderr)
     return 1 if missing else 0
 
 

@@ -144,11 +144,11 @@ class Loop:
     gvrz: float = 0.0
     cvrz: float = 0.0
 
-    OPTIONAL = ("cmil", "gdm", "cim", "cmn", "cx", "czn", "czx", "gvrz", "cvrz")
-
     def __post_init__(self):
         for field in dataclasses.fields(self):
-            _need(field.name, getattr(self, field.name), positive=field.name not in self.OPTIONAL)
+            # a field with a default (0) is optional and may be zero; the others must be positive
+            optional = field.default is not dataclasses.MISSING
+            _need(field.name, getattr(self, field.name), positive=not optional)
             if getattr(self, field.name) < 0:
                 raise ValueError(f"{field.name} must not be negative")
         if (self.czn or self.czx) and not self.gvrz:

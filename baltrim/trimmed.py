@@ -179,26 +179,26 @@ def noise_breakdown(log, total):
 # cdd and cdb are the intrinsic charges only: the overlaps (cgsol, cgdol) and the junctions (cjs, cjd) are
 # separate outputs and are added here. Mz in triode at VDS = 0: its gds is its channel conductance, 1/Rz.
 # Cc and Cf are read from their cap_cmim elements, so that they follow the corner's cap library.
-_MOS_OP = {
-    "1": ("xc.x1.xm1", "gm gds cgs cgd cgb cgsol cgdol cjd"), "2": ("xc.x1.xm2", "gm gds cgdol cjd"),
-    "3": ("xc.x1.xm3", "gm gds cgs cgb cgsol cjd"), "4": ("xc.x1.xm4", "gds cgs cgd cgb cgsol cgdol cjd"),
-    "6": ("xc.x2.xm6", "gm gds cgs cgd cgb cgsol cgdol cjd cdb"), "7": ("xc.x2.xm7", "gds cgd cgdol cjd cdb"),
-    "z": ("xc.x2.xmz", "gds cgs cgd cgb cgsol cgdol"), "h1": ("xc.x2.xmh1", "cgdol cjd"),
-    "hn": ("xc.x1.xmhn", "cgdol cjd"), "hp": ("xc.x1.xmhp", "cgdol cjd"),
-    "h2n": ("xc.x2.xmh2n", "cgdol cjd"), "h2p": ("xc.x2.xmh2p", "cgdol cjd"),
-    "h3n": ("xc.x2.xmh3n", "cgdol cjd"), "h3p": ("xc.x2.xmh3p", "cgdol cjd"),
-    "zr": ("xc.x3.xmzr", "gm gds cgs cgb cgsol"), "6r": ("xc.x3.xm6r", "gm gds"), "b": ("xc.x3.xmb", "gds cgdol cjd"),
+_MOS_OP = {   # key: (device, its PSP model, the outputs read)
+    "1": ("xc.x1.xm1", "nmos", "gm gds cgs cgd cgb cgsol cgdol cjd"), "2": ("xc.x1.xm2", "nmos", "gm gds cgdol cjd"),
+    "3": ("xc.x1.xm3", "pmos", "gm gds cgs cgb cgsol cjd"), "4": ("xc.x1.xm4", "pmos", "gds cgs cgd cgb cgsol cgdol cjd"),
+    "6": ("xc.x2.xm6", "pmos", "gm gds cgs cgd cgb cgsol cgdol cjd cdb"),
+    "7": ("xc.x2.xm7", "nmos", "gds cgd cgdol cjd cdb"),
+    "z": ("xc.x2.xmz", "pmos", "gds cgs cgd cgb cgsol cgdol"), "h1": ("xc.x2.xmh1", "pmos", "cgdol cjd"),
+    "hn": ("xc.x1.xmhn", "nmos", "cgdol cjd"), "hp": ("xc.x1.xmhp", "pmos", "cgdol cjd"),
+    "h2n": ("xc.x2.xmh2n", "nmos", "cgdol cjd"), "h2p": ("xc.x2.xmh2p", "pmos", "cgdol cjd"),
+    "h3n": ("xc.x2.xmh3n", "nmos", "cgdol cjd"), "h3p": ("xc.x2.xmh3p", "pmos", "cgdol cjd"),
+    "zr": ("xc.x3.xmzr", "pmos", "gm gds cgs cgb cgsol"), "6r": ("xc.x3.xm6r", "pmos", "gm gds"),
+    "b": ("xc.x3.xmb", "nmos", "gds cgdol cjd"),
 }
-_NMOS = {"xc.x1.xm1", "xc.x1.xm2", "xc.x2.xm7", "xc.x1.xmhn", "xc.x2.xmh2n", "xc.x2.xmh3n", "xc.x3.xmb"}
-OP_VALUES = [(out + key, device, out) for key, (device, outs) in _MOS_OP.items() for out in outs.split()]
+OP_VALUES = [(out + key, device, kind, out) for key, (device, kind, outs) in _MOS_OP.items() for out in outs.split()]
 CAP_VALUES = [("cc", "xc.x2.xcc"), ("cf", "xc.x4.xcf")]
 
 
 def op_lines():
     lines = []
-    for name, device, out in OP_VALUES:
-        model = "nsg13_lv_" + ("nmos" if device in _NMOS else "pmos")
-        lines += [f"let {name} = @n.{device}.{model}[{out}]", f'echo "op_{name} = $&{name}"']
+    for name, device, kind, out in OP_VALUES:
+        lines += [f"let {name} = @n.{device}.nsg13_lv_{kind}[{out}]", f'echo "op_{name} = $&{name}"']
     for name, device in CAP_VALUES:
         lines += [f"let {name} = @c.{device}.c1[capacitance]", f'echo "op_{name} = $&{name}"']
     return "\n".join(lines)
@@ -210,7 +210,7 @@ def model_loop(log, rf_ohm):
     Left out: M7's gate is taken as an AC ground (it is held by Mg7 from vbn, which out moves through M7's
     gate-drain capacitance and which moves the tail through M5), and PSP's non-reciprocal transcapacitances."""
     from .sizing import Loop
-    v = {name: value(log, f"op_{name}") for name, _, _ in OP_VALUES}
+    v = {name: value(log, f"op_{name}") for name, _, _, _ in OP_VALUES}
     v.update({name: value(log, f"op_{name}") for name, _ in CAP_VALUES})
     gm1, gm3 = (v["gm1"] + v["gm2"]) / 2, v["gm3"]
     # m: M3's gate (intrinsic, gate-source overlap, to its n-well) and drain junction; M4's gate; M1's drain

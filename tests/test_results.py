@@ -43,7 +43,7 @@ def test_only_run_leaves_out_rows_with_no_bench(capsys):
 def test_needed_row_that_printed_nothing_fails(capsys):
     code, _, err = _table(capsys, str(CASES / "results" / "spec"), "--need", "wake,zt")
     assert code == 1
-    assert "wake printed no figure at ss_hot" in err
+    assert "wake has no figure at ss_hot" in err
 
 
 def test_garbled_figure_fails(capsys):
@@ -61,3 +61,23 @@ def test_run_folder_without_log_fails(capsys):
 def test_missing_folder_fails(capsys):
     code, _, err = _table(capsys, str(CASES / "no_such_folder"))
     assert code == 1
+
+
+def test_non_finite_figure_fails(capsys):
+    code, _, err = _table(capsys, str(CASES / "results_nan" / "spec"))
+    assert code == 1
+    assert "not a finite number" in err
+
+
+def test_figure_printed_twice_with_two_values_fails(capsys):
+    code, _, err = _table(capsys, str(CASES / "results_twice" / "spec"))
+    assert code == 1
+    assert "printed twice" in err
+
+
+def test_needed_rows_at_the_corners_asked_for(capsys):
+    code, _, _ = _table(capsys, str(CASES / "results" / "spec"), "--corners", "tt", "--need", "wake,zt,bandwidth")
+    assert code == 0
+    code, _, err = _table(capsys, str(CASES / "results" / "spec"), "--corners", "tt", "--need", "startup_off")
+    assert code == 1
+    assert "startup_off has no figure at tt" in err

@@ -125,7 +125,7 @@ def test_value_must_be_printed_once():
 
 def test_model_loop_reads_every_op_value_and_the_capacitors():
     from baltrim import sizing
-    names = [name for name, _, _ in trimmed.OP_VALUES] + [name for name, _ in trimmed.CAP_VALUES]
+    names = [name for name, _, _, _ in trimmed.OP_VALUES] + [name for name, _ in trimmed.CAP_VALUES]
     values = {name: (1e-3 if name.startswith("g") else 1e-15) for name in names}
     values.update(cc=0.15e-12, cf=0.30e-12)
     log = "\n".join(f"op_{name} = {number:g}" for name, number in values.items())
