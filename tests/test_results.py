@@ -3,6 +3,8 @@
 
 from pathlib import Path
 
+import pytest
+
 from baltrim import results
 
 CASES = Path(__file__).parent / "cases"
@@ -46,33 +48,17 @@ def test_needed_row_that_printed_nothing_fails(capsys):
     assert "wake has no figure at ss_hot" in err
 
 
-def test_garbled_figure_fails(capsys):
-    code, _, err = _table(capsys, str(CASES / "results_garbled" / "spec"))
+@pytest.mark.parametrize("case, says", [
+    ("results_garbled/spec", "not a number"),        # wake_ns = 7x3.1
+    ("results_nan/spec", "not a finite number"),     # wake_ns = nan
+    ("results_twice/spec", "printed twice"),         # wake_ns 73.7 in run.log, 12.0 in post.log
+    ("results_nolog/spec", "no log"),                # a run folder with a deck and no log
+    ("no_such_folder", "no such folder"),
+])
+def test_unreadable_runs_fail(capsys, case, says):
+    code, _, err = _table(capsys, str(CASES / case))
     assert code == 1
-    assert "not a number" in err
-
-
-def test_run_folder_without_log_fails(capsys):
-    code, _, err = _table(capsys, str(CASES / "results_nolog" / "spec"))
-    assert code == 1
-    assert "no log" in err
-
-
-def test_missing_folder_fails(capsys):
-    code, _, err = _table(capsys, str(CASES / "no_such_folder"))
-    assert code == 1
-
-
-def test_non_finite_figure_fails(capsys):
-    code, _, err = _table(capsys, str(CASES / "results_nan" / "spec"))
-    assert code == 1
-    assert "not a finite number" in err
-
-
-def test_figure_printed_twice_with_two_values_fails(capsys):
-    code, _, err = _table(capsys, str(CASES / "results_twice" / "spec"))
-    assert code == 1
-    assert "printed twice" in err
+    assert says in err
 
 
 def test_needed_rows_at_the_corners_asked_for(capsys):
