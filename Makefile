@@ -6,30 +6,33 @@ SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all results readme-table test deps pytest signoff char sizing trim-table clean
+.PHONY: all results readme-table gds test deps pytest signoff char sizing trim-table crossings clean
 
-# The main job: everything built is built; the burst, wake and trimmed benches run at typical and a
-# results table is printed (each figure from the schematic, at tt).
+# The main job: everything built is built; the burst, wake and trimmed benches run at typical and their
+# figures are printed as a table (from the tool's values.csv of each run).
 all: results
 
-results:
+results: gds
 	@mkdir -p build
 	@for bench in burst wake trimmed; do \
 	  echo "== signoff sim $(CONFIG) $$bench --corner tt"; \
-	  $(SIM) $$bench --corner tt || exit 1; \
+	  $(SIM) $$bench --corner tt > build/results-$$bench.txt || { cat build/results-$$bench.txt; exit 1; }; \
+	  $(PYTHON) -m baltrim.table build/signoff/baltrim.sim.$$bench/spec/values.csv build/signoff/baltrim.sim.$$bench/netlists || exit 1; \
 	done
-	@echo "== results at tt"
-	@$(PYTHON) -m baltrim.results --corners tt --only-run \
-	  --need function_typical,wake,wake_vref_1k,zt,bandwidth,peaking,phase_margin,noise \
-	  build/signoff/baltrim.sim.burst/spec build/signoff/baltrim.sim.wake/spec \
-	  build/signoff/baltrim.sim.trimmed/spec
 
 # The results table of README.md, from the last whole `signoff run` (build/signoff/baltrim).
 readme-table:
-	@$(PYTHON) -m baltrim.results build/signoff/baltrim/spec
+	@$(PYTHON) -m baltrim.table build/signoff/baltrim/spec/values.csv build/signoff/baltrim/netlists
+
+# The drawn core: build/gds/tia_core.gds (and doc/tia_core.png) from the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+gds:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/core.py
+	@test -s build/gds/tia_core.gds
 
 # The tests: Python packages, the project's own tests, then the sign-off check, whole.
-test: deps pytest signoff
+test: deps pytest gds signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
@@ -57,6 +60,18 @@ sizing:
 
 trim-table:
 	$(PYTHON) -m baltrim.trim_table
+
+# Each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml),
+# outside CI; the table is recorded in doc/design_review.rst with the run's date, failures too.
+CROSSINGS := signoff sim benches/crossings.toml
+crossings: gds
+	@for bench in ready core rz trimmed wake; do \
+	  echo "== $(CROSSINGS) $$bench"; \
+	  $(CROSSINGS) $$bench > build/crossings-$$bench.txt 2>&1; tail -n 2 build/crossings-$$bench.txt; \
+	done
+	@for bench in ready core rz trimmed wake; do \
+	  $(PYTHON) -m baltrim.table build/signoff/crossings.sim.$$bench/spec/values.csv | tail -n +3; \
+	done
 
 clean:
 	rm -rf build

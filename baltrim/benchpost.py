@@ -1,6 +1,6 @@
 """Figures of the benches that a deck's own .meas can't give, read from the files that the deck wrote.
 
-    python3 -m baltrim.benchpost startup|burst|wake [FOLDER]
+    python3 -m baltrim.benchpost startup|burst|wake|wake_extra|core [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the run folder). Each figure is printed as `name = number`. A figure whose
 circuit is not alive in absolute terms is not printed, and a line says why (so its row fails). A missing or
@@ -10,6 +10,8 @@ garbled file is an error: the command exits non-zero.
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import measure, prbs
 
@@ -38,26 +40,52 @@ def startup(folder, environ):
     print(f"ramp_ok = {int(abs(final / design - 1) <= 0.2)}")
 
 
+# The wake decks' timing: light on from 0, pd falls at 0.5 us, +10 % of the light at 1.6 us, dark from 2 us
+FINAL_S, STEP_S, DARK_S, END_S = 1.5e-6, 1.6e-6, 2.0e-6, 2.4e-6
+
+
+def _wake_copy(name, t, t_pd, out, vref, current, large_signal):
+    """One copy's settling time, printed only when the macro is alive and its settled signal is the offset
+    plus the light times its own transimpedance, within 10 % of the latter (review R9, R11). The
+    transimpedance is the 10 % step's (small signal) or, for large_signal, the light's own, from the
+    signal before the step and the dark offset."""
+    signal = out - vref
+    final = measure.value_at(t, signal, FINAL_S)
+    before = measure.mean_between(t, signal, STEP_S - 0.05e-6, STEP_S)
+    after = measure.mean_between(t, signal, DARK_S - 0.05e-6, DARK_S)
+    offset = measure.mean_between(t, signal, END_S - 0.05e-6, END_S)
+    step_zt = (after - before) / (0.1 * current)
+    zt = (before - offset) / current if large_signal else step_zt
+    stem = name[:-3]
+    print(f"{stem}_zt_ohm = {step_zt:.1f}")
+    print(f"{stem}_offset_mv = {offset * 1e3:.3f}")
+    if large_signal:
+        print(f"{stem}_zt_large_ohm = {zt:.1f}")
+    if not 0.5 * ZT_DESIGN_OHM <= zt <= 1.5 * ZT_DESIGN_OHM:
+        print(f"wake: {name}: transimpedance {zt:.0f} ohm is not within 50 to 150 % of 74 dBOhm; no figure")
+        return
+    expected = offset + current * zt
+    if abs(final - expected) > 0.1 * current * zt:
+        print(f"wake: {name}: final signal {final * 1e3:.2f} mV is not within 10 % of {current * zt * 1e3:.2f} mV "
+              f"(input x transimpedance) from the offset {offset * 1e3:.2f} mV; no figure")
+        return
+    settle = measure.settle_time(t, signal, final, 0.01 * abs(final), start=t_pd, stop=FINAL_S)
+    print(f"{name} = {settle * 1e9:.3f}")
+
+
 def wake(folder, environ):
-    """wake_ns, wake60_ns, wake_hiz_ns (benches/wake.sp): three copies a, b, c."""
-    t, (pd, *rest) = measure.read_wrdata(folder / "wake.txt", 7)
+    """wake_ns (benches/wake.sp): one copy, 20 uA."""
+    t, (pd, out, vref) = measure.read_wrdata(folder / "wake.txt", 3)
     t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
-    cases = {"wake_ns": (rest[0], rest[1], 20e-6), "wake60_ns": (rest[2], rest[3], 60e-6),
-             "wake_hiz_ns": (rest[4], rest[5], 20e-6)}
-    for name, (out, vref, current) in cases.items():
-        signal = out - vref
-        final = measure.value_at(t, signal, 3.0e-6)
-        zt = (measure.mean_between(t, signal, 3.55e-6, 3.6e-6) - measure.mean_between(t, signal, 3.15e-6, 3.2e-6)) / (0.1 * current)
-        print(f"{name[:-3]}_zt_ohm = {zt:.1f}")
-        if not 0.5 * ZT_DESIGN_OHM <= zt <= 1.5 * ZT_DESIGN_OHM:
-            print(f"wake: {name}: transimpedance {zt:.0f} ohm is not within 50 to 150 % of 74 dBOhm; no figure")
-            continue
-        if abs(final - current * zt) > 0.1 * current * zt:
-            print(f"wake: {name}: final signal {final * 1e3:.2f} mV is not within 10 % of "
-                  f"{current * zt * 1e3:.2f} mV (input x transimpedance); no figure")
-            continue
-        settle = measure.settle_time(t, signal, final, 0.01 * abs(final), start=t_pd, stop=3.0e-6)
-        print(f"{name} = {settle * 1e9:.3f}")
+    _wake_copy("wake_ns", t, t_pd, out, vref, 20e-6, large_signal=False)
+
+
+def wake_extra(folder, environ):
+    """wake60_ns and wake_hiz_ns (benches/wake_extra.sp): copies b (60 uA) and c (20 uA, 1 kohm vref)."""
+    t, (pd, out_b, vref_b, out_c, vref_c) = measure.read_wrdata(folder / "wake.txt", 5)
+    t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
+    _wake_copy("wake60_ns", t, t_pd, out_b, vref_b, 60e-6, large_signal=True)
+    _wake_copy("wake_hiz_ns", t, t_pd, out_c, vref_c, 20e-6, large_signal=False)
 
 
 def burst(folder, environ):
@@ -83,9 +111,25 @@ def burst(folder, environ):
     print(f"eye_pct = {eye_pct:.3f}")
 
 
+def core(folder, environ):
+    """pm_deg, t0_db and fc_mhz (benches/core.sp): Tian's loop gain from the two injections."""
+    from .trimmed import phase_margin, read_columns, tian
+
+    f1, (v1r, v1i, i1r, i1i) = read_columns(folder / "probe1.txt", 4)
+    f2, (v2r, v2i, i2r, i2i) = read_columns(folder / "probe2.txt", 4)
+    if not np.array_equal(f1, f2):
+        raise ValueError("the two probe sweeps differ in frequency")
+    pm, t0, fc = phase_margin(f1, tian(v1r + 1j * v1i, i1r + 1j * i1i, v2r + 1j * v2i, i2r + 1j * i2i))
+    print(f"t0_db = {t0:.3f}\nfc_mhz = {fc:.3f}")
+    if t0 < 20:
+        print(f"core: loop gain {t0:.1f} dB at {f1[0]:g} Hz: the amplifier is not alive; no figure")
+        return
+    print(f"pm_deg = {pm:.3f}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    jobs = {"startup": startup, "wake": wake, "burst": burst}
+    jobs = {"startup": startup, "wake": wake, "wake_extra": wake_extra, "burst": burst, "core": core}
     if not argv or argv[0] not in jobs or len(argv) > 2:
         print(__doc__, file=sys.stderr)
         return 2
@@ -95,7 +139,7 @@ def main(argv=None):
         return 2
     try:
         jobs[argv[0]](folder, os.environ)
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"benchpost {argv[0]}: error: {error}", file=sys.stderr)
         return 1
     return 0

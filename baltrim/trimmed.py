@@ -27,14 +27,12 @@ import numpy as np
 
 from . import trim
 
-ROOT = Path(__file__).resolve().parent.parent
 ZT_TARGET_OHM = 10 ** (74 / 20)
 PHOTO_DC_A = 20e-6
 TRIM_TEMP_C, TRIM_VDD_V, MID_CODE = 27.0, 1.2, 16
 
 CIRCUIT = """\
 .include "{netlist}"
-.include "{root}/spice/tia_core.sp"
 .param b4=1 b3=0 b2=0 b1=0 b0=0 pv=0 pi=0 pa=1
 vdd vdd 0 {{vdd}}
 * pd low (awake) and the code, through 1 kohm
@@ -206,7 +204,7 @@ def op_lines():
 
 def model_loop(log, rf_ohm):
     """The nodal model of the loop from the operating point: each element of sizing.Loop from the devices
-    that make it, with the bench's photodiode (0.5 pF), post-amplifier (100 fF) and tia_core's wire loads.
+    that make it, with the bench's photodiode (0.5 pF) and post-amplifier (100 fF).
     Left out: M7's gate is taken as an AC ground (it is held by Mg7 from vbn, which out moves through M7's
     gate-drain capacitance and which moves the tail through M5), and PSP's non-reciprocal transcapacitances."""
     from .sizing import Loop
@@ -218,16 +216,16 @@ def model_loop(log, rf_ohm):
     gdm = v["gds3"] + v["gds1"]
     # M2's gds current returns half through the ideal tail, M1 and the mirror (ratio gm3 / (gm3 + gdm))
     go1 = v["gds4"] + v["gds2"] * (1 + gm3 / (gm3 + gdm)) / 2
-    # n1: M6's gate to vdd, M2's drain (gate-drain overlap to vref, junction), M4's and Mh1's drains, wiring
+    # n1: M6's gate to vdd, M2's drain (gate-drain overlap to vref, junction), M4's and Mh1's drains
     c1 = (v["cgs6"] + v["cgsol6"] + v["cgb6"] + v["cgdol2"] + v["cjd2"] + v["cjd4"] + v["cgdolh1"]
-          + v["cjdh1"] + 5e-15)
-    # out: post-amplifier, cw_out and cw_fb; M6's and M7's drains (M7's gate-drain to its gate, see above);
+          + v["cjdh1"])
+    # out: post-amplifier; M6's and M7's drains (M7's gate-drain to its gate, see above);
     # the output hold
-    cl = (100e-15 + 10e-15 + 5e-15 + v["cjd6"] + v["cdb6"] + v["cjd7"] + v["cdb7"] + v["cgd7"] + v["cgdol7"]
+    cl = (100e-15 + v["cjd6"] + v["cdb6"] + v["cjd7"] + v["cdb7"] + v["cgd7"] + v["cgdol7"]
           + v["cgdolh3n"] + v["cjdh3n"] + v["cgdolh3p"] + v["cjdh3p"])
-    # in: photodiode and pad, cw_in; M1's gate to the tail (which moves by half the input) and to the
+    # in: photodiode and pad; M1's gate to the tail (which moves by half the input) and to the
     # substrate; the input hold's drains
-    cin = (0.5e-12 + 10e-15 + (v["cgs1"] + v["cgsol1"]) / 2 + v["cgb1"] + v["cgdolhn"] + v["cjdhn"]
+    cin = (0.5e-12 + (v["cgs1"] + v["cgsol1"]) / 2 + v["cgb1"] + v["cgdolhn"] + v["cjdhn"]
            + v["cgdolhp"] + v["cjdhp"])
     # vrz: held by the replica's diodes Mzr and M6r in series, and the sink Mb's gds
     gvrz = 1 / (1 / (v["gmzr"] + v["gdszr"]) + 1 / (v["gm6r"] + v["gds6r"])) + v["gdsb"]
@@ -244,9 +242,9 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     header = header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text())
     netlist = Path(env["SIGNOFF_NETLIST"])
-    netlist.read_text()
     corner_temp, corner_vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
-    body = header + CIRCUIT.format(netlist=netlist, root=ROOT, photo=PHOTO_DC_A)
+    schematic = bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist.read_text()))
+    body = header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A)
 
     # run 1: the tester's one measurement, at 27 C and 1.2 V with the mid code
     control = ("\n.control\nset num_threads=1\n" + step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE) +
@@ -299,8 +297,7 @@ alterparam pa=1
 let inz = inoise_total
 echo "inoise_total_a = $&inz"
 print all
-op
-{op_lines()}
+{"op" + chr(10) + op_lines() if schematic else ""}
 .endc
 .end
 """
@@ -322,11 +319,15 @@ op
         return 0
     print(f"zt_db = {zt_db:.4f}\nbw_mhz = {bw:.3f}\npeak_db = {peak:.4f}")
     print(f"pm_deg = {pm:.3f}\nt0_db = {t0:.3f}\nfc_mhz = {fc:.3f}\ninoise_na = {inoise * 1e9:.4f}")
-    from .sizing import figures
-    table = trim.load_table()
-    model = model_loop(log2, table[code] * zt16 / table[MID_CODE])
-    mbw, mpeak, mpm, mt0 = figures(model)
-    print(f"model_bw_mhz = {mbw:.3f}\nmodel_peak_db = {mpeak:.4f}\nmodel_pm_deg = {mpm:.3f}\nmodel_t0_db = {mt0:.3f}")
+    if schematic:
+        from .sizing import figures
+        table = trim.load_table()
+        model = model_loop(log2, table[code] * zt16 / table[MID_CODE])
+        mbw, mpeak, mpm, mt0 = figures(model)
+        print(f"model_bw_mhz = {mbw:.3f}\nmodel_peak_db = {mpeak:.4f}\nmodel_pm_deg = {mpm:.3f}\nmodel_t0_db = {mt0:.3f}")
+    else:
+        print("trimmed: the loop model's readout needs the schematic's device names (signoff sim --schematic); "
+              "not run on this netlist")
     top = noise_breakdown(log2, inoise)[:10]
     print("noise breakdown, share of the input-referred noise power: " +
           ", ".join(f"{device} {share * 100:.1f} %" for device, share in top))

@@ -5,9 +5,9 @@ Baltrim bias characterisation: K' of the core PMOS pair and the core resistor at
 * for which the square-law constant-gm equation gives the pair's own voltage difference at that current
 * density and length. Rs (w=0.5u l=53u) is measured with 0.14 V across it, about its drop in the core.
 * Corner runs switch the .lib sections and add .temp; this file carries the typical ones.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
 vdd vdd 0 {vdd}
 * pairs at 3, 4, 5, 6.5 and 8 uA (the core's branch current moves about +-30 % over the corners)

@@ -8,9 +8,9 @@ Baltrim bias: supply current awake and asleep, and the hold outputs across a sle
 *   idd_asleep_ua: mean supply current over 3.8 to 4 us, 2 us after pd rose;
 *   ibn_asleep_na: ibn then;  hold_asleep, holdb_asleep: the outputs then, in V;
 *   wake_hold_ns: from pd's 50 % fall at 4 us to hold's 50 % fall; wake_hold_pct: ibn then, % of ibn at 6 us.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
 .include ../spice/bias.sp
 

@@ -3,9 +3,9 @@
 * edges, from the photodiode (0.4 pF + 0.1 pF pad); mid code 16; out loaded by the 100 fF post-amplifier.
 * The post script (baltrim/benchpost.py) takes the delay on the first rising edge, samples out - vref at
 * the bit centres and prints eye_pct, only if the mean '1' less the mean '0' is within 15 % of 20 uA x 5 kohm.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include macro.inc
 .param vdd=1.2 vref=0.65
 

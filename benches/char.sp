@@ -2,7 +2,7 @@
 * Each device is a 10 um wide transistor at L = 0.5 um. K' is read from the slope of sqrt(Id) against
 * VGS (or VSG) between 0.55 and 0.75 V, VT from that line's intercept, lambda from the drain conductance
 * between |VDS| = 0.4 and 0.6 V at |VGS| = 0.65 V. Figures in uA/V2, V and 1/V. Run: make char.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
 .param vdd=1.2 vref=0.65
 vdn dn 0 0.5
 vgn gn 0 0.6

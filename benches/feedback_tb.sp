@@ -12,9 +12,9 @@ feedback_tb: the feedback network at its DC level: Rf at codes 0, 16 and 31 and 
 * it, so the DC level is that of the working network. f3 is the middle of the fixed part; c4..c0 lie
 * between the fixed part, segments 16, 8, 4, 2, 1, and fb. The n-well to substrate junctions of the
 * switches are not in the kit's models and are not counted here.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
 .include ../spice/feedback.sp
 vdd vdd 0 {vdd}

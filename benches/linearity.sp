@@ -2,9 +2,9 @@
 * DC sweep of the photocurrent at code 16, awake. Zt0 is the slope over the first 0.5 uA; error_pct is the
 * greatest |(out(I) - out(0)) / I - Zt0| / Zt0 over 5 to 60 uA in 0.5 uA steps, in %. No figure unless Zt0 lies within
 * 50 to 150 % of 74 dBOhm (a dead or railed amplifier has a slope near 0).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include macro.inc
 .param vdd=1.2 vref=0.65
 

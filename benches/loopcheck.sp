@@ -7,9 +7,9 @@
 *      the open-loop gain times the feedback factor is v(out)/v(fb): t_open_db.
 * At 100 kHz the input node is capacitive (0.5 pF is 3 Mohm), so the feedback network barely loads out,
 * and the two must agree; t_diff_db is the difference.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include macro.inc
 .param vdd=1.2 vref=0.65
 .param pv=1 pi=0

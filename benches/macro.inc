@@ -1,9 +1,5 @@
-* The macro's netlist for the benches: the five blocks and the two levels above. The sign-off tool
-* supplies the listed blocks from their own files and keeps the levels as they are.
+* The macro's netlist for the benches: the bias and tia_core (the listed cells, which the sign-off tool
+* supplies from their own files, tia_core with its four blocks, or from its extraction) and the level above.
 .include ../spice/bias.sp
-.include ../spice/stage1.sp
-.include ../spice/stage2.sp
-.include ../spice/replica.sp
-.include ../spice/feedback.sp
 .include ../spice/tia_core.sp
 .include ../spice/baltrim.sp

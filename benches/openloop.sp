@@ -3,9 +3,9 @@ Baltrim openloop: stage1 + stage2 + replica, open-loop gain from inn to out
 * + 0.3 pF (the feedback network's estimated load) on out, inp on vref through 50 ohm with 10 pF.
 * DC: out joined to inn through a large inductor (unity feedback at DC, the TIA's no-light point);
 * AC: inn driven through a large capacitor, so a = -v(out)/v(inn) is the open-loop gain.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
 .include ../spice/stage1.sp
 .include ../spice/stage2.sp

@@ -1,75 +1,66 @@
-Baltrim rz: nulling device resistance x gm6 from stage2 + replica at the operating point
-* Finding R1 of the design review: Mz's channel resistance times gm6 (target 1 +- 0.2) at each corner.
-* n1 is set by a DC servo (bench) so that M6 carries M7's current with out held at vref; the servo reaches
-* n1 through a large inductor, so AC sees n1 driven only by the test source.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+Baltrim rz: nulling device resistance x gm6 in tia_core at the operating point
+* Finding R1 of the design review: Mz's channel resistance times gm6 (target 1 +- 0.2) at each corner, on
+* the cell as the tool supplies it (schematic or extraction), measured through nets only.
+* out is held at vref by a bench source (the loop's DC point with no light) and fb is left open, so that no
+* current of the feedback network reaches out. A DC servo sets in (and through stage1, n1) so that M6
+* carries M7's current; it reaches in through a large inductor, and in is an AC ground through 1 F.
+*   gm6: AC drive on in moves n1; the AC current into out's source per volt on n1, at 10 kHz (Cc's path is
+*        open there).
+*   Rz:  an AC current into x (the Mz-Cc node); the voltage from x to n1 per ampere.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include macro.inc
 .param vdd=1.2 vref=0.65
-.include ../spice/stage2.sp
-.include ../spice/replica.sp
 
 vdd vdd 0 {vdd}
-* separate supply ammeters: stage2 (M6) and replica
-vs2 vdd vdd2 0
-vsr vdd vddr 0
-vref vref 0 {vref}
-* the core's vbn diode with the bias's 10 uA
-ibn vdd vbn 10u
-xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-* holds released (awake)
+ibias vdd ibn 10u
+* holds released (awake), code 16
 vhold hold 0 0
 vholdb holdb 0 {vdd}
-* out held at vref by a bench source (ammeter vout): the loop's DC point with no light
+vg4 g4 0 {vdd}
+vg0 g0 0 0
+vref vref 0 {vref}
 vout out 0 {vref}
-* DC servo: n1s = vdd/2 + (vdd/2) tanh(2e5 x current into out's source), clamped within the rails. More
-* current into vout (M6 too strong) raises n1s; an inductor passes it to n1 at DC only.
-bservo n1s0 0 v = {vdd/2} + {vdd/2}*tanh(2e5*i(vout))
-lservo n1s0 n1 1k
-* AC test: gate drive of M6 through a large capacitor (gm6 run), or current into x (Rz run)
+* DC servo: in = vref + 0.1 V tanh(1e5 x current into out's source): more current (M6 too strong) raises in,
+* and n1 follows in
+bservo ins 0 v = {vref} + 0.1*tanh(1e5*i(vout))
+lservo ins in 1k
 vac vac 0 dc 0 ac 1
-cac vac n1 1
-* (xs2.x is the Mz-Cc node inside stage2, reached by its flattened name)
-iac 0 xs2.x dc 0 ac 0
+cac vac in 1
+iac 0 xc.x2.x dc 0 ac 0
 
-xs2 vdd2 0 n1 out vbn vrz vref hold holdb stage2
-xrep vddr 0 vbn vrz holdb replica
+xc vdd 0 in vref out fb ibn hold holdb g4 g0 g0 g0 g0 tia_core
 
 .control
 set num_threads=1
 op
-let vsup = v(vdd)
-let vn1 = v(n1)
-let vvrz = v(vrz)
+let vn1 = v(xc.n1)
+let vin = v(in)
 let iout = i(vout)
-let irep = i(vsr)
-set vsup = "$&vsup"
+let icore = -i(vdd)
 set vn1 = "$&vn1"
-set vvrz = "$&vvrz"
+set vin = "$&vin"
 set iout = "$&iout"
-set irep = "$&irep"
-* gm6: AC current into vout per volt on n1, at 10 kHz (Cc's path is open there)
 ac lin 1 10k 10k
-let gm6 = mag(i(vout))/mag(v(n1))
+let gm6 = mag(i(vout))/mag(v(xc.n1))
 set gm6 = "$&gm6"
-* Rz: AC current into x with n1 held by the large capacitor to the (zeroed) test source
 alter vac ac=0
 alter iac ac=1
 ac lin 1 10k 10k
-let rz = mag(v(xs2.x)-v(n1))
+let rz = mag(v(xc.x2.x)-v(xc.n1))
 set rz = "$&rz"
-* M6's current from a short transient at the same point (idle currents never from .op)
+* the core's supply current from a short transient at the same point (idle currents never from .op)
 tran 0.1n 20n
-let i6t = 0
-meas tran i6t avg i(vs2) from=10n to=20n
-let i6u = i6t*1e6
+let ic = 0
+meas tran ic avg i(vdd) from=10n to=20n
+let icu = -ic*1e6
 let rzg = $rz*$gm6
 let gm6ms = $gm6*1e3
-let irepu = $irep*1e6
-echo "op: supply $vsup V, n1 $vn1 V, vrz $vvrz V, M6 $&i6u uA, replica $&irepu uA, servo error $iout A, gm6 $&gm6ms mS, Rz $rz ohm"
-* alive: M6's current 50 to 150 % of 550 uA, servo converged (out's current under 1 % of it),
-* vrz between vss and n1
-let alive = (i6u gt 275) and (i6u lt 825) and (abs($iout) lt 5.5e-6) and ($vvrz gt 0) and ($vvrz lt $vn1)
+echo "op: n1 $vn1 V, in $vin V, core supply $&icu uA, servo error $iout A, gm6 $&gm6ms mS, Rz $rz ohm"
+* alive: the core's supply current 50 to 150 % of its design (M6 650, stage1 110, replica 50, vbn 10 uA),
+* the servo converged (out's current under 1 % of M6's) with in within 50 mV of vref
+let alive = (icu gt 410) and (icu lt 1230) and (abs($iout) lt 5.5e-6) and (abs($vin - 0.65) lt 0.05)
 if alive
   echo "rz_gm6 = $&rzg"
 else

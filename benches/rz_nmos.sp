@@ -4,7 +4,7 @@ Baltrim rz_nmos: headroom of an NMOS nulling device, slow process at 1.08 V and 
 * well). This deck prints that VGS at 10 and 20 uA with the source at 0.49 V, n1's level at ss_cold, and
 * the VSG of the present PMOS replica diode for comparison. Run by hand from benches/:
 *   PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b rz_nmos.sp
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib cornerMOSlv.lib mos_ss
 .temp 0
 .param vdd=1.08 vn1=0.49
 

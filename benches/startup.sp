@@ -20,9 +20,9 @@ Baltrim bias start-up: from vss, from vdd, from the power-down state, and under 
 * ibn = 2 I, with K' fitted on the core's own PMOS pair (unit and K = 4, diodes, wells on sources) at
 * branch currents of 3 to 8 uA, and Rs measured on the core's own resistor, both at this corner, solved for
 * the current at which the fitted K' was taken (as baltrim/bias_design.py does from benches/bias_char.sp).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
 .include ../spice/bias.sp
 

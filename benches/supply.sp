@@ -2,11 +2,11 @@
 * The macro starts asleep, pd falls at 0.1 us, it runs awake with no light until 2.1 us (idd_awake_ua is
 * the mean over the last 200 ns of that), then pd rises and it sleeps for 2 us (idd_asleep_ua is the mean
 * over the last 200 ns). Neither is printed unless the awake current is 50 to 150 % of its design value,
-* 735 uA (stage2 550, stage1 70, replica 55, bias 40, diode 10, plus the ready detector): a dead bias
+* 860 uA (stage2 650, stage1 110, replica 50, bias 40, diode 10): a dead bias
 * would otherwise pass both maxima (review R9).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include macro.inc
 .param vdd=1.2 vref=0.65
 
@@ -38,7 +38,7 @@ meas tran iawake avg i(vdd) from=1.9u to=2.1u
 meas tran iasleep avg i(vdd) from=3.9u to=4.1u
 let awake_ua = -iawake*1e6
 let asleep_ua = -iasleep*1e6
-let design_ua = 735
+let design_ua = 860
 if (awake_ua ge 0.5*design_ua) & (awake_ua le 1.5*design_ua)
   echo "idd_awake_ua = $&awake_ua"
   echo "idd_asleep_ua = $&asleep_ua"

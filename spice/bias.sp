@@ -3,7 +3,7 @@
 *
 * Pins: vdd vss; pd (high = asleep, a 0/vdd pin); ibn: 10 uA at typical sourced into the core's NMOS diode
 * (tia_core: xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1); hold: vdd while pd is high or until the
-* core current passes about 80 % of its settled value; holdb: its complement. Both full swing.
+* ready detector sees the core current near its settled value; holdb: its complement. Both full swing.
 *
 * Core: PMOS beta multiplier. mp1 (W/L = 2, diode) and mp2 (K = 4 times mp1, source resistor rs, own n-well
 * tied to its source so that it has no body effect) carry equal currents forced by the NMOS mirror
@@ -11,8 +11,7 @@
 * i.e. gm(mp1) = 1/Rs: about 5 uA a branch at typical with Rs = 27 kOhm. The PMOS sit in moderate
 * inversion, so K'p is fitted on the pair at its own density (baltrim/bias_design.py, benches/bias_char.sp).
 * ibn is a two-finger copy of mp1: about 10 uA.
-* Current at typical: core 2 x 5 uA, ibn 10 uA, ready detector 2 x 2.5 uA, start-up sense under 1 uA;
-* 25.6 uA in all from vdd (benches/bias_tb.sp at tt, ibn included).
+* Current at typical: core 2 x 5 uA, ibn 10 uA, ready detector 2 x 5 uA, start-up sense under 1 uA.
 *
 * Zero-current state: vbp at vdd, vbnc at vss. The start-up (mst1) pulls vbp down only while vbnc is
 * low (mst2 off, x held high by the weak mst3); once the core conducts, mst2 pulls x to vss and mst1 is off.
@@ -51,18 +50,20 @@ xmpd4 vbd pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; detector mirror gate t
 xmpd5 y pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; detector output high asleep: not ready
 
 * ---- ready detector -----------------------------------------------------------------------------------
-* A half copy of each core branch from vbp: md1 (of mp1) against md2 (of mp2, with Rd = 2 x 1.12 Rs). At
-* the same vbp the two carry equal currents where gm(md1) = 1/Rd: in square law at (Rs/Rd)^2 = 0.8 of the
-* core current; below that md2 carries more (y high), above it md1's mirrored copy wins (y low). Both
-* copies follow the core's own equation, so the threshold moves with the corner. In moderate inversion the
-* static crossing lies lower (about 60 % at tt, vbp swept); y's current-mode edge is slow, so from the
-* power-down state hold falls once ibn is at 90 to 98 % (benches/startup.sp). At the settled current y
-* sits at about 0.2 V.
-xmd1 vbd vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1        ; half copy of mp1 (halves its load on vbp)
-xmd3 vbd vbd vss vss sg13_lv_nmos w=0.5u l=4u ng=1      ; diode, half of mn2
-xmd4 y vbd vss vss sg13_lv_nmos w=0.5u l=4u ng=1        ; 1:1 sink of md1's copy into y
-xmd2 y vbp sd sd sg13_lv_pmos w=4u l=1u ng=4            ; half copy of mp2 (4 x md1), well on its source
-xrd vdd sd vss rppd w=0.5u l=118u b=0                   ; Rd = 2 x 1.12 Rs for the half copy
+* A full copy of each core branch from vbp: md1 (of mp1) against md2 (of mp2, with Rd = 1.6 Rs). At the
+* settled vbp md2 carries only about 0.7 of md1's current (square law: sqrt(r) + 1.6 r = 2), so md1's
+* mirrored copy pulls y low with a margin of about 30 % of the current; y settles at 10 to 20 % of vdd over
+* 24 mismatch samples at every corner (benches/ready.sp, row ready_margin), against yb's threshold near
+* vdd/2. Both copies
+* follow the core's own equation, so the crossing moves with the corner. From power-down, hold falls 31 ns
+* after pd, with ibn at 89 % of its settled value (tt, benches/bias_tb.sp).
+* With Rd = 1.12 Rs the margin was 8 % of the current: a few mV of mismatch in 1 um^2 devices left y
+* above the threshold and the macro asleep (doc/design-notes.md).
+xmd1 vbd vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1        ; full copy of mp1, 2 um^2
+xmd3 vbd vbd vss vss sg13_lv_nmos w=1u l=4u ng=1        ; diode, a copy of mn2
+xmd4 y vbd vss vss sg13_lv_nmos w=1u l=4u ng=1          ; 1:1 sink of md1's copy into y
+xmd2 y vbp sd sd sg13_lv_pmos w=8u l=1u ng=4            ; full copy of mp2 (4 x md1), well on its source
+xrd vdd sd vss rppd w=0.5u l=84.8u b=0                  ; Rd = 1.6 Rs
 
 * ---- hold logic: hold = not(ready and awake) ---------------------------------------------------------
 xmy1n yb y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; restores y's slow current-mode edge

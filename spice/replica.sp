@@ -1,6 +1,6 @@
 * replica: bias of the nulling device Mz in stage2.sp (the textbook nulling-resistor scheme).
 * Ports: vdd vss vbn vrz holdb (holdb low = asleep or bias not yet ready).
-* M6r, one finger of M6 at M6's current density (50 uA, as each of M6's 11 fingers at 550 uA), sets
+* M6r, one finger of M6 at M6's current density (50 uA, as each of M6's 13 fingers at 650 uA), sets
 * n1r = vdd - VSG6, n1's DC level. Mzr, of Mz's type, L, finger and well connection, is diode-connected
 * from n1r and sunk from vbn, so vrz = n1r - VSG(Mzr) and Mz (source at n1) has Mzr's VSG: Mz's channel
 * conductance at VDS = 0 is about n x gm of Mzr times the finger ratio, and tracks gm6 while the sink Mb
@@ -10,7 +10,7 @@
 * Asleep: the footer Mft cuts both sinks (no current, no fight while the bias starts), Mpu pulls vrz and
 * Mpr pulls n1r to vdd (Mz open; Mzr's source, well and drain all at vdd, so no junction forward-biases).
 .subckt replica vdd vss vbn vrz holdb
-* M6r: one 12 um finger of M6 (w=132u ng=11), L = 0.13 um, source and n-well on vdd as M6's.
+* M6r: one 12 um finger of M6 (w=156u ng=13), L = 0.13 um, source and n-well on vdd as M6's.
 xm6r n1r n1r vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 * Ma: sinks the rest of M6r's 50 uA at n1r, Ia = 30 uA (3 units of the vbn diode).
 xma n1r vbn sf vss sg13_lv_nmos w=6u l=1u ng=3

@@ -1,31 +1,31 @@
 * stage2: PMOS common-source second stage of the Baltrim amplifier, with its Miller network and holds.
 * Ports: vdd vss n1 (stage1's output, M6's gate) out vbn (NMOS bias, 10 uA unit diode) vrz (gate of the
 * nulling device, from replica.sp) vref hold holdb (hold high = asleep or bias not yet ready).
-* Awake: M6 sources about 550 uA into M7; Cc in series with the triode PMOS Mz (Rz about 1/gm6) from n1
+* Awake: M6 sources about 650 uA into M7; Cc in series with the triode PMOS Mz (Rz about 1/gm6) from n1
 * to out; the Mz-Cc node is x. Asleep: n1 at vdd (M6 off), vrz at vdd (Mz open, set by the replica),
 * x and out on vref (both plates of Cc at their operating point), M7's gate at vss and cut from vbn.
 .subckt stage2 vdd vss n1 out vbn vrz vref hold holdb
-* M6: L minimum for the least gate capacitance on n1; 11 fingers of 12 um at 50 uA each (about 4.2 uA/um,
-* moderate inversion, VSG 0.51 V at tt): gm6 8.1 mS at tt (7.2 mS at ss_hot). replica.sp holds one finger
+* M6: L minimum for the least gate capacitance on n1; 13 fingers of 12 um at 50 uA each (about 4.2 uA/um,
+* moderate inversion): gm6 9.5 mS at tt (benches/rz.sp). 13 rather than 11 fingers buy 0.8 degree of the
+* core's phase margin at ff_hot, which the extraction needs (doc/design-notes.md). replica.sp holds one finger
 * of the same width (M6r) at the same current density.
-xm6 out n1 vdd vdd sg13_lv_pmos w=132u l=0.13u ng=11
-* M7: the sink, 55 units of the vbn diode (w = 55 x 2u, l = 1u, ng = 55) for 550 uA; the long L keeps the
-* ratio close over corners and the output resistance high (595 uA at tt: its VDS, 0.65 V, is above the
-* diode's 0.42 V).
-xm7 out g7 vss vss sg13_lv_nmos w=110u l=1u ng=55
+xm6 out n1 vdd vdd sg13_lv_pmos w=156u l=0.13u ng=13
+* M7: the sink, 65 units of the vbn diode (w = 65 x 2u, l = 1u, ng = 65) for 650 uA; the long L keeps the
+* ratio close over corners and the output resistance high.
+xm7 out g7 vss vss sg13_lv_nmos w=130u l=1u ng=65
 * M7's gate: passed from vbn by Mg7 while awake (vbn <= 0.5 V, so an NMOS pass suffices); held at vss by
 * Mg7p while hold is high, so that M7 pulls nothing out of the vref pin while the bias starts.
 xmg7 g7 holdb vbn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmg7p g7 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Mz: the nulling device in triode (no DC current through Cc, so VDS = 0), between n1 and x. Its VSG is
 * copied from the replica's Mzr (same L, same 2 um finger, same well connection), so its channel
-* conductance at VDS = 0 (about n x gm of Mzr, times 44 fingers) tracks gm6. 44 fingers centre
-* Rz x gm6 on 1 over tt and the fast corners (benches/rz.sp). Its n-well is tied to n1, its own source
+* conductance at VDS = 0 (about n x gm of Mzr, times 52 fingers) tracks gm6. 52 fingers (4 for each of
+* M6's) centre Rz x gm6 near 1 over tt and the fast corners (benches/rz.sp: 1.18 at tt). Its n-well is tied to n1, its own source
 * awake (no body effect). Not to x: asleep x is on vref while n1 is at vdd, and a well on x would
 * forward-bias n1's p+ junction (16 uA at ff_hot).
-xmz n1 vrz x n1 sg13_lv_pmos w=88u l=0.13u ng=44
+xmz n1 vrz x n1 sg13_lv_pmos w=104u l=0.13u ng=52
 * Cc: Miller capacitor, 10 x 10 um cap_cmim: 0.150 pF at cap_typ (0.165 pF at cap_wcs), top plate on x.
-* M6's gate-drain overlap (about 53 fF) adds to it. Sized with the 90 uA tail for the loop's crossover:
+* M6's gate-drain overlap adds to it. Sized with the 90 uA tail for the loop's crossover:
 * the loop's phase margin stays within 0.5 degree from 10 x 10 to 12 x 12 um (the feedback network's lag
 * falls as the crossover rises, as fast as the amplifier's own lag grows), while the bandwidth at ss_cold,
 * the least (the nulling device is too resistive there, replica.sp), rises by about 6 MHz. Cc stays

@@ -17,11 +17,4 @@ x1 vdd vss vref in n1 ibn hold holdb stage1
 x2 vdd vss n1 out ibn vrz vref hold holdb stage2
 x3 vdd vss ibn vrz holdb replica
 x4 in fb vdd vss g4 g3 g2 g1 g0 feedback
-* Estimated wire loads of the schematic (not kit devices: they stand for routing, about 0.1 fF/um on
-* Metal2-3, and leave with the extraction once the core is drawn).
-cw_in in vss 10f      $ photodiode pad to the input pair and Rf, about 100 um
-cw_n1 n1 vss 5f       $ first-stage output to M6's gate, about 50 um
-cw_out out vss 10f    $ M6/M7 drains to Rf, Cf and the post-amplifier, about 100 um
-cw_fb fb vss 5f       $ fb pin to the trim chain's last segment, about 50 um
-cw_vbn ibn vss 10f    $ vbn (= ibn) across the core to M5, M7 and the replica's sinks
 .ends tia_core

@@ -14,26 +14,66 @@ def _write(path, t, *columns):
             handle.write(" ".join(f"{time:.12e} {column[k]:.12e}" for column in columns) + "\n")
 
 
-def _wake_files(folder, tau=(30e-9, 40e-9, 50e-9), zt=5000.0, final_scale=1.0, delay=0.0):
-    t = np.linspace(0, 3.6e-6, 36001)
-    pd = np.where(t < 1e-6, 1.2, 0.0)
+def _wake_signal(t, current, zt, tau, offset=0.0, final_scale=1.0, delay=0.0):
+    """A macro that wakes with a first-order settling, then sees +10 % of its light at 1.6 us and the
+    dark from 2 us."""
+    on = t >= 0.5e-6 + delay
+    def rise(start, time_constant):
+        return 1 - np.exp(-np.maximum(t - start, 0.0) / time_constant)
+
+    signal = current * zt * final_scale * rise(0.5e-6 + delay, tau)
+    signal += 0.1 * current * zt * rise(1.6e-6, 5e-9)
+    signal -= 1.1 * current * zt * final_scale * rise(2.0e-6, 5e-9)
+    return 0.65 + offset + np.where(on, signal, 0.0)
+
+
+def _wake_files(folder, tau=30e-9, zt=5000.0, **kwargs):
+    t = np.linspace(0, 2.4e-6, 24001)
+    pd = np.where(t < 0.5e-6, 1.2, 0.0)
+    _write(folder / "wake.txt", t, pd, _wake_signal(t, 20e-6, zt, tau, **kwargs), np.full(len(t), 0.65))
+
+
+def _wake_extra_files(folder, taus=(40e-9, 50e-9), zt=5000.0, **kwargs):
+    t = np.linspace(0, 2.4e-6, 24001)
+    pd = np.where(t < 0.5e-6, 1.2, 0.0)
     cols = [pd]
-    for k, current in enumerate((20e-6, 60e-6, 20e-6)):
-        step = np.where(t >= 3.2e-6, 0.1 * current * zt * (1 - np.exp(-(t - 3.2e-6) / 5e-9)), 0.0)
-        on = t >= 1e-6 + delay
-        signal = np.where(on, current * zt * final_scale * (1 - np.exp(-(t - 1e-6 - delay) / tau[k])), 0.0) + step
-        cols += [0.65 + signal, np.full(len(t), 0.65)]
+    for current, tau in zip((60e-6, 20e-6), taus):
+        cols += [_wake_signal(t, current, zt, tau, **kwargs), np.full(len(t), 0.65)]
     _write(folder / "wake.txt", t, *cols)
+
+
+def _values(out):
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
 
 
 def test_wake_known_answer(tmp_path, capsys):
     _wake_files(tmp_path)
     benchpost.wake(tmp_path, {})
-    out = capsys.readouterr().out
-    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    for name, tau in (("wake_ns", 30e-9), ("wake60_ns", 40e-9), ("wake_hiz_ns", 50e-9)):
-        assert float(values[name]) == pytest.approx(tau * math.log(100) * 1e9, rel=0.01), name
+    values = _values(capsys.readouterr().out)
+    assert float(values["wake_ns"]) == pytest.approx(30e-9 * math.log(100) * 1e9, rel=0.01)
     assert float(values["wake_zt_ohm"]) == pytest.approx(5000, rel=0.01)
+
+
+def test_wake_extra_known_answer(tmp_path, capsys):
+    _wake_extra_files(tmp_path)
+    benchpost.wake_extra(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    for name, tau in (("wake60_ns", 40e-9), ("wake_hiz_ns", 50e-9)):
+        assert float(values[name]) == pytest.approx(tau * math.log(100) * 1e9, rel=0.01), name
+    assert float(values["wake60_zt_large_ohm"]) == pytest.approx(5000, rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [0.008, -0.008])
+def test_wake_with_an_output_offset_is_judged_from_it(tmp_path, capsys, offset):
+    # 8 mV of offset on a 100 mV signal: the settled signal is 8 % off Zt x I, but offset + Zt x I exactly
+    _wake_files(tmp_path, offset=offset)
+    benchpost.wake(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    assert float(values["wake_offset_mv"]) == pytest.approx(offset * 1e3, abs=0.05)
+    # the band is 1 % of the final signal, offset included
+    signal = 20e-6 * 5000
+    expected = 30e-9 * math.log(signal / (0.01 * (signal + offset)))
+    assert float(values["wake_ns"]) == pytest.approx(expected * 1e9, rel=0.01)
 
 
 def test_wake_of_a_dead_macro_prints_no_figure(tmp_path, capsys):
@@ -43,14 +83,30 @@ def test_wake_of_a_dead_macro_prints_no_figure(tmp_path, capsys):
     assert "wake_ns =" not in out and "no figure" in out
 
 
-def test_wake_whose_final_signal_is_off_prints_no_figure(tmp_path, capsys):
-    # the step at the end says 5 kohm, but the settled signal is only 80 % of 20 uA x 5 kohm
-    _wake_files(tmp_path, final_scale=0.8)
+def test_wake_of_a_stuck_macro_with_an_offset_prints_no_figure(tmp_path, capsys):
+    # asleep for ever: the output sits at vref + 50 mV, light or none
+    t = np.linspace(0, 2.4e-6, 24001)
+    pd = np.where(t < 0.5e-6, 1.2, 0.0)
+    _write(tmp_path / "wake.txt", t, pd, np.full(len(t), 0.70), np.full(len(t), 0.65))
+    benchpost.wake(tmp_path, {})
+    out = capsys.readouterr().out
+    assert "wake_ns =" not in out and "no figure" in out
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.2])
+def test_wake_whose_final_signal_is_off_prints_no_figure(tmp_path, capsys, scale):
+    # the step at the end says 5 kohm, but the settled signal is 80 % (120 %) of 20 uA x 5 kohm
+    _wake_files(tmp_path, final_scale=scale)
     benchpost.wake(tmp_path, {})
     assert "wake_ns =" not in capsys.readouterr().out
 
 
 def test_wake_missing_file_fails(tmp_path):
+    assert benchpost.main(["wake", str(tmp_path)]) == 1
+
+
+def test_wake_garbled_file_fails(tmp_path):
+    (tmp_path / "wake.txt").write_text("0 1.2 0 0.65\nnot numbers\n")
     assert benchpost.main(["wake", str(tmp_path)]) == 1
 
 

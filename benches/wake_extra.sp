@@ -1,0 +1,61 @@
+* wake_extra: the wake bench's other two cases, each a copy of the macro with its own photodiode and vref
+* source (row wake_vref_1k; wake60_ns is printed, review R7):
+*   b: 60 uA, vref through 50 ohm with 10 pF -> wake60_ns
+*   c: 20 uA, vref through 1 kohm with 100 pF (a slower reference that a user may have) -> wake_hiz_ns
+* Timing as benches/wake.sp: light from t = 0, pd falls at 0.5 us, +10 % at 1.6 us, dark from 2 us.
+* Asleep the input is held on vref, so the vref pin sources the light; vref60_peak_ua and vref_hiz_sag_mv
+* give the pin's peak current at 60 uA and the sag of the 1 kohm reference for the pin list.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include macro.inc
+.param vdd=1.2 vref=0.65
+
+vdd vdd 0 {vdd}
+vpd pdd 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
+rpd pdd pd 1k
+vg4 g4d 0 {vdd}
+rg4 g4d g4 1k
+vg0 g0d 0 0
+rg3 g0d g3 1k
+rg2 g0d g2 1k
+rg1 g0d g1 1k
+rg0 g0d g0 1k
+
+* copy b
+vrb vrs_b 0 {vref}
+rrb vrs_b vref_b 50
+crb vref_b 0 10p
+ipb in_b 0 pwl(0 0 2n 60u 1.6u 60u 1.602u 66u 2u 66u 2.002u 0)
+cpdb in_b 0 0.4p
+cpab in_b 0 0.1p
+xb vdd 0 in_b vref_b out_b pd g4 g3 g2 g1 g0 baltrim
+clb out_b 0 100f
+
+* copy c
+vrc vrs_c 0 {vref}
+rrc vrs_c vref_c 1k
+crc vref_c 0 100p
+ipc in_c 0 pwl(0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0)
+cpdc in_c 0 0.4p
+cpac in_c 0 0.1p
+xc vdd 0 in_c vref_c out_c pd g4 g3 g2 g1 g0 baltrim
+clc out_c 0 100f
+
+.control
+set num_threads=1
+save v(pd) v(out_b) v(vref_b) v(out_c) v(vref_c) v(vrs_c) i(vrb)
+tran 0.2n 2.4u 0 0.5n
+* The vref pin (printed for the pin list, no row): the greatest current that copy b's 60 uA draws out of
+* its vref source from pd falling to the light's step, and the lowest that copy c's 1 kohm, 100 pF reference
+* falls below its source over that time (20 mV of it is the light through 1 kohm, held on vref asleep).
+meas tran vrefb_min min i(vrb) from=0.5u to=1.6u
+meas tran vrefc_min min v(vref_c) from=0.5u to=1.6u
+meas tran vrefc_set avg v(vrs_c) from=0.5u to=1.6u
+let vref60_peak_ua = -1e6*vrefb_min
+let vref_hiz_sag_mv = 1e3*(vrefc_set - vrefc_min)
+echo "vref60_peak_ua = $&vref60_peak_ua"
+echo "vref_hiz_sag_mv = $&vref_hiz_sag_mv"
+wrdata wake.txt v(pd) v(out_b) v(vref_b) v(out_c) v(vref_c)
+.endc
+.end

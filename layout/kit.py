@@ -1,0 +1,193 @@
+"""Drawing primitives on the kit's PCells (SG13_dev), in um, for KLayout's Python (klayout -zz -r)."""
+
+import re
+
+import klayout.db as db
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+# The kit's rules that the primitives below rely on (tech/drc/rule_decks/sg13g2_tech_default.json)
+CONT = 0.16             # Cnt.a
+CONT_POLY_ENC = 0.07    # Cnt.c
+M1_SPACE = 0.18         # M1.b
+VIA = 0.19              # V1.a, Vn.a
+VIA_SPACE = 0.22        # V1.b, Vn.b
+VIA_ENC = 0.05          # V1.c1, Vn.c1: on two opposite sides (0.01 on the others; 0.05 all round here)
+MN_WIDTH = 0.20         # Mn.a (Metal2 to Metal5)
+MN_SPACE = 0.21         # Mn.b
+MN_AREA = 0.144         # Mn.d
+PAD = 0.40              # middle metal of a via stack on a small box
+
+
+class Drawing:
+    """A layout in the kit's technology, with layer handles and the SG13_dev PCells."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
+        self.pin_index = {m: self.layout.layer(LAYERS[m][0], 2) for m in METALS}
+        self.text_index = {m: self.layout.layer(LAYERS[m][0], 25) for m in METALS}
+
+    def cell(self, name):
+        return self.layout.create_cell(name)
+
+    def pcell(self, name, **params):
+        """A variant of an SG13_dev PCell; parameters as the kit's strings ('2u')."""
+        variant = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        if variant is None:
+            raise ValueError(f"SG13_dev has no PCell {name}")
+        return variant
+
+    def place(self, parent, child, x, y, mirror=False, rotation=0):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        return parent.insert(db.DCellInstArray(child.cell_index(), trans))
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, cell, metal, text, x, y):
+        """A port: text on the metal's text layer at a point on that metal, in the top cell."""
+        cell.shapes(self.text_index[metal]).insert(db.DText(text, db.DTrans(x, y)))
+
+    def pin(self, cell, metal, text, x1, y1, x2, y2):
+        """A labelled port with a pin shape over the metal."""
+        self.box(cell, metal, x1, y1, x2, y2)
+        cell.shapes(self.pin_index[metal]).insert(db.DBox(x1, y1, x2, y2))
+        self.label(cell, metal, text, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def vias(self, cell, bottom, top, x1, y1, x2, y2):
+        """Vias from metal `bottom` up to metal `top`, as many as fit in the box, with each metal drawn
+        over the whole box; the box must be at least 0.29 um on each side. A middle metal of a stack on a
+        box under 0.144 um2 (Mn.d) gets a 0.40 um pad. Raises where no via fits."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for k, metal in enumerate(levels):
+            self.box(cell, metal, x1, y1, x2, y2)
+            if 0 < k < len(levels) - 1 and (x2 - x1) * (y2 - y1) < MN_AREA:
+                cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+                self.box(cell, metal, cx - PAD / 2, cy - PAD / 2, cx + PAD / 2, cy + PAD / 2)
+        for metal in levels[:-1]:
+            via = VIAS[metal]
+            size, space, enc = (0.42, 0.42, 0.42) if via == "TopVia1" else (VIA, VIA_SPACE, VIA_ENC)
+            columns, rows = _fit(x1 + enc, x2 - enc, size, space), _fit(y1 + enc, y2 - enc, size, space)
+            if not columns or not rows:
+                raise ValueError(f"no {via} fits in the box ({x1}, {y1}, {x2}, {y2})")
+            for vx in columns:
+                for vy in rows:
+                    self.box(cell, via, vx, vy, vx + size, vy + size)
+
+    def mos(self, cell, kind, w, l, ng, x, y, gate="top"):
+        """A sg13_lv MOS PCell at (x, y) (its Activ's lower left), fingers side by side, with every gate
+        contacted through a poly strap and a Metal1 bar beyond the Activ edge (gate = "top", "bottom" or
+        "both"). Returns a Mos with the Metal1 strips' x spans (source, drain, source, ... from the left)
+        and the gate bars' y spans."""
+        variant = self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+        self.place(cell, variant, x, y)
+        finger = w / ng
+        strips = _strips(self.layout, variant, self.index["Metal1"])
+        gates = _strips(self.layout, variant, self.index["GatPoly"])
+        bars = []
+        for side in ("top", "bottom") if gate == "both" else (gate,):
+            # contact 0.20 um beyond the Activ edge: its Metal1 bar then clears the strips by M1.b
+            edge = finger if side == "top" else 0.0
+            sign = 1 if side == "top" else -1
+            c1, c2 = sorted((edge + sign * 0.20, edge + sign * 0.36))
+            p1, p2 = c1 - CONT_POLY_ENC, c2 + CONT_POLY_ENC
+            centres = [(g1 + g2) / 2 for g1, g2 in gates]
+            half = CONT / 2 + CONT_POLY_ENC
+            self.box(cell, "GatPoly", x + min(gates[0][0], centres[0] - half), y + p1,
+                     x + max(gates[-1][1], centres[-1] + half), y + p2)
+            for cx in centres:
+                self.box(cell, "Cont", x + cx - CONT / 2, y + c1, x + cx + CONT / 2, y + c2)
+            self.box(cell, "Metal1", x + centres[0] - CONT / 2 - 0.05, y + c1,
+                     x + centres[-1] + CONT / 2 + 0.05, y + c2)
+            bars.append((y + c1, y + c2))
+        return Mos(x, y, finger, [(x + a, x + b) for a, b in strips], [(x + a, x + b) for a, b in gates], bars)
+
+
+class Mos:
+    def __init__(self, x, y, finger, strips, gates, bars):
+        self.x, self.y, self.finger = x, y, finger
+        self.strips = strips          # Metal1 source/drain strips, left to right
+        self.gates = gates            # poly fingers
+        self.bars = bars              # gate Metal1 bars (y spans)
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+
+def _strips(layout, cell, layer):
+    """x spans of a PCell's shapes on one layer, left to right (merged, one per column)."""
+    region = db.Region(cell.begin_shapes_rec(layer)).merged()
+    spans = sorted({(b.left * layout.dbu, b.right * layout.dbu) for b in (p.bbox() for p in region.each())})
+    return [(round(a, 3), round(b, 3)) for a, b in spans]
+
+
+def _fit(lo, hi, size, space, centre=True):
+    """Left edges of as many squares of `size` at pitch size + space as fit between lo and hi, centred."""
+    n = int((hi - lo + space + 1e-6) // (size + space))
+    if n < 1:
+        return []
+    used = n * size + (n - 1) * space
+    start = lo + (hi - lo - used) / 2 if centre else lo
+    return [round(start + k * (size + space), 3) for k in range(n)]
+
+
+class Instance:
+    """One x line of a subcircuit: its name (lower case), nodes, model and parameters."""
+
+    def __init__(self, words):
+        self.name = words[0].lower()
+        plain = [word for word in words[1:] if "=" not in word]
+        self.nodes, self.model = plain[:-1], plain[-1]
+        self.params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+
+    def um(self, key):
+        """A size parameter in um."""
+        match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", self.params[key])
+        if not match:
+            raise ValueError(f"{self.name}: {key}={self.params[key]} is not a size")
+        scale = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}[match.group(2)[:1]]
+        return float(match.group(1)) * scale
+
+    @property
+    def ng(self):
+        return int(self.params.get("ng", "1"))
+
+
+def read_subcircuit(path, name):
+    """Ports and x instances of one subcircuit of a SPICE file (continuation lines joined; comments after
+    $ or ; dropped)."""
+    lines = []
+    for raw in open(path):
+        line = re.split(r"[$;]", raw)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    ports, instances, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif head == ".ends" and inside:
+            break
+        elif inside and head.startswith("x"):
+            instances.append(Instance(words))
+    if ports is None:
+        raise ValueError(f"{path} holds no subcircuit {name}")
+    return ports, instances

@@ -1,0 +1,490 @@
+"""Cells stage2 (second stage, Miller network, holds) and replica (bias of the nulling device)."""
+# Routing: Metal1 device straps and gate lines, Metal2 horizontal, Metal3 vertical, Metal4 to TopMetal1 at Cc.
+
+import math
+import sys
+from pathlib import Path
+
+# klayout -r puts no script folder on sys.path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import METALS, VIAS, Drawing, read_subcircuit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LINE = 0.29          # a line at a via: 0.19 cut, 0.05 enclosure
+CUT = 0.19
+PAD = 0.40           # middle metal of a stacked via (Mn.d area)
+BAR = (0.20, 0.36)   # kit.mos: gate bar beyond the Activ edge
+WELL_GAP = 1.8       # NW.b1
+CELL_GAP = 3.5       # between the two cells' wells: NBL.c 3.2 between their ntaps
+X_VSS = (0.0, 0.3)   # stage2's vss strap
+X_G7 = 0.8           # stage2's g7 trunk
+X_M7 = 1.6           # M7 rows' left edge
+
+# Holds: strip nets (source, drain) and gate net, left to right
+HOLDS_N = [("mg7p", ("vss", "g7"), "hold"), ("mh2n", ("vref", "x"), "hold"),
+           ("mh3n", ("vref", "out"), "hold"), ("mg7", ("vbn", "g7"), "holdb")]
+HOLDS_P = [("mh3p", ("vref", "out"), "holdb"), ("mh2p", ("vref", "x"), "holdb"),
+           ("mh1", ("vdd", "n1"), "holdb")]
+# Metal2 buses under the holds, bottom up: out (on into M6's drains) beside x only
+CHANNEL = ("vref", "g7", "vbn", "x", "out")
+BUS_PITCH = 0.8
+
+
+# Sizes
+class Device:
+    def __init__(self, w, l, ng):
+        self.w, self.l, self.ng = w, l, ng
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+
+def subcircuit(name):
+    """Device sizes of one subcircuit in spice/NAME.sp, in um, by instance name without its x."""
+    _, instances = read_subcircuit(ROOT / "spice" / f"{name}.sp", name)
+    return {x.name[1:]: Device(x.um("w"), x.um("l"), x.ng) for x in instances if "w" in x.params}
+
+
+def active_width(l, ng):
+    return ng * (l + 0.38) + 0.30
+
+
+def split(total, parts):
+    base, extra = divmod(total, parts)
+    return [base + 1] * extra + [base] * (parts - extra)
+
+
+def _size(value):
+    return f"{round(value / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+# Drawing in the region's coordinates
+class Canvas:
+    """One cell, drawn in stage2's coordinates; the replica's shapes are shifted by its offset."""
+
+    def __init__(self, d, cell, dx=0.0):
+        self.d, self.cell, self.dx = d, cell, dx
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.d.box(self.cell, layer, x1 - self.dx, y1, x2 - self.dx, y2)
+
+    def hline(self, layer, x1, x2, y, width=LINE):
+        h = width / 2
+        self.box(layer, min(x1, x2) - h, y - h, max(x1, x2) + h, y + h)
+
+    def vline(self, layer, x, y1, y2, width=LINE):
+        h = width / 2
+        self.box(layer, x - h, min(y1, y2) - h, x + h, max(y1, y2) + h)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, bottom, top, x, y):
+        """Cuts from metal `bottom` up to `top` at one point; the metals between get area pads."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for i, metal in enumerate(levels):
+            self.square(metal, x, y, LINE if i in (0, len(levels) - 1) else PAD)
+        for metal in levels[:-1]:
+            self.square(VIAS[metal], x, y, CUT)
+
+    def via(self, metal, x, y):
+        self.stack(metal, METALS[METALS.index(metal) + 1], x, y)
+
+    def mos(self, kind, w, l, ng, x, y):
+        m = self.d.mos(self.cell, kind, round(w, 3), l, ng, x - self.dx, y)
+        m.x += self.dx
+        m.strips = [(a + self.dx, b + self.dx) for a, b in m.strips]
+        m.gates = [(a + self.dx, b + self.dx) for a, b in m.gates]
+        return m
+
+    def tap(self, kind, x, y, w, l):
+        """A ptap1 or ntap1 with its Activ's lower left at (x, y); returns its Metal1 box."""
+        variant = self.d.pcell(kind, w=_size(w), l=_size(l))
+        self.d.place(self.cell, variant, x - self.dx, y)
+        m1 = variant.dbbox_per_layer(self.d.index["Metal1"])
+        return (x + m1.left, y + m1.bottom, x + m1.right, y + m1.top)
+
+    def pin(self, metal, name, x1, y1, x2, y2):
+        self.d.pin(self.cell, metal, name, x1 - self.dx, y1, x2 - self.dx, y2)
+        return (metal, round(x1 - self.dx, 3), round(y1, 3), round(x2 - self.dx, 3), round(y2, 3))
+
+
+def centre(span):
+    return (span[0] + span[1]) / 2
+
+
+def bar_span(m):
+    """x span of a Mos's gate bar (kit.mos: 0.13 um either side of the outer gate centres)."""
+    return centre(m.gates[0]) - 0.13, centre(m.gates[-1]) + 0.13
+
+
+class Plan:
+    """Coordinates that the replica shares with stage2 (stage2's origin, um)."""
+
+
+# stage2
+def _stage2(c, s, d):
+    m6, mz, m7, cc = s["m6"], s["mz"], s["m7"], s["cc"]
+    p = Plan()
+    ports = {}
+
+    # x: hold row, then M6 and Mz right-aligned at xr
+    hold_x, x = {}, 1.4
+    for name, _, _ in HOLDS_N:
+        hold_x[name] = x
+        x += active_width(s[name].l, s[name].ng) + 0.7
+    x += 0.5
+    well_left = x - 0.31
+    for name, _, _ in HOLDS_P:
+        hold_x[name] = x
+        x += active_width(s[name].l, s[name].ng) + 0.7
+    ref = max(x - 0.7 + 2.5, cc.w + 2.9)
+    rows_z = max(1, round(mz.ng / m6.ng))
+    counts_z = split(mz.ng, rows_z)
+    w6 = active_width(m6.l, m6.ng)
+    xr = ref + max(w6, active_width(mz.l, max(counts_z)))
+    x6 = xr - w6
+    x_out, x_x, x_n1 = ref - 2.0, ref - 0.8, xr + 1.0
+    vrz_strap = (xr + 0.3, xr + 0.56)
+
+    # y: M7 rows, the vdd well (M6, holds), the n1 well (Mz)
+    f7, f6, fz = m7.finger, m6.finger, mz.finger
+    per_row = int((xr - X_M7 - 0.3) // (m7.l + 0.38))
+    counts7 = split(m7.ng, math.ceil(m7.ng / per_row))
+    tap7 = [0.6 + (f7 + 1.45) * k for k in range(len(counts7))]
+    a7 = [y + 0.85 for y in tap7]  # pSD.j: 0.3 from the tap's pSD to the gate
+    yw = a7[-1] + f7 + BAR[1] + 0.4
+    y6 = yw + 1.8
+    bus = {net: y6 + 0.4 + BUS_PITCH * k for k, net in enumerate(CHANNEL)}
+    f_hold = max(s[name].finger for name, _, _ in HOLDS_N + HOLDS_P)
+    yt = bus[CHANNEL[-1]] + 0.6 + f_hold
+    assert y6 + f6 + BAR[0] >= yt + 1.1, "M6's gate bar runs over the holds' gate lines"
+    well_top = max(y6 + f6, yt) + 0.5
+    yz = well_top + WELL_GAP
+    az = [yz + 0.45 + (fz + 0.9) * k for k in range(rows_z)]
+    ntap_z = az[-1] + fz + 0.6
+    z_top = ntap_z + 1.0 + 0.24
+    top = max(z_top + 0.5, yz + cc.l + 0.9)
+
+    # M7 rows: sources to a ptap below each, drains on a Metal2 track to the out trunk
+    for k, n in enumerate(counts7):
+        m = c.mos("nmos", f7 * n, m7.l, n, X_M7, a7[k])
+        tap = c.tap("ptap1", X_M7, tap7[k], active_width(m7.l, n), 0.5)
+        c.box("Metal1", X_VSS[0], tap[1], tap[0] + 0.1, tap[3])
+        for x1, x2 in m.sources:
+            c.box("Metal1", x1, tap[1], x2, a7[k])
+        yd = a7[k] + f7 / 2
+        for span in m.drains:
+            c.via("Metal1", centre(span), yd)
+        c.hline("Metal2", min(centre(m.drains[0]), x_out), max(centre(m.drains[-1]), x_out), yd)
+        c.via("Metal2", x_out, yd)
+        b1, b2 = m.bars[0]
+        c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
+        c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
+    c.vline("Metal3", X_G7, a7[0] + f7 + BAR[0] + LINE / 2, bus["g7"])
+    c.box("Metal1", X_VSS[0], tap7[0], X_VSS[1], yt - 1.3)
+
+    # vdd well: ntap row along its bottom, M6 above it
+    c.box("NWell", well_left, yw, xr + 0.31, well_top)
+    ntap = c.tap("ntap1", well_left + 0.24, yw + 0.24, xr - 0.5 - (well_left + 0.24), 1.0)
+    c.box("Metal1", ntap[0], ntap[1], xr - 0.07, ntap[3])
+    m = c.mos("pmos", m6.w, m6.l, m6.ng, x6, y6)
+    for x1, x2 in m.sources:
+        c.box("Metal1", x1, ntap[1], x2, y6)
+    tracks = max(1, round(f6 / 6))
+    for yd in [bus["out"]] + [y6 + f6 * (k + 0.5) / tracks for k in range(1, tracks)]:
+        for span in m.drains:
+            c.via("Metal1", centre(span), yd)
+        c.hline("Metal2", x_out, centre(m.drains[-1]), yd)
+        c.via("Metal2", x_out, yd)
+    g6 = m.bars[0]
+    g6_left, g6_right = bar_span(m)
+    c.box("Metal1", g6_right, g6[0], x_n1 + LINE / 2, g6[1])
+    c.stack("Metal1", "Metal3", x_n1, g6[0] + LINE / 2)
+
+    # holds, top-aligned at yt; strips down to their channel bus
+    taps = {net: [] for net in CHANNEL}
+    gates = {"hold": [], "holdb": []}
+    hold_tap = c.tap("ptap1", 0.5, yt - 2.0, 0.5, 2.0)
+    c.box("Metal1", X_VSS[0], yt - 1.6, hold_tap[0] + 0.05, yt - 1.3)
+    for name, nets, gate in HOLDS_N + HOLDS_P:
+        dev = s[name]
+        kind = "pmos" if (name, nets, gate) in HOLDS_P else "nmos"
+        a = yt - dev.finger
+        m = c.mos(kind, dev.w, dev.l, dev.ng, hold_x[name], a)
+        gates[gate].append(m)
+        for i, span in enumerate(m.strips):
+            net, cx = nets[i % 2], centre(span)
+            if net in bus:
+                c.box("Metal1", span[0], bus[net] - LINE / 2, span[1], a)
+                c.via("Metal1", cx, bus[net])
+                taps[net].append(cx)
+            elif net == "vdd":
+                c.box("Metal1", span[0], ntap[1], span[1], a)
+            elif net == "vss":
+                c.box("Metal1", hold_tap[2] - 0.05, a + dev.finger / 2 - 0.15, span[1], a + dev.finger / 2 + 0.15)
+            elif net == "n1":
+                # up to M6's gate bar, drawn out to here
+                c.via("Metal1", cx, a + dev.finger / 2)
+                c.vline("Metal2", cx, a + dev.finger / 2, g6[0] + LINE / 2)
+                c.via("Metal1", cx, g6[0] + LINE / 2)
+                c.box("Metal1", cx - LINE / 2, g6[0], g6_left, g6[1])
+    for gate, devices in gates.items():
+        b1, b2 = devices[0].bars[0]
+        c.box("Metal1", bar_span(devices[0])[0], b1, bar_span(devices[-1])[1], b2)
+    yg = yt + BAR[0] + LINE / 2
+    c.via("Metal1", centre(gates["hold"][0].gates[0]), yg)
+    c.hline("Metal2", LINE / 2, centre(gates["hold"][0].gates[0]), yg)
+    ports["hold"] = c.pin("Metal2", "hold", 0.0, yg - LINE / 2, 0.6, yg + LINE / 2)
+    xb = centre(gates["holdb"][0].gates[0])
+    c.via("Metal1", xb, yg)
+    c.vline("Metal2", xb, yg, yt + 0.9)
+    c.hline("Metal2", LINE / 2, xb, yt + 0.9)
+    ports["holdb"] = c.pin("Metal2", "holdb", 0.0, yt + 0.9 - LINE / 2, 0.6, yt + 0.9 + LINE / 2)
+
+    # channel buses: to their trunks or to the left edge
+    ends = {"x": x_x, "out": x_out, "g7": X_G7, "vbn": LINE / 2, "vref": LINE / 2}
+    for net, y in bus.items():
+        xs = taps[net] + [ends[net]]
+        c.hline("Metal2", min(xs), max(xs), y)
+        if net in ("x", "out", "g7"):
+            c.via("Metal2", ends[net], y)
+        else:
+            ports[net] = c.pin("Metal2", net, 0.0, y - LINE / 2, 0.6, y + LINE / 2)
+
+    # n1 well: Mz rows, x on the lower track, n1 on the upper, gates to the vrz strap
+    x_z = xr - active_width(mz.l, max(counts_z))
+    # one rectangle: an L-shaped well leaves a notch in the nBuLay that the deck derives from it (NBL.b)
+    c.box("NWell", x_z - 0.31, yz, xr + 0.31, z_top)
+    c.box("pSD", x_z - 0.18, az[0] - 0.3, xr + 0.18, az[-1] + fz + 0.3)
+    for k, n in enumerate(counts_z):
+        m = c.mos("pmos", fz * n, mz.l, n, xr - active_width(mz.l, n), az[k])
+        yx, yn = az[k] + fz / 4, az[k] + 3 * fz / 4
+        for span in m.drains:
+            c.via("Metal1", centre(span), yx)
+        for span in m.sources:
+            c.via("Metal1", centre(span), yn)
+        c.hline("Metal2", x_x, centre(m.drains[-1]), yx)
+        c.via("Metal2", x_x, yx)
+        c.hline("Metal2", centre(m.sources[0]), x_n1, yn)
+        c.via("Metal2", x_n1, yn)
+        c.box("Metal1", bar_span(m)[1] - 0.05, m.bars[0][0], vrz_strap[1], m.bars[0][1])
+    # vrz leaves at the height of the replica's vrz line, beside Mz's middle row
+    yv = az[len(az) // 2] + fz / 4
+    c.box("Metal1", vrz_strap[0], min(yv - LINE / 2, az[0] + fz + BAR[0]), vrz_strap[1], az[-1] + fz + BAR[1])
+    c.via("Metal1", centre(vrz_strap), yv)
+    c.hline("Metal2", centre(vrz_strap), xr + 1.6 - LINE / 2, yv)
+    ports["vrz"] = c.pin("Metal2", "vrz", xr + 1.0, yv - LINE / 2, xr + 1.6, yv + LINE / 2)
+    # its nBuLay inside the one the deck derives from the well (NBL.a)
+    tap = c.tap("ntap1", xr - 1.93, ntap_z, 1.0, 1.0)
+    yn = (tap[1] + tap[3]) / 2
+    c.via("Metal1", centre(tap[0::2]), yn)
+    c.hline("Metal2", centre(tap[0::2]), x_n1, yn)
+    c.via("Metal2", x_n1, yn)
+    c.vline("Metal3", x_n1, g6[0] + LINE / 2, top - LINE / 2)
+    ports["n1"] = c.pin("Metal3", "n1", x_n1 - 0.3, top - 0.6, x_n1 + 0.3, top)
+
+    # Cc: bottom plate (out) at its lower right corner, top plate (x) through a Metal5 island
+    mim_right = ref - 2.3
+    cap = d.pcell("cmim", w=_size(cc.w), l=_size(cc.l))
+    d.place(c.cell, cap, mim_right - cc.w, yz)
+    c.stack("Metal3", "Metal5", x_out, yz - 0.25)
+    yi = yz + 1.0
+    c.box("Metal5", ref - 1.4, yi, ref - 0.45, yi + 1.5)
+    c.stack("Metal3", "Metal5", x_x, yi + 0.3)
+    c.box("TopVia1", ref - 1.135, yi + 0.89, ref - 0.715, yi + 1.31)
+    c.box("TopMetal1", mim_right - 1.0, yi + 0.28, ref - 0.29, yi + 1.92)
+
+    # trunks
+    c.vline("Metal3", x_x, bus["x"], max(az[-1] + fz / 4, yi + 0.3))
+    c.vline("Metal3", x_out, LINE / 2, yz - 0.25)
+    ports["out"] = c.pin("Metal3", "out", x_out - 0.3, 0.0, x_out + 0.3, 0.6)
+
+    # supplies
+    c.via("Metal1", X_VSS[0] + LINE / 2, tap7[0] + 0.25)
+    ports["vss"] = c.pin("Metal2", "vss", 0.0, tap7[0] + 0.25 - LINE / 2, 0.6, tap7[0] + 0.25 + LINE / 2)
+    yv = (ntap[1] + ntap[3]) / 2
+    c.via("Metal1", ntap[0] + 0.2, yv)
+    c.hline("Metal2", LINE / 2, ntap[0] + 0.2, yv)
+    ports["vdd"] = c.pin("Metal2", "vdd", 0.0, yv - LINE / 2, 0.6, yv + LINE / 2)
+
+    p.xr, p.yw, p.y6, p.az, p.a7, p.tap7, p.well_top = xr, yw, y6, az, a7, tap7, well_top
+    return ports, p
+
+
+# replica
+def _replica(c, r, p):
+    m6r, mzr, ma, mb, mft, mpu, mpr = (r[k] for k in ("m6r", "mzr", "ma", "mb", "mft", "mpu", "mpr"))
+    ports = {}
+    x0 = p.x0
+    w_col = max(active_width(m6r.l, m6r.ng), active_width(mzr.l, mzr.ng))
+    x_n1r = x0 + w_col + 1.1
+    x_vrz = x_n1r + 1.0
+    x_p = x_vrz + 0.8
+    w_pr, w_pu = active_width(mpr.l, mpr.ng), active_width(mpu.l, mpu.ng)
+    w_ab = max(active_width(ma.l, ma.ng), active_width(mb.l, mb.ng))
+    x_sf = x0 + w_ab + 0.5
+    x_ft = x0 + w_ab + 1.2
+    w_ft = active_width(mft.l, mft.ng)
+    x_hb = max(x_p + w_pr + 0.8 + w_pu, x_ft + w_ft) + 0.6
+    right = x_hb + 0.8
+
+    # Mzr beside Mz's middle row: vrz on the lower track, n1r on the upper, ntap above
+    fz = mzr.finger
+    a = p.az[len(p.az) // 2]
+    m = c.mos("pmos", mzr.w, mzr.l, mzr.ng, x0, a)
+    yx, yn = a + fz / 4, a + 3 * fz / 4
+    for span in m.drains:
+        c.via("Metal1", centre(span), yx)
+    for span in m.sources:
+        c.via("Metal1", centre(span), yn)
+    c.hline("Metal2", x0 - 1.0 + LINE / 2, x_vrz, yx)
+    c.via("Metal2", x_vrz, yx)
+    ports["vrz"] = c.pin("Metal2", "vrz", x0 - 1.0, yx - LINE / 2, x0 - 0.4, yx + LINE / 2)
+    c.hline("Metal2", centre(m.sources[0]), x_n1r, yn)
+    c.via("Metal2", x_n1r, yn)
+    gz = m.bars[0]
+    c.box("Metal1", bar_span(m)[1] - 0.05, gz[0], x_vrz + LINE / 2, gz[1])
+    c.stack("Metal1", "Metal3", x_vrz, gz[0] + LINE / 2)
+    w_tap = max(1.0, active_width(mzr.l, mzr.ng))
+    tap = c.tap("ntap1", x0, a + fz + 0.6, w_tap, 1.0)
+    ytap = (tap[1] + tap[3]) / 2
+    c.via("Metal1", tap[0] + 0.2, ytap)
+    c.hline("Metal2", tap[0] + 0.2, x_n1r, ytap)
+    c.via("Metal2", x_n1r, ytap)
+    c.box("NWell", x0 - 0.31, a - 0.31, x0 + w_tap + 0.31, tap[3] + 0.27)
+
+    # vdd well: M6r (diode), Mpr and Mpu, ntap row along the bottom
+    f6 = m6r.finger
+    y6 = p.y6
+    c.box("NWell", x0 - 0.31, p.yw, x_p + w_pr + 0.8 + w_pu + 0.31, p.well_top)
+    ntap = c.tap("ntap1", x0, p.yw + 0.24, x_p + w_pr + 0.8 + w_pu - x0, 1.0)
+    m = c.mos("pmos", m6r.w, m6r.l, m6r.ng, x0, y6)
+    for x1, x2 in m.sources:
+        c.box("Metal1", x1, ntap[1], x2, y6)
+    tracks = max(1, round(f6 / 6))
+    for k in range(tracks):
+        yd = y6 + f6 * (k + 0.5) / tracks
+        for span in m.drains:
+            c.via("Metal1", centre(span), yd)
+        c.hline("Metal2", centre(m.drains[0]), x_n1r, yd)
+        c.via("Metal2", x_n1r, yd)
+    g6 = m.bars[0]
+    c.box("Metal1", bar_span(m)[1] - 0.05, g6[0], x_n1r + LINE / 2, g6[1])
+    c.stack("Metal1", "Metal3", x_n1r, g6[0] + LINE / 2)
+    top_p = y6 + f6 / 2 + 1.0
+    pulls = []
+    for dev, x, net in ((mpr, x_p, "n1r"), (mpu, x_p + w_pr + 0.8, "vrz")):
+        ya = top_p - dev.finger
+        m = c.mos("pmos", dev.w, dev.l, dev.ng, x, ya)
+        pulls.append(m)
+        for x1, x2 in m.sources:
+            c.box("Metal1", x1, ntap[1], x2, ya)
+        if net == "n1r":
+            yd = ya + dev.finger / 2
+            for span in m.drains:
+                c.via("Metal1", centre(span), yd)
+            c.hline("Metal2", x_n1r, centre(m.drains[-1]), yd)
+            c.via("Metal2", x_n1r, yd)
+        else:
+            # below the Activ, clear of Mpr's n1r line
+            yd = ya - 0.6
+            for span in m.drains:
+                c.box("Metal1", span[0], yd, span[1], ya)
+                c.via("Metal1", centre(span), yd)
+            c.hline("Metal2", x_vrz, centre(m.drains[-1]), yd)
+            c.via("Metal2", x_vrz, yd)
+    gp = pulls[0].bars[0]
+    c.box("Metal1", bar_span(pulls[0])[0], gp[0], x_hb + LINE / 2, gp[1])
+    c.stack("Metal1", "Metal3", x_hb, gp[0] + LINE / 2)
+    yv = (ntap[1] + ntap[3]) / 2
+    c.via("Metal1", ntap[2] - 0.2, yv)
+    c.hline("Metal2", ntap[2] - 0.2, right - LINE / 2, yv)
+    ports["vdd"] = c.pin("Metal2", "vdd", right - 0.6, yv - LINE / 2, right, yv + LINE / 2)
+
+    # sinks: Ma and Mb (sf on the lower track), the footer Mft, a ptap row under Ma and Mft
+    ya = p.a7[0]
+    yb = ya + ma.finger + 0.9
+    tap = c.tap("ptap1", x0, p.tap7[0], x_ft + w_ft - x0, 0.5)
+    sinks = []
+    for dev, y, net, x_net in ((ma, ya, "n1r", x_n1r), (mb, yb, "vrz", x_vrz)):
+        m = c.mos("nmos", dev.w, dev.l, dev.ng, x0, y)
+        sinks.append(m)
+        ys, yd = y + dev.finger / 4, y + 3 * dev.finger / 4
+        for span in m.sources:
+            c.via("Metal1", centre(span), ys)
+        for span in m.drains:
+            c.via("Metal1", centre(span), yd)
+        c.hline("Metal2", centre(m.sources[0]), x_sf, ys)
+        c.via("Metal2", x_sf, ys)
+        c.hline("Metal2", min(centre(m.drains[0]), x_net), max(centre(m.drains[-1]), x_net), yd)
+        c.via("Metal2", x_net, yd)
+        c.box("Metal1", bar_span(m)[1] - 0.05, m.bars[0][0], x0 + w_ab + 0.41, m.bars[0][1])
+    vbn_strap = (x0 + w_ab + 0.15, x0 + w_ab + 0.41)
+    c.box("Metal1", vbn_strap[0], sinks[0].bars[0][0], vbn_strap[1], sinks[1].bars[0][1])
+    yg = sinks[1].bars[0][0] + LINE / 2
+    c.via("Metal1", centre(vbn_strap), yg)
+    c.hline("Metal2", centre(vbn_strap), right - LINE / 2, yg)
+    ports["vbn"] = c.pin("Metal2", "vbn", right - 0.6, yg - LINE / 2, right, yg + LINE / 2)
+    m = c.mos("nmos", mft.w, mft.l, mft.ng, x_ft, ya)
+    for x1, x2 in m.sources:
+        c.box("Metal1", x1, tap[1], x2, ya)
+    y_sf = yb + mb.finger / 4
+    if not ya + 0.3 < y_sf < ya + mft.finger - 0.3:
+        y_sf = ya + mft.finger / 2
+    for span in m.drains:
+        c.via("Metal1", centre(span), y_sf)
+    c.hline("Metal2", x_sf, centre(m.drains[-1]), y_sf)
+    c.via("Metal2", x_sf, y_sf)
+    gf = m.bars[0]
+    c.box("Metal1", bar_span(m)[1] - 0.05, gf[0], x_hb + LINE / 2, gf[1])
+    c.stack("Metal1", "Metal3", x_hb, gf[0] + LINE / 2)
+    c.hline("Metal2", x_hb, right - LINE / 2, gf[0] + LINE / 2)
+    ports["holdb"] = c.pin("Metal2", "holdb", right - 0.6, gf[0], right, gf[0] + LINE)
+    # the via's pad is taller than the tap's Metal1: on a tab past the strips
+    yv = (tap[1] + tap[3]) / 2
+    c.box("Metal1", tap[2] - 0.1, tap[1], tap[2] + 0.8, tap[3])
+    c.via("Metal1", tap[2] + 0.55, yv)
+    c.hline("Metal2", tap[2] + 0.55, right - LINE / 2, yv)
+    ports["vss"] = c.pin("Metal2", "vss", right - 0.6, yv - LINE / 2, right, yv + LINE / 2)
+
+    # trunks
+    c.vline("Metal3", x_n1r, ya + 3 * ma.finger / 4, ytap)
+    c.vline("Metal3", x_vrz, yb + 3 * mb.finger / 4, gz[0] + LINE / 2)
+    c.vline("Metal3", x_sf, ya + ma.finger / 4, max(yb + mb.finger / 4, y_sf))
+    c.vline("Metal3", x_hb, gf[0] + LINE / 2, gp[0] + LINE / 2)
+    return ports
+
+
+def draw(d):
+    """Draws stage2 and replica; returns the cells, their ports and replica's origin in stage2."""
+    stage2, replica = d.cell("stage2"), d.cell("replica")
+    ports2, p = _stage2(Canvas(d, stage2), subcircuit("stage2"), d)
+    p.x0 = p.xr + 0.31 + CELL_GAP + 0.31
+    dx = round(p.x0 - 1.0, 3)
+    ports_r = _replica(Canvas(d, replica, dx), subcircuit("replica"), p)
+    return {"stage2": stage2, "replica": replica}, {"stage2": ports2, "replica": ports_r}, (dx, 0.0)
+
+
+if __name__ == "__main__":
+    import klayout.db as db
+
+    d = Drawing()
+    cells, ports, (dx, dy) = draw(d)
+    pair = d.cell("stage2_replica")
+    d.place(pair, cells["stage2"], 0, 0)
+    d.place(pair, cells["replica"], dx, dy)
+    out = ROOT / "build" / "trial_stage2"
+    out.mkdir(parents=True, exist_ok=True)
+    for name, cell in list(cells.items()) + [("stage2_replica", pair)]:
+        options = db.SaveLayoutOptions()
+        options.clear_cells()
+        options.add_cell(cell.cell_index())
+        d.layout.write(str(out / f"{name}.gds"), options)
+        print(name, cell.dbbox())
+    for name, table in ports.items():
+        for port, rect in table.items():
+            print(name, port, rect)
+    print("offset", (dx, dy))
