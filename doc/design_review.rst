@@ -1,0 +1,236 @@
+Design review
+=============
+
+The design review's findings (R1 to R9 on the plan before any circuit; R10 to R15 and R18 on the first
+circuit and on the plan for the drawn core) and both cases of the second review of the plan. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it with
+its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
+core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH
+--corner C``. Severity: high (a row fails or the macro does not work), medium (a row at risk or a check
+that can pass wrongly), low (a record or a cost).
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 28 33
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R1
+     - The replica left the nulling device off; its stack has little headroom at 1.08 V
+     - high
+     - The stack as planned (M6r, then a diode of Mz's type), each PMOS in a well on its own source. At the slow corners the stack still lacks headroom: not fixed, the row stays pending (R18)
+     - Bench ``rz`` through nets of tia_core, project row rz_tracking (0.8 to 1.2): 1.18 tt, 0.96 ff_cold, 0.81 ff_hot; 3.06 ss_hot, 15.1 ss_cold (signoff run). The loop stays stable at ss_cold: phase margin 72.3 deg, peaking 0.07 dB (signoff run).
+   * - R2
+     - A probe in the Rf branch alone left Cf closing the loop
+     - high
+     - Separate out and fb pins on tia_core, joined in baltrim.sp; Tian's probe between them
+     - Bench ``loopcheck``, row probe_agreement (at most 1 dB at tt): 0.0003 dB (signoff run); tests/test_trimmed.py checks the probe formula on a loop known by hand.
+   * - R3
+     - The phase-margin budget failed at typical (two-pole formula)
+     - high
+     - Sizing on the whole loop's nodal model (baltrim/sizing.py)
+     - ``signoff sim signoff/baltrim.toml trimmed --corner tt --schematic`` prints the model's figures beside the transistors': 63.6 against 62.5 deg and 132.1 against 135.0 MHz at tt, 63.3 against 62.0 deg and 147.9 against 153.1 MHz at ff_cold (schematic, 2026-12-25). On the extracted core the readout is not run (device names are the schematic's).
+   * - R4
+     - The trim switches' resistance broke the linear trim law; their capacitance adds peaking
+     - high
+     - Trim law from a generated design table with the switches in; wells on their segments, gates through rhigh
+     - Row zt at every corner, 73.96 to 74.04 dBOhm; zt_mismatch 73.96 to 74.04 over 8 samples; peaking at most 0.07 dB (signoff run); tests/test_trim.py reruns the table's generator.
+   * - R5
+     - The noise budget left out the en/Rf term
+     - high
+     - gm1 above 0.7 mS (the tail now 110 uA), a small mirror gm, vref through 50 ohm in benches
+     - Row noise: 34.2 nA tt, 41.5 nA ss_hot, the worst (signoff run); per-device breakdown in ``trimmed``'s log.
+   * - R6
+     - The start-up rows did not test the start-up circuit
+     - high
+     - Row startup_off from the state power-down leaves; figures only within +-20 % of the design ibn
+     - startup_off 21 to 98 ns over the corners; faults no_startup_off and no_startup_wake caught (signoff run, faults 3 of 3).
+   * - R7
+     - Waking with light let the input run away
+     - high
+     - Input and both plates of Cc held at vref asleep; holds released on the bias's ready signal
+     - Rows wake (46.6 to 99.0 ns) and wake_vref_1k (51.9 to 116.5 ns); wake60_ns 47.3 to 102.1 ns, printed (signoff run).
+   * - R8
+     - The trim clamped silently off its range
+     - medium
+     - trim.py raises when the needed code lies more than half a step outside 0 to 31
+     - tests/test_trim.py: needed codes -3 and 35 raise, 0 and 31 are returned (make test).
+   * - R9
+     - Benches that judge a signal against its own final value passed a dead circuit
+     - medium
+     - An absolute check before every figure; every measure checked
+     - tests/test_benchpost.py (a dead macro, an off final signal, a stuck macro with an offset print no wake figure); the fault no_startup_wake fails the wake row (signoff run, faults).
+   * - R10
+     - Under mismatch the ready detector held the macro asleep for ever (ss_hot and ss_cold, samples 18 and 21)
+     - high
+     - Full copies in the detector (4 times the area) and Rd = 1.6 Rs: a margin of about 30 % of the current instead of 8 % (spice/bias.sp)
+     - Row wake_mismatch, 24 samples at every corner: 45.3 to 105.8 ns, every sample awake; row ready_margin (y at most 30 % of vdd over 24 samples at every corner): 10.0 to 19.5 % (signoff run); hold falls at 75 to 106 % of the settled ibn over those samples (``ready``).
+   * - R11
+     - The wake guard refused a live macro with an output offset (ff_hot, 9 of 24 samples)
+     - medium
+     - The systematic offset cut in the circuit (mirror near M6's current per square: 7.4 to 3.1 mV at ff_hot, dark, schematic); the guard compares the settled signal with the dark offset plus Zt x I, measured in the same run
+     - Dark output offset over the 24 samples: -5.8 to 8.8 mV over the corners, every sample judged (signoff run, wake_offset_mv); tests/test_benchpost.py holds both signs of offset and a stuck macro with an offset.
+   * - R12
+     - Benches that named the core's children would break, or simulate the schematic, on the extraction
+     - high
+     - tia_core only from the tool's netlist (``trimmed``, decks through macro.inc); the loop model's readout only in a --schematic run; ``rz`` measures through nets (xc.n1, xc.x2.x)
+     - Every bench ran on the extraction (each run's cells.spice reads "tia_core, extracted by Magic"; 362 devices, 389 capacitors), signoff run; rz on the extraction reads 1.18 at tt, as on the schematic.
+   * - R13
+     - CI time on the extracted core would pass 30 minutes
+     - medium
+     - wake holds one copy (the others in ``wake_extra``); the wake decks simulate 2.4 us instead of 4; the ready detector has a 1.1 us bench of the bias alone
+     - An extracted wake run takes 20 s (31 s at 4 us); the whole signoff run took 10.7 min on 8 cores, 68 CPU-min (signoff run, README).
+   * - R14
+     - The phase margin had no room for parasitics (58.4 deg at ff_cold)
+     - high
+     - Wiring budgets per net checked on the schematic before drawing (no remedy needed there); on the extraction the core's own margin fell to 54.2 deg at ff_hot, mended by M6 at 13 fingers and Cf at 14.3 um (doc/design-notes.md)
+     - Row core_phase_margin (code 16): 55.6 deg at ff_hot, 57.4 ff_cold (signoff run signoff/tia_core.toml); the macro's phase_margin 60.3 to 72.3 deg and bandwidth 110.8 to 156.6 MHz (signoff run).
+   * - R15
+     - The new lock and LVS of the drawn core: no configuration included tia_core.limits.toml, and tia_core.sp called blocks LVS could not find
+     - medium
+     - signoff/tia_core.toml includes the lock; its schematic lists tia_core.sp with its four blocks
+     - signoff run signoff/tia_core.toml: lock 2 of 2, DRC zero errors, LVS matched, extraction.
+   * - R18
+     - rz_tracking was declared out of reach too early
+     - medium
+     - The out-of-reach claim is withdrawn: the row stays pending as unmet; the replica is reworked once the specification is built (doc/attempts/rz_tracking_c.md)
+     - signoff/pending; signoff run prints the row as unmet (3.06 ss_hot, 15.1 ss_cold).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - During wake-up M7 pulled up to about 0.44 mA out of the vref pin while hold kept M6 off; a 1 kohm,
+       100 pF reference sags
+     - high
+     - M7's gate switched from vbn to vss while hold is high (Mg7, Mg7p in spice/stage2.sp)
+     - Bench ``wake_extra`` (benches/wake_extra.sp), row wake_vref_1k, and the vref pin's peak current
+       (vref60_peak_ua) and sag (vref_hiz_sag_mv): wake_vref_1k 51.9 to 116.5 ns (worst ss_hot); the vref pin sources 89 to 110 uA at its peak with 60 uA of light, and the 1 kohm reference sags 20.2 to 20.9 mV (signoff run, extracted core)
+   * - The start-up guard of +-20 % of "design" was undefined over corners
+     - medium
+     - The design ibn per corner from its K', rppd corner and temperature (baltrim/bias_design.py), never
+       from the settled value
+     - Bench ``startup``, rows startup_low, startup_high, startup_off: startup_low 58 to 92 ns, startup_high 27 to 71 ns, startup_off 21 to 98 ns (signoff run)
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench at the corners that the five sign-off corners do not cross
+(benches/crossings.toml, ``make crossings``, run once outside CI on 2026-12-25 with tia_core extracted and
+the bias as a schematic; the same run on the schematic before the core was drawn gave the same verdicts):
+slow and cold with typical passives (ss_cold_typ: ss, 1.08 V, 0 C), fast and hot at low supply
+(ff_hot_low: ff, 1.08 V, 85 C, bcs passives), passives against transistors (ss_bcs: ss with bcs
+resistors and capacitors; ff_wcs), and skewed N and P (sf, fs; 1.2 V, 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_typ
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - sf
+     - fs
+   * - ready_margin (%, at most 30)
+     - 13.36
+     - 19.09
+     - 14.34
+     - 11.30
+     - 12.76
+     - 12.60
+   * - core_phase_margin (deg, at least 55)
+     - 78.11
+     - 56.42
+     - 58.77
+     - 63.28
+     - 60.62
+     - 61.30
+   * - rz_tracking (0.8 to 1.2)
+     - **15.10**
+     - 0.968
+     - **2.121**
+     - 0.991
+     - 1.066
+     - **1.473**
+   * - zt (dBOhm, 73.3 to 74.7)
+     - 73.93
+     - 74.01
+     - 73.94
+     - 73.94
+     - 73.99
+     - 74.02
+   * - bandwidth (MHz, at least 100)
+     - 120.8
+     - 151.5
+     - 152.5
+     - 125.4
+     - 138.2
+     - 136.6
+   * - peaking (dB, at most 1)
+     - 0.052
+     - 0.004
+     - 0.017
+     - 0.014
+     - 0.018
+     - 0.032
+   * - phase_margin (deg, at least 55)
+     - 73.33
+     - 60.88
+     - 61.64
+     - 61.44
+     - 60.74
+     - 61.54
+   * - noise (nA, at most 45)
+     - 33.83
+     - 36.23
+     - 33.06
+     - 35.20
+     - 34.30
+     - 33.92
+   * - wake (ns, at most 200)
+     - 91.01
+     - 73.21
+     - 71.70
+     - 57.56
+     - 65.48
+     - 63.51
+
+No block stopped working at a crossing, and every binding row holds there. rz_tracking (pending, R1 and
+R18) misses at ss_cold_typ, ss_bcs and fs, as it does at the sign-off's slow corners: the replica's stack
+lacks headroom wherever the PMOS is slow. The closest binding figure is the core's phase margin at fast
+and hot at low supply, 56.4 deg, above the sign-off's own ff_hot (55.6 deg), so no crossing is kept as a
+corner.
+
+Review runs outside the project
+-------------------------------
+
+Cases that no bench of the project holds, run once on 2026-12-25 on the extracted core (scratch decks,
+not committed):
+
+- Trim range at the five corners (DC transimpedance, 20 to 22 uA): code 0 gives 71.5 to 73.2 dBOhm and
+  code 31 74.3 to 75.9 dBOhm, so 74 dBOhm lies inside the range at every corner, 0.3 dB from its top end
+  at ff_cold.
+- Long runs (16 ones, 16 zeros, then alternating bits at 155.52 Mb/s): the zeros' level equals the dark
+  level within 2 uV at every corner (DC coupled, no baseline wander), and alternating bits swing 93 to
+  106 mV for 100 mV of steady signal.
+- A short sleep (pd high for 100 ns, then low again) with 20 uA of light: the macro wakes again in 64 ns
+  at tt, as from a long sleep.
+- Observed, no row and not fixed (low): while the holds let go, out swings from about 0.28 V to 1.14 V for
+  about 20 ns before it settles (tt; the first circuit did the same, 0.28 to 1.11 V). M7's gate shares
+  its charge with vbn at release (design notes, amplifier stages 9), so M6 briefly outruns M7. The wake
+  row counts this inside its settling time; a post-amplifier that must not see it would need out held
+  a little longer than the input.

@@ -1,8 +1,9 @@
 # Design notes
 
 Each design failure met on the way, with its cause and its fix. Figures come from the schematic
-(transistors with the kit's junction areas and estimated wire loads), from the bench named beside them or
-from a one-off ngspice run of the block at the corner named; none is from an extracted layout yet.
+(transistors with the kit's junction areas; estimated wire loads where a section says so), from the bench
+named beside them or from a one-off ngspice run of the block at the corner named; figures from the
+extracted layout say so.
 
 ## Bias (spice/bias.sp; benches/startup.sp, benches/bias_tb.sp, benches/bias_char.sp)
 
@@ -32,6 +33,17 @@ from a one-off ngspice run of the block at the corner named; none is from an ext
 - **A failed .meas voids a sign-off run.** `meas ... cross=last` on a band edge that is never crossed
   prints an error. Fix: each settle or hold measure runs only when its crossing must exist (signal outside
   the band at t = 0; hold high at some time and low at the end).
+- **The macro stayed asleep in 2 of 24 mismatch samples at ss_hot and ss_cold.** With the new mismatch
+  row (wake over 24 samples at every corner), samples 18 and 21 never woke: the bias was up, but the ready
+  detector's y settled at 0.6 to 0.8 V, above yb's threshold, so hold never fell (y reached 0.50 V at tt in
+  sample 18). Cause: with Rd = 1.12 Rs on half copies, md2 carried about 92 % of md1's current at the
+  settled vbp (square law: sqrt(r) + 1.12 r = 2), a margin of 8 %, which a few millivolts of mismatch in
+  the 1 um^2 detector devices and Rd against Rs use up. Fix: full copies (md1 2 um^2, md3 and md4 4 um^2)
+  and Rd = 1.6 Rs, a margin of about 30 % of the current: y settles at 15 to 21 % of vdd over the same
+  120 draws (a one-off run of the bias alone), hold falls 31 ns after pd at 89 % of the settled ibn (tt),
+  and wake_mismatch is met at every corner (`signoff sim ... wake --samples 24`). The detector now costs
+  10 uA instead of 5. The bias bench (benches/bias_tb.sp) prints y's level and the row ready_margin holds
+  it at 30 % of vdd or less over 24 samples at every corner.
 - **Open: hold from the all-vdd and all-vss states.** From every net at vdd, the detector's mirror node
   (vbd) starts charged, so y is pulled low and hold falls within 0.6 ns, while ibn is at 43 to 186 % of its
   final value; from every net at vss hold falls once during the first current spike and rises again
@@ -86,6 +98,16 @@ from a one-off ngspice run of the block at the corner named; none is from an ext
    printed. Fix: mirror 8 um x 0.22 um, the same gate area, VSG 0.55 V near VSG6: 2.7 mV at tt, 6.7 mV
    at ff_hot; wake at ff_hot 71.7 ns, phase margin 59.0 deg at tt, 58.4 at ff_cold (Cf back at the
    maximally flat 0.30 pF).
+6b. The wake guard refused a live macro at ff_hot (9 of 24 mismatch samples). The final signal was
+   100.0 mV against 20 uA x Zt = 90.8 mV: the macro's output offset (7.4 mV systematic at ff_hot, plus
+   mismatch) took most of the +-10 % window. Fixes: (1) the mirror at 12.8 um x 0.16 um, near M6's
+   current per square, so that M4's VDS equals M3's: the dark output offset falls from 7.4 to 3.1 mV at
+   ff_hot and is under 2 mV at ss_hot, ss_cold and ff_cold (a one-off dark run). That raised the mirror's
+   gm and its noise (43.5 nA at ss_hot with the wire budgets, 10.4 um x 0.13 um gave 44.8 nA), so the
+   tail went from 9 to 11 units (110 uA): 41.4 nA at ss_hot, the same as before the change. (2) The wake
+   benches turn the light off at the end and judge the settled signal against the dark offset plus the
+   light times the transimpedance (tests/test_benchpost.py covers both signs of offset and a macro stuck
+   asleep with an offset); the 60 uA copy is judged against its own large-signal transimpedance.
 7. Input hold too weak at 1.08 V. A 20 um + 20 um transmission gate dropped 103 mV at 60 uA at ss_cold,
    because the NMOS has 0.43 V of drive and the PMOS body effect (well at vdd, source at 0.65 V) is
    large. Fix: the PMOS's well goes on inp (inn and inp stay within millivolts of each other); 24 um NMOS
@@ -158,3 +180,40 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   Fix: all overlaps and junctions read, Cc and Cf read from their elements, nodes m (with cim, cmn, gdm), x and
   vrz added, and the loop gain taken by Tian's probe at out/fb as the bench does: within 1.8 degrees and 3.2 %
   of the schematic at all five corners (trimmed bench, tt 60.5 against 59.0 degrees).
+
+## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
+
+Before drawing, each of the loop's nets got a wiring budget beyond the devices' own junctions: in 30 fF,
+n1 25 fF, x 10 fF, out 40 fF, fb 15 fF. The schematic rerun with those loads (`trimmed`, a one-off copy of
+tia_core.sp with them as capacitors) kept every row: phase margin 57.1 deg at ff_cold (58.4 without),
+bandwidth 113.0 MHz at ss_cold, noise 41.5 nA at ss_hot; so no remedy was chosen before drawing. The
+extraction then gave in 22 fF, n1 38 fF (13 fF of it across Mz, from n1 to x), out 46 fF and fb 51 fF
+(most of it between the switch strips of the trim chain, across segments of tens of ohms), which the
+last item below answers.
+
+- **A via stack's middle metal failed its minimum area.** On a 0.29 um box (a 0.19 um cut with 0.05 um
+  around) the Metal2 to Metal4 pads of a stack are 0.084 um^2 against Mn.d's 0.144 um^2, and a lone
+  Metal1 pad fails M1.d. Fix: middle metals of a stack get 0.40 um pads (kit.py's vias() and each
+  region's own via helper).
+- **A port was left open with no error.** kit.py's vias() drew the metals but no cut on a box under
+  0.29 um (a ptap1 of l = 0.6 um has only 0.26 um of Metal1), and LVS found stage1's vss port open.
+  Fix: vias() raises where no cut fits.
+- **Implant and buried-layer rules between ties.** Separate ptap1 instances closer than 0.37 um (Activ
+  to Activ) leave a pSD gap that fails pSD.b; a ptap1's pSD needs 0.30 um to an NMOS gate (pSD.j), so
+  ptap rows sit 0.35 um below the NMOS Activ; the deck derives nBuLay from every NWell wider than about
+  3 um, and an ntap1 whose own nBuLay pokes out of it fails NBL.a or NBL.b, so each well is drawn as one
+  rectangle with its ntap1 inside.
+- **The wide-metal script missed pairs of two wide lines.** With KLayout's default shielded space check a
+  wide line's own edges hide a facing wide line: on tia_core the margin read 0.315 um where a Metal5 pair
+  at 0.300 um against 0.240 um gives 0.060 um. Fix: layout/rules.py turns shielding off, and its tests
+  hold pairs of two wide lines.
+- **The core's phase margin fell under its limit on the extraction.** The `core` bench (code 16, 10 uA
+  into ibn) read 54.2 deg at ff_hot and 55.95 at ff_cold on the first extraction, 1.9 deg under the
+  schematic (56.1 and 57.8). Cause: about 40 fF of wiring and strip-to-strip capacitance on n1 (13 fF of
+  it across Mz) and 46 fF on out (16 fF of M6's drain strips to its source strips), above the budgets of
+  25 fF on n1 and 40 fF on out that the schematic had been rerun with. Remedies tried on the schematic
+  (core bench at ff_hot, trimmed bandwidth at ss_cold): Cf 14.6 um +1.4 deg but 105.5 MHz; M6 13 fingers
+  +0.8 deg, bandwidth unchanged; Cc 11 or 12 um -0.1 to -0.4 deg; Mz 40 fingers none. Fix: M6 and M7 from
+  11 to 13 fingers and 55 to 65 units (650 uA, 100 uA more of the 1 mA at tt) and Cf from 14.1 to
+  14.3 um: 55.6 deg at ff_hot and 57.4 at ff_cold on the extraction (`signoff run signoff/tia_core.toml`).
+  Mz went from 44 to 52 fingers with M6, since Rz x gm6 at tt had risen to 1.40 (1.18 again).

@@ -12,3 +12,12 @@ headroom. Ruled out before it was drawn.
 
 Conclusion with (a) and (b): at 1.08 V on the slow process neither device type leaves room for a replica
 that tracks 1/gm6; the row stays pending with the best figures of (a).
+
+## What the three attempts left untouched
+
+All three kept the two current densities that set the replica's stack: M6 (and M6r) at 4.2 uA/um and Mzr
+at 10 uA/um. At ss, 0 C an sg13_lv PMOS of L = 0.13 um needs a VSG of about 0.60 V at 5 uA/um but only
+about 0.43 V at 0.1 uA/um (design review R18), so a replica whose Mzr runs far into weak inversion, or an
+M6 at a lower density, moves the stack's budget by more than the 0.17 V it is short of at 1.08 V. The
+analysis therefore does not show the row out of reach: it stays pending as an unmet row (not an
+out-of-reach one), and the replica is reworked once the whole specification is built.
