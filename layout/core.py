@@ -17,7 +17,7 @@ import klayout.db as db  # noqa: E402
 import feedback  # noqa: E402
 import stage1  # noqa: E402
 import stage2  # noqa: E402
-from kit import METALS, VIAS, Drawing  # noqa: E402
+from kit import METALS, Drawing, snap  # noqa: E402
 
 CELL = "tia_core"
 GDS = os.path.join(ROOT, "build", "gds", CELL + ".gds")
@@ -27,9 +27,6 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 
 LINE = 0.29          # signal lines: a 0.19 cut with 0.05 around
 SUPPLY = 0.60        # vdd and vss trunks and columns
-CUT = 0.19
-PAD = 0.40           # middle metal of a via stack (Mn.d, 0.144 um2)
-GRID = 0.005
 
 # Placement: region origins (global um); the replica keeps stage2's offset
 PLACEMENT = {
@@ -53,29 +50,12 @@ XMBN_SIZE = {"w": 2.0, "l": 1.0, "ng": 1}   # as in spice/tia_core.sp
 TAP_GAP = 0.60           # ptap1 Activ to the diode's Activ
 
 
-def snap(v):
-    return round(round(v / GRID) * GRID, 3)
-
-
 # Wires and vias
 def wire(d, cell, layer, a, b, width=LINE):
     """A straight line from point a to point b, extended by half its width at both ends."""
     h = width / 2
     d.box(cell, layer, snap(min(a[0], b[0]) - h), snap(min(a[1], b[1]) - h),
           snap(max(a[0], b[0]) + h), snap(max(a[1], b[1]) + h))
-
-
-def square(d, cell, layer, x, y, size):
-    d.box(cell, layer, snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
-
-
-def via(d, cell, bottom, top, x, y):
-    """Cuts from `bottom` up to `top` at one point: end metals 0.29, middle metals 0.40 pads."""
-    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    for i, metal in enumerate(levels):
-        square(d, cell, metal, x, y, LINE if i in (0, len(levels) - 1) else PAD)
-    for metal in levels[:-1]:
-        square(d, cell, VIAS[metal], x, y, CUT)
 
 
 def route(d, cell, points, width=LINE, ends=(None, None)):
@@ -87,11 +67,11 @@ def route(d, cell, points, width=LINE, ends=(None, None)):
         wire(d, cell, layers[-1], a, b, width)
     for i in range(1, len(points) - 1):
         if layers[i - 1] != layers[i]:
-            via(d, cell, "Metal2", "Metal3", *points[i])
+            d.stack(cell, "Metal2", "Metal3", *points[i])
     for end, point, layer in ((ends[0], points[0], layers[0]), (ends[1], points[-1], layers[-1])):
         if end and end != layer:
             pair = sorted((end, layer), key=METALS.index)
-            via(d, cell, pair[0], pair[1], *point)
+            d.stack(cell, pair[0], pair[1], *point)
 
 
 # Ports in global um

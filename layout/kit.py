@@ -23,6 +23,8 @@ VIA_ENC = 0.05          # V1.c1, Vn.c1: on two opposite sides (0.01 on the other
 MN_WIDTH = 0.20         # Mn.a (Metal2 to Metal5)
 MN_SPACE = 0.21         # Mn.b
 MN_AREA = 0.144         # Mn.d
+LINE = 0.29             # a line at a via: the 0.19 um cut with 0.05 um around
+GRID = 0.005
 PAD = 0.40              # middle metal of a via stack on a small box
 
 
@@ -84,6 +86,18 @@ class Drawing:
                 for vy in rows:
                     self.box(cell, via, vx, vy, vx + size, vy + size)
 
+    def stack(self, cell, bottom, top, x, y):
+        """Cuts from metal `bottom` up to `top` centred at one point: end metals 0.29 um squares, the
+        metals between 0.40 um pads (Mn.d), all on the 5 nm grid."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for k, metal in enumerate(levels):
+            self.square(cell, metal, x, y, LINE if k in (0, len(levels) - 1) else PAD)
+        for metal in levels[:-1]:
+            self.square(cell, VIAS[metal], x, y, VIA)
+
+    def square(self, cell, layer, x, y, size):
+        self.box(cell, layer, snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
+
     def mos(self, cell, kind, w, l, ng, x, y, gate="top"):
         """A sg13_lv MOS PCell at (x, y) (its Activ's lower left), fingers side by side, with every gate
         contacted through a poly strap and a Metal1 bar beyond the Activ edge (gate = "top", "bottom" or
@@ -127,6 +141,10 @@ class Mos:
     @property
     def drains(self):
         return self.strips[1::2]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
 
 
 def _strips(layout, cell, layer):

@@ -11,7 +11,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, read_subcircuit  # noqa: E402
+from kit import Drawing, read_subcircuit, snap  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "spice", "stage1.sp")
@@ -62,10 +62,6 @@ def _spans(layout, cell, layer):
     region = db.Region(cell.begin_shapes_rec(layer)).merged()
     boxes = sorted(p.bbox() for p in region.each())
     return [(b.left * layout.dbu, b.right * layout.dbu) for b in boxes]
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
 
 
 def mos(d, cell, kind, w, l, ng, x, y):

@@ -7,13 +7,11 @@ from pathlib import Path
 
 # klayout -r puts no script folder on sys.path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import METALS, VIAS, Drawing, read_subcircuit  # noqa: E402
+from kit import METALS, Drawing, read_subcircuit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
 LINE = 0.29          # a line at a via: 0.19 cut, 0.05 enclosure
-CUT = 0.19
-PAD = 0.40           # middle metal of a stacked via (Mn.d area)
 BAR = (0.20, 0.36)   # kit.mos: gate bar beyond the Activ edge
 WELL_GAP = 1.8       # NW.b1
 CELL_GAP = 3.5       # between the two cells' wells: NBL.c 3.2 between their ntaps
@@ -82,12 +80,7 @@ class Canvas:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def stack(self, bottom, top, x, y):
-        """Cuts from metal `bottom` up to `top` at one point; the metals between get area pads."""
-        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-        for i, metal in enumerate(levels):
-            self.square(metal, x, y, LINE if i in (0, len(levels) - 1) else PAD)
-        for metal in levels[:-1]:
-            self.square(VIAS[metal], x, y, CUT)
+        self.d.stack(self.cell, bottom, top, x - self.dx, y)
 
     def via(self, metal, x, y):
         self.stack(metal, METALS[METALS.index(metal) + 1], x, y)
