@@ -70,7 +70,7 @@ Findings
      - Under mismatch the ready detector held the macro asleep for ever (ss_hot and ss_cold, samples 18 and 21)
      - high
      - Full copies in the detector (4 times the area) and Rd = 1.6 Rs: a margin of about 30 % of the current instead of 8 % (spice/bias.sp)
-     - Row wake_mismatch, 24 samples at every corner: 45.3 to 105.8 ns, every sample awake; row ready_margin (y at most 30 % of vdd over 24 samples at every corner): 10.0 to 19.5 % (signoff run); hold falls at 75 to 106 % of the settled ibn over those samples (``ready``).
+     - Row wake_mismatch, 24 samples at every corner: 45.3 to 105.8 ns, every sample awake; row ready_margin (y at most 30 % of vdd over 24 samples at every corner): 10.0 to 19.5 % (signoff run); hold falls at 75 to 106 % of the settled ibn over those samples (``ready``). The other two cases, which draw their own mismatch and once stayed asleep in samples 5, 7, 8 and 24 at ss_hot: ``signoff sim signoff/baltrim.toml wake_extra --corner ss_hot --samples 24`` (a review run, not a row) prints every sample, wake60_ns 97.7 to 109.5 ns and wake_hiz_ns 112.5 to 124.5 ns.
    * - R11
      - The wake guard refused a live macro with an output offset (ff_hot, 9 of 24 samples)
      - medium
