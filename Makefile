@@ -64,10 +64,11 @@ trim-table:
 # Each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml),
 # outside CI; the table is recorded in doc/design_review.rst with the run's date, failures too.
 CROSSINGS := signoff sim benches/crossings.toml
+CROSSING_CORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs,sf,fs
 crossings: gds
 	@for bench in ready core rz trimmed wake; do \
 	  echo "== $(CROSSINGS) $$bench"; \
-	  $(CROSSINGS) $$bench > build/crossings-$$bench.txt 2>&1; tail -n 2 build/crossings-$$bench.txt; \
+	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) > build/crossings-$$bench.txt 2>&1; tail -n 2 build/crossings-$$bench.txt; \
 	done
 	@for bench in ready core rz trimmed wake; do \
 	  $(PYTHON) -m baltrim.table build/signoff/crossings.sim.$$bench/spec/values.csv | tail -n +3; \

@@ -37,10 +37,12 @@ set num_threads=1
 op
 let vn1 = v(xc.n1)
 let vin = v(in)
+let vrefv = v(vref)
 let iout = i(vout)
 let icore = -i(vdd)
 set vn1 = "$&vn1"
 set vin = "$&vin"
+set vrefv = "$&vrefv"
 set iout = "$&iout"
 ac lin 1 10k 10k
 let gm6 = mag(i(vout))/mag(v(xc.n1))
@@ -60,7 +62,7 @@ let gm6ms = $gm6*1e3
 echo "op: n1 $vn1 V, in $vin V, core supply $&icu uA, servo error $iout A, gm6 $&gm6ms mS, Rz $rz ohm"
 * alive: the core's supply current 50 to 150 % of its design (M6 650, stage1 110, replica 50, vbn 10 uA),
 * the servo converged (out's current under 1 % of M6's) with in within 50 mV of vref
-let alive = (icu gt 410) and (icu lt 1230) and (abs($iout) lt 5.5e-6) and (abs($vin - 0.65) lt 0.05)
+let alive = (icu gt 410) and (icu lt 1230) and (abs($iout) lt 5.5e-6) and (abs($vin - $vrefv) lt 0.05)
 if alive
   echo "rz_gm6 = $&rzg"
 else

@@ -133,7 +133,8 @@ Each block's shortest bench at the corners that the five sign-off corners do not
 the bias as a schematic; the same run on the schematic before the core was drawn gave the same verdicts):
 slow and cold with typical passives (ss_cold_typ: ss, 1.08 V, 0 C), fast and hot at low supply
 (ff_hot_low: ff, 1.08 V, 85 C, bcs passives), passives against transistors (ss_bcs: ss with bcs
-resistors and capacitors; ff_wcs), and skewed N and P (sf, fs; 1.2 V, 27 C).
+resistors and capacitors; ff_wcs), and skewed N and P (sf, fs; 1.2 V, 27 C). The configuration includes the locked
+limits, so the mismatch rows ran their samples at each crossing too.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +209,20 @@ resistors and capacitors; ff_wcs), and skewed N and P (sf, fs; 1.2 V, 27 C).
      - 57.56
      - 65.48
      - 63.51
+   * - zt_mismatch (dBOhm, 8 samples)
+     - 73.94 to 73.97
+     - 74.01 to 74.06
+     - 73.90 to 73.97
+     - 73.95 to 73.99
+     - 73.99 to 74.03
+     - 73.97 to 74.04
+   * - wake_mismatch (ns, 24 samples)
+     - 85.9 to 95.0
+     - 70.2 to 78.3
+     - 68.9 to 77.0
+     - 55.7 to 60.5
+     - 63.1 to 69.6
+     - 61.4 to 67.5
 
 No block stopped working at a crossing, and every binding row holds there. rz_tracking (pending, R1 and
 R18) misses at ss_cold_typ, ss_bcs and fs, as it does at the sign-off's slow corners: the replica's stack
