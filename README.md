@@ -113,11 +113,12 @@ line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part
 of the specification not built yet.
 
-CI time: `.ci/run` on a clean clone took 10.3 min on 8 cores (63 CPU-min; 2026-12-25), almost all of
-it `signoff run signoff/baltrim.toml`: wake with its 120 mismatch draws takes about 42 CPU-min (20 s a run
-on the extracted core), the faults about 3 min, the ready detector's 120 draws 6.5 CPU-min;
-`signoff run signoff/tia_core.toml` takes under a minute. On 2 cores the whole of CI is estimated at
-about 40 min, within the 120 min that a CI run may take.
+CI time: `.ci/run` on a clean clone took 10.3 min on 8 cores (63 CPU-min) in one run and 15.8 min
+(98 CPU-min) in a later one on the same machine (both 2026-12-25), almost all of it
+`signoff run signoff/baltrim.toml`: wake with its 120 mismatch draws takes about 42 CPU-min in the first
+(20 s a run on the extracted core), the faults about 3 to 4 min, the ready detector's 120 draws 6.5
+CPU-min; `signoff run signoff/tia_core.toml` takes under a minute. On 2 cores the whole of CI is
+estimated from the CPU time at 35 to 50 min, within the 120 min that a CI run may take.
 
 ## Layout of the project
 
