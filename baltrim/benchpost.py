@@ -113,7 +113,8 @@ def burst(folder, environ):
 
 def core(folder, environ):
     """pm_deg, t0_db and fc_mhz (benches/core.sp): Tian's loop gain from the two injections."""
-    from .trimmed import phase_margin, read_columns, tian
+    from .frequency import phase_margin, tian
+    from .trimmed import read_columns
 
     f1, (v1r, v1i, i1r, i1i) = read_columns(folder / "probe1.txt", 4)
     f2, (v2r, v2i, i2r, i2i) = read_columns(folder / "probe2.txt", 4)

@@ -23,6 +23,8 @@ import sys
 
 import numpy as np
 
+from .frequency import ac_figures, phase_margin, tian
+
 TWO_PI = 2 * math.pi
 
 
@@ -226,12 +228,6 @@ def _solve(loop, s, drive):
     return np.linalg.solve(a, b)
 
 
-def tian(vx1, ii1, vx2, ii2):
-    """Tian's loop gain from the two injections (the `trimmed` bench's formula): run 1 a voltage in series,
-    run 2 a current into out; vx is v(out), ii the probe source's current, in each run."""
-    return -1 / (1 - 1 / (2 * (ii1 * vx2 - vx1 * ii2) + vx1 + ii2))
-
-
 def response(loop, freq):
     """Closed-loop transimpedance v(out)/Iin (ohm, complex) and the loop gain T at each frequency, T taken
     by Tian's probe between out and fb as the `trimmed` bench takes it."""
@@ -246,33 +242,14 @@ def response(loop, freq):
 
 
 def figures(loop, freq=None):
-    """(bw_mhz, peak_db, pm_deg, t0_db) of the model, the same definitions as the `trimmed` bench: bw the
-    first fall 3 dB below the 1 MHz value (interpolated on log f), pm 180 degrees plus the phase of T where
-    |T| first falls through 1 (interpolated on log |T|)."""
+    """(bw_mhz, peak_db, pm_deg, t0_db) of the model, measured as the `trimmed` bench measures its own
+    (baltrim.frequency): bw the first fall 3 dB below the 1 MHz value, pm 180 degrees plus the phase of T
+    where |T| first falls through 1."""
     freq = np.logspace(5, 10, 801) if freq is None else np.asarray(freq, float)
     zt, t = response(loop, freq)
-    mag, lf = np.abs(zt), np.log10(freq)
-    at1 = np.interp(6.0, lf, mag)
-    above = freq >= 1e6
-    f, m = lf[above], mag[above]
-    low = np.nonzero(m < at1 / math.sqrt(2))[0]
-    if len(low) == 0:
-        bw = math.inf
-    elif low[0] == 0:
-        bw = freq[above][0] / 1e6
-    else:
-        k = low[0]
-        bw = 10 ** np.interp(at1 / math.sqrt(2), [m[k], m[k - 1]], [f[k], f[k - 1]]) / 1e6
-    peak = 20 * math.log10(m.max() / at1)
-    tm, tp = np.abs(t), np.unwrap(np.angle(t))
-    cross = np.nonzero(tm < 1)[0]
-    if len(cross) and tm[0] > 1:
-        k = cross[0]
-        w = -math.log10(tm[k - 1]) / (math.log10(tm[k]) - math.log10(tm[k - 1]))
-        pm = 180 + math.degrees(tp[k - 1] + w * (tp[k] - tp[k - 1]))
-    else:
-        pm = math.nan
-    return bw, peak, pm, 20 * math.log10(tm[0])
+    _, bw, peak = ac_figures(freq, zt)
+    pm, t0, _ = phase_margin(freq, t)
+    return bw, peak, pm, t0
 
 
 def flat_cf(loop, low=0.05e-12, high=1.0e-12):

@@ -80,11 +80,17 @@ def test_loop_model_gives_rf_at_low_frequency():
     assert t[0].real > 100         # negative feedback: a positive return ratio
 
 
+def _t0_db(loop):
+    """The loop gain at 100 kHz (the first point of figures' sweep), for loops whose closed-loop response
+    lies beyond that sweep (figures refuses a bandwidth that it can't find)."""
+    return 20 * math.log10(abs(sizing.response(loop, [1e5])[1][0]))
+
+
 def test_loop_model_single_pole_known_answer():
     # With a huge gm6 and tiny capacitances but Cin, the loop is one pole: T = A0 / (1 + s Rf Cin), and the
     # closed-loop bandwidth is about T0 / (2 pi Rf Cin) for T0 >> 1 (unity-gain of the loop).
     loop = _loop(gm6=10.0, go2=1e-3, cl=1e-18, cc=1e-18, c1=1e-18, cm=1e-18, rz=1e-3, cf=1e-18, go1=1e-3)
-    bw, peak, pm, t0 = sizing.figures(loop)
+    t0 = _t0_db(loop)
     a0 = (0.7e-3 / 1e-3) * (10.0 / 1e-3)
     assert t0 == pytest.approx(20 * math.log10(a0), abs=0.2)
 
@@ -121,7 +127,7 @@ def test_mirror_node_conductance_known_answer():
     # gdm) = 1/2 of M1's half-current, so the low-frequency loop gain is gm1 (1 + 1/2)/2 / go1 x gm6/go2.
     loop = _loop(gm6=10.0, go2=1e-3, cl=1e-18, cc=1e-18, c1=1e-18, cm=1e-18, rz=1e-3, cf=1e-18, go1=1e-3,
                  gdm=0.35e-3)
-    t0 = sizing.figures(loop)[3]
+    t0 = _t0_db(loop)
     assert t0 == pytest.approx(20 * math.log10(0.7e-3 * 0.75 / 1e-3 * 10.0 / 1e-3), abs=0.2)
 
 

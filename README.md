@@ -131,7 +131,8 @@ estimated from the CPU time at 35 to 50 min, within the 120 min that a CI run ma
   `trimmed` is baltrim/trimmed.py.
 - baltrim/: sizing.py (two-stage Miller procedure and the whole-loop nodal model), trim.py (production
   trim) with trim_table.py and its output trim_table.csv, bias_design.py (design bias current per corner),
-  measure.py, benchpost.py, prbs.py, table.py.
+  measure.py (waveforms), frequency.py (bandwidth, peaking, Tian's loop gain and phase margin, shared by
+  the benches and the nodal model), benchpost.py, prbs.py, table.py.
 - signoff/: baltrim.toml (cells, benches, project rows, faults), tia_core.toml (the drawn core: DRC, LVS,
   extraction, its own row), the locked limits (*.limits.toml), pending.
 - tests/: Python tests, tests/cases (inputs written for the tests), tests/faults (planted faults).
