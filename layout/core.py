@@ -13,7 +13,6 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-import klayout.db as db  # noqa: E402
 import feedback  # noqa: E402
 import stage1  # noqa: E402
 import stage2  # noqa: E402
@@ -51,20 +50,13 @@ TAP_GAP = 0.60           # ptap1 Activ to the diode's Activ
 
 
 # Wires and vias
-def wire(d, cell, layer, a, b, width=LINE):
-    """A straight line from point a to point b, extended by half its width at both ends."""
-    h = width / 2
-    d.box(cell, layer, snap(min(a[0], b[0]) - h), snap(min(a[1], b[1]) - h),
-          snap(max(a[0], b[0]) + h), snap(max(a[1], b[1]) + h))
-
-
 def route(d, cell, points, width=LINE, ends=(None, None)):
     """A Manhattan path: horizontal runs on Metal2, vertical on Metal3, a Via2 at each bend. `ends` names
     the metal under each end (a port or another line); a via joins it where it differs."""
     layers = []
     for a, b in zip(points, points[1:]):
         layers.append("Metal2" if abs(a[1] - b[1]) < 1e-6 else "Metal3")
-        wire(d, cell, layers[-1], a, b, width)
+        d.line(cell, layers[-1], a, b, width)
     for i in range(1, len(points) - 1):
         if layers[i - 1] != layers[i]:
             d.stack(cell, "Metal2", "Metal3", *points[i])
@@ -236,11 +228,7 @@ def picture(path, width=800):
 if __name__ == "__main__":
     drawing = Drawing()
     cell, pins = draw(drawing)
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.clear_cells()
-    options.add_cell(cell.cell_index())
-    drawing.layout.write(GDS, options)
+    drawing.write(cell, GDS)
     picture(PNG)
     box = cell.dbbox()
     print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {box}")

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import klayout.db as db  # noqa: E402
-from kit import Drawing, read_subcircuit  # noqa: E402
+from kit import METALS, Drawing, read_subcircuit, trial  # noqa: E402
 
 CELL = "feedback"
 SCHEMATIC = os.path.join(ROOT, "spice", "feedback.sp")
@@ -48,33 +48,10 @@ def chain(devices):
 
 # Small shapes
 
-def _box(d, cell, layer, cx, cy, wx, wy):
-    d.box(cell, layer, cx - wx / 2, cy - wy / 2, cx + wx / 2, cy + wy / 2)
-
-
-def _via(d, cell, lower, cx, cy, wx=0.30, wy=0.50):
-    """One via from `lower` to the metal above, with a pad of wx x wy on both metals (Mn.d area)."""
-    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-    upper = order[order.index(lower) + 1]
-    cut = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}[lower]
-    size = TV if cut == "TopVia1" else V
-    _box(d, cell, cut, cx, cy, size, size)
-    _box(d, cell, lower, cx, cy, wx, wy)
-    _box(d, cell, upper, cx, cy, wx, wy)
-
-
-def _stack(d, cell, lower, upper, cx, cy, wx=0.30, wy=0.50):
-    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    for metal in order[order.index(lower):order.index(upper)]:
-        _via(d, cell, metal, cx, cy, wx, wy)
-
-
-def _hline(d, cell, layer, x1, x2, y, width):
-    d.box(cell, layer, min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
-
-
-def _vline(d, cell, layer, x, y1, y2, width=LINE):
-    d.box(cell, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+def _stack(d, cell, lower, upper, cx, cy, wx, wy):
+    """Cuts from `lower` up to `upper` at one point, each metal with the same wx x wy pad."""
+    for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+        d.via(cell, metal, cx, cy, wx, wy)
 
 
 def _metal1(d, variant, trans):
@@ -164,23 +141,23 @@ def draw_switch(d, cell, switch, x, yg):
         for i, (s1, s2) in enumerate(mos.strips):
             net = outer if i % 2 == 0 else inner
             cx, cy = (s1 + s2) / 2, bus[net]
-            _box(d, cell, "Metal1", cx, cy, 0.29, 0.29)
-            _box(d, cell, "Via1", cx, cy, V, V)
+            d.centred(cell, "Metal1", cx, cy, 0.29, 0.29)
+            d.centred(cell, "Via1", cx, cy, V, V)
         for net, cy in bus.items():
             xs = [(s1 + s2) / 2 for i, (s1, s2) in enumerate(mos.strips) if (i % 2 == 0) == (net == outer)]
             buses[net].append((cy, min(xs), max(xs)))
     for cy, x1, x2 in buses[outer]:
-        _hline(d, cell, "Metal2", x1 - 0.15, tap_centre + 0.25, cy, BUS)
-        _via(d, cell, "Metal1", tap_centre, cy, 0.29, BUS)
+        d.line(cell, "Metal2", (x1 - 0.15, cy), (tap_centre + 0.25, cy), BUS, extend=0)
+        d.via(cell, "Metal1", tap_centre, cy, 0.29, BUS)
     # gate: the shared bar runs left to a via pad outside the fingers
     mos = rows[0][0]
     bar_y1, bar_y2 = mos.bars[0]
     gate_x = x - 0.525
     d.box(cell, "Metal1", x - 0.75, bar_y1, mos.gates[0][0], bar_y2)
     d.box(cell, "Metal1", x - 0.75, yg - 0.48, x - 0.30, yg - 0.08)
-    _box(d, cell, "Via1", gate_x, yg - 0.28, V, V)
-    _box(d, cell, "Metal2", gate_x, yg - 0.28, 0.45, 0.40)
-    _via(d, cell, "Metal2", gate_x, yg - 0.28, 0.45, 0.40)
+    d.centred(cell, "Via1", gate_x, yg - 0.28, V, V)
+    d.centred(cell, "Metal2", gate_x, yg - 0.28, 0.45, 0.40)
+    d.via(cell, "Metal2", gate_x, yg - 0.28, 0.45, 0.40)
     return {
         "inner": inner, "outer": outer, "gate": gate, "buses": buses, "tap": tap_centre,
         "gate_xy": (gate_x, yg - 0.28), "left": x, "bottom": bottom, "top": top,
@@ -222,7 +199,7 @@ def draw(d):
         d.box(cell, "Metal1", head_top.left, head_top.bottom, head_top.right, tap_y + 0.25)
         d.box(cell, "Metal1", min(x - 0.1, head_bottom.left), head_bottom.bottom,
               max(x + 0.1, head_bottom.right), head_bottom.top)
-        _vline(d, cell, "Metal1", x, head_bottom.bottom, tap_y + 0.25, 0.2)
+        d.line(cell, "Metal1", (x, head_bottom.bottom), (x, tap_y + 0.25), 0.2, extend=0)
 
     # switches in chain order, the last one's tie just right of the array
     channel = {n for s in switches for n in (s.nodes[0], s.nodes[2])}
@@ -279,17 +256,17 @@ def draw(d):
         for sw in drawn:
             if sw["inner"] == node:
                 for cy, x1, x2 in sw["buses"][node]:
-                    _hline(d, cell, "Metal2", low - 0.25, x2 + 0.15, cy, BUS)
+                    d.line(cell, "Metal2", (low - 0.25, cy), (x2 + 0.15, cy), BUS, extend=0)
             for cy, _, _ in sw["buses"].get(node, []):
-                _via(d, cell, "Metal2", low, cy, LINE, BUS)
+                d.via(cell, "Metal2", low, cy, LINE, BUS)
         high = highs[node]
         upper = tracks.get(node, by)
-        _vline(d, cell, "Metal3", low, min(ys) - 0.2, upper + 0.15)
+        d.line(cell, "Metal3", (low, min(ys) - 0.2), (low, upper + 0.15), LINE, extend=0)
         if node in tracks:
-            _hline(d, cell, "Metal2", min(low, high) - 0.25, max(low, high) + 0.25, upper, 0.30)
-            _via(d, cell, "Metal2", low, upper, LINE, 0.30)
-            _via(d, cell, "Metal2", high, upper, LINE, 0.30)
-            _vline(d, cell, "Metal3", high, upper - 0.15, by + 0.15)
+            d.line(cell, "Metal2", (min(low, high) - 0.25, upper), (max(low, high) + 0.25, upper), 0.30, extend=0)
+            d.via(cell, "Metal2", low, upper, LINE, 0.30)
+            d.via(cell, "Metal2", high, upper, LINE, 0.30)
+            d.line(cell, "Metal3", (high, upper - 0.15), (high, by + 0.15), LINE, extend=0)
         _stack(d, cell, "Metal1", "Metal3", high, by, 0.30, 0.50)
 
     # gate resistors below the switches, pins on the left edge (g4 at the top)
@@ -314,7 +291,7 @@ def draw(d):
         cy = (head_left.bottom + head_left.top) / 2
         # pin side
         hx = (head_left.left + head_left.right) / 2
-        _box(d, cell, "Via1", hx, cy, V, V)
+        d.centred(cell, "Via1", hx, cy, V, V)
         d.box(cell, "Metal2", left, cy - 0.20, hx + 0.25, cy + 0.20)
         d.pin(cell, "Metal2", pin, left, cy - 0.20, left + 0.6, cy + 0.20)
         ports[pin] = ("Metal2", left, cy - 0.20, left + 0.6, cy + 0.20)
@@ -323,12 +300,12 @@ def draw(d):
         d.box(cell, "Metal1", head_right.left, head_right.bottom, sx + 0.15, head_right.top)
         _stack(d, cell, "Metal1", "Metal3", sx, cy, 0.34, 0.46)
         ty = gate_track[sw["gate"]]
-        _vline(d, cell, "Metal3", sx, cy, ty + 0.15)
+        d.line(cell, "Metal3", (sx, cy), (sx, ty + 0.15), LINE, extend=0)
         gx, gy = sw["gate_xy"]
-        _hline(d, cell, "Metal2", min(gx, sx) - 0.25, max(gx, sx) + 0.25, ty, 0.30)
-        _via(d, cell, "Metal2", sx, ty, LINE, 0.30)
-        _via(d, cell, "Metal2", gx, ty, LINE, 0.30)
-        _vline(d, cell, "Metal3", gx, gy + 0.2, ty - 0.15)
+        d.line(cell, "Metal2", (min(gx, sx) - 0.25, ty), (max(gx, sx) + 0.25, ty), 0.30, extend=0)
+        d.via(cell, "Metal2", sx, ty, LINE, 0.30)
+        d.via(cell, "Metal2", gx, ty, LINE, 0.30)
+        d.line(cell, "Metal3", (gx, gy + 0.2), (gx, ty - 0.15), LINE, extend=0)
     low_tap_y = y - 0.70 - 0.50
 
     # Cf: top plate on in, bottom plate on fb
@@ -339,26 +316,26 @@ def draw(d):
     cap_y = cell_top - cap_l - 0.6
     d.place(cell, cap_cell, cap_x, cap_y)
     _stack(d, cell, "Metal1", "Metal5", in_x, in_y, 0.30, 0.50)
-    _box(d, cell, "Metal5", in_x, in_y, 0.62, 0.62)
-    _box(d, cell, "TopVia1", in_x, in_y, TV, TV)
+    d.centred(cell, "Metal5", in_x, in_y, 0.62, 0.62)
+    d.centred(cell, "TopVia1", in_x, in_y, TV, TV)
     d.box(cell, "TopMetal1", cap_x + cap_w - 0.5, in_y - 0.82, in_x + 0.82, in_y + 0.82)
     # fb: Metal5 from the bottom plate to the fb line right of the array
     fb_x = lows[bottom_net]
     fb_y = min(in_y - 1.4, (bottom_y + lowest) / 2)
-    _hline(d, cell, "Metal5", cap_x + cap_w, fb_x + 0.31, fb_y, 0.50)
+    d.line(cell, "Metal5", (cap_x + cap_w, fb_y), (fb_x + 0.31, fb_y), 0.50, extend=0)
     _stack(d, cell, "Metal3", "Metal5", fb_x, fb_y, 0.50, 0.50)
     # second substrate tie row below the gate resistors, joined to the first along the right edge
     tie_x = fb_x + 1.0
     ptap = d.pcell("ptap1", w=f"{round(tie_x + 0.4 - left, 3)}u", l="0.5u")
     d.place(cell, ptap, left, low_tap_y)
-    _via(d, cell, "Metal1", array_right + 0.3, tap_y + 0.25, 0.30, 0.26)
-    _hline(d, cell, "Metal2", array_right + 0.15, tie_x + 0.15, tap_y + 0.25, 0.30)
-    _via(d, cell, "Metal2", tie_x, tap_y + 0.25, LINE, 0.30)
-    _vline(d, cell, "Metal3", tie_x, low_tap_y + 0.1, tap_y + 0.4)
+    d.via(cell, "Metal1", array_right + 0.3, tap_y + 0.25, 0.30, 0.26)
+    d.line(cell, "Metal2", (array_right + 0.15, tap_y + 0.25), (tie_x + 0.15, tap_y + 0.25), 0.30, extend=0)
+    d.via(cell, "Metal2", tie_x, tap_y + 0.25, LINE, 0.30)
+    d.line(cell, "Metal3", (tie_x, low_tap_y + 0.1), (tie_x, tap_y + 0.4), LINE, extend=0)
     _stack(d, cell, "Metal1", "Metal3", tie_x, low_tap_y + 0.25, 0.30, 0.50)
     # ports at the top edge
-    _vline(d, cell, "Metal3", in_x, in_y, cell_top, 0.40)
-    _vline(d, cell, "Metal3", fb_x, min(fb_y, tracks.get(bottom_net, fb_y)), cell_top)
+    d.line(cell, "Metal3", (in_x, in_y), (in_x, cell_top), 0.40, extend=0)
+    d.line(cell, "Metal3", (fb_x, min(fb_y, tracks.get(bottom_net, fb_y))), (fb_x, cell_top), LINE, extend=0)
     for net, layer, x1, x2 in ((top_net, "Metal3", in_x - 0.2, in_x + 0.2),
                                (bottom_net, "Metal3", fb_x - 0.15, fb_x + 0.15),
                                ("vss", "Metal2", 6.0, 8.0),
@@ -366,7 +343,7 @@ def draw(d):
         y1 = cell_top - 0.6
         if net == "vss":
             for vx in (6.3, 7.0, 7.7):
-                _box(d, cell, "Via1", vx, tap_y + 0.25, V, V)
+                d.centred(cell, "Via1", vx, tap_y + 0.25, V, V)
             y1 = tap_y + 0.05
         d.pin(cell, layer, net, x1, y1, x2, cell_top)
         ports[net] = (layer, x1, y1, x2, cell_top)
@@ -378,11 +355,4 @@ def draw(d):
 
 if __name__ == "__main__":
     drawing = Drawing()
-    top, ports = draw(drawing)
-    out = os.path.join(ROOT, "build", "trial_feedback")
-    os.makedirs(out, exist_ok=True)
-    top.write(os.path.join(out, CELL + ".gds"))
-    box = top.dbbox()
-    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um")
-    for name, rect in ports.items():
-        print(name, rect)
+    trial(drawing, *draw(drawing), os.path.join(ROOT, "build", "trial_feedback"))

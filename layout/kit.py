@@ -1,5 +1,6 @@
 """Drawing primitives on the kit's PCells (SG13_dev), in um, for KLayout's Python (klayout -zz -r)."""
 
+import os
 import re
 
 import klayout.db as db
@@ -98,6 +99,49 @@ class Drawing:
     def square(self, cell, layer, x, y, size):
         self.box(cell, layer, snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
 
+    def line(self, cell, layer, a, b, width=LINE, extend=None):
+        """A straight line from point a to point b, width wide, its ends extended by `extend` (half the
+        width unless given), snapped to the 5 nm grid."""
+        e = width / 2 if extend is None else extend
+        (xa, ya), (xb, yb) = a, b
+        if abs(ya - yb) < 1e-9:
+            x1, y1, x2, y2 = min(xa, xb) - e, ya - width / 2, max(xa, xb) + e, ya + width / 2
+        elif abs(xa - xb) < 1e-9:
+            x1, y1, x2, y2 = xa - width / 2, min(ya, yb) - e, xa + width / 2, max(ya, yb) + e
+        else:
+            raise ValueError(f"a line from {a} to {b} is neither horizontal nor vertical")
+        self.box(cell, layer, snap(x1), snap(y1), snap(x2), snap(y2))
+
+    def centred(self, cell, layer, x, y, wx, wy):
+        """A wx x wy box centred at (x, y)."""
+        self.box(cell, layer, x - wx / 2, y - wy / 2, x + wx / 2, y + wy / 2)
+
+    def via(self, cell, lower, x, y, wx=LINE, wy=LINE):
+        """One cut from metal `lower` to the metal above, centred at (x, y), with a wx x wy pad on both
+        metals (0.29 um squares by default: the cut with 0.05 um around)."""
+        cut = VIAS[lower]
+        size = 0.42 if cut == "TopVia1" else VIA
+        self.centred(cell, cut, x, y, size, size)
+        self.centred(cell, lower, x, y, wx, wy)
+        self.centred(cell, METALS[METALS.index(lower) + 1], x, y, wx, wy)
+
+    def tap(self, cell, kind, x, y, w, l):
+        """A ptap1 or ntap1 with its Activ's lower left at (x, y), position and size on the 5 nm grid;
+        returns its Metal1 box (x1, y1, x2, y2)."""
+        x, y, w, l = snap(x), snap(y), snap(w), snap(l)
+        variant = self.pcell(kind, w=f"{w:.3f}u", l=f"{l:.3f}u")
+        self.place(cell, variant, x, y)
+        m1 = variant.dbbox_per_layer(self.index["Metal1"])
+        return (x + m1.left, y + m1.bottom, x + m1.right, y + m1.top)
+
+    def write(self, cell, path):
+        """The cell and its children alone, as GDS."""
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.clear_cells()
+        options.add_cell(cell.cell_index())
+        self.layout.write(path, options)
+
     def mos(self, cell, kind, w, l, ng, x, y, gate="top"):
         """A sg13_lv MOS PCell at (x, y) (its Activ's lower left), fingers side by side, with every gate
         contacted through a poly strap and a Metal1 bar beyond the Activ edge (gate = "top", "bottom" or
@@ -106,8 +150,8 @@ class Drawing:
         variant = self.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         self.place(cell, variant, x, y)
         finger = w / ng
-        strips = _strips(self.layout, variant, self.index["Metal1"])
-        gates = _strips(self.layout, variant, self.index["GatPoly"])
+        strips = spans(self.layout, variant, self.index["Metal1"])
+        gates = spans(self.layout, variant, self.index["GatPoly"])
         bars = []
         for side in ("top", "bottom") if gate == "both" else (gate,):
             # contact 0.20 um beyond the Activ edge: its Metal1 bar then clears the strips by M1.b
@@ -147,7 +191,7 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
-def _strips(layout, cell, layer):
+def spans(layout, cell, layer):
     """x spans of a PCell's shapes on one layer, left to right (merged, one per column)."""
     region = db.Region(cell.begin_shapes_rec(layer)).merged()
     spans = sorted({(b.left * layout.dbu, b.right * layout.dbu) for b in (p.bbox() for p in region.each())})
@@ -185,6 +229,19 @@ class Instance:
     def ng(self):
         return int(self.params.get("ng", "1"))
 
+    @property
+    def w(self):
+        return self.um("w")
+
+    @property
+    def l(self):  # noqa: E743
+        return self.um("l")
+
+    @property
+    def finger(self):
+        """One finger's width, um."""
+        return self.w / self.ng
+
 
 def read_subcircuit(path, name):
     """Ports and x instances of one subcircuit of a SPICE file (continuation lines joined; comments after
@@ -209,3 +266,13 @@ def read_subcircuit(path, name):
     if ports is None:
         raise ValueError(f"{path} holds no subcircuit {name}")
     return ports, instances
+
+
+def trial(drawing, cell, ports, folder):
+    """A region drawn on its own (python3 layout/REGION.py, a check while drawing): its GDS in folder, its
+    size and ports printed."""
+    drawing.write(cell, os.path.join(folder, cell.name + ".gds"))
+    box = cell.dbbox()
+    print(f"{cell.name}: {box.width():.2f} x {box.height():.2f} um")
+    for name, rect in ports.items():
+        print(name, rect)

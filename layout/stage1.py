@@ -11,7 +11,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, read_subcircuit, snap  # noqa: E402
+from kit import METALS, Drawing, read_subcircuit, snap, spans, trial  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "spice", "stage1.sp")
@@ -19,7 +19,6 @@ CELL = "stage1"
 
 WIRE = 0.20         # Metal2 and Metal3 tracks (Mn.a)
 PAD = 0.29          # via landing, 0.05 around a 0.19 via
-VIA = 0.19
 CONT = 0.16
 POLY_ENC = 0.07     # Cnt.c
 BAR = (0.20, 0.36)  # gate contact row beyond the Activ edge
@@ -38,7 +37,7 @@ MIN_LENGTH = 0.80   # a track's shortest run (Mn.d, 0.144 um2)
 def sizes(path=None, subckt=CELL):
     """{instance: (model, w, l, ng)} of the subcircuit's x lines, in um."""
     _, instances = read_subcircuit(path or SCHEMATIC, subckt)
-    return {x.name: (x.model, x.um("w"), x.um("l"), x.ng) for x in instances}
+    return {x.name: (x.model, x.w, x.l, x.ng) for x in instances}
 
 
 # ---- Devices -------------------------------------------------------------------------------------
@@ -58,20 +57,14 @@ class Device:
         return (self.gates[i][0] + self.gates[i][1]) / 2
 
 
-def _spans(layout, cell, layer):
-    region = db.Region(cell.begin_shapes_rec(layer)).merged()
-    boxes = sorted(p.bbox() for p in region.each())
-    return [(b.left * layout.dbu, b.right * layout.dbu) for b in boxes]
-
-
 def mos(d, cell, kind, w, l, ng, x, y):
     """A sg13_lv MOS PCell with its Activ's lower left at (x, y), gates not contacted."""
     x, y = snap(x), snap(y)
     variant = d.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
     d.place(cell, variant, x, y)
     activ = db.Region(variant.begin_shapes_rec(d.index["Activ"])).bbox().to_dtype(d.layout.dbu)
-    strips = [(x + a, x + b) for a, b in _spans(d.layout, variant, d.index["Metal1"])]
-    gates = [(x + a, x + b) for a, b in _spans(d.layout, variant, d.index["GatPoly"])]
+    strips = [(x + a, x + b) for a, b in spans(d.layout, variant, d.index["Metal1"])]
+    gates = [(x + a, x + b) for a, b in spans(d.layout, variant, d.index["GatPoly"])]
     return Device(x + activ.left, y + activ.bottom, activ.width(), activ.height(), strips, gates)
 
 
@@ -93,24 +86,7 @@ def contact_gates(d, cell, dev, fingers, side):
     return (x1, c1, x2, c2)
 
 
-def tap(d, cell, kind, x, y, w, l):
-    """A ptap1 or ntap1 with its Activ's lower left at (x, y); returns its Metal1 box."""
-    x, y, w, l = snap(x), snap(y), snap(w), snap(l)
-    variant = d.pcell(kind, w=f"{w:.3f}u", l=f"{l:.3f}u")
-    d.place(cell, variant, x, y)
-    box = db.Region(variant.begin_shapes_rec(d.index["Metal1"])).bbox().to_dtype(d.layout.dbu)
-    return (x + box.left, y + box.bottom, x + box.right, y + box.top)
-
-
 # ---- Wiring primitives -----------------------------------------------------------------------------
-
-def via(d, cell, lower, x, y):
-    """One via from Metal1 (lower = 1) or Metal2 (lower = 2) up, centred at (x, y), with landings."""
-    names = {1: ("Metal1", "Via1", "Metal2"), 2: ("Metal2", "Via2", "Metal3")}[lower]
-    d.box(cell, names[0], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-    d.box(cell, names[1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    d.box(cell, names[2], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
 
 def bar_via(d, cell, bar, x, side, stack=1):
     """A via on a gate bar at x, its Metal1 landing grown away from the Activ; returns its centre y."""
@@ -120,20 +96,20 @@ def bar_via(d, cell, bar, x, side, stack=1):
     reach = y1 + 0.36 if side == "top" else y2 - 0.36
     d.box(cell, "Metal1", x - PAD / 2, min(y1, reach), x + PAD / 2, max(y2, reach))
     for lower in range(1, stack + 1):
-        via(d, cell, lower, x, y)
+        d.via(cell, METALS[lower - 1], x, y)
     if stack > 1:
         horizontal(d, cell, "Metal2", y, x, x)
     return y
 
 
 def horizontal(d, cell, layer, y, x1, x2, width=WIRE):
-    a, b = min(x1, x2) - PAD / 2, max(x1, x2) + PAD / 2
-    grow = max(0.0, MIN_LENGTH - (b - a)) / 2
-    d.box(cell, layer, a - grow, y - width / 2, b + grow, y + width / 2)
+    """A track ending over a via landing at each end, at least MIN_LENGTH long (Mn.d)."""
+    grow = max(0.0, MIN_LENGTH - (abs(x2 - x1) + PAD)) / 2
+    d.line(cell, layer, (x1, y), (x2, y), width, extend=PAD / 2 + grow)
 
 
 def vertical(d, cell, layer, x, y1, y2, width=WIRE):
-    d.box(cell, layer, x - width / 2, min(y1, y2) - PAD / 2, x + width / 2, max(y1, y2) + PAD / 2)
+    d.line(cell, layer, (x, y1), (x, y2), width, extend=PAD / 2)
 
 
 # ---- The cell --------------------------------------------------------------------------------------
@@ -207,19 +183,19 @@ def draw(d: Drawing):
 
     # ptap ring (south row, west column, north row) and the pair's columns
     width = max(x_east, tail.x2 + 0.4)
-    south = tap(d, cell, "ptap1", 0, 0, width, TAP)
-    north = tap(d, cell, "ptap1", 0, y_north, width, TAP)
-    west = tap(d, cell, "ptap1", 0, TAP + TAP_GAP, TAP, y_north - TAP - 2 * TAP_GAP)
-    col_w = tap(d, cell, "ptap1", x_col_west, y_row2 - 0.4, TAP, y_north - TAP_GAP - y_row2 + 0.4)
-    col_e = tap(d, cell, "ptap1", x_col_east, y_row2 - 0.4, TAP, y_north - TAP_GAP - y_row2 + 0.4)
+    south = d.tap(cell, "ptap1", 0, 0, width, TAP)
+    north = d.tap(cell, "ptap1", 0, y_north, width, TAP)
+    west = d.tap(cell, "ptap1", 0, TAP + TAP_GAP, TAP, y_north - TAP - 2 * TAP_GAP)
+    col_w = d.tap(cell, "ptap1", x_col_west, y_row2 - 0.4, TAP, y_north - TAP_GAP - y_row2 + 0.4)
+    col_e = d.tap(cell, "ptap1", x_col_east, y_row2 - 0.4, TAP, y_north - TAP_GAP - y_row2 + 0.4)
     box("Metal1", west[0], south[3] - 0.1, west[2], west[1] + 0.1)
     for col in (west, col_w, col_e):
         box("Metal1", col[0], col[3] - 0.1, col[2], north[1] + 0.1)
 
     # n-wells and their ties: the mirror's on vdd, the hold PMOS's on inp
-    tie_vdd = tap(d, cell, "ntap1", dummy_pw.x1, mirror.y2 + 0.6, dummy_pe.x2 - dummy_pw.x1, 1.0)
+    tie_vdd = d.tap(cell, "ntap1", dummy_pw.x1, mirror.y2 + 0.6, dummy_pe.x2 - dummy_pw.x1, 1.0)
     box("NWell", x_well, mirror.y1 - 0.5, x_east, tie_vdd[3] + 0.12 + 0.3)
-    tie_inp = tap(d, cell, "ntap1", hold_p.x1, hold_p.y2 + 0.6, hold_p.x2 - hold_p.x1, 1.0)
+    tie_inp = d.tap(cell, "ntap1", hold_p.x1, hold_p.y2 + 0.6, hold_p.x2 - hold_p.x1, 1.0)
     box("NWell", x_hold_well, hold_p.y1 - 0.5, x_hold_well_east, tie_inp[3] + 0.12 + 0.3)
 
     # pair gates: inn rows face each other across the gap; inp bars on the outer edges
@@ -343,7 +319,7 @@ def draw(d: Drawing):
             vias2.setdefault(round(y, 3), []).append(x)
     for net, y, xs, extent in metal2:
         for x in xs:
-            via(d, cell, 1, x, y)
+            d.via(cell, "Metal1", x, y)
         x1, x2 = min(xs + extent), max(xs + extent)
         horizontal(d, cell, "Metal2", y, x1, x2)
         # landings closer than Mn.b: fill the notch between them
@@ -353,7 +329,7 @@ def draw(d: Drawing):
                 box("Metal2", a, y - PAD / 2, b, y + PAD / 2)
     for net, x, ys in metal3:
         for y in ys:
-            via(d, cell, 2, x, y)
+            d.via(cell, "Metal2", x, y)
         vertical(d, cell, "Metal3", x, min(ys), max(ys))
 
     # vdd and vss port landings on the ties
@@ -396,11 +372,4 @@ def draw(d: Drawing):
 
 if __name__ == "__main__":
     drawing = Drawing()
-    top_cell, port_boxes = draw(drawing)
-    out = os.path.join(ROOT, "build", "trial_stage1")
-    os.makedirs(out, exist_ok=True)
-    drawing.layout.write(os.path.join(out, f"{CELL}.gds"))
-    box = top_cell.dbbox()
-    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um")
-    for name, value in port_boxes.items():
-        print(name, value)
+    trial(drawing, *draw(drawing), os.path.join(ROOT, "build", "trial_stage1"))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 # klayout -r puts no script folder on sys.path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import METALS, Drawing, read_subcircuit  # noqa: E402
+from kit import METALS, Drawing, read_subcircuit, trial  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,20 +29,11 @@ CHANNEL = ("vref", "g7", "vbn", "x", "out")
 BUS_PITCH = 0.8
 
 
-# Sizes
-class Device:
-    def __init__(self, w, l, ng):
-        self.w, self.l, self.ng = w, l, ng
-
-    @property
-    def finger(self):
-        return self.w / self.ng
-
-
 def subcircuit(name):
-    """Device sizes of one subcircuit in spice/NAME.sp, in um, by instance name without its x."""
+    """The sized devices of one subcircuit in spice/NAME.sp (kit.Instance: w, l, ng, finger in um), by
+    instance name without its x."""
     _, instances = read_subcircuit(ROOT / "spice" / f"{name}.sp", name)
-    return {x.name[1:]: Device(x.um("w"), x.um("l"), x.ng) for x in instances if "w" in x.params}
+    return {x.name[1:]: x for x in instances if "w" in x.params}
 
 
 def active_width(l, ng):
@@ -55,6 +46,7 @@ def split(total, parts):
 
 
 def _size(value):
+    """A PCell size on the 5 nm grid, as the kit's string."""
     return f"{round(value / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
 
 
@@ -69,12 +61,10 @@ class Canvas:
         self.d.box(self.cell, layer, x1 - self.dx, y1, x2 - self.dx, y2)
 
     def hline(self, layer, x1, x2, y, width=LINE):
-        h = width / 2
-        self.box(layer, min(x1, x2) - h, y - h, max(x1, x2) + h, y + h)
+        self.d.line(self.cell, layer, (x1 - self.dx, y), (x2 - self.dx, y), width)
 
     def vline(self, layer, x, y1, y2, width=LINE):
-        h = width / 2
-        self.box(layer, x - h, min(y1, y2) - h, x + h, max(y1, y2) + h)
+        self.d.line(self.cell, layer, (x - self.dx, y1), (x - self.dx, y2), width)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -94,10 +84,8 @@ class Canvas:
 
     def tap(self, kind, x, y, w, l):
         """A ptap1 or ntap1 with its Activ's lower left at (x, y); returns its Metal1 box."""
-        variant = self.d.pcell(kind, w=_size(w), l=_size(l))
-        self.d.place(self.cell, variant, x - self.dx, y)
-        m1 = variant.dbbox_per_layer(self.d.index["Metal1"])
-        return (x + m1.left, y + m1.bottom, x + m1.right, y + m1.top)
+        x1, y1, x2, y2 = self.d.tap(self.cell, kind, x - self.dx, y, w, l)
+        return (x1 + self.dx, y1, x2 + self.dx, y2)
 
     def pin(self, metal, name, x1, y1, x2, y2):
         self.d.pin(self.cell, metal, name, x1 - self.dx, y1, x2 - self.dx, y2)
@@ -462,22 +450,11 @@ def draw(d):
 
 
 if __name__ == "__main__":
-    import klayout.db as db
-
     d = Drawing()
     cells, ports, (dx, dy) = draw(d)
     pair = d.cell("stage2_replica")
     d.place(pair, cells["stage2"], 0, 0)
     d.place(pair, cells["replica"], dx, dy)
-    out = ROOT / "build" / "trial_stage2"
-    out.mkdir(parents=True, exist_ok=True)
     for name, cell in list(cells.items()) + [("stage2_replica", pair)]:
-        options = db.SaveLayoutOptions()
-        options.clear_cells()
-        options.add_cell(cell.cell_index())
-        d.layout.write(str(out / f"{name}.gds"), options)
-        print(name, cell.dbbox())
-    for name, table in ports.items():
-        for port, rect in table.items():
-            print(name, port, rect)
+        trial(d, cell, ports.get(name, {}), str(ROOT / "build" / "trial_stage2"))
     print("offset", (dx, dy))
