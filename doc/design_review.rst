@@ -1,13 +1,13 @@
 Design review
 =============
 
-The design review's findings (R1 to R9 on the plan before any circuit; R10 to R15 and R18 on the first
-circuit and on the plan for the drawn core) and both cases of the second review of the plan. Each row gives
-the failing case, its severity, the fix or the reason for none, and the test or run that covers it with
-its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
-core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH
---corner C``. Severity: high (a row fails or the macro does not work), medium (a row at risk or a check
-that can pass wrongly), low (a record or a cost).
+The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
+on the plan for the drawn core and the model, R16 and R17 still open with the model) and both cases of the
+second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it with its result. "signoff run" is ``signoff run signoff/baltrim.toml``
+(whole, 2026-12-25, on the extracted core unless a row says schematic); "signoff sim BENCH" is ``signoff
+sim signoff/baltrim.toml BENCH --corner C``. Severity: high (a row fails or the macro does not work),
+medium (a row at risk or a check that can pass wrongly), low (a record or a cost).
 
 Findings
 --------
@@ -40,7 +40,7 @@ Findings
      - The trim switches' resistance broke the linear trim law; their capacitance adds peaking
      - high
      - Trim law from a generated design table with the switches in; wells on their segments, gates through rhigh
-     - Row zt at every corner, 73.96 to 74.04 dBOhm; zt_mismatch 73.96 to 74.04 over 8 samples; peaking at most 0.07 dB (signoff run); tests/test_trim.py reruns the table's generator.
+     - Row zt at every corner, 73.96 to 74.04 dBOhm; zt_mismatch 73.96 to 74.04 over 8 samples at tt, and over 8 samples at the two corners farthest from 74 dBOhm 73.965 to 74.011 (ss_cold) and 74.044 to 74.090 (ff_hot) (``signoff sim trimmed --samples 8``, extracted core); peaking at most 0.07 dB (signoff run); tests/test_trim.py reruns the table's generator.
    * - R5
      - The noise budget left out the en/Rf term
      - high
@@ -70,7 +70,7 @@ Findings
      - Under mismatch the ready detector held the macro asleep for ever (ss_hot and ss_cold, samples 18 and 21)
      - high
      - Full copies in the detector (4 times the area) and Rd = 1.6 Rs: a margin of about 30 % of the current instead of 8 % (spice/bias.sp)
-     - Row wake_mismatch, 24 samples at every corner: 45.3 to 105.8 ns, every sample awake; row ready_margin (y at most 30 % of vdd over 24 samples at every corner): 10.0 to 19.5 % (signoff run); hold falls at 75 to 106 % of the settled ibn over those samples (``ready``). The other two cases, which draw their own mismatch and once stayed asleep in samples 5, 7, 8 and 24 at ss_hot: ``signoff sim signoff/baltrim.toml wake_extra --corner ss_hot --samples 24`` (a review run, not a row) prints every sample, wake60_ns 97.7 to 109.5 ns and wake_hiz_ns 112.5 to 124.5 ns.
+     - Row wake_mismatch, 24 samples at every corner: 45.3 to 105.8 ns, every sample awake; row ready_margin (y at most 30 % of vdd over 24 samples at every corner): 10.0 to 19.5 % (signoff run); at ss_hot, the closest corner for both, 48 samples give wake 92.6 to 105.8 ns and ready_margin 16.4 to 19.5 % (``signoff sim wake`` and ``ready --corner ss_hot --samples 48``, extracted core); hold falls at 75 to 106 % of the settled ibn over those samples (``ready``). The other two cases, which draw their own mismatch and once stayed asleep in samples 5, 7, 8 and 24 at ss_hot: ``signoff sim signoff/baltrim.toml wake_extra --corner ss_hot --samples 24`` (a review run, not a row) prints every sample, wake60_ns 97.7 to 109.5 ns and wake_hiz_ns 112.5 to 124.5 ns.
    * - R11
      - The wake guard refused a live macro with an output offset (ff_hot, 9 of 24 samples)
      - medium
@@ -90,12 +90,22 @@ Findings
      - The phase margin had no room for parasitics (58.4 deg at ff_cold)
      - high
      - Wiring budgets per net checked on the schematic before drawing (no remedy needed there); on the extraction the core's own margin fell to 54.2 deg at ff_hot, mended by M6 at 13 fingers and Cf at 14.3 um (doc/design-notes.md)
-     - Row core_phase_margin (code 16): 55.6 deg at ff_hot, 57.4 ff_cold (signoff run signoff/tia_core.toml); the macro's phase_margin 60.3 to 72.3 deg and bandwidth 110.8 to 156.6 MHz (signoff run).
+     - Row core_phase_margin (code 16): 55.6 deg at ff_hot, 57.4 ff_cold (signoff run signoff/tia_core.toml); over 24 mismatch samples at ff_hot 55.21 to 56.27 deg (sigma 0.26 deg; ``signoff sim signoff/tia_core.toml core --corner ff_hot --samples 24``, extracted), met in every sample but by under 1.3 deg, and the row itself draws no mismatch; the macro's phase_margin 60.3 to 72.3 deg and bandwidth 110.8 to 156.6 MHz (signoff run).
    * - R15
      - The new lock and LVS of the drawn core: no configuration included tia_core.limits.toml, and tia_core.sp called blocks LVS could not find
      - medium
      - signoff/tia_core.toml includes the lock; its schematic lists tia_core.sp with its four blocks
      - signoff run signoff/tia_core.toml: lock 2 of 2, DRC zero errors, LVS matched, extraction.
+   * - R16
+     - A one-pole model misses 10 % of the bandwidth (A0 and the unity-gain frequency alone give about 125 against 142 MHz; an amplifier fitted on 100 fF puts the second pole 1.6 times too high), and a bench that prints the transistors' bandwidth as bw_mhz would let the model row judge the transistors; an amplifier fed from an ideal 10 uA hides a bias slip
+     - high
+     - Open: the model is not built yet. Planned: A(s) fitted from the drawn core's loop probe over its feedback factor, the core fed from the bias cell, the transistors' figures under other names
+     - Not run yet: model_bandwidth fails in signoff run (no bench named model); listed in signoff/pending (baltrim:spec:model_bandwidth, model, fault_model_slip).
+   * - R17
+     - A trim yield that passes by construction: with each sample's Rf at every code scaled from its Zt at code 16 by the trim law, the trim picks exactly and the yield after trim is 100 %
+     - medium
+     - Open: the trim yield is not built yet. Planned: each sample's Rf at the picked code from its own network run
+     - Not run yet: listed in signoff/pending (trim_yield).
    * - R18
      - rz_tracking was declared out of reach too early
      - medium
