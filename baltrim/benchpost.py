@@ -44,7 +44,7 @@ def startup(folder, environ):
 FINAL_S, STEP_S, DARK_S, END_S = 1.5e-6, 1.6e-6, 2.0e-6, 2.4e-6
 
 
-def _wake_copy(name, t, t_pd, out, vref, current, large_signal):
+def wake_copy(name, t, t_pd, out, vref, current, large_signal):
     """One copy's settling time, printed only when the macro is alive and its settled signal is the offset
     plus the light times its own transimpedance, within 10 % of the latter (review R9, R11). The
     transimpedance is the 10 % step's (small signal) or, for large_signal, the light's own, from the
@@ -77,15 +77,15 @@ def wake(folder, environ):
     """wake_ns (benches/wake.sp): one copy, 20 uA."""
     t, (pd, out, vref) = measure.read_wrdata(folder / "wake.txt", 3)
     t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
-    _wake_copy("wake_ns", t, t_pd, out, vref, 20e-6, large_signal=False)
+    wake_copy("wake_ns", t, t_pd, out, vref, 20e-6, large_signal=False)
 
 
 def wake_extra(folder, environ):
     """wake60_ns and wake_hiz_ns (benches/wake_extra.sp): copies b (60 uA) and c (20 uA, 1 kohm vref)."""
     t, (pd, out_b, vref_b, out_c, vref_c) = measure.read_wrdata(folder / "wake.txt", 5)
     t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
-    _wake_copy("wake60_ns", t, t_pd, out_b, vref_b, 60e-6, large_signal=True)
-    _wake_copy("wake_hiz_ns", t, t_pd, out_c, vref_c, 20e-6, large_signal=False)
+    wake_copy("wake60_ns", t, t_pd, out_b, vref_b, 60e-6, large_signal=True)
+    wake_copy("wake_hiz_ns", t, t_pd, out_c, vref_c, 20e-6, large_signal=False)
 
 
 def burst(folder, environ):

@@ -32,8 +32,8 @@ ZT_TARGET_OHM = 10 ** (74 / 20)
 PHOTO_DC_A = 20e-6
 TRIM_TEMP_C, TRIM_VDD_V, MID_CODE = 27.0, 1.2, 16
 
-CIRCUIT = """\
-.include "{netlist}"
+# The bench parts around the macro: supply, pd and the code through 1 kohm, vref, the photodiode
+PARTS = """\
 .param b4=1 b3=0 b2=0 b1=0 b0=0 pv=0 pi=0 pa=1
 vdd vdd 0 {{vdd}}
 * pd low (awake) and the code, through 1 kohm
@@ -57,6 +57,8 @@ cr vref 0 10p
 iin in 0 dc {photo} ac {{pa}}
 cpd in 0 0.4p
 cpad in 0 0.1p
+"""
+MACRO = """\
 * the macro as bias + tia_core, with baltrim.sp's wire loads, and the loop probe between out and fb:
 * vprobe injects a voltage (run pv = 1), iprobe a current (run pi = 1); both are 0 V / 0 A at DC and in
 * every other step, where they leave fb joined to out.
@@ -67,9 +69,12 @@ cw_hold hold 0 20f
 cw_holdb holdb 0 20f
 vprobe out fb dc 0 ac {{pv}}
 iprobe 0 out dc 0 ac {{pi}}
+"""
+LOAD = """\
 * the post-amplifier
 cl out 0 100f
 """
+CIRCUIT = '.include "{netlist}"\n' + PARTS + MACRO + LOAD
 
 
 def bits(code):
@@ -200,31 +205,53 @@ def model_loop(log, rf_ohm):
                 cvrz=v["cgszr"] + v["cgsolzr"] + v["cgbzr"] + v["cgdolb"] + v["cjdb"])
 
 
-def main():
+def alive(zt_ohm, bench, what):
+    """Zt at 1 MHz within 50 to 150 % of 74 dBOhm: the circuit is alive; else says so (no figure)."""
+    if not 0.5 * ZT_TARGET_OHM <= zt_ohm <= 1.5 * ZT_TARGET_OHM:
+        print(f"{bench}: {what}: Zt at 1 MHz is {zt_ohm:.0f} ohm, not within 50 to 150 % of 74 dBOhm; no figure")
+        return False
+    return True
+
+
+def tester_code(folder, body, bench, extra=""):
+    """Run 1 of a bench: the tester's one measurement, Zt at 1 MHz at 27 C and 1.2 V with the mid code
+    (after the control lines extra), and the code that the production trim picks from it. Returns (Zt16,
+    code), or None, said, for a part that is not alive or that the trim rejects."""
+    control = ("\n.control\nset num_threads=1\n" + step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE) + extra +
+               "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt16_ohm = $&z\"\n.endc\n.end\n")
+    log = run_ngspice(folder, "trim_step", f"* {bench}: trim step\n" + body + control)
+    zt16 = value(log, "zt16_ohm")
+    print(f"trim_temp_c = {TRIM_TEMP_C:g}\ntrim_vdd_v = {TRIM_VDD_V:g}\ntrim_code_in = {MID_CODE}")
+    print(f"zt16_db = {20 * math.log10(zt16):.4f}")
+    if not alive(zt16, bench, "code 16 at 27 C and 1.2 V"):
+        return None
+    try:
+        code = trim.pick_code(zt16)
+    except ValueError as error:
+        print(f"{bench}: the part is rejected by the trim ({error}); no figure")
+        return None
+    print(f"code = {code}")
+    return zt16, code
+
+
+def environment():
+    """What the sign-off tool hands a command bench: (run folder, the corner's header without its .temp,
+    the netlist's path, the corner's temperature and supply)."""
     env = os.environ
-    folder = Path(env["SIGNOFF_DIR"])
-    header = header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text())
-    netlist = Path(env["SIGNOFF_NETLIST"])
-    corner_temp, corner_vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    return (Path(env["SIGNOFF_DIR"]), header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text()),
+            Path(env["SIGNOFF_NETLIST"]), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+
+
+def main():
+    folder, header, netlist, corner_temp, corner_vdd = environment()
     schematic = bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist.read_text()))
     body = header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A)
 
     # run 1: the tester's one measurement, at 27 C and 1.2 V with the mid code
-    control = ("\n.control\nset num_threads=1\n" + step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE) +
-               "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt16_ohm = $&z\"\n.endc\n.end\n")
-    log1 = run_ngspice(folder, "trim_step", "* trimmed: trim step\n" + body + control)
-    zt16 = value(log1, "zt16_ohm")
-    print(f"trim_temp_c = {TRIM_TEMP_C:g}\ntrim_vdd_v = {TRIM_VDD_V:g}\ntrim_code_in = {MID_CODE}")
-    print(f"zt16_db = {20 * math.log10(zt16):.4f}")
-    if not 0.5 * ZT_TARGET_OHM <= zt16 <= 1.5 * ZT_TARGET_OHM:
-        print(f"trimmed: Zt at code 16 is {zt16:.0f} ohm, not within 50 to 150 % of 74 dBOhm; no figure")
+    picked = tester_code(folder, body, "trimmed")
+    if picked is None:
         return 0
-    try:
-        code = trim.pick_code(zt16)
-    except ValueError as error:
-        print(f"trimmed: the part is rejected by the trim ({error}); no figure")
-        return 0
-    print(f"code = {code}")
+    zt16, code = picked
 
     # run 2: the same sample again at the trim's conditions, then the figures at the corner's own
     control = f"""
@@ -277,8 +304,7 @@ print all
         raise RuntimeError("the AC sweeps of the probe runs differ in frequency")
     pm, t0, fc = phase_margin(freq, tian(v1r + 1j * v1i, i1r + 1j * i1i, v2r + 1j * v2i, i2r + 1j * i2i))
     inoise = value(log2, "inoise_total_a")
-    if not 0.5 * ZT_TARGET_OHM <= 10 ** (zt_db / 20) <= 1.5 * ZT_TARGET_OHM:
-        print(f"trimmed: Zt at 1 MHz is {zt_db:.2f} dBOhm, outside 50 to 150 % of 74 dBOhm; no figure")
+    if not alive(10 ** (zt_db / 20), "trimmed", "at the corner with the picked code"):
         return 0
     print(f"zt_db = {zt_db:.4f}\nbw_mhz = {bw:.3f}\npeak_db = {peak:.4f}")
     print(f"pm_deg = {pm:.3f}\nt0_db = {t0:.3f}\nfc_mhz = {fc:.3f}\ninoise_na = {inoise * 1e9:.4f}")
@@ -297,9 +323,15 @@ print all
     return 0
 
 
-if __name__ == "__main__":
+def run_bench(name, bench_main):
+    """A command bench's exit: its main's status, or 1 with the error's text when a run, a measure or a
+    fit fails (the tool then has no figure from it)."""
     try:
-        sys.exit(main())
+        return bench_main()
     except (RuntimeError, ValueError, OSError, KeyError) as error:
-        print(f"trimmed: error: {error}", file=sys.stderr)
-        sys.exit(1)
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run_bench("trimmed", main))
