@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all results readme-table gds test deps pytest signoff char sizing trim-table crossings clean
+.PHONY: all results readme-table plots gds test deps pytest signoff char sizing trim-table crossings clean
 
 # The main job: everything built is built; the burst, wake and trimmed benches run at typical and their
 # figures are printed as a table (from the tool's values.csv of each run).
@@ -24,6 +24,13 @@ results: gds
 readme-table:
 	@$(PYTHON) -m baltrim.table build/signoff/baltrim/spec/values.csv build/signoff/baltrim/netlists
 
+# The datasheet's plots (doc/plots/) and its generated sections, from the last whole `signoff run` and
+# build/trim_yield/samples.csv; another run with ARGS, e.g. ARGS="--runs build/signoff/baltrim.sim.{bench}"
+# (`python3 -m baltrim.plots --help`).
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) -m baltrim.plots $(ARGS)
+
 # The drawn core: build/gds/tia_core.gds (and doc/tia_core.png) from the kit's PCells
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 gds:
@@ -31,8 +38,15 @@ gds:
 	$(KLAYOUT) -r layout/core.py
 	@test -s build/gds/tia_core.gds
 
+# The Verilog-A model, compiled by OpenVAF; the `model` bench loads build/model/baltrim.osdi
+.PHONY: model
+model: build/model/baltrim.osdi
+build/model/baltrim.osdi: model/baltrim.va
+	@mkdir -p build/model
+	openvaf model/baltrim.va -o $@
+
 # The tests: Python packages, the project's own tests, then the sign-off check, whole.
-test: deps pytest gds signoff
+test: deps pytest gds model signoff trim-yield-short
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
@@ -65,14 +79,26 @@ trim-table:
 # outside CI; the table is recorded in doc/design_review.rst with the run's date, failures too.
 CROSSINGS := signoff sim benches/crossings.toml
 CROSSING_CORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs,sf,fs
-crossings: gds
-	@for bench in ready core rz trimmed wake; do \
+crossings: gds build/model/baltrim.osdi
+	@for bench in ready core rz trimmed wake model; do \
 	  echo "== $(CROSSINGS) $$bench"; \
 	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) > build/crossings-$$bench.txt 2>&1; tail -n 2 build/crossings-$$bench.txt; \
 	done
-	@for bench in ready core rz trimmed wake; do \
+	@for bench in ready core rz trimmed wake model; do \
 	  $(PYTHON) -m baltrim.table build/signoff/crossings.sim.$$bench/spec/values.csv | tail -n +3; \
 	done
 
 clean:
 	rm -rf build
+
+# The production trim on the model over 200 process and mismatch samples (seeds 1 to 200), outside CI:
+# build/trim_yield/samples.csv and summary.txt. NETLIST is the model bench's cells from a whole sign-off run.
+NETLIST ?= build/signoff/baltrim/spec/model/tt/cells.spice
+JOBS ?= 1
+.PHONY: trim-yield trim-yield-short
+trim-yield: build/model/baltrim.osdi
+	$(PYTHON) -m baltrim.trim_yield --netlist $(NETLIST) --samples 200 -j $(JOBS)
+
+# Its short run in the tests: seeds 1 and 2 at 27 C and 1.2 V only; fails when a sample fails.
+trim-yield-short: build/model/baltrim.osdi
+	$(PYTHON) -m baltrim.trim_yield --netlist $(NETLIST) --samples 2 --trim-condition-only --out build/trim_yield/short

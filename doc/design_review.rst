@@ -2,7 +2,7 @@ Design review
 =============
 
 The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
-on the plan for the drawn core and the model, R16 and R17 still open with the model) and both cases of the
+on the plan for the drawn core and the model) and both cases of the
 second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it with its result. "signoff run" is ``signoff run signoff/baltrim.toml``
 (whole, 2026-12-25, on the extracted core unless a row says schematic); "signoff sim BENCH" is ``signoff
@@ -99,13 +99,13 @@ Findings
    * - R16
      - A one-pole model misses 10 % of the bandwidth (A0 and the unity-gain frequency alone give about 125 against 142 MHz; an amplifier fitted on 100 fF puts the second pole 1.6 times too high), and a bench that prints the transistors' bandwidth as bw_mhz would let the model row judge the transistors; an amplifier fed from an ideal 10 uA hides a bias slip
      - high
-     - Open: the model is not built yet. Planned: A(s) fitted from the drawn core's loop probe over its feedback factor, the core fed from the bias cell, the transistors' figures under other names
-     - Not run yet: model_bandwidth fails in signoff run (no bench named model); listed in signoff/pending (baltrim:spec:model_bandwidth, model, fault_model_slip).
+     - The ``model`` bench (baltrim/model.py): A(s) with two poles and a zero fitted from the extracted core's loop probe divided by the feedback factor v(in)/v(fb) of the same run, so the second pole carries the loop's own load; the core fed from the bias cell (bias + tia_core, as the tool hands them); the transistors' figures printed as transistor_*; the project row model_bw holds the model's own bandwidth to 100 MHz
+     - Row model_bandwidth: @MODEL_BANDWIDTH@ (signoff run); over 3 mismatch samples at ff_cold, the largest error, 3.10 to 3.17 % (``signoff sim model --corner ff_cold --samples 3``). The same tt blocks with the second pole and the zero taken out give 120.2 MHz against the transistors' 137.6 (12.6 % low; one-off run of baltrim.model's functions). tests/test_fit.py and tests/test_model.py: each fit on a response with a known answer, both signs of the error, garbled input. Fault bias_rs_long (the bias's Rs at twice its length) fails model_bw at every corner, but by leaving the macro asleep, so that no figure is printed, not by a lower bandwidth (doc/design-notes.md)
    * - R17
      - A trim yield that passes by construction: with each sample's Rf at every code scaled from its Zt at code 16 by the trim law, the trim picks exactly and the yield after trim is 100 %
      - medium
-     - Open: the trim yield is not built yet. Planned: each sample's Rf at the picked code from its own network run
-     - Not run yet: listed in signoff/pending (trim_yield).
+     - Each sample's Rf at every code from its own network run (32 steps in the sample's block simulations, one draw); the model's Rf at the picked code is that run's value, not the trim law's (baltrim/trim_yield.py)
+     - ``make trim-yield``: @TRIM_YIELD@. tests/test_trim_yield.py: a sample whose network is 10 % off the law at the picked code falls outside the window after trim.
    * - R18
      - rz_tracking was declared out of reach too early
      - medium

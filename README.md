@@ -40,7 +40,9 @@ Every row of the specification and of the project's own configuration at the fiv
 `signoff run signoff/baltrim.toml` (whole, 2026-12-25). In every bench tia_core is its **extracted
 layout** (Magic, capacitance only) and the bias is its **schematic** (it is not drawn); the last column
 names the source of each cell that the row's bench holds (the two layout rules are measured on the drawn
-GDS whose extraction the tool hands the bench). The Verilog-A model is not built yet. The table is
+GDS whose extraction the tool hands the bench). The rows model_bandwidth and model_bw are the Verilog-A
+model's (model/baltrim.va), its parameters from block simulations of bias and the extracted tia_core at
+the same corner, in the `model` bench (baltrim/model.py). The table is
 `make readme-table`, a formatter of the run's spec/values.csv; rows not met stand in signoff/pending with
 their reasons.
 
@@ -71,6 +73,8 @@ their reasons.
 | ready_margin | % | 12.06 to 14.01 (24 samples) | 16.82 to 19.48 (24 samples) | 11.6 to 14.42 (24 samples) | 10.04 to 11.52 (24 samples) | 14.72 to 16.3 (24 samples) | bias schematic, tia_core extracted |
 | rz_tracking |  | 1.181 | 3.058 | 15.1 | 0.9553 | 0.8105 | tia_core extracted |
 <!-- end of generated table -->
+
+The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
 The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16 with
 10 uA into ibn): 60.8 deg at tt, 66.3 ss_hot, 82.1 ss_cold, 57.4 ff_cold and 55.6 deg at ff_hot, the
@@ -104,11 +108,15 @@ Other targets: `make gds` (build/gds/tia_core.gds and doc/tia_core.png from layo
 readme-table` (the table above, from the last whole run), `make crossings` (each block's shortest bench at
 the crossings of the ranges, outside CI; recorded in doc/design_review.rst), `make char` (the short
 characterisation of sg13_lv that baltrim/sizing.py's typed-in numbers come from), `make sizing`,
-`make trim-table` (regenerates baltrim/trim_table.csv).
+`make trim-table` (regenerates baltrim/trim_table.csv), `make model` (compiles model/baltrim.va with
+OpenVAF into build/model/baltrim.osdi, which the `model` bench loads; part of `make test`), `make
+trim-yield JOBS=N` (the production trim on the model over 200 process and mismatch samples, outside CI;
+its 2-sample run at 27 C, `make trim-yield-short`, is part of `make test`), `make plots` (the
+datasheet's plots and its generated sections, from the last whole run and the trim yield's output).
 
 Needed tools: ngspice, KLayout (with the kit's PCells, and its Python module for layout/rules.py), Magic
-and netgen (used by `signoff`), Python 3.11 with numpy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and
-**`signoff`**, the project's sign-off tool. `signoff run signoff/baltrim.toml` judges every row; its last
+and netgen (used by `signoff`), OpenVAF (openvaf, for the model), Python 3.11 with numpy, pytest and
+matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and **`signoff`**, the project's sign-off tool. `signoff run signoff/baltrim.toml` judges every row; its last
 line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part
 of the specification not built yet.
@@ -127,14 +135,18 @@ estimated from the CPU time at 35 to 50 min, within the 120 min that a CI run ma
 - layout/: core.py draws tia_core from the regions stage1.py, stage2.py (with the replica) and
   feedback.py on the primitives of kit.py; rules.py measures LU.b and the wide-metal spacing on the GDS.
 - benches/: plain ngspice decks (wake, wake_extra, supply, startup, ready, burst, linearity, loopcheck, rz,
-  core and the blocks' own short benches); crossings.toml, the crossings' configuration; the command bench
-  `trimmed` is baltrim/trimmed.py.
+  core and the blocks' own short benches); crossings.toml, the crossings' configuration; the command
+  benches `trimmed` and `model` are baltrim/trimmed.py and baltrim/model.py.
+- model/: baltrim.va, the macro's Verilog-A model (OpenVAF; continuous time, no events).
 - baltrim/: sizing.py (two-stage Miller procedure and the whole-loop nodal model), trim.py (production
   trim) with trim_table.py and its output trim_table.csv, bias_design.py (design bias current per corner),
   measure.py (waveforms), frequency.py (bandwidth, peaking, Tian's loop gain and phase margin, shared by
-  the benches and the nodal model), benchpost.py, prbs.py, table.py.
+  the benches and the nodal model), benchpost.py, prbs.py, table.py, model.py (the `model` bench and the
+  block simulations behind the model's parameters) with fit.py (its fits), trim_yield.py (`make
+  trim-yield`), plots.py (`make plots`).
 - signoff/: baltrim.toml (cells, benches, project rows, faults), tia_core.toml (the drawn core: DRC, LVS,
   extraction, its own row), the locked limits (*.limits.toml), pending.
 - tests/: Python tests, tests/cases (inputs written for the tests), tests/faults (planted faults).
 - doc/: design_review.rst (each review finding with its severity, fix and test or run), design-notes.md
-  (each design failure, cause and fix), attempts/ (recorded attempts at an unmet row), tia_core.png.
+  (each design failure, cause and fix), attempts/ (recorded attempts at an unmet row), tia_core.png,
+  datasheet.md and its plots/ (generated by `make plots`).

@@ -217,3 +217,50 @@ last item below answers.
   11 to 13 fingers and 55 to 65 units (650 uA, 100 uA more of the 1 mA at tt) and Cf from 14.1 to
   14.3 um: 55.6 deg at ff_hot and 57.4 at ff_cold on the extraction (`signoff run signoff/tia_core.toml`).
   Mz went from 44 to 52 fingers with M6, since Rz x gm6 at tt had risen to 1.40 (1.18 again).
+
+## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
+
+Figures below come from `signoff sim signoff/baltrim.toml model` (bias schematic, tia_core extracted)
+unless a one-off run is named.
+
+- **Rf from the probe's voltage injection read nonsense.** With the voltage injected between out and fb,
+  the loop holds v(fb) and v(in) near 1/(1 + T) of the injection, and their difference is only about 2 %
+  of v(fb) at 1 MHz. The LSB switch's n-well sits on fb, and its capacitance to the substrate draws a
+  current of the same order as the network's: (v(fb) - v(in))/i(vprobe) read 2121 + j3300 ohm at code 0
+  where the network is about 4.2 kohm (one-off run, tt). Fix: Rf at each code from the closed loop, where
+  in is a virtual ground and the shunt on fb adds only to the imaginary part of i/(v(fb) - v(in)):
+  Rf = 1/Re(i/(v(fb) - v(in))) at 1 MHz. Cf comes from the network's transfer admittance, solved from the
+  closed loop and the voltage injection together, which separates the shunt on fb from the network.
+- **The 32 code steps took 45 s.** Every step's operating point fell back to dynamic gmin stepping, about
+  550 Newton iterations and 1.4 s on the extracted core. Fix: the first run prints its operating point,
+  and the next run starts from it as a .nodeset of every node: 6 iterations a step. Zt16 of the two runs
+  agrees within 1e-5 (the bench's check that they drew the same sample). At the other supplies and
+  temperatures of the trim yield the steps still fell back to gmin stepping (30 to 60 s a condition), since
+  each step's reset starts again from the .nodeset; the code steps now set the pins' sources with `alter`
+  and no reset, so each operating point starts from the last code's: 94 s a sample of five conditions
+  instead of 218 s, every net_ and zt_ figure identical (seed 1, `make trim-yield` with one sample).
+- **The gain fit diverged at ss_cold.** The nulling device is too resistive there (rz_tracking 15.1), the
+  amplifier's phase stays near -90 degrees up to 200 MHz and then falls fast, and the best two-pole fit
+  within four times the crossover has its second pole at infinity: a trial step overflowed. Fix: a trial
+  step that overflows counts as a worse one, and a pole or zero beyond 1000 times the band's top is put
+  there (it acts on nothing in the band). At ss_cold the fit is one pole and a right-half-plane zero at
+  1.49 GHz, 0.43 dB rms, and the model reads 113.8 MHz against the transistors' 110.8 MHz (2.7 %).
+- **The model's bandwidth is 2 to 3 % below the transistors'.** A two-pole amplifier with an ideal
+  output leaves out the feedthrough of the input current through Cf into the amplifier's output
+  resistance: at tt the loop's own equation Zf T/(1 + T) with the measured T gives 135.1 MHz against the
+  closed loop's 137.6 MHz, and the fitted A(s) takes another 1 % off (133.7 MHz). Not fixed: within the
+  model_bandwidth row's 10 % at every corner (2.0 to 3.2 %).
+- **The model wakes 11 to 36 ns early.** It holds the bias's start-up and the hold release (tready, read
+  from the transistors' hold pin) and the linear loop's settling, but not the slewing of n1 and the
+  output sink's gate after the release: at tt the model reads 45.1 ns against the transistors' 64.3 ns,
+  at ss_cold 55.8 against 91.2 ns.
+  Not fixed: no row holds the model's wake-up, and it is printed beside the transistors'.
+- **The planted slip of the bias's Rs leaves the macro asleep instead of slow.** At twice its length
+  (tests/faults/bias_rs_long.patch) ibn falls from 10.1 to 3.8 uA at tt, but the ready detector's Rd
+  stays at 1.6 times the intended Rs, so the detector's copy of mp2 outruns its copy of mp1: y rests at
+  0.75 V, hold never falls, and Zt at code 16 is 54 ohm. The `model` bench prints no figure, and model_bw
+  fails for want of a value at all five corners. With Rs at 1.4 times its length (l = 74u, one-off run
+  at tt) the macro wakes on 568 uA instead of 887 uA, and the bandwidth does not move (transistors
+  137.6 MHz, model 134.4 MHz): the phase margin falls from 61.0 to 56.4 degrees and the noise rises from
+  34.2 to 38.2 nA. The closed loop's bandwidth is held by Rf and Cf, so model_bw sees a bias slip only
+  when it stops the macro. Open: a row on the model's gain-bandwidth (a0 x fp1) would see a slower bias.
