@@ -5,7 +5,8 @@
     python3 -m baltrim.table --datasheet RUN build/signoff/baltrim/spec/values.csv build/signoff/baltrim/netlists
 
 Mismatch samples of a corner (where "CORNER sample N") are shown as their least to greatest value. The last
-column is the tool's word for the row's netlist. Given the run's netlists folder, it names each cell's
+column is the tool's word for the row's netlist, marked as the model's for a figure of the `model` bench
+(the rows' figures read from signoff/baltrim.toml). Given the run's netlists folder, it names each cell's
 source instead, from the tool's file names there (CELL.schematic.spice: the schematic; CELL.spice: the
 extraction): the tool says "schematic" for a bench with any schematic cell in it, so that row gets every
 cell of the run, and "configured" for one with none, so that row gets the extracted cells only.
@@ -71,12 +72,16 @@ def label(netlists, cells):
     return ", ".join(sorted(netlists))
 
 
-def markdown(rows, cells=None):
+def markdown(rows, cells=None, figures=None):
+    """figures: {row: its [[spec]] figure}, so that a figure of the `model` bench is marked as the model's."""
+    figures = figures or {}
     corners = list(dict.fromkeys(corner for entry in rows.values() for corner in entry["corners"]))
     lines = ["| Row | Unit | " + " | ".join(corners) + " | From |", "|---" * (len(corners) + 3) + "|"]
     for row, entry in rows.items():
         values = [cell(entry["corners"][c]) if c in entry["corners"] else "-" for c in corners]
-        lines.append(f"| {row} | {entry['unit']} | " + " | ".join(values) + f" | {label(entry['netlists'], cells)} |")
+        source = label(entry["netlists"], cells)
+        source = f"model (blocks: {source})" if figures.get(row, "").startswith("model.") else source
+        lines.append(f"| {row} | {entry['unit']} | " + " | ".join(values) + f" | {source} |")
     return "\n".join(lines)
 
 
@@ -164,8 +169,9 @@ def main(argv=None):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        print(markdown(read(Path(argv[0])), sources(argv[1]) if len(argv) == 2 else None))
-    except (OSError, ValueError) as error:
+        figures = {name: spec["figure"] for name, spec in limits("signoff/baltrim.toml")}
+        print(markdown(read(Path(argv[0])), sources(argv[1]) if len(argv) == 2 else None, figures))
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"table: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,12 +2,12 @@ Design review
 =============
 
 The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
-on the plan for the drawn core and the model) and both cases of the
-second review of the plan. Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it with its result. "signoff run" is ``signoff run signoff/baltrim.toml``
-(whole, 2026-12-25, on the extracted core unless a row says schematic); "signoff sim BENCH" is ``signoff
-sim signoff/baltrim.toml BENCH --corner C``. Severity: high (a row fails or the macro does not work),
-medium (a row at risk or a check that can pass wrongly), low (a record or a cost).
+on the plan for the drawn core and the model) and both cases of the second review of the plan. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
+with its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
+core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH --corner
+C``. Severity: high (a row fails or the macro does not work), medium (a row at risk or a check that can pass
+wrongly), low (a record or a cost).
 
 Findings
 --------
@@ -100,12 +100,12 @@ Findings
      - A one-pole model misses 10 % of the bandwidth (A0 and the unity-gain frequency alone give about 125 against 142 MHz; an amplifier fitted on 100 fF puts the second pole 1.6 times too high), and a bench that prints the transistors' bandwidth as bw_mhz would let the model row judge the transistors; an amplifier fed from an ideal 10 uA hides a bias slip
      - high
      - The ``model`` bench (baltrim/model.py): A(s) with two poles and a zero fitted from the extracted core's loop probe divided by the feedback factor v(in)/v(fb) of the same run, so the second pole carries the loop's own load; the core fed from the bias cell (bias + tia_core, as the tool hands them); the transistors' figures printed as transistor_*; the project row model_bw holds the model's own bandwidth to 100 MHz
-     - Row model_bandwidth: @MODEL_BANDWIDTH@ (signoff run); over 3 mismatch samples at ff_cold, the largest error, 3.10 to 3.17 % (``signoff sim model --corner ff_cold --samples 3``). The same tt blocks with the second pole and the zero taken out give 120.2 MHz against the transistors' 137.6 (12.6 % low; one-off run of baltrim.model's functions). tests/test_fit.py and tests/test_model.py: each fit on a response with a known answer, both signs of the error, garbled input. Fault bias_rs_long (the bias's Rs at twice its length) fails model_bw at every corner, but by leaving the macro asleep, so that no figure is printed, not by a lower bandwidth (doc/design-notes.md)
+     - Row model_bandwidth: 2.02 to 3.15 % (at most 10; ss_hot 2.02, ss_cold 2.66, tt 2.86, ff_hot 2.93, ff_cold 3.15), row model_bw 113.8 to 151.7 MHz against the transistors' 110.8 to 156.6 (signoff run); over 3 mismatch samples at ff_cold, the corner of the largest error, 3.10 to 3.17 % (``signoff sim model --corner ff_cold --samples 3``, 2026-12-25). The blocks of ``signoff sim model --corner tt`` (2026-12-25) with the second pole and the zero taken out give 120.3 MHz, the two-pole model 133.7 and the transistors 137.6 (12.6 % low; a one-off run of baltrim.model's read_blocks and model_response on the run's tt folder, 2026-12-25, not committed). tests/test_fit.py and tests/test_model.py: each fit on a response with a known answer, both signs of the error, garbled input. Fault bias_rs_long (the bias's Rs at twice its length) fails model_bw at every corner, but by leaving the macro asleep, so that no figure is printed, not by a lower bandwidth (doc/design-notes.md)
    * - R17
      - A trim yield that passes by construction: with each sample's Rf at every code scaled from its Zt at code 16 by the trim law, the trim picks exactly and the yield after trim is 100 %
      - medium
      - Each sample's Rf at every code from its own network run (32 steps in the sample's block simulations, one draw); the model's Rf at the picked code is that run's value, not the trim law's (baltrim/trim_yield.py)
-     - ``make trim-yield``: @TRIM_YIELD@. tests/test_trim_yield.py: a sample whose network is 10 % off the law at the picked code falls outside the window after trim.
+     - ``make trim-yield`` (200 samples, ending 2026-12-25 13:22, 69.4 min on 5 workers; model, parameters from the bias schematic and extracted tia_core): within 74 +- 0.7 dBOhm at 27 C and 1.2 V 200 of 200 before and after trim, at all five conditions together 199 of 200 before and 200 of 200 after; the spread at 27 C falls from 0.247 to 0.025 dB (standard deviation) and the worst after-trim error is +0.140 dB, not zero, since each sample's Rf at the picked code comes from its own run; 0 rejected, 0 failed (doc/datasheet.md, Trim yield). tests/test_trim_yield.py: a sample whose network is 10 % off the law at the picked code falls outside the window after trim.
    * - R18
      - rz_tracking was declared out of reach too early
      - medium
@@ -233,8 +233,18 @@ limits, so the mismatch rows ran their samples at each crossing too.
      - 55.7 to 60.5
      - 63.1 to 69.6
      - 61.4 to 67.5
+   * - model_bandwidth (%, at most 10; model against transistors)
+     - 5.41
+     - 2.20
+     - 1.63
+     - 3.33
+     - 2.81
+     - 2.84
 
-No block stopped working at a crossing, and every binding row holds there. rz_tracking (pending, R1 and
+The model_bandwidth row ran on the model once built (``signoff sim benches/crossings.toml model``,
+2026-12-25, same cells); its worst, 5.41 % at ss_cold_typ, is the model reading high (127.4 MHz against the
+transistors' 120.8), where the slow and cold nulling device leaves the fitted amplifier with one pole and a
+right-half-plane zero, as at the sign-off's ss_cold. No block stopped working at a crossing, and every binding row holds there. rz_tracking (pending, R1 and
 R18) misses at ss_cold_typ, ss_bcs and fs, as it does at the sign-off's slow corners: the replica's stack
 lacks headroom wherever the PMOS is slow. The closest binding figure is the core's phase margin at fast
 and hot at low supply, 56.4 deg, above the sign-off's own ff_hot (55.6 deg), so no crossing is kept as a

@@ -141,10 +141,30 @@ def test_yield_known_answer():
 
 
 def test_yield_plot_caption(tmp_path):
-    caption = plots.plot_yield(CASES / "plots_yield.csv", tmp_path)
+    caption, run = plots.plot_yield(CASES / "plots_yield.csv", tmp_path, "a run")
+    assert run == "a run"
     assert "2 of 5 before, 4 of 5 after" in caption
     assert "1 rejected" in caption and "1 failed" in caption
     assert (tmp_path / "yield.png").stat().st_size < plots.MAX_BYTES
+
+
+def test_yield_run_from_its_summary():
+    run = plots.yield_run(CASES / "plots_yield_summary.txt")
+    assert run == ("`make trim-yield` of 2026-01-02 03:04 (1.5 min wall time, 2 worker(s); "
+                   "cells.spice (bias schematic, tia_core extracted))")
+
+
+@pytest.mark.parametrize("text", ["", "date: 2026-01-02 03:04\nrun: 1.5 min wall time, 2 worker(s)\n",
+                                  "date: \nnetlist: cells.spice\nrun: 1.5 min\n"])
+def test_yield_summary_without_its_run_fails(tmp_path, text):
+    (tmp_path / "summary.txt").write_text(text)
+    with pytest.raises(ValueError):
+        plots.yield_run(tmp_path / "summary.txt")
+
+
+def test_yield_summary_missing_fails(tmp_path):
+    with pytest.raises(plots.MissingInput):
+        plots.yield_run(tmp_path / "summary.txt")
 
 
 @pytest.mark.parametrize("name", ["plots_yield_text.csv", "plots_yield_blank.csv", "plots_yield_offset.csv",
@@ -156,7 +176,7 @@ def test_garbled_yield_fails(name):
 
 def test_yield_plot_with_a_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        plots.plot_yield(tmp_path / "samples.csv", tmp_path)
+        plots.plot_yield(tmp_path / "samples.csv", tmp_path, "a run")
     assert not (tmp_path / "yield.png").exists()
 
 

@@ -35,3 +35,11 @@ def test_unreadable_netlists_fail(folder):
 @pytest.mark.parametrize("name", ["garbled.csv", "header.csv", "missing.csv"])
 def test_unreadable_input_fails(name):
     assert table.main([str(CASES / name)]) == 1
+
+
+def test_model_figure_is_marked():
+    cells = table.sources(CASES / "netlists")
+    lines = table.markdown(table.read(CASES / "values.csv"), cells,
+                           {"ready_margin": "model.bw_error_pct", "zt": "trimmed.zt_db"}).splitlines()
+    assert "| ready_margin | % | 12.7 | - | model (blocks: bias schematic, tia_core extracted) |" in lines
+    assert "| zt | dBOhm | 74.01 | 74.03 | extracted |" in lines

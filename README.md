@@ -66,15 +66,22 @@ their reasons.
 | startup_low | ns | 73.81 | 92.22 | 86.25 | 57.67 | 67.35 | bias schematic, tia_core extracted |
 | startup_high | ns | 26.77 | 71.11 | 54.89 | 46.69 | 33.3 | bias schematic, tia_core extracted |
 | startup_off | ns | 59.43 | 98.06 | 40.08 | 21.28 | 74.87 | bias schematic, tia_core extracted |
+| model_bandwidth | % | 2.864 | 2.023 | 2.659 | 3.15 | 2.931 | model (blocks: bias schematic, tia_core extracted) |
 | latchup_tie | um | 8.35 | 8.35 | 8.35 | 8.35 | 8.35 | tia_core extracted |
 | wide_metal_space | um | 0.06 | 0.06 | 0.06 | 0.06 | 0.06 | tia_core extracted |
 | probe_agreement | dB | 0.0002651 | - | - | - | - | bias schematic, tia_core extracted |
 | wake_vref_1k | ns | 72.59 | 116.5 | 110.6 | 51.87 | 59.4 | bias schematic, tia_core extracted |
 | ready_margin | % | 12.06 to 14.01 (24 samples) | 16.82 to 19.48 (24 samples) | 11.6 to 14.42 (24 samples) | 10.04 to 11.52 (24 samples) | 14.72 to 16.3 (24 samples) | bias schematic, tia_core extracted |
 | rz_tracking |  | 1.181 | 3.058 | 15.1 | 0.9553 | 0.8105 | tia_core extracted |
+| model_bw | MHz | 133.7 | 114.9 | 113.8 | 151.7 | 150.1 | model (blocks: bias schematic, tia_core extracted) |
 <!-- end of generated table -->
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
+
+The production trim on the model over 200 process and mismatch samples (`make trim-yield`, ending
+2026-12-25 13:22, cells of the `model` bench at tt: bias schematic, tia_core extracted): 200 of 200 within
+74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner supplies and temperatures, 199 of 200
+before trim over all five; none rejected (doc/datasheet.md, Trim yield).
 
 The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16 with
 10 uA into ibn): 60.8 deg at tt, 66.3 ss_hot, 82.1 ss_cold, 57.4 ff_cold and 55.6 deg at ff_hot, the
@@ -101,8 +108,9 @@ beside the transistors' (review R3).
 
     make            # the main job: draws tia_core, runs the burst, wake and trimmed benches at tt and
                     # prints their figures
-    make test       # installs the Python packages the tests import, runs the tests, draws tia_core, then
-                    # `signoff run` whole on each configuration in signoff/ (CI: .ci/run calls this)
+    make test       # installs the Python packages the tests import, runs the tests, draws tia_core,
+                    # compiles the model, runs `signoff run` whole on each configuration in signoff/,
+                    # then the trim yield's 2-sample run (CI: .ci/run calls this)
 
 Other targets: `make gds` (build/gds/tia_core.gds and doc/tia_core.png from layout/core.py), `make
 readme-table` (the table above, from the last whole run), `make crossings` (each block's shortest bench at
