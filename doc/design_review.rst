@@ -269,3 +269,9 @@ not committed):
   its charge with vbn at release (design notes, amplifier stages 9), so M6 briefly outruns M7. The wake
   row counts this inside its settling time; a post-amplifier that must not see it would need out held
   a little longer than the input.
+- The Verilog-A model through mode changes (model/baltrim.va with its tt defaults, 20 uA of light, 100 fF
+  load; asleep 0.5 us, awake 1 us, asleep 0.5 us, awake again, and the code from 16 to 31 while awake):
+  out rests on vref asleep (649.0 mV, the reference 1 mV down by the light through its 50 ohm) with
+  6.6 nA from vdd, and reads 749.2 mV awake at code 16 both times (99.2 mV above 0.65 V: 4.96 kohm,
+  73.91 dBOhm) with 887.4 uA, and 764.3 mV at code 31 (114.3 mV: the trim law's 5.76 kohm times the
+  loop's a0/(1 + a0)). Run on 2026-12-25, model.
