@@ -88,21 +88,35 @@ def wake_extra(folder, environ):
     wake_copy("wake_hiz_ns", t, t_pd, out_c, vref_c, 20e-6, large_signal=False)
 
 
-def burst(folder, environ):
-    """eye_pct (benches/burst.sp): the vertical eye of the PRBS7 burst at the bit centres."""
-    t, (out, vref) = measure.read_wrdata(folder / "burst.txt", 2)
-    signal = out - vref
+def burst_delay(t, signal):
+    """The burst's delay: the first rising edge's crossing of the level halfway between the '0' before the
+    burst and the first run of ones, less the middle of the stimulus's edge."""
     bits = prbs.prbs7(prbs.BITS)
     if bits[:3] != [1, 1, 1]:
         raise ValueError("the delay is measured on the pattern's first rising edge, which must open a run of ones")
     zero = measure.value_at(t, signal, prbs.START_S - 5e-9)
     run = next(k for k, bit in enumerate(bits) if bit == 0)
     one = measure.value_at(t, signal, prbs.START_S + run * prbs.BIT_S - 1e-9)
+    if not one > zero:
+        raise ValueError("the burst's first run of ones is not above the '0' before it")
     edge = measure.crossing(t, signal, (zero + one) / 2, rising=True, after=prbs.START_S)
-    delay = edge - (prbs.START_S + prbs.EDGE_S / 2)
+    return edge - (prbs.START_S + prbs.EDGE_S / 2)
+
+
+def burst_figures(t, signal):
+    """(delay, eye_pct, swing) of the burst's output less vref: the eye at the bit centres shifted by the
+    delay, and the swing between the mean '1' and the mean '0' there."""
+    delay = burst_delay(t, signal)
+    eye_pct, mean_one, mean_zero = measure.eye(t, signal, prbs.prbs7(prbs.BITS),
+                                               prbs.START_S + prbs.BIT_S / 2 + delay, prbs.BIT_S)
+    return delay, eye_pct, mean_one - mean_zero
+
+
+def burst(folder, environ):
+    """eye_pct (benches/burst.sp): the vertical eye of the PRBS7 burst at the bit centres."""
+    t, (out, vref) = measure.read_wrdata(folder / "burst.txt", 2)
+    delay, eye_pct, swing = burst_figures(t, out - vref)
     print(f"burst_delay_ns = {delay * 1e9:.3f}")
-    eye_pct, mean_one, mean_zero = measure.eye(t, signal, bits, prbs.START_S + prbs.BIT_S / 2 + delay, prbs.BIT_S)
-    swing = mean_one - mean_zero
     print(f"burst_swing_mv = {swing * 1e3:.3f}")
     expected = prbs.HIGH_A * 5e3
     if abs(swing - expected) > 0.15 * expected:

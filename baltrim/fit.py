@@ -6,9 +6,11 @@ import math
 
 import numpy as np
 
+from . import trim
+
 K_BOLTZMANN = 1.380649e-23
-NCODES = 32
-BITS = 5
+NCODES = trim.NCODES
+BITS = NCODES.bit_length() - 1
 FAR = 1000
 
 

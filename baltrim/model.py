@@ -50,16 +50,14 @@ import numpy as np
 from . import fit, measure
 from .benchpost import wake_copy
 from .frequency import ac_figures, phase_margin, tian
-from .trimmed import (CIRCUIT, LOAD, MID_CODE, PARTS, PHOTO_DC_A, TRIM_TEMP_C, TRIM_VDD_V,
-                      alive, environment, header_without_temp, read_columns, run_bench, run_ngspice, step,
-                      tester_code, value)
+from .trimmed import (CIRCUIT, LOAD, MID_CODE, NOISE, PARTS, PHOTO_DC_A, SWEEP, TRIM_TEMP_C, TRIM_VDD_V,
+                      alive, environment, header_without_temp, loop_sweeps, read_columns, run_bench, run_ngspice,
+                      step, tester_code, value, write_vectors)
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "baltrim.osdi"
 PHOTODIODE_F = 0.5e-12
 VREF_V = 0.65
-SWEEP = "ac dec 40 100k 10g"
-NOISE = "noise v(out) iin dec 20 10k 100meg 1"
 FIT_CROSSOVERS = 4    # A(s), Cf and Cin are fitted up to this multiple of the loop's crossover
 SAME_DRAW = 1e-5      # Zt16 of run 2 against run 1; a different draw moves it by about 1e-3
 # The wake transient, as benches/wake.sp (baltrim/benchpost.py reads it with this timing): light on from
@@ -115,12 +113,6 @@ def _control(lines):
     return f"\n.control\nset num_threads=1\n{lines}.endc\n.end\n"
 
 
-def _write(name, vectors):
-    """wrdata of the real and imaginary parts of each AC vector (read back by trimmed.read_columns)."""
-    lets = [f"let {tag}_{part[0]} = {part}({vector})" for tag, vector in vectors for part in ("real", "imag")]
-    return "\n".join(lets) + f"\nwrdata {name} " + " ".join(f"{tag}_r {tag}_i" for tag, _ in vectors) + "\n"
-
-
 def _op_lines(name):
     return f"op\nprint all > {name}\n"
 
@@ -142,13 +134,11 @@ def block_steps(index, temp_c, vdd_v, code):
     """Control lines of one condition's block simulations (files closed_N, probe1_N, probe2_N; lines
     net_N_C = the network's conductance, zt_N_C = |Zt| at 1 MHz, each code C)."""
     where = step(temp_c, vdd_v, code)
-    lines = ["alterparam pa=1", "alterparam pv=0", "alterparam pi=0", where + SWEEP,
-             _write(f"closed_{index}.txt", [("o", "v(out)"), ("f", "v(fb)"), ("n", "v(in)"), ("p", "i(vprobe)")]),
-             "alterparam pa=0", "alterparam pv=1", where + SWEEP,
-             _write(f"probe1_{index}.txt", [("o", "v(out)"), ("p", "i(vprobe)"), ("f", "v(fb)"), ("n", "v(in)")]),
-             "alterparam pv=0", "alterparam pi=1", where + SWEEP,
-             _write(f"probe2_{index}.txt", [("o", "v(out)"), ("p", "i(vprobe)")]),
-             "alterparam pi=0", "alterparam pa=1", where.rstrip()]
+    lines = [loop_sweeps(where, (f"closed_{index}.txt", [("o", "v(out)"), ("f", "v(fb)"), ("n", "v(in)"),
+                                                         ("p", "i(vprobe)")]),
+                         (f"probe1_{index}.txt", [("o", "v(out)"), ("p", "i(vprobe)"), ("f", "v(fb)"), ("n", "v(in)")]),
+                         (f"probe2_{index}.txt", [("o", "v(out)"), ("p", "i(vprobe)")])).rstrip(),
+             where.rstrip()]
     # The code steps set the pins' sources with `alter` rather than alterparam and reset: no reset, so each
     # operating point starts from the last one (five times faster; the same figures, checked on one draw)
     for c in range(fit.NCODES):
@@ -242,7 +232,7 @@ def model_response(blocks, code, temp_c, vdd_v, folder, osdi=OSDI, sweep=False, 
     folder = Path(folder)
     lines = step(temp_c, vdd_v, code) + "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt1m_ohm = $&z\"\n"
     if sweep:
-        lines += SWEEP + "\n" + _write(f"{name}.txt", [("o", "v(out)")])
+        lines += SWEEP + "\n" + write_vectors(f"{name}.txt", [("o", "v(out)")])
     log = run_ngspice(folder, name, _model_deck(blocks.card(), osdi, lines))
     result = {"zt1m_ohm": value(log, "zt1m_ohm")}
     if sweep:
@@ -326,7 +316,7 @@ def main():
     card = dict(blocks.card(), en=en, kf=kf, tready=t_ready, iawake=i_awake, iasleep=max(i_asleep, 0.0))
 
     # run 3: the model in the same bench parts at the same code and corner
-    lines = (step(temp_c, vdd_v, code) + SWEEP + "\n" + _write("model_zt.raw", [("o", "v(out)")])
+    lines = (step(temp_c, vdd_v, code) + SWEEP + "\n" + write_vectors("model_zt.raw", [("o", "v(out)")])
              + step(temp_c, vdd_v, code) + _noise_lines("noise_model.txt")
              + step(temp_c, vdd_v, code) + _tran_lines(vdd_v, "wake_model.raw", ["v(pd)", "v(out)", "v(vref)"]))
     log3 = run_ngspice(folder, "model", _model_deck(card, OSDI, lines))

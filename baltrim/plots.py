@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs, table, trim
+from . import benchpost, measure, prbs, table, trim
 from .frequency import ac_figures
 from .trimmed import value
 
@@ -37,7 +37,6 @@ NOISE_CORNERS = ["tt", "ss_hot"]
 DEFAULT_ROOT = "build/signoff/baltrim"
 DEFAULT_YIELD = "build/trim_yield/samples.csv"
 CONFIG = "signoff/baltrim.toml"
-ZT_TARGET_DB, ZT_TOLERANCE_DB = 74.0, 0.7
 SIZE_IN, DPI = (6.0, 4.0), 100          # 600 x 400 px
 MAX_BYTES = 80_000
 PLOTS = ["zt", "noise", "wake", "eye", "trim", "yield"]
@@ -134,19 +133,6 @@ def model_configured(config=CONFIG):
 
 # ---- measurements -------------------------------------------------------------------------------------
 
-def burst_delay(t, signal):
-    """The burst's delay as benchpost.burst takes it: the first rising edge's crossing of the level halfway
-    between the '0' before the burst and the first run of ones, less the middle of the stimulus's edge."""
-    bits = prbs.prbs7(prbs.BITS)
-    zero = measure.value_at(t, signal, prbs.START_S - 5e-9)
-    run = next(k for k, bit in enumerate(bits) if bit == 0)
-    one = measure.value_at(t, signal, prbs.START_S + run * prbs.BIT_S - 1e-9)
-    if not one > zero:
-        raise ValueError("the burst's first run of ones is not above the '0' before it")
-    edge = measure.crossing(t, signal, (zero + one) / 2, rising=True, after=prbs.START_S)
-    return edge - (prbs.START_S + prbs.EDGE_S / 2)
-
-
 def fold(t, y, first_centre, period, count, points=81):
     """The eye: y over two bit periods about each bit centre first_centre + k period, k = 0..count-1.
 
@@ -168,12 +154,9 @@ def fold(t, y, first_centre, period, count, points=81):
 
 def burst_eye(t, signal):
     """(delay, offset, traces, eye_pct, swing) of the burst bench's output less vref."""
-    delay = burst_delay(t, signal)
-    centre = prbs.START_S + prbs.BIT_S / 2 + delay
-    bits = prbs.prbs7(prbs.BITS)
-    eye_pct, mean_one, mean_zero = measure.eye(t, signal, bits, centre, prbs.BIT_S)
-    offset, traces = fold(t, signal, centre, prbs.BIT_S, len(bits))
-    return delay, offset, traces, eye_pct, mean_one - mean_zero
+    delay, eye_pct, swing = benchpost.burst_figures(t, signal)
+    offset, traces = fold(t, signal, prbs.START_S + prbs.BIT_S / 2 + delay, prbs.BIT_S, prbs.BITS)
+    return delay, offset, traces, eye_pct, swing
 
 
 def read_yield(path):
@@ -199,18 +182,26 @@ def read_yield(path):
 
 # ---- plots --------------------------------------------------------------------------------------------
 
-def _figure(title):
+def _figure(title, xlabel, ylabel):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     return figure, axes
 
 
-def _save(figure, path):
+def _save(figure, axes, path, legend=None, marks=()):
+    """The figure to path, with dotted grey lines at the x values marks (limits) and a legend at the place
+    legend (none when None)."""
     import matplotlib.pyplot as plt
+    for x in marks:
+        axes.axvline(x, color="grey", linestyle=":", linewidth=1)
+    if legend:
+        axes.legend(fontsize=8, loc=legend)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -219,7 +210,7 @@ def _save(figure, path):
 
 
 def plot_zt(runs, out):
-    figure, axes = _figure("Transimpedance at the trimmed code, five corners")
+    figure, axes = _figure("Transimpedance at the trimmed code, five corners", "frequency (Hz)", "|Zt| (dBOhm)")
     notes = []
     for corner in CORNERS:
         freq, (real, imag) = measure.read_wrdata(runs.file("trimmed", corner, "zt.txt"), 2)
@@ -232,19 +223,15 @@ def plot_zt(runs, out):
         axes.semilogx(freq[keep], 20 * np.log10(np.abs(real + 1j * imag)[keep]),
                       label=f"{corner}, code {code}: {zt_db:.2f} dBOhm, {bw:.0f} MHz")
         notes.append(f"{corner} {bw:.0f} MHz")
-    axes.axvline(100e6, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zt| (dBOhm)")
     axes.set_ylim(55, 80)
-    axes.legend(fontsize=8, loc="lower left")
-    _save(figure, out / "zt.png")
+    _save(figure, axes, out / "zt.png", "lower left", [100e6])
     return (f"|Zt| from in to out at the code picked at 27 C and 1.2 V, at each corner's own supply and "
             f"temperature, 20 uA flowing, 0.5 pF photodiode, 100 fF load; dotted: 100 MHz. Bench `trimmed` "
             f"(zt.txt), {runs.source('trimmed')}.")
 
 
 def plot_wake(runs, out):
-    figure, axes = _figure("Wake-up: output signal after pd falls")
+    figure, axes = _figure("Wake-up: output signal after pd falls", "time from pd falling (ns)", "out - vref (mV)")
     cases = [("wake", 3, 1, "20 uA", "tab:blue"), ("wake_extra", 5, 1, "60 uA", "tab:orange")]
     for corner, style in zip(WAKE_CORNERS, ["-", "--"]):
         for bench, columns, which, light, color in cases:
@@ -254,11 +241,7 @@ def plot_wake(runs, out):
             keep = (t >= t_pd - 50e-9) & (t <= t_pd + 300e-9)
             axes.plot((t[keep] - t_pd) * 1e9, (out_v - vref)[keep] * 1e3, style, color=color,
                       label=f"{light}, {corner}")
-    axes.axvline(200, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("time from pd falling (ns)")
-    axes.set_ylabel("out - vref (mV)")
-    axes.legend(fontsize=8, loc="lower right")
-    _save(figure, out / "wake.png")
+    _save(figure, axes, out / "wake.png", "lower right", [200])
     return (f"out - vref with 20 uA (bench `wake`, wake.txt) and 60 uA (bench `wake_extra`, copy b, wake.txt) "
             f"of light flowing since before pd falls, code 16, at tt and ss_hot (the slowest corner); "
             f"dotted: the 200 ns limit. {runs.source('wake')}.")
@@ -267,13 +250,11 @@ def plot_wake(runs, out):
 def plot_eye(runs, out):
     t, (out_v, vref) = measure.read_wrdata(runs.file("burst", "tt", "burst.txt"), 2)
     delay, offset, traces, eye_pct, swing = burst_eye(t, out_v - vref)
-    figure, axes = _figure(f"Eye of the 155.52 Mb/s burst, tt: {eye_pct:.1f} %, swing {swing * 1e3:.1f} mV")
+    figure, axes = _figure(f"Eye of the 155.52 Mb/s burst, tt: {eye_pct:.1f} %, swing {swing * 1e3:.1f} mV",
+                           "time from the bit centre (ns)", "out - vref (mV)")
     for trace in traces:
         axes.plot(offset * 1e9, trace * 1e3, color="tab:blue", linewidth=0.8, alpha=0.6)
-    axes.axvline(0, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("time from the bit centre (ns)")
-    axes.set_ylabel("out - vref (mV)")
-    _save(figure, out / "eye.png")
+    _save(figure, axes, out / "eye.png", marks=[0])
     return (f"The 32-bit PRBS7 burst (0 / 20 uA, 2 ns edges) from 200 ns after pd falls, code 16, folded at "
             f"the bit period {prbs.BIT_S * 1e9:.3f} ns about the bit centres shifted by the delay on the first "
             f"edge ({delay * 1e9:.2f} ns): vertical eye {eye_pct:.1f} %, swing {swing * 1e3:.1f} mV. Bench "
@@ -281,7 +262,8 @@ def plot_eye(runs, out):
 
 
 def plot_noise(runs, out):
-    figure, axes = _figure("Input-referred noise density, transistors and model")
+    figure, axes = _figure("Input-referred noise density, transistors and model", "frequency (Hz)",
+                           "input noise (pA/sqrt(Hz))")
     for corner, color in zip(NOISE_CORNERS, ["tab:blue", "tab:orange"]):
         data = read_named(runs.file("model", corner, "noise.txt"),
                           ["freq_hz", "transistor_inoise_a", "model_inoise_a"])
@@ -294,10 +276,7 @@ def plot_noise(runs, out):
     from matplotlib.ticker import NullFormatter, ScalarFormatter
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/sqrt(Hz))")
-    axes.legend(fontsize=8, loc="upper left")
-    _save(figure, out / "noise.png")
+    _save(figure, axes, out / "noise.png", "upper left")
     return (f"Input-referred noise current density of the transistors (.noise on the macro at the trimmed "
             f"code) and of the Verilog-A model with the parameters fitted to it, at tt and ss_hot (the "
             f"noisiest corner). Bench `model` (noise.txt): transistors {runs.source('model')}; model.")
@@ -306,22 +285,19 @@ def plot_noise(runs, out):
 def plot_trim(runs, out, with_model):
     law = trim.load_table()
     codes = np.arange(len(law))
-    figure, axes = _figure("Trim law: Zt of the feedback network against code")
+    figure, axes = _figure("Trim law: Zt of the feedback network against code", "code g4..g0", "Zt (kOhm)")
     axes.plot(codes, np.array(law) / 1e3, "o-", markersize=3, label="design table (trim_table.csv)")
     if with_model:
         data = read_named(runs.file("model", "tt", "rf_codes.txt"), ["code", "rf_ohm", "law_ohm"])
-        if list(data["code"]) != list(range(32)):
+        if list(data["code"]) != list(range(trim.NCODES)):
             raise ValueError("model at tt: rf_codes.txt does not hold codes 0 to 31 in order")
         axes.plot(data["code"], data["rf_ohm"] / 1e3, "s", markersize=4, fillstyle="none",
                   label="Rf of each code (bench model, tt)")
         axes.plot(data["code"], data["law_ohm"] / 1e3, ":", label="law fitted to them (model)")
-    axes.set_xlabel("code g4..g0")
-    axes.set_ylabel("Zt (kOhm)")
     right = axes.secondary_yaxis("right", functions=(lambda k: 20 * np.log10(np.maximum(k, 1e-3) * 1e3),
                                                      lambda d: 10 ** (d / 20) / 1e3))
     right.set_ylabel("dBOhm")
-    axes.legend(fontsize=8, loc="upper left")
-    _save(figure, out / "trim.png")
+    _save(figure, axes, out / "trim.png", "upper left")
     table_text = ("The design table that the production trim reads (baltrim/trim_table.csv: the feedback "
                   "network's resistance at 1 MHz with the trim switches, tt, 1.2 V, 27 C, 20 uA; schematic of "
                   "spice/feedback.sp, from `make trim-table`)")
@@ -353,17 +329,13 @@ def plot_yield(path, out, run):
     from . import trim_yield
     before, after, summary = read_yield(path)
     condition = trim_yield.label(trim_yield.TRIM_CONDITION)
-    figure, axes = _figure("Trim yield: Zt at 27 C and 1.2 V before and after trim")
+    figure, axes = _figure("Trim yield: Zt at 27 C and 1.2 V before and after trim", "Zt at 1 MHz (dBOhm)", "samples")
     bins = np.arange(72.0, 76.001, 0.05)   # the window and 1.3 dB either side, a half code's step
     axes.hist(np.clip(before, bins[0], bins[-1]), bins=bins, alpha=0.6, label=f"before (code 16), {len(before)}")
     axes.hist(np.clip(after, bins[0], bins[-1]), bins=bins, alpha=0.6, label=f"after (picked code), {len(after)}")
-    for edge in (ZT_TARGET_DB - ZT_TOLERANCE_DB, ZT_TARGET_DB + ZT_TOLERANCE_DB):
-        axes.axvline(edge, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("Zt at 1 MHz (dBOhm)")
-    axes.set_ylabel("samples")
     axes.yaxis.get_major_locator().set_params(integer=True)
-    axes.legend(fontsize=8, loc="upper left")
-    _save(figure, out / "yield.png")
+    _save(figure, axes, out / "yield.png", "upper left",
+          [trim.TARGET_DB - trim.TOLERANCE_DB, trim.TARGET_DB + trim.TOLERANCE_DB])
     counted = summary.counted
     return (f"Zt of each sample at 27 C and 1.2 V at code 16 and at its picked code; dotted: 74 +- 0.7 dBOhm; a "
             f"value outside {bins[0]:g} to {bins[-1]:g} dBOhm is counted at the axis's end. Within the window: "

@@ -28,6 +28,7 @@ DEFAULT_TABLE = Path(__file__).resolve().parent / "trim_table.csv"
 NCODES = 32
 MID_CODE = 16
 TARGET_DB = 74.0
+TOLERANCE_DB = 0.7     # the specification's window about TARGET_DB
 
 
 def _real(x, what: str) -> float:

@@ -26,18 +26,17 @@ import time
 from pathlib import Path
 
 from . import trim
-from .trimmed import run_bench, run_ngspice
+from .model import VREF_V
+from .trim import MID_CODE, TARGET_DB, TOLERANCE_DB
+from .trimmed import TRIM_TEMP_C, TRIM_VDD_V, run_bench, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_NETLIST = ROOT / "build/signoff/baltrim/spec/model/tt/cells.spice"
 DEFAULT_OUT = ROOT / "build/trim_yield"
 
-TARGET_DB, TOLERANCE_DB = 74.0, 0.7
-MID_CODE = 16
 SEEDS = range(1, 201)
-TRIM_CONDITION = (27.0, 1.2)
+TRIM_CONDITION = (TRIM_TEMP_C, TRIM_VDD_V)
 CONDITIONS = [TRIM_CONDITION, (85.0, 1.08), (0.0, 1.08), (0.0, 1.32), (85.0, 1.32)]
-VREF_V = 0.65
 STATUSES = ("ok", "rejected", "failed")
 
 # The kit's typical libraries, as the sign-off tool's headers list them: (corner file, typical section)

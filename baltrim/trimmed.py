@@ -30,7 +30,7 @@ from .frequency import ac_figures, phase_margin, tian
 
 ZT_TARGET_OHM = 10 ** (74 / 20)
 PHOTO_DC_A = 20e-6
-TRIM_TEMP_C, TRIM_VDD_V, MID_CODE = 27.0, 1.2, 16
+TRIM_TEMP_C, TRIM_VDD_V, MID_CODE = 27.0, 1.2, trim.MID_CODE
 
 # The bench parts around the macro: supply, pd and the code through 1 kohm, vref, the photodiode
 PARTS = """\
@@ -84,6 +84,29 @@ def bits(code):
 def step(temp_c, vdd_v, code):
     """Control lines that set one step's conditions. reset re-reads the netlist, then the temperature."""
     return f"{bits(code)}\nalterparam vdd={vdd_v}\nreset\noption temp={temp_c}\n"
+
+
+SWEEP = "ac dec 40 100k 10g"
+NOISE = "noise v(out) iin dec 20 10k 100meg 1"
+
+
+def write_vectors(name, vectors):
+    """Control lines: wrdata of the real and imaginary parts of each AC vector of [(tag, vector)], in that
+    order (read back by read_columns)."""
+    lets = [f"let {tag}_{part[0]} = {part}({vector})" for tag, vector in vectors for part in ("real", "imag")]
+    return "\n".join(lets) + f"\nwrdata {name} " + " ".join(f"{tag}_r {tag}_i" for tag, _ in vectors) + "\n"
+
+
+def loop_sweeps(where, closed, voltage, current):
+    """Control lines of the loop's three AC sweeps at one step (where: its step() lines): the closed loop
+    driven by the light's AC source (pa = 1), the probe's voltage injection (pv = 1) and its current
+    injection (pi = 1), leaving pa = 1. closed, voltage, current: (file, [(tag, vector)]) that each sweep
+    writes by write_vectors; Tian's loop gain reads v(out) and i(vprobe) of both injections."""
+    lines = ["alterparam pa=1", "alterparam pv=0", "alterparam pi=0", where + SWEEP, write_vectors(*closed),
+             "alterparam pa=0", "alterparam pv=1", where + SWEEP, write_vectors(*voltage),
+             "alterparam pv=0", "alterparam pi=1", where + SWEEP, write_vectors(*current),
+             "alterparam pi=0", "alterparam pa=1"]
+    return "\n".join(lines) + "\n"
 
 
 def header_without_temp(text):
@@ -254,35 +277,16 @@ def main():
     zt16, code = picked
 
     # run 2: the same sample again at the trim's conditions, then the figures at the corner's own
+    where = step(corner_temp, corner_vdd, code)
+    injection = [("v", "v(out)"), ("i", "i(vprobe)")]
+    sweeps = loop_sweeps(where, ("zt.txt", [("z", "v(out)")]), ("probe1.txt", injection), ("probe2.txt", injection))
     control = f"""
 .control
 set num_threads=1
 {step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE)}ac lin 1 1meg 1meg
 let z = mag(v(out))
 echo "zt16_again_ohm = $&z"
-{step(corner_temp, corner_vdd, code)}ac dec 40 100k 10g
-let zr = real(v(out))
-let zi = imag(v(out))
-wrdata zt.txt zr zi
-alterparam pa=0
-alterparam pv=1
-{step(corner_temp, corner_vdd, code)}ac dec 40 100k 10g
-let vr = real(v(out))
-let vi = imag(v(out))
-let ir = real(i(vprobe))
-let ii = imag(i(vprobe))
-wrdata probe1.txt vr vi ir ii
-alterparam pv=0
-alterparam pi=1
-{step(corner_temp, corner_vdd, code)}ac dec 40 100k 10g
-let vr = real(v(out))
-let vi = imag(v(out))
-let ir = real(i(vprobe))
-let ii = imag(i(vprobe))
-wrdata probe2.txt vr vi ir ii
-alterparam pi=0
-alterparam pa=1
-{step(corner_temp, corner_vdd, code)}noise v(out) iin dec 20 10k 100meg 1
+{sweeps}{where}{NOISE}
 * the current plot after .noise holds the integrated totals
 let inz = inoise_total
 echo "inoise_total_a = $&inz"

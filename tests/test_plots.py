@@ -88,7 +88,7 @@ def _burst(delay, tau=1.5e-9, level=0.1):
 @pytest.mark.parametrize("delay", [0.5e-9, 2.0e-9])
 def test_burst_delay_is_the_shift(delay):
     t, y = _burst(delay, tau=0.2e-9)
-    assert plots.burst_delay(t, y) == pytest.approx(delay + 0.2e-9 * np.log(2), abs=0.05e-9)
+    assert benchpost.burst_delay(t, y) == pytest.approx(delay + 0.2e-9 * np.log(2), abs=0.05e-9)
 
 
 def test_burst_eye_is_open_and_traces_are_the_bits():
