@@ -95,7 +95,7 @@ class Blocks:
     def through(self, code):
         """These Blocks with the trim law moved by a constant so that it passes through the network's own
         run at this code: the model's Rf at the code is then rf_ohm[code], not the fitted law's value."""
-        law = self.r0_ohm + sum(w for k, w in enumerate(self.w_ohm) if code >> k & 1)
+        law = fit.trim_law(self.r0_ohm, self.w_ohm, code)
         return dataclasses.replace(self, r0_ohm=self.r0_ohm + self.rf_ohm[code] - law)
 
     def card(self):
