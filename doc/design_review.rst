@@ -100,7 +100,7 @@ Findings
      - A one-pole model misses 10 % of the bandwidth (A0 and the unity-gain frequency alone give about 125 against 142 MHz; an amplifier fitted on 100 fF puts the second pole 1.6 times too high), and a bench that prints the transistors' bandwidth as bw_mhz would let the model row judge the transistors; an amplifier fed from an ideal 10 uA hides a bias slip
      - high
      - The ``model`` bench (baltrim/model.py): A(s) with two poles and a zero fitted from the extracted core's loop probe divided by the feedback factor v(in)/v(fb) of the same run, so the second pole carries the loop's own load; the core fed from the bias cell (bias + tia_core, as the tool hands them); the transistors' figures printed as transistor_*; the project row model_bw holds the model's own bandwidth to 100 MHz
-     - Row model_bandwidth: 2.02 to 3.15 % (at most 10; ss_hot 2.02, ss_cold 2.66, tt 2.86, ff_hot 2.93, ff_cold 3.15), row model_bw 113.8 to 151.7 MHz against the transistors' 110.8 to 156.6 (signoff run); over 3 mismatch samples at ff_cold, the corner of the largest error, 3.10 to 3.17 % (``signoff sim model --corner ff_cold --samples 3``, 2026-12-25). The blocks of ``signoff sim model --corner tt`` (2026-12-25) with the second pole and the zero taken out give 120.3 MHz, the two-pole model 133.7 and the transistors 137.6 (12.6 % low; a one-off run of baltrim.model's read_blocks and model_response on the run's tt folder, 2026-12-25, not committed). tests/test_fit.py and tests/test_model.py: each fit on a response with a known answer, both signs of the error, garbled input. Fault bias_rs_long (the bias's Rs at twice its length) fails model_bw at every corner, but by leaving the macro asleep, so that no figure is printed, not by a lower bandwidth (doc/design-notes.md)
+     - Row model_bandwidth: 2.02 to 3.15 % (at most 10; ss_hot 2.02, ss_cold 2.66, tt 2.86, ff_hot 2.93, ff_cold 3.15), row model_bw 113.8 to 151.7 MHz against the transistors' 110.8 to 156.6 (signoff run); over 3 mismatch samples at ff_cold, the corner of the largest error, 3.10 to 3.17 % (``signoff sim model --corner ff_cold --samples 3``, 2026-12-25); over 3 mismatch samples at ss_cold, model_bw's closest corner, model_bw 113.1 to 113.5 MHz and model_bandwidth 1.53 to 3.07 % (``signoff sim model --corner ss_cold --samples 3``, 2026-12-25). The blocks of ``signoff sim model --corner tt`` (2026-12-25) with the second pole and the zero taken out give 120.3 MHz, the two-pole model 133.7 and the transistors 137.6 (12.6 % low; a one-off run of baltrim.model's read_blocks and model_response on the run's tt folder, 2026-12-25, not committed). tests/test_fit.py and tests/test_model.py: each fit on a response with a known answer, both signs of the error, garbled input. Fault bias_rs_long (the bias's Rs at twice its length) fails model_bw at every corner, but by leaving the macro asleep, so that no figure is printed, not by a lower bandwidth (doc/design-notes.md)
    * - R17
      - A trim yield that passes by construction: with each sample's Rf at every code scaled from its Zt at code 16 by the trim law, the trim picks exactly and the yield after trim is 100 %
      - medium
