@@ -129,12 +129,12 @@ line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part
 of the specification not built yet.
 
-CI time: `.ci/run` on a clean clone took 12.0 min on 8 cores (72.5 CPU-min) on 2026-12-25, almost all
-of it `signoff run signoff/baltrim.toml` (its spec rows 489 s and its four faults 184 s of wall time);
-the wake bench's 120 mismatch draws are the largest share (about 20 s a run on the extracted core).
-The tests take 22 s, `signoff run signoff/tia_core.toml` under a minute and the trim yield's 2-sample run
-12 s. On 2 cores the whole of CI is estimated from the CPU time at 40 to 55 min, within the 120 min that
-a CI run may take.
+CI time: `.ci/run` on a clean clone took 12.0 min on 8 cores (72.5 CPU-min) and, in a later run, 12.7 min
+(76.4 CPU-min), both on 2026-12-25, almost all of it `signoff run signoff/baltrim.toml` (its spec rows 489
+and 518 s and its four faults 184 and 180 s of wall time); the wake bench's 120 mismatch draws are the
+largest share (about 20 s a run on the extracted core). The tests take 22 to 31 s, `signoff run
+signoff/tia_core.toml` under a minute and the trim yield's 2-sample run 12 s. On 2 cores the whole of CI is
+estimated from the CPU time at 40 to 55 min, within the 120 min that a CI run may take.
 
 ## Layout of the project
 
