@@ -1,22 +1,28 @@
 * stage2: PMOS common-source second stage of the Baltrim amplifier, with its Miller network and holds.
 * Ports: vdd vss n1 (stage1's output, M6's gate) out vbn (NMOS bias, 10 uA unit diode) vrz (gate of the
-* nulling device, from replica.sp) vref hold holdb (hold high = asleep or bias not yet ready).
+* nulling device, from replica.sp) vref hold holdb (hold high = asleep or not yet released; holdb its
+* complement) run (high from pd's fall: the sinks run).
 * Awake: M6 sources about 650 uA into M7; Cc in series with the triode PMOS Mz (Rz about 1/gm6) from n1
-* to out; the Mz-Cc node is x. Asleep: n1 at vdd (M6 off), vrz at vdd (Mz open, set by the replica),
-* x and out on vref (both plates of Cc at their operating point), M7's gate at vss and cut from vbn.
-.subckt stage2 vdd vss n1 out vbn vrz vref hold holdb
+* to out; the Mz-Cc node is x. Asleep: run low, M7 footed off, n1 and x at vdd (M6 off), vrz at vdd, out on
+* vref. Wake (architecture.md, "Wake sequence"): run rises at pd's fall, so M7, stage1's tail and the
+* replica start together from vbn while hold keeps out on vref, x on n1 and n1 on stage1's mirror diode
+* (stage1.sp, Mh4), whose VSG is M6's at M7's current; when hold falls the loop closes with vbn, vrz, n1,
+* x and Cc's charge near their operating levels.
+.subckt stage2 vdd vss n1 out vbn vrz vref hold holdb run
 * M6: L minimum for the least gate capacitance on n1; 13 fingers of 12 um at 50 uA each (about 4.2 uA/um,
 * moderate inversion): gm6 9.5 mS at tt (benches/rz.sp). 13 rather than 11 fingers buy 0.8 degree of the
 * core's phase margin at ff_hot, which the extraction needs (doc/design-notes.md). replica.sp holds one finger
 * of the same width (M6r) at the same current density.
 xm6 out n1 vdd vdd sg13_lv_pmos w=156u l=0.13u ng=13
 * M7: the sink, 65 units of the vbn diode (w = 65 x 2u, l = 1u, ng = 65) for 650 uA; the long L keeps the
-* ratio close over corners and the output resistance high.
-xm7 out g7 vss vss sg13_lv_nmos w=130u l=1u ng=65
-* M7's gate: passed from vbn by Mg7 while awake (vbn <= 0.5 V, so an NMOS pass suffices); held at vss by
-* Mg7p while hold is high, so that M7 pulls nothing out of the vref pin while the bias starts.
-xmg7 g7 holdb vbn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmg7p g7 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* ratio close over corners and the output resistance high. Its gate is always on vbn (about 1.5 pF): a gate
+* switched onto vbn at the release shared its charge with vbn, which fell from 0.41 to 0.13 V and starved
+* every sink for 30 ns (design review R21); switched at its source instead, as M5 is.
+xm7 out vbn s7 vss sg13_lv_nmos w=130u l=1u ng=65
+* M7f: footer, gate run: 12 um fingers at 41 uA/finger, about the same current per width as M5f, so M7 and
+* the tail lose alike to their footers (a few mV); off asleep, where M7's off-state leakage (65 units, about
+* 1.5 uA at ff_hot) would flow.
+xm7f s7 run vss vss sg13_lv_nmos w=192u l=0.13u ng=16
 * Mz: the nulling device in triode (no DC current through Cc, so VDS = 0), between n1 and x. Its VSG is
 * copied from the replica's Mzr (same L, same 2 um finger, same well connection), so its channel
 * conductance at VDS = 0 (about n x gm of Mzr, times 52 fingers) tracks gm6. 52 fingers (4 for each of
@@ -31,12 +37,13 @@ xmz n1 vrz x n1 sg13_lv_pmos w=104u l=0.13u ng=52
 * the least (the nulling device is too resistive there, replica.sp), rises by about 6 MHz. Cc stays
 * above 0.22 CL. The amplifier alone at unity feedback keeps 56 degrees (benches/openloop.sp).
 xcc x out cap_cmim w=10u l=10u
-* Holds. Mh1: n1 to vdd while asleep (M6 off); it also carries stage1's 45 uA while the bias starts.
-xmh1 n1 holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* Mh2n/Mh2p: x to vref (no DC current; small to keep x light). Awake, x sits at n1's level (0.5 to 0.9 V),
-* so the PMOS n-well stays on vdd (a well on vref would forward-bias).
-xmh2n x hold vref vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmh2p x holdb vref vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Holds. Mh1: n1 to vdd while asleep (M6 off), gate run.
+xmh1 n1 run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Mh2n/Mh2p: x to n1 while hold is high, across Mz (which is open asleep, its gate on vdd), so that x
+* follows n1 down to its level as the sinks start; x held on vref instead was joined by Mz to n1 once vrz
+* was set. No DC current; small to keep x light. The PMOS n-well stays on vdd (x is at most vdd).
+xmh2n x hold n1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmh2p x holdb n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Mh3n/Mh3p: out to vref, sized as stage1's input hold for 60 uA; out rises to about 0.95 V awake, so the
 * PMOS n-well stays on vdd (10 mV drop at 60 uA at tt, 32 mV at ss_cold; asleep it carries only the Rf
 * current set by stage1's input hold drop, about 1 uA).
