@@ -49,6 +49,16 @@ extracted layout say so.
   final value; from every net at vss hold falls once during the first current spike and rises again
   during the following dip. From the state that power-down leaves (the only one a wake sees), hold falls
   once, at 92 to 99 % of the settled ibn.
+- **The release came before the core's vbn had settled (design review R21).** With M7's gate always on
+  vbn (stage2.sp), the core's vbn node carries about 2 pF and ibn charges it in tens of ns; the detector,
+  a copy of mp1 against the copy of mp2, watched only the bias's own core, so hold fell 31 ns after pd
+  with vbn at 0.27 of its 0.42 V (tt) and the loop closed on starved sinks: out swung from 0.36 to
+  0.91 V (glitch 288 % of the 100 mV signal, a one-off wake run of the schematic). Fix: md4, the sink of
+  the detector, sits on the ibn pin itself (the core's vbn) as half of the vbn unit (w=2u l=2u), so that
+  it carries mp1's current only once vbn has settled; md1, md3 and their power-down switch go (5 uA
+  less). hold now falls 62 ns after pd at tt with vbn at 96 % of its level; the wake rows stay met
+  (100.9 ns at ss_hot, the worst, `signoff sim signoff/baltrim.toml wake --schematic --samples 0`).
+  The bias also drives a second line, run (high from pd's fall), for the core's footers and pull-ups.
 
 ## Amplifier stages (spice/stage1.sp, stage2.sp, replica.sp; benches/rz.sp, benches/openloop.sp)
 
@@ -74,7 +84,7 @@ extracted layout say so.
    Mzr's junctions never forward-bias either (that had been 48 nA).
 3. Unit NMOS sinks leak asleep. The l = 1 um unit has a low threshold and leaks about 20 to 25 nA per
    unit at ff_hot with its gate at vss. The replica's 5 units and the tail's 7 units leaked about
-   0.25 uA. Fix: a footer switch (gate holdb) under the replica's sinks and under M5, about 2 mV awake.
+   0.25 uA. Fix: a footer switch (gate holdb, now run) under the replica's sinks and under M5, about 2 mV awake.
    (An earlier header on M6r cost 10 mV of vrz headroom and did not stop the path through Mb; it was
    dropped.)
 4. Asleep current floor at ff_hot: 0.49 uA for the three blocks, against 0.3 uA (not fixed). Cause:
@@ -122,6 +132,27 @@ extracted layout say so.
    from vbn to vss while hold is high (Mg7, Mg7p). Cost: at release M7's gate (about 1.5 pF) shares its
    charge with vbn, which falls from 0.41 to 0.18 V and recovers in about 30 ns. The wake bench now also
    wakes a copy fed through 1 kohm and 100 pF (row wake_vref_1k): 74.7 ns at tt, 123.7 ns at ss_cold.
+10. The release shared vbn with M7's gate (design review R21; supersedes the gate switch of note 9).
+   At hold's fall M7's gate (about 1.5 pF) joined vbn, which fell from 0.41 to 0.13 V for about 30 ns;
+   n1 was released from vdd, so out fell with M7 alone until stage1 pulled n1 down: out swung from 0.26
+   to 1.13 V at tt (glitch 388 % of the 100 mV signal, one-off wake run of the schematic). Fix: M7's gate
+   always on vbn and a footer M7f under its source; the footers of M7, the tail and the replica and the
+   pull-ups of n1, vrz and n1r switch on a new line, run, from pd's fall, so that every sink starts from
+   vbn with the bias while hold keeps in and out on vref; x is held on n1 (Mh2, not on vref), and n1 on
+   stage1's mirror diode n1m (Mh4), so that M6 starts with M7. Holding n1 at vdd until the release
+   instead (no preset) left the glitch at 485 % (tt) and 492 % (ss_cold): n1 has to move about 0.5 V
+   before M6 conducts, and out falls meanwhile.
+11. Open: out's hold carries M6 and M7's difference while the sinks start (glitch_pct not met). While
+   vbn rises, n1's gate charge (about 0.34 pF with x and Cc, 0.5 V) comes out of the current that sets
+   n1's level, so M6 lags M7: up to 150 uA flows from the vref pin through out's hold at tt, and out sags
+   30 mV below vref (glitch 30 % at tt, 40 % ss_hot, 102 % ss_cold, 19 % ff_cold, 17 % ff_hot, one-off
+   wake runs of the schematic). Presetting n1 from the replica's n1r (M6 = 13 x M6r) gave the same: 30 %
+   at tt, 98 % at ss_cold, where the replica's lack of headroom (note 1) also puts n1r 45 mV above n1's
+   settled level; on n1m (the tail's 110 uA) the preset is 16 mV high at tt and 38 mV at ss_cold, so
+   37 to 77 uA still flows through the hold before the release, and out kicks by +-32 mV at the release
+   in the dark. A wider preset switch (4 and 10 um) changed nothing: the lag is the gate charge, not the
+   switch. Next: n1's charge from a path that does not set M6's current, or the loop closed as a
+   follower (out joined to in) before the final release, so that M6 follows M7 by feedback.
 
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
 
