@@ -38,8 +38,8 @@ xmhp inn holdb inp inp sg13_lv_pmos w=48u l=0.13u ng=8
 * joined by the hold, M3 and M4 are then two diodes in parallel on the tail's current, and n1 sits at
 * vdd - VSG3, which M3/M4's sizing puts near M6's VSG at M7's current (above): so M6 starts with M7, from
 * vbn, and out's hold carries only their difference; the tail's 110 uA supplies n1's gate charge, against
-* the replica's 50 uA (M6 13 times M6r) tried first. 4 um: n1 follows n1m within a few mV as the sinks
-* start; 1 um lagged by 20 mV, 10 um did no better (doc/design-notes.md, stages note 11).
-xmh4n n1 hold n1m vss sg13_lv_nmos w=4u l=0.13u ng=1
-xmh4p n1 holdb n1m vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* the replica's 50 uA (M6 13 times M6r) tried first. 1 um: 4 and 10 um left the wake no quieter (the lag
+* is n1's gate charge, not the switch) and their junctions on n1 cost 0.3 deg of phase margin at ff_hot.
+xmh4n n1 hold n1m vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmh4p n1 holdb n1m vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends stage1

@@ -150,8 +150,9 @@ extracted layout say so.
    at tt, 98 % at ss_cold, where the replica's lack of headroom (note 1) also puts n1r 45 mV above n1's
    settled level; on n1m (the tail's 110 uA) the preset is 16 mV high at tt and 38 mV at ss_cold, so
    37 to 77 uA still flows through the hold before the release, and out kicks by +-32 mV at the release
-   in the dark. A wider preset switch (4 and 10 um) changed nothing: the lag is the gate charge, not the
-   switch. Next: n1's charge from a path that does not set M6's current, or the loop closed as a
+   in the dark. A wider preset switch (4 and 10 um against 1 um) changed nothing: the lag is the gate charge,
+   not the switch; 4 um cost 0.3 deg of phase margin at ff_hot (`trimmed`), so Mh4 stays at 1 um. M7's
+   footer and Mh4 together cost 0.3 deg there (61.8 against 62.2 deg, schematic). Next: n1's charge from a path that does not set M6's current, or the loop closed as a
    follower (out joined to in) before the final release, so that M6 follows M7 by feedback.
 
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
