@@ -1,6 +1,8 @@
 Baltrim rz: nulling device resistance x gm6 in tia_core at the operating point
 * Finding R1 of the design review: Mz's channel resistance times gm6 (target 1 +- 0.2) at each corner, on
 * the cell as the tool supplies it (schematic or extraction), measured through nets only.
+* ibn, hold and holdb come from the bias block at the corner (pd low through 1 kohm), as in the macro: the
+* ready detector releases the holds, and M7, the tail and the replica's sinks carry the corner's current.
 * out is held at vref by a bench source (the loop's DC point with no light) and fb is left open, so that no
 * current of the feedback network reaches out. A DC servo sets in (and through stage1, n1) so that M6
 * carries M7's current; it reaches in through a large inductor, and in is an AC ground through 1 F.
@@ -10,14 +12,24 @@ Baltrim rz: nulling device resistance x gm6 in tia_core at the operating point
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include macro.inc
+.include ../spice/bias.sp
+.include ../spice/tia_core.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
-ibias vdd ibn 10u
-* holds released (awake), code 16
-vhold hold 0 0
-vholdb holdb 0 {vdd}
+* the core's own supply current through vcore
+vcore vdd vddc 0
+
+* bias: awake, ibn into the core through the ammeter vibn, wire loads as in the macro
+vpd pdd 0 0
+rpd pdd pd 1k
+xb vdd 0 pd ibnb hold holdb bias
+vibn ibnb ibn 0
+cw_ibn ibn 0 20f
+cw_hold hold 0 20f
+cw_holdb holdb 0 20f
+
+* code 16
 vg4 g4 0 {vdd}
 vg0 g0 0 0
 vref vref 0 {vref}
@@ -30,7 +42,7 @@ vac vac 0 dc 0 ac 1
 cac vac in 1
 iac 0 xc.x2.x dc 0 ac 0
 
-xc vdd 0 in vref out fb ibn hold holdb g4 g0 g0 g0 g0 tia_core
+xc vddc 0 in vref out fb ibn hold holdb g4 g0 g0 g0 g0 tia_core
 
 .control
 set num_threads=1
@@ -39,7 +51,10 @@ let vn1 = v(xc.n1)
 let vin = v(in)
 let vrefv = v(vref)
 let iout = i(vout)
-let icore = -i(vdd)
+let ibnu = i(vibn)*1e6
+let vhold = v(hold)
+set ibnu = "$&ibnu"
+set vhold = "$&vhold"
 set vn1 = "$&vn1"
 set vin = "$&vin"
 set vrefv = "$&vrefv"
@@ -55,14 +70,17 @@ set rz = "$&rz"
 * the core's supply current from a short transient at the same point (idle currents never from .op)
 tran 0.1n 20n
 let ic = 0
-meas tran ic avg i(vdd) from=10n to=20n
-let icu = -ic*1e6
+meas tran ic avg i(vcore) from=10n to=20n
+let icu = ic*1e6
 let rzg = $rz*$gm6
 let gm6ms = $gm6*1e3
-echo "op: n1 $vn1 V, in $vin V, core supply $&icu uA, servo error $iout A, gm6 $&gm6ms mS, Rz $rz ohm"
-* alive: the core's supply current 50 to 150 % of its design (M6 650, stage1 110, replica 50, vbn 10 uA),
-* the servo converged (out's current under 1 % of M6's) with in within 50 mV of vref
-let alive = (icu gt 410) and (icu lt 1230) and (abs($iout) lt 5.5e-6) and (abs($vin - $vrefv) lt 0.05)
+echo "op: ibn $ibnu uA, hold $vhold V, n1 $vn1 V, in $vin V, core supply $&icu uA, servo error $iout A, gm6 $&gm6ms mS, Rz $rz ohm"
+echo "ibn_ua = $ibnu"
+* alive: the bias running (ibn 5 to 20 uA, hold released), the core's supply current 50 to 150 % of its
+* design at that ibn (82 units of it: M6 65, stage1 11, replica 5, vbn 1), the servo converged (out's
+* current under 1 % of M6's) with in within 50 mV of vref
+let idesign = 82*$ibnu
+let alive = ($ibnu gt 5) and ($ibnu lt 20) and ($vhold lt 0.1) and (icu gt 0.5*idesign) and (icu lt 1.5*idesign) and (abs($iout) lt 0.55e-6*$ibnu) and (abs($vin - $vrefv) lt 0.05)
 if alive
   echo "rz_gm6 = $&rzg"
 else
