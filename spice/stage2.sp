@@ -19,11 +19,13 @@ xmg7 g7 holdb vbn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmg7p g7 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Mz: the nulling device in triode (no DC current through Cc, so VDS = 0), between n1 and x. Its VSG is
 * copied from the replica's Mzr (same L, same 2 um finger, same well connection), so its channel
-* conductance at VDS = 0 (about n x gm of Mzr, times 52 fingers) tracks gm6. 52 fingers (4 for each of
-* M6's) centre Rz x gm6 near 1 over tt and the fast corners (benches/rz.sp: 1.18 at tt). Its n-well is tied to n1, its own source
-* awake (no body effect). Not to x: asleep x is on vref while n1 is at vdd, and a well on x would
-* forward-bias n1's p+ junction (16 uA at ff_hot).
-xmz n1 vrz x n1 sg13_lv_pmos w=104u l=0.13u ng=52
+* conductance at VDS = 0 (about n x gm of Mzr, times 44 fingers) tracks gm6. Its n-well is on vrz, its own
+* gate, as Mzr's: the forward body bias (at most the VSG; about 4 nA of junction current a finger at 85 C)
+* lowers the replica's VSG by about 0.09 V at ss, 0 C, where the stack lacks headroom, and takes the well's
+* capacitance off n1. Asleep vrz is pulled to vdd with n1 while x sits on vref, so no junction
+* forward-biases. 44 fingers (3.4 for each of M6's) put Rz x gm6 at 0.82 at ff_hot, the lowest corner
+* (benches/rz.sp: 1.12 at tt, 1.83 at ss_hot, 3.37 at ss_cold).
+xmz n1 vrz x vrz sg13_lv_pmos w=88u l=0.13u ng=44
 * Cc: Miller capacitor, 10 x 10 um cap_cmim: 0.150 pF at cap_typ (0.165 pF at cap_wcs), top plate on x.
 * M6's gate-drain overlap adds to it. Sized with the 90 uA tail for the loop's crossover:
 * the loop's phase margin stays within 0.5 degree from 10 x 10 to 12 x 12 um (the feedback network's lag
