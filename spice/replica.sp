@@ -1,26 +1,27 @@
 * replica: bias of the nulling device Mz in stage2.sp (the textbook nulling-resistor scheme).
 * Ports: vdd vss vbn vrz holdb (holdb low = asleep or bias not yet ready).
 * M6r, one finger of M6 at M6's current density (50 uA, as each of M6's 13 fingers at 650 uA), sets
-* n1r = vdd - VSG6, n1's DC level. Mzr, of Mz's type, L, finger and well connection, is diode-connected
-* from n1r and sunk from vbn, so vrz = n1r - VSG(Mzr) and Mz (source at n1) has Mzr's VSG: Mz's channel
-* conductance at VDS = 0 is about n x gm of Mzr times the finger ratio, and tracks gm6 while the sink Mb
-* stays saturated (vrz above about 0.12 V). Budget 50 uA.
-* Headroom: vdd >= VSG6 + VSG(Mzr) + VDS,sat(Mb). Mzr and Mz have their n-wells on vrz, their own gate
-* (forward body bias, at most their VSG): at ss, 0 C that takes 0.09 V off Mzr's VSG at 10 uA/um (0.56
-* against 0.65 V). At 1.08 V on the slow process vrz still falls to 0.04 to 0.09 V and Rz is 1.8 to 3.4 x
-* 1/gm6 (benches/rz.sp; doc/attempts/rz_tracking_analysis.md).
+* n1r = vdd - VSG6 with its n-well on vdd. M6 itself has its well on n1 (stage2.sp), so n1 sits above n1r
+* by the step dVB that M6's forward body bias takes off its VSG: 0.067 V at ff_hot to 0.082 V at ss_cold
+* at this density. Mzr, of Mz's type, L, finger and well connection, is diode-connected from n1r and sunk
+* from vbn, so vrz = n1r - VSG(Mzr) and Mz (source at n1) has VSG(Mzr) + dVB. The step is largest at the
+* slow corners, where Mz needs the most drive, and it lifts Mz's VSG without taking headroom from the
+* replica: vdd >= VSG6 + VSG(Mzr) + VDS(Mb) holds with Mzr at 1 uA/um and its well on vrz (vrz 0.10 V at
+* ss_cold, 0.18 V at ss_hot). Rz x gm6 0.82 to 1.12 over the five corners (benches/rz.sp). Budget 50 uA.
 * Asleep: the footer Mft cuts both sinks (no current, no fight while the bias starts), Mpu pulls vrz and
 * Mpr pulls n1r to vdd (Mz open; Mzr's source, well and drain all at vdd, so no junction forward-biases).
 .subckt replica vdd vss vbn vrz holdb
-* M6r: one 12 um finger of M6 (w=156u ng=13), L = 0.13 um, source and n-well on vdd as M6's.
+* M6r: one 12 um finger of M6 (w=156u ng=13), L = 0.13 um, source and n-well on vdd (M6's well is on n1).
 xm6r n1r n1r vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
-* Ma: sinks the rest of M6r's 50 uA at n1r, Ia = 30 uA (3 units of the vbn diode).
-xma n1r vbn sf vss sg13_lv_nmos w=6u l=1u ng=3
-* Mzr: diode of Mz's type: one 2 um finger of Mz (L = 0.13 um) at Iz = 20 uA (10 uA/um, moderate
-* inversion). n-well on vrz, as Mz's, so that both see the same forward body bias.
-xmzr vrz vrz n1r vrz sg13_lv_pmos w=2u l=0.13u ng=1
-* Mb: Mzr's current Iz = 20 uA (2 units).
-xmb vrz vbn sf vss sg13_lv_nmos w=4u l=1u ng=2
+* Ma: sinks the rest of M6r's 50 uA at n1r, Ia = 20 uA (2 units of the vbn diode).
+xma n1r vbn sf vss sg13_lv_nmos w=4u l=1u ng=2
+* Mzr: diode of Mz's type: 15 fingers of Mz's 2 um (L = 0.13 um) at Iz = 30 uA (1 uA/um, weak to moderate
+* inversion, where Mz's conductance follows Iz/UT as gm6 follows I6/(n UT)). n-well on vrz, its own gate,
+* as Mz's: forward body bias of at most the VSG, which takes 0.09 V off it at ss, 0 C. Iz is also what
+* slews vrz from vdd onto Mz's gate at wake: at 10 uA the wake took 9 to 13 ns longer.
+xmzr vrz vrz n1r vrz sg13_lv_pmos w=30u l=0.13u ng=15
+* Mb: Mzr's current Iz = 30 uA (3 units).
+xmb vrz vbn sf vss sg13_lv_nmos w=6u l=1u ng=3
 * Mft: shared footer of Ma and Mb, gate holdb: about 2 mV at 50 uA awake (both sinks shift alike, about
 * 2 % in current); off asleep, where the unit's own off-state leakage (about 25 nA per unit at ff_hot,
 * l = 1 um) would otherwise flow from vrz and n1r.
