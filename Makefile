@@ -31,12 +31,13 @@ plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) -m baltrim.plots $(ARGS)
 
-# The drawn core: build/gds/tia_core.gds (and doc/tia_core.png) from the kit's PCells
+# The drawn core: build/gds/tia_core.gds (and doc/tia_core.png) from the kit's PCells, and beside it its n-wells off
+# vdd (tia_core.wells, tia_core_wells.sp: layout/wells.py), which every bench on the core includes
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 gds:
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/core.py
-	@test -s build/gds/tia_core.gds
+	@test -s build/gds/tia_core.gds && test -s build/gds/tia_core.wells && test -s build/gds/tia_core_wells.sp
 
 # The Verilog-A model, compiled by OpenVAF; the `model` bench loads build/model/baltrim.osdi
 .PHONY: model
@@ -45,8 +46,9 @@ build/model/baltrim.osdi: model/baltrim.va
 	@mkdir -p build/model
 	openvaf model/baltrim.va -o $@
 
-# The tests: Python packages, the project's own tests, then the sign-off check, whole.
-test: deps pytest gds model signoff trim-yield-short
+# The tests: Python packages, the drawn core (tests/test_wells.py reads its wells), the project's own tests,
+# then the sign-off check, whole.
+test: deps gds pytest model signoff trim-yield-short
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt

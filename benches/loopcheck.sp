@@ -11,6 +11,9 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include macro.inc
+* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
+* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist).
+.include ../build/gds/tia_core_wells.sp
 .param vdd=1.2 vref=0.65
 .param pv=1 pi=0
 
@@ -34,6 +37,7 @@ cpdp in_p 0 0.4p
 cpap in_p 0 0.1p
 xbp vdd 0 pd ibn_p hold_p holdb_p bias
 xcp vdd 0 in_p vref_p out_p fb_p ibn_p hold_p holdb_p g4 g3 g2 g1 g0 tia_core
+xwp 0 fb_p xcp.n1 vref_p xcp.x3.n1r xcp.x4.c0 xcp.x4.c1 xcp.x4.c2 xcp.x4.c3 tia_core_wells
 cwp1 ibn_p 0 20f
 cwp2 hold_p 0 20f
 cwp3 holdb_p 0 20f
@@ -50,6 +54,7 @@ cpdo in_o 0 0.4p
 cpao in_o 0 0.1p
 xbo vdd 0 pd ibn_o hold_o holdb_o bias
 xco vdd 0 in_o vref_o out_o fb_o ibn_o hold_o holdb_o g4 g3 g2 g1 g0 tia_core
+xwo 0 fb_o xco.n1 vref_o xco.x3.n1r xco.x4.c0 xco.x4.c1 xco.x4.c2 xco.x4.c3 tia_core_wells
 cwo1 ibn_o 0 20f
 cwo2 hold_o 0 20f
 cwo3 holdb_o 0 20f

@@ -11,6 +11,9 @@ Baltrim rz: nulling device resistance x gm6 in tia_core at the operating point
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include macro.inc
+* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
+* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist).
+.include ../build/gds/tia_core_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -31,6 +34,7 @@ cac vac in 1
 iac 0 xc.x2.x dc 0 ac 0
 
 xc vdd 0 in vref out fb ibn hold holdb g4 g0 g0 g0 g0 tia_core
+xw 0 fb xc.n1 vref xc.x3.n1r xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
 
 .control
 set num_threads=1

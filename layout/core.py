@@ -16,6 +16,7 @@ sys.path.insert(0, HERE)
 import feedback  # noqa: E402
 import stage1  # noqa: E402
 import stage2  # noqa: E402
+import wells  # noqa: E402
 from kit import METALS, Drawing, snap  # noqa: E402
 
 CELL = "tia_core"
@@ -229,8 +230,13 @@ if __name__ == "__main__":
     drawing = Drawing()
     cell, pins = draw(drawing)
     drawing.write(cell, GDS)
+    # the n-wells off vdd, for the benches' well diodes (layout/wells.py)
+    rows = wells.drawn_wells(drawing.layout, cell, drawing.index["NWell"], drawing.well_net_index)
+    wells.write(rows, os.path.dirname(GDS), GDS)
     picture(PNG)
     box = cell.dbbox()
     print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {box}")
     for name, rect in pins.items():
         print(name, rect)
+    for net, schematic, area, perimeter in rows:
+        print(f"well {net}: {area:.2f} um2, {perimeter:.2f} um")

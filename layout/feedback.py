@@ -133,7 +133,7 @@ def draw_switch(d, cell, switch, x, yg):
     tap_x = right + TAP_GAP
     tap = d.pcell("ntap1", w="1u", l=f"{round(top - bottom, 3)}u")
     d.place(cell, tap, tap_x, bottom)
-    d.box(cell, "NWell", x - 0.31, bottom - 0.31, tap_x + 1.24, top + 0.31)
+    d.well(cell, body, x - 0.31, bottom - 0.31, tap_x + 1.24, top + 0.31)
     tap_centre = tap_x + 0.5
     # vias on the strips, one row per bus
     buses = {inner: [], outer: []}

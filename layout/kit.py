@@ -11,6 +11,7 @@ LAYERS = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
+WELL_NET_LAYER = "well_net"   # not a kit layer: never written to the GDS
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
@@ -39,6 +40,9 @@ class Drawing:
         self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
         self.pin_index = {m: self.layout.layer(LAYERS[m][0], 2) for m in METALS}
         self.text_index = {m: self.layout.layer(LAYERS[m][0], 25) for m in METALS}
+        # each drawn n-well's net, as a text at the well's centre on a layer of its own that write() leaves
+        # out of the GDS (layout/wells.py reads it)
+        self.well_net_index = self.layout.layer(db.LayerInfo(WELL_NET_LAYER))
 
     def cell(self, name):
         return self.layout.create_cell(name)
@@ -56,6 +60,11 @@ class Drawing:
 
     def box(self, cell, layer, x1, y1, x2, y2):
         cell.shapes(self.index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def well(self, cell, net, x1, y1, x2, y2):
+        """An NWell box on `net` (the region's own name of the net that its ntap ties it to)."""
+        self.box(cell, "NWell", x1, y1, x2, y2)
+        cell.shapes(self.well_net_index).insert(db.DText(net, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
     def label(self, cell, metal, text, x, y):
         """A port: text on the metal's text layer at a point on that metal, in the top cell."""
@@ -140,6 +149,10 @@ class Drawing:
         options = db.SaveLayoutOptions()
         options.clear_cells()
         options.add_cell(cell.cell_index())
+        options.deselect_all_layers()
+        for index in self.layout.layer_indexes():
+            if index != self.well_net_index:
+                options.add_layer(index, self.layout.get_info(index))
         self.layout.write(path, options)
 
     def mos(self, cell, kind, w, l, ng, x, y, gate="top"):

@@ -194,9 +194,9 @@ def draw(d: Drawing):
 
     # n-wells and their ties: the mirror's on vdd, the hold PMOS's on inp
     tie_vdd = d.tap(cell, "ntap1", dummy_pw.x1, mirror.y2 + 0.6, dummy_pe.x2 - dummy_pw.x1, 1.0)
-    box("NWell", x_well, mirror.y1 - 0.5, x_east, tie_vdd[3] + 0.12 + 0.3)
+    d.well(cell, "vdd", x_well, mirror.y1 - 0.5, x_east, tie_vdd[3] + 0.12 + 0.3)
     tie_inp = d.tap(cell, "ntap1", hold_p.x1, hold_p.y2 + 0.6, hold_p.x2 - hold_p.x1, 1.0)
-    box("NWell", x_hold_well, hold_p.y1 - 0.5, x_hold_well_east, tie_inp[3] + 0.12 + 0.3)
+    d.well(cell, "inp", x_hold_well, hold_p.y1 - 0.5, x_hold_well_east, tie_inp[3] + 0.12 + 0.3)
 
     # pair gates: inn rows face each other across the gap; inp bars on the outer edges
     inn_upper = [i for i, u in enumerate(upper) if u == "A"]

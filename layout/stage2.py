@@ -60,6 +60,9 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2):
         self.d.box(self.cell, layer, x1 - self.dx, y1, x2 - self.dx, y2)
 
+    def well(self, net, x1, y1, x2, y2):
+        self.d.well(self.cell, net, x1 - self.dx, y1, x2 - self.dx, y2)
+
     def hline(self, layer, x1, x2, y, width=LINE):
         self.d.line(self.cell, layer, (x1 - self.dx, y), (x2 - self.dx, y), width)
 
@@ -168,7 +171,7 @@ def _stage2(c, s, d):
     c.box("Metal1", X_VSS[0], tap7[0], X_VSS[1], yt - 1.3)
 
     # vdd well: ntap row along its bottom, M6 above it
-    c.box("NWell", well_left, yw, xr + 0.31, well_top)
+    c.well("vdd", well_left, yw, xr + 0.31, well_top)
     ntap = c.tap("ntap1", well_left + 0.24, yw + 0.24, xr - 0.5 - (well_left + 0.24), 1.0)
     c.box("Metal1", ntap[0], ntap[1], xr - 0.07, ntap[3])
     m = c.mos("pmos", m6.w, m6.l, m6.ng, x6, y6)
@@ -238,7 +241,7 @@ def _stage2(c, s, d):
     # n1 well: Mz rows, x on the lower track, n1 on the upper, gates to the vrz strap
     x_z = xr - active_width(mz.l, max(counts_z))
     # one rectangle: an L-shaped well leaves a notch in the nBuLay that the deck derives from it (NBL.b)
-    c.box("NWell", x_z - 0.31, yz, xr + 0.31, z_top)
+    c.well("n1", x_z - 0.31, yz, xr + 0.31, z_top)
     c.box("pSD", x_z - 0.18, az[0] - 0.3, xr + 0.18, az[-1] + fz + 0.3)
     for k, n in enumerate(counts_z):
         m = c.mos("pmos", fz * n, mz.l, n, xr - active_width(mz.l, n), az[k])
@@ -335,12 +338,12 @@ def _replica(c, r, p):
     c.via("Metal1", tap[0] + 0.2, ytap)
     c.hline("Metal2", tap[0] + 0.2, x_n1r, ytap)
     c.via("Metal2", x_n1r, ytap)
-    c.box("NWell", x0 - 0.31, a - 0.31, x0 + w_tap + 0.31, tap[3] + 0.27)
+    c.well("n1r", x0 - 0.31, a - 0.31, x0 + w_tap + 0.31, tap[3] + 0.27)
 
     # vdd well: M6r (diode), Mpr and Mpu, ntap row along the bottom
     f6 = m6r.finger
     y6 = p.y6
-    c.box("NWell", x0 - 0.31, p.yw, x_p + w_pr + 0.8 + w_pu + 0.31, p.well_top)
+    c.well("vdd", x0 - 0.31, p.yw, x_p + w_pr + 0.8 + w_pu + 0.31, p.well_top)
     ntap = c.tap("ntap1", x0, p.yw + 0.24, x_p + w_pr + 0.8 + w_pu - x0, 1.0)
     m = c.mos("pmos", m6r.w, m6r.l, m6r.ng, x0, y6)
     for x1, x2 in m.sources:

@@ -1,0 +1,172 @@
+"""The wells file that `make gds` writes (layout/wells.py) against the GDS that it was written from, and the
+benches that read it.
+
+The GDS is read with KLayout's own connectivity, apart from the texts that the drawing leaves for
+layout/wells.py: each merged NWell polygon is a conductor, tied through its ntaps (Activ in NWell outside
+pSD) and the metal stack to the ports' labels. Every well that is not on vdd must stand in the table with
+its area and perimeter, wells on one net under one name and wells on two nets under two, and a well on a
+labelled port under that port's name. Skipped until `make gds` has run (make test runs it first).
+"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "tia_core.gds"
+TABLE = GDS.parent / "tia_core.wells"
+NETLIST = GDS.parent / "tia_core_wells.sp"
+PORTS = {"vdd", "vss", "in", "vref", "out", "fb", "ibn", "hold", "holdb", "g4", "g3", "g2", "g1", "g0"}
+
+# conductors from the well up: (name, layer), each joined to the next by the cut between them
+STACK = [("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
+         ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Via4", (66, 0)),
+         ("Metal5", (67, 0)), ("TopVia1", (125, 0)), ("TopMetal1", (126, 0))]
+LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+
+needs_gds = pytest.mark.skipif(not (GDS.exists() and TABLE.exists() and NETLIST.exists()),
+                               reason="build/gds/ has no tia_core.gds and wells files: run make gds")
+
+
+def read_table(path):
+    rows = []
+    for line in open(path):
+        if line.startswith("#") or not line.strip():
+            continue
+        net, schematic, area, perimeter = line.split()
+        rows.append((net, schematic, float(area), float(perimeter)))
+    return rows
+
+
+def wells_by_net(path):
+    """{net: [(area um2, perimeter um)]} of the merged NWell polygons of the GDS, each net named by its
+    port label (or '?k' where none), from KLayout's connectivity on the flattened layout."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    # the ports are the top cell's labels; the regions' own labels and the PCells' texts name nothing here
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for ld in LABELS.values():
+                k = layout.find_layer(*ld)
+                if k is not None:
+                    cell.shapes(k).clear()
+            for k in layout.layer_indexes():
+                for shape in [s for s in cell.shapes(k).each() if s.is_text()]:
+                    cell.shapes(k).erase(shape)
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    index = lambda ld: layout.find_layer(*ld)  # noqa: E731
+    nwell = l2n.make_layer(index((31, 0)), "nwell")
+    activ = l2n.make_layer(index((1, 0)), "activ")
+    psd = l2n.make_layer(index((14, 0)), "psd")
+    ntap = (activ & nwell) - psd
+    l2n.register(ntap, "ntap")
+    layers = {}
+    for name, ld in STACK:
+        k = index(ld)
+        layers[name] = l2n.make_layer(k, name) if k is not None else None
+    l2n.connect(nwell)
+    l2n.connect(ntap)
+    l2n.connect(nwell, ntap)
+    l2n.connect(ntap, layers["Cont"])
+    previous = layers["Cont"]
+    for name, _ in STACK:
+        layer = layers[name]
+        if layer is None:
+            continue
+        l2n.connect(layer)
+        if layer is not previous:
+            l2n.connect(previous, layer)
+        previous = layer
+    for metal, ld in LABELS.items():
+        k = index(ld)
+        if k is not None and layers[metal] is not None:
+            text = l2n.make_text_layer(k, metal + "_label")
+            l2n.connect(layers[metal], text)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    dbu = layout.dbu
+    found, unnamed = {}, 0
+    for net in circuit.each_net():
+        shapes = l2n.shapes_of_net(net, nwell, True).merged()
+        if shapes.is_empty():
+            continue
+        name = net.name
+        if not name:
+            unnamed += 1
+            name = f"?{unnamed}"
+        found[name] = sorted((p.area() * dbu * dbu, p.perimeter() * dbu) for p in shapes.each())
+    return found
+
+
+@needs_gds
+def test_table_holds_every_well_off_vdd():
+    rows = read_table(TABLE)
+    assert rows, "the wells table is empty"
+    found = wells_by_net(GDS)
+    assert "vdd" in found, "no well on vdd: the connectivity did not reach the vdd label"
+    gds = {net: sizes for net, sizes in found.items() if net != "vdd"}
+    table = {}
+    for net, _, area, perimeter in rows:
+        table.setdefault(net, []).append((area, perimeter))
+    # the same wells, grouped the same way
+    as_sizes = lambda groups: sorted(tuple(sorted(v)) for v in groups.values())  # noqa: E731
+    gds_groups, table_groups = as_sizes(gds), as_sizes(table)
+    assert len(gds_groups) == len(table_groups), f"GDS nets {sorted(gds)} against table nets {sorted(table)}"
+    for g, t in zip(gds_groups, table_groups):
+        assert len(g) == len(t)
+        for (ga, gp), (ta, tp) in zip(g, t):
+            assert ta == pytest.approx(ga, abs=1e-3) and tp == pytest.approx(gp, abs=1e-3)
+    # a labelled net keeps its port's name; an unlabelled one is no port's
+    for net, sizes in gds.items():
+        key = lambda v: sorted((round(a, 2), round(p, 2)) for a, p in v)  # noqa: E731
+        names = {n for n, v in table.items() if key(v) == key(sizes)}
+        if net.startswith("?"):
+            assert names and not names & PORTS, f"a well on an inner net stands in the table as {names}"
+        else:
+            assert net in names, f"the well on port {net} stands in the table as {names}"
+
+
+@needs_gds
+def test_subcircuit_matches_table():
+    rows = read_table(TABLE)
+    text = NETLIST.read_text()
+    assert "Generated by layout/wells.py" in text
+    head = re.search(r"^\.subckt tia_core_wells (.*)$", text, re.M)
+    assert head, "no .subckt tia_core_wells line"
+    assert head.group(1).split() == ["sub"] + list(dict.fromkeys(r[0] for r in rows))
+    diodes = re.findall(r"^x\S+ (\S+) sub ddnwpsub ab=(\S+)e-12 pb=(\S+)e-6$", text, re.M)
+    assert [(n, float(a), float(p)) for n, a, p in diodes] == [(r[0], r[2], r[3]) for r in rows]
+
+
+@needs_gds
+def test_every_copy_of_the_core_in_a_deck_has_its_wells():
+    """Each plain deck on tia_core includes the wells file and instantiates tia_core_wells once for each
+    copy of the core, on that copy's nets: the substrate, then each well net of the table (inner nets by
+    the copy's path and the schematic's name, ports by the deck's net)."""
+    rows = read_table(TABLE)
+    schematic = list(dict.fromkeys(r[1] for r in rows))
+    checked = 0
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*+."]
+        cores = [w[0] for w in lines if w[0].lower().startswith("x") and w[-1] in ("tia_core", "baltrim")]
+        if not cores:
+            continue
+        assert ".include ../build/gds/tia_core_wells.sp" in deck.read_text(), f"{deck.name}: no wells file"
+        wells = [w for w in lines if w[0].lower().startswith("x") and w[-1] == "tia_core_wells"]
+        assert len(wells) == len(cores), f"{deck.name}: {len(cores)} copies of the core, {len(wells)} of its wells"
+        paths = {core: (f"{core}." if w[-1] == "tia_core" else f"{core}.xc.")
+                 for core, w in ((w[0], w) for w in lines if w[0] in cores)}
+        for w in wells:
+            nodes = w[1:-1]
+            assert len(nodes) == 1 + len(schematic), f"{deck.name}: {w[0]} has {len(nodes)} nodes"
+            inner = [(node, net) for node, net in zip(nodes[1:], schematic) if net not in PORTS]
+            owners = {path for path in paths.values() for node, net in inner if node == path + net}
+            assert len(owners) == 1 and all(any(node == p + net for p in owners) for node, net in inner), \
+                f"{deck.name}: {w[0]} is not on one copy's inner nets {[n for n, _ in inner]}"
+            checked += 1
+    assert checked >= 9
