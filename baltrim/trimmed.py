@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import trim
+from . import trim, wells
 from .frequency import ac_figures, phase_margin, tian
 
 ZT_TARGET_OHM = 10 ** (74 / 20)
@@ -259,10 +259,12 @@ def tester_code(folder, body, bench, extra=""):
 
 def environment():
     """What the sign-off tool hands a command bench: (run folder, the corner's header without its .temp,
-    the netlist's path, the corner's temperature and supply)."""
+    the netlist's path, the corner's temperature and supply). The netlist is the run folder's copy of
+    $SIGNOFF_NETLIST with tia_core's drawn n-wells added (baltrim/wells.py)."""
     env = os.environ
-    return (Path(env["SIGNOFF_DIR"]), header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text()),
-            Path(env["SIGNOFF_NETLIST"]), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+    folder = Path(env["SIGNOFF_DIR"])
+    return (folder, header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text()),
+            wells.write(env["SIGNOFF_NETLIST"], folder), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
 
 
 def main():
