@@ -73,19 +73,46 @@ def wake_copy(name, t, t_pd, out, vref, current, large_signal):
     print(f"{name} = {settle * 1e9:.3f}")
 
 
+def glitch(t, t_pd, out, source):
+    """The wake's glitch: the greatest distance of out outside the band from the vref source's level to
+    out's final level (its mean over the 100 ns before the light's step), from pd's fall to that step.
+    Returns (distance, final signal), both in V; the final signal is the final level less the source's."""
+    level = measure.mean_between(t, source, STEP_S - 0.1e-6, STEP_S)
+    final = measure.mean_between(t, out, STEP_S - 0.1e-6, STEP_S)
+    return measure.excursion(t, out, level, final, t_pd, STEP_S), final - level
+
+
+def glitch_pct(name, t, t_pd, out, source, current):
+    """The glitch in % of the final signal, printed only when that signal is at least half the light times
+    74 dBOhm (a dead macro's would be a ratio of two small numbers)."""
+    distance, signal = glitch(t, t_pd, out, source)
+    if abs(signal) < 0.5 * current * ZT_DESIGN_OHM:
+        print(f"wake: {name}: final signal {signal * 1e3:.2f} mV is under half of {current * ZT_DESIGN_OHM * 1e3:.1f} mV "
+              f"(input x 74 dBOhm); no figure")
+        return
+    print(f"{name} = {100 * distance / abs(signal):.3f}")
+
+
 def wake(folder, environ):
-    """wake_ns (benches/wake.sp): one copy, 20 uA."""
-    t, (pd, out, vref) = measure.read_wrdata(folder / "wake.txt", 3)
+    """wake_ns and glitch_pct (benches/wake.sp): one copy, 20 uA; the glitch from the vref source's level."""
+    t, (pd, out, vref, source) = measure.read_wrdata(folder / "wake.txt", 4)
     t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
     wake_copy("wake_ns", t, t_pd, out, vref, 20e-6, large_signal=False)
+    glitch_pct("glitch_pct", t, t_pd, out, source, 20e-6)
 
 
 def wake_extra(folder, environ):
-    """wake60_ns and wake_hiz_ns (benches/wake_extra.sp): copies b (60 uA) and c (20 uA, 1 kohm vref)."""
-    t, (pd, out_b, vref_b, out_c, vref_c) = measure.read_wrdata(folder / "wake.txt", 5)
+    """benches/wake_extra.sp: copy b (60 uA) wake60_ns and glitch60_pct; copy c (20 uA, vref through 1 kohm)
+    wake_hiz_ns, judged from the vref source's level (the pin's sags with the light); copy d (dark) the
+    glitch in mV, glitch_dark_mv."""
+    t, (pd, out_b, vref_b, vrs_b, out_c, vrs_c, out_d, vrs_d) = measure.read_wrdata(folder / "wake.txt", 8)
     t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
     wake_copy("wake60_ns", t, t_pd, out_b, vref_b, 60e-6, large_signal=True)
-    wake_copy("wake_hiz_ns", t, t_pd, out_c, vref_c, 20e-6, large_signal=False)
+    glitch_pct("glitch60_pct", t, t_pd, out_b, vrs_b, 60e-6)
+    wake_copy("wake_hiz_ns", t, t_pd, out_c, vrs_c, 20e-6, large_signal=False)
+    distance, signal = glitch(t, t_pd, out_d, vrs_d)
+    print(f"dark_offset_mv = {signal * 1e3:.3f}")
+    print(f"glitch_dark_mv = {distance * 1e3:.3f}")
 
 
 def burst_delay(t, signal):

@@ -1,4 +1,4 @@
-"""Waveform measurements of the benches: settling, crossings, means and the vertical eye.
+"""Waveform measurements of the benches: settling, crossings, means, excursions and the vertical eye.
 
 Every function takes sampled waveforms (time in seconds, strictly increasing, with the same length as the
 values) and raises ValueError on anything it cannot measure: unequal lengths, NaN, a window outside the
@@ -83,6 +83,22 @@ def settle_time(t, y, final, band, start, stop=None):
     # err goes from > 0 at k to <= 0 at k + 1: interpolate the moment it re-enters the band
     when = tt[k] + err[k] * (tt[k + 1] - tt[k]) / (err[k] - err[k + 1])
     return float(when - start)
+
+
+def excursion(t, y, level_a, level_b, start, stop):
+    """The greatest distance by which y leaves the band between two levels (in either order) over
+    [start, stop], the ends interpolated; 0 when y stays inside. Always >= 0."""
+    t, y = _checked(t, y)
+    if not (math.isfinite(level_a) and math.isfinite(level_b)):
+        raise ValueError("an excursion needs finite levels")
+    _inside(t, start, "start")
+    _inside(t, stop, "stop")
+    if not stop > start:
+        raise ValueError("an excursion needs stop after start")
+    low, high = min(level_a, level_b), max(level_a, level_b)
+    keep = (t > start) & (t < stop)
+    yy = np.concatenate(([np.interp(start, t, y)], y[keep], [np.interp(stop, t, y)]))
+    return float(max(0.0, np.max(yy - high), np.max(low - yy)))
 
 
 def eye(t, y, bits, first_centre, bit_s):

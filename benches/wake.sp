@@ -3,11 +3,17 @@
 * specification's bench reference); pd falls at 0.5 us with a 100 ps edge. At 1.6 us the light steps up by
 * 10 % (the transimpedance in the same run) and at 2 us it goes off (the output's offset in the dark), so
 * that baltrim/benchpost.py can check that the settled signal is the one that the transimpedance and the
-* offset predict (review R9, R11). benches/wake_extra.sp holds the 60 uA and 1 kohm reference cases.
+* offset predict (review R9, R11). glitch_pct: the greatest distance of out outside the band from the vref
+* source's level (v(vrs_a), not the pin, which the light pulls while asleep) to out's final level (its mean
+* over the 100 ns before the step), from pd's fall to the step, in % of the final signal. One copy (review
+* R13). benches/wake_extra.sp holds the 60 uA, 1 kohm reference and dark cases.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include macro.inc
+* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
+* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist).
+.include ../build/gds/tia_core_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -29,12 +35,13 @@ ipa in_a 0 pwl(0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0)
 cpda in_a 0 0.4p       $ photodiode
 cpaa in_a 0 0.1p       $ pad
 xa vdd 0 in_a vref_a out_a pd g4 g3 g2 g1 g0 baltrim
+xwa 0 out_a xa.xc.n1 vref_a xa.xc.x3.n1r xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 tia_core_wells
 cla out_a 0 100f       $ post-amplifier
 
 .control
 set num_threads=1
-save v(pd) v(out_a) v(vref_a)
+save v(pd) v(out_a) v(vref_a) v(vrs_a)
 tran 0.2n 2.4u 0 0.5n
-wrdata wake.txt v(pd) v(out_a) v(vref_a)
+wrdata wake.txt v(pd) v(out_a) v(vref_a) v(vrs_a)
 .endc
 .end

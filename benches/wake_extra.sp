@@ -1,7 +1,10 @@
-* wake_extra: the wake bench's other two cases, each a copy of the macro with its own photodiode and vref
-* source (row wake_vref_1k; wake60_ns is printed, review R7):
-*   b: 60 uA, vref through 50 ohm with 10 pF -> wake60_ns
-*   c: 20 uA, vref through 1 kohm with 100 pF (a slower reference that a user may have) -> wake_hiz_ns
+* wake_extra: the wake bench's other cases, each a copy of the macro with its own photodiode and vref
+* source (row wake_vref_1k; the others are printed, review R7):
+*   b: 60 uA, vref through 50 ohm with 10 pF -> wake60_ns, glitch60_pct (as the wake bench's glitch_pct)
+*   c: 20 uA, vref through 1 kohm with 100 pF (a slower reference that a user may have) -> wake_hiz_ns,
+*      out judged from the source's level v(vrs_c), 0.65 V: the pin sags with the light while asleep
+*   d: no light, vref through 50 ohm with 10 pF -> glitch_dark_mv, the glitch in mV from the source's level
+*      to out's final level (the dark offset, dark_offset_mv)
 * Timing as benches/wake.sp: light from t = 0, pd falls at 0.5 us, +10 % at 1.6 us, dark from 2 us.
 * Asleep the input is held on vref, so the vref pin sources the light; vref60_peak_ua and vref_hiz_sag_mv
 * give the pin's peak current at 60 uA and the sag of the 1 kohm reference for the pin list.
@@ -9,6 +12,9 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include macro.inc
+* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
+* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist).
+.include ../build/gds/tia_core_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -30,6 +36,7 @@ ipb in_b 0 pwl(0 0 2n 60u 1.6u 60u 1.602u 66u 2u 66u 2.002u 0)
 cpdb in_b 0 0.4p
 cpab in_b 0 0.1p
 xb vdd 0 in_b vref_b out_b pd g4 g3 g2 g1 g0 baltrim
+xwb 0 out_b xb.xc.n1 vref_b xb.xc.x3.n1r xb.xc.x4.c0 xb.xc.x4.c1 xb.xc.x4.c2 xb.xc.x4.c3 tia_core_wells
 clb out_b 0 100f
 
 * copy c
@@ -40,11 +47,22 @@ ipc in_c 0 pwl(0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0)
 cpdc in_c 0 0.4p
 cpac in_c 0 0.1p
 xc vdd 0 in_c vref_c out_c pd g4 g3 g2 g1 g0 baltrim
+xwc 0 out_c xc.xc.n1 vref_c xc.xc.x3.n1r xc.xc.x4.c0 xc.xc.x4.c1 xc.xc.x4.c2 xc.xc.x4.c3 tia_core_wells
 clc out_c 0 100f
+
+* copy d: dark
+vrd vrs_d 0 {vref}
+rrd vrs_d vref_d 50
+crd vref_d 0 10p
+cpdd in_d 0 0.4p
+cpad in_d 0 0.1p
+xd vdd 0 in_d vref_d out_d pd g4 g3 g2 g1 g0 baltrim
+xwd 0 out_d xd.xc.n1 vref_d xd.xc.x3.n1r xd.xc.x4.c0 xd.xc.x4.c1 xd.xc.x4.c2 xd.xc.x4.c3 tia_core_wells
+cld out_d 0 100f
 
 .control
 set num_threads=1
-save v(pd) v(out_b) v(vref_b) v(out_c) v(vref_c) v(vrs_c) i(vrb)
+save v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vref_c) v(vrs_c) v(out_d) v(vrs_d) i(vrb)
 tran 0.2n 2.4u 0 0.5n
 * The vref pin (printed for the pin list, no row): the greatest current that copy b's 60 uA draws out of
 * its vref source from pd falling to the light's step, and the lowest that copy c's 1 kohm, 100 pF reference
@@ -56,6 +74,6 @@ let vref60_peak_ua = -1e6*vrefb_min
 let vref_hiz_sag_mv = 1e3*(vrefc_set - vrefc_min)
 echo "vref60_peak_ua = $&vref60_peak_ua"
 echo "vref_hiz_sag_mv = $&vref_hiz_sag_mv"
-wrdata wake.txt v(pd) v(out_b) v(vref_b) v(out_c) v(vref_c)
+wrdata wake.txt v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vrs_c) v(out_d) v(vrs_d)
 .endc
 .end

@@ -30,16 +30,16 @@ def _wake_signal(t, current, zt, tau, offset=0.0, final_scale=1.0, delay=0.0):
 def _wake_files(folder, tau=30e-9, zt=5000.0, **kwargs):
     t = np.linspace(0, 2.4e-6, 24001)
     pd = np.where(t < 0.5e-6, 1.2, 0.0)
-    _write(folder / "wake.txt", t, pd, _wake_signal(t, 20e-6, zt, tau, **kwargs), np.full(len(t), 0.65))
+    ref = np.full(len(t), 0.65)
+    _write(folder / "wake.txt", t, pd, _wake_signal(t, 20e-6, zt, tau, **kwargs), ref, ref)
 
 
 def _wake_extra_files(folder, taus=(40e-9, 50e-9), zt=5000.0, **kwargs):
     t = np.linspace(0, 2.4e-6, 24001)
     pd = np.where(t < 0.5e-6, 1.2, 0.0)
-    cols = [pd]
-    for current, tau in zip((60e-6, 20e-6), taus):
-        cols += [_wake_signal(t, current, zt, tau, **kwargs), np.full(len(t), 0.65)]
-    _write(folder / "wake.txt", t, *cols)
+    ref = np.full(len(t), 0.65)
+    b, c = (_wake_signal(t, current, zt, tau, **kwargs) for current, tau in zip((60e-6, 20e-6), taus))
+    _write(folder / "wake.txt", t, pd, b, ref, ref, c, ref, ref + 0.002 * (t >= 0.5e-6), ref)
 
 
 def _values(out):
@@ -87,7 +87,7 @@ def test_wake_of_a_stuck_macro_with_an_offset_prints_no_figure(tmp_path, capsys)
     # asleep for ever: the output sits at vref + 50 mV, light or none
     t = np.linspace(0, 2.4e-6, 24001)
     pd = np.where(t < 0.5e-6, 1.2, 0.0)
-    _write(tmp_path / "wake.txt", t, pd, np.full(len(t), 0.70), np.full(len(t), 0.65))
+    _write(tmp_path / "wake.txt", t, pd, np.full(len(t), 0.70), np.full(len(t), 0.65), np.full(len(t), 0.65))
     benchpost.wake(tmp_path, {})
     out = capsys.readouterr().out
     assert "wake_ns =" not in out and "no figure" in out
@@ -106,8 +106,68 @@ def test_wake_missing_file_fails(tmp_path):
 
 
 def test_wake_garbled_file_fails(tmp_path):
-    (tmp_path / "wake.txt").write_text("0 1.2 0 0.65\nnot numbers\n")
+    (tmp_path / "wake.txt").write_text("0 1.2 0 0.7 0 0.65 0 0.65\nnot numbers\n")
     assert benchpost.main(["wake", str(tmp_path)]) == 1
+
+
+def _glitch_files(folder, dip, final, sign=1, pin_sag=0.0):
+    """A wake that dips `dip` V past the source's level at 0.6 us, then settles on the source's level
+    + sign x final; the pin (third column) sags by pin_sag while the source (fourth) stays at 0.65 V."""
+    t = np.linspace(0, 2.4e-6, 24001)
+    pd = np.where(t < 0.5e-6, 1.2, 0.0)
+    settle = 1 - np.exp(-np.maximum(t - 0.65e-6, 0.0) / 30e-9)
+    bump = np.maximum(0.0, 1 - np.abs(t - 0.6e-6) / 20e-9)
+    out = 0.65 + sign * (final * settle * (t >= 0.65e-6) - dip * bump)
+    pin = 0.65 - pin_sag * (t >= 0.5e-6)
+    _write(folder / "wake.txt", t, pd, out, pin, np.full(len(t), 0.65))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_glitch_known_answer_either_sign(tmp_path, capsys, sign):
+    # 20 mV past the source's level against a 100 mV final signal: 20 %, whichever way the signal goes
+    _glitch_files(tmp_path, dip=0.020, final=0.100, sign=sign)
+    benchpost.wake(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    assert float(values["glitch_pct"]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_glitch_is_from_the_source_not_the_pin(tmp_path, capsys):
+    # the pin sags 15 mV: measured from it, the 20 mV dip would read 5 mV (5 %)
+    _glitch_files(tmp_path, dip=0.020, final=0.100, pin_sag=0.015)
+    benchpost.wake(tmp_path, {})
+    assert float(_values(capsys.readouterr().out)["glitch_pct"]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_glitch_inside_the_band_is_zero_and_an_overshoot_counts(tmp_path, capsys):
+    _glitch_files(tmp_path, dip=-0.050, final=0.100)      # a bump up to 50 mV, inside 0 to 100 mV
+    benchpost.wake(tmp_path, {})
+    assert float(_values(capsys.readouterr().out)["glitch_pct"]) == pytest.approx(0.0, abs=0.05)
+    _glitch_files(tmp_path, dip=-0.130, final=0.100)      # a bump to 130 mV: 30 mV past the final level
+    benchpost.wake(tmp_path, {})
+    assert float(_values(capsys.readouterr().out)["glitch_pct"]) == pytest.approx(30.0, abs=0.05)
+
+
+def test_glitch_of_a_dead_macro_prints_no_figure(tmp_path, capsys):
+    _glitch_files(tmp_path, dip=0.020, final=0.001)
+    benchpost.wake(tmp_path, {})
+    out = capsys.readouterr().out
+    assert "glitch_pct =" not in out and "no figure" in out
+
+
+def test_wake_extra_glitches_and_the_source_of_copy_c(tmp_path, capsys):
+    _wake_extra_files(tmp_path)
+    benchpost.wake_extra(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    assert float(values["glitch60_pct"]) == pytest.approx(0.0, abs=0.01)
+    # copy d sits 2 mV above its source from pd's fall: no glitch outside 0 to 2 mV, an offset of 2 mV
+    assert float(values["glitch_dark_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(values["dark_offset_mv"]) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_wake_extra_missing_column_fails(tmp_path):
+    t = np.linspace(0, 2.4e-6, 101)
+    _write(tmp_path / "wake.txt", t, *[np.full(len(t), 0.65)] * 5)
+    assert benchpost.main(["wake_extra", str(tmp_path)]) == 1
 
 
 def _burst_file(folder, zt=5000.0, tau=0.2e-9, delay=2e-9):

@@ -140,3 +140,54 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "none.txt", 1)
+
+
+# ---- excursion: the greatest distance outside the band between two levels ----------------------------
+
+def _bump(height, at=2e-6, width=50e-9):
+    """0 V, a triangle of `height` at `at`, then 1 V from 4 us."""
+    y = np.where(T >= 4e-6, 1.0, 0.0)
+    return y + height * np.maximum(0.0, 1 - np.abs(T - at) / width)
+
+
+@pytest.mark.parametrize("levels", [(0.0, 1.0), (1.0, 0.0)])
+def test_excursion_known_answer_in_both_orders_of_the_levels(levels):
+    # a dip of -0.2 V below the lower level, then an overshoot of 0.3 V above the upper one
+    y = _bump(-0.2) + _bump(0.3, at=5e-6) - np.where(T >= 4e-6, 1.0, 0.0)
+    assert measure.excursion(T, y, *levels, start=1e-6, stop=9e-6) == pytest.approx(0.3, abs=1e-6)
+    assert measure.excursion(T, y, *levels, start=1e-6, stop=4.5e-6) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_excursion_below_the_lower_level_counts_with_its_sign():
+    # a swapped sign would read 0 here (the dip is below both levels), a factor of 2 would read 0.5
+    y = _bump(-0.25)
+    assert measure.excursion(T, y, 0.0, 1.0, start=1e-6, stop=3.9e-6) == pytest.approx(0.25, abs=1e-6)
+    assert measure.excursion(T, -y, 0.0, -1.0, start=1e-6, stop=3.9e-6) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_excursion_inside_the_band_is_zero():
+    y = _bump(0.5)     # 0.5 V inside a 0 to 1 V band
+    assert measure.excursion(T, y, 1.0, 0.0, start=1e-6, stop=9e-6) == 0.0
+
+
+def test_excursion_outside_the_window_is_not_counted():
+    y = _bump(0.3, at=0.5e-6)
+    assert measure.excursion(T, y, 0.0, 1.0, start=1e-6, stop=9e-6) == 0.0
+
+
+@pytest.mark.parametrize("bad", ["nan_level", "nan_value", "window", "order", "length"])
+def test_excursion_garbled_input_fails(bad):
+    y = _bump(0.3)
+    args = dict(t=T, y=y, level_a=0.0, level_b=1.0, start=1e-6, stop=9e-6)
+    if bad == "nan_level":
+        args["level_b"] = float("nan")
+    elif bad == "nan_value":
+        args["y"] = np.where(T > 5e-6, np.nan, y)
+    elif bad == "window":
+        args["stop"] = 20e-6
+    elif bad == "order":
+        args["start"], args["stop"] = 9e-6, 1e-6
+    else:
+        args["y"] = y[:-1]
+    with pytest.raises(ValueError):
+        measure.excursion(**args)
