@@ -9,7 +9,8 @@ so that both ngspice runs below hold the same netlist, header and seed: the same
   run 2 (figures): first Zt16 again at 27 C and 1.2 V (it must equal run 1's, which shows that the two runs
     drew the same sample), then at the corner's own supply and temperature with the picked code: AC sweep
     (zt_db at 1 MHz, bw_mhz, peak_db), the two-injection loop probe (pm_deg, t0_db) and .noise (inoise_na,
-    10 kHz to 100 MHz, per-device totals in the log).
+    10 kHz to 100 MHz, per-device totals in the log), then the AC sweep and the loop probe again with 60 uA
+    of light, the most that the pin list allows (zt60_db, bw60_mhz, peak60_db, pm60_deg: printed, no row).
 
 Small-signal figures are taken with 20 uA of photocurrent flowing (a '1'; the trim table's point). Every
 figure is printed as `name = number`; nothing is printed for a circuit that is not alive (Zt at 1 MHz not
@@ -30,11 +31,12 @@ from .frequency import ac_figures, phase_margin, tian
 
 ZT_TARGET_OHM = 10 ** (74 / 20)
 PHOTO_DC_A = 20e-6
+PHOTO_MAX_A = 60e-6      # the most light the pin list allows: the loop again at the trimmed code
 TRIM_TEMP_C, TRIM_VDD_V, MID_CODE = 27.0, 1.2, trim.MID_CODE
 
 # The bench parts around the macro: supply, pd and the code through 1 kohm, vref, the photodiode
 PARTS = """\
-.param b4=1 b3=0 b2=0 b1=0 b0=0 pv=0 pi=0 pa=1
+.param b4=1 b3=0 b2=0 b1=0 b0=0 pv=0 pi=0 pa=1 light={photo}
 vdd vdd 0 {{vdd}}
 * pd low (awake) and the code, through 1 kohm
 vpd pdd 0 0
@@ -53,8 +55,8 @@ rg0 g0d g0 1k
 vrs vrs 0 {{vref}}
 rr vrs vref 50
 cr vref 0 10p
-* the photodiode: 20 uA drawn from the input, 0.4 pF and a 0.1 pF pad
-iin in 0 dc {photo} ac {{pa}}
+* the photodiode: 20 uA drawn from the input (light), 0.4 pF and a 0.1 pF pad
+iin in 0 dc {{light}} ac {{pa}}
 cpd in 0 0.4p
 cpad in 0 0.1p
 """
@@ -282,6 +284,10 @@ def main():
     where = step(corner_temp, corner_vdd, code)
     injection = [("v", "v(out)"), ("i", "i(vprobe)")]
     sweeps = loop_sweeps(where, ("zt.txt", [("z", "v(out)")]), ("probe1.txt", injection), ("probe2.txt", injection))
+    sweeps60 = (f"alterparam light={PHOTO_MAX_A}\n"
+                + loop_sweeps(where, ("zt60.txt", [("z", "v(out)")]), ("probe60_1.txt", injection),
+                              ("probe60_2.txt", injection))
+                + f"alterparam light={PHOTO_DC_A}\n{where}")
     control = f"""
 .control
 set num_threads=1
@@ -293,7 +299,7 @@ echo "zt16_again_ohm = $&z"
 let inz = inoise_total
 echo "inoise_total_a = $&inz"
 print all
-{"op" + chr(10) + op_lines() if schematic else ""}
+{sweeps60}{"op" + chr(10) + op_lines() if schematic else ""}
 .endc
 .end
 """
@@ -314,6 +320,16 @@ print all
         return 0
     print(f"zt_db = {zt_db:.4f}\nbw_mhz = {bw:.3f}\npeak_db = {peak:.4f}")
     print(f"pm_deg = {pm:.3f}\nt0_db = {t0:.3f}\nfc_mhz = {fc:.3f}\ninoise_na = {inoise * 1e9:.4f}")
+    # the same loop with 60 uA of light (printed, no row)
+    f60, (zr, zi) = read_columns(folder / "zt60.txt", 2)
+    f1, (v1r, v1i, i1r, i1i) = read_columns(folder / "probe60_1.txt", 4)
+    f2, (v2r, v2i, i2r, i2i) = read_columns(folder / "probe60_2.txt", 4)
+    if not (np.array_equal(f60, f1) and np.array_equal(f60, f2)):
+        raise RuntimeError("the AC sweeps of the 60 uA probe runs differ in frequency")
+    zt60_db, bw60, peak60 = ac_figures(f60, zr + 1j * zi)
+    pm60, t060, _ = phase_margin(f60, tian(v1r + 1j * v1i, i1r + 1j * i1i, v2r + 1j * v2i, i2r + 1j * i2i))
+    if alive(10 ** (zt60_db / 20), "trimmed", "with 60 uA of light"):
+        print(f"zt60_db = {zt60_db:.4f}\nbw60_mhz = {bw60:.3f}\npeak60_db = {peak60:.4f}\npm60_deg = {pm60:.3f}")
     if schematic:
         from .sizing import figures
         table = trim.load_table()
