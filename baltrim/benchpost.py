@@ -48,7 +48,7 @@ def wake_copy(name, t, t_pd, out, vref, current, large_signal):
     """One copy's settling time, printed only when the macro is alive and its settled signal is the offset
     plus the light times its own transimpedance, within 10 % of the latter (review R9, R11). The
     transimpedance is the 10 % step's (small signal) or, for large_signal, the light's own, from the
-    signal before the step and the dark offset."""
+    signal before the step and the dark offset. Returns the settling time, or None where no figure."""
     signal = out - vref
     final = measure.value_at(t, signal, FINAL_S)
     before = measure.mean_between(t, signal, STEP_S - 0.05e-6, STEP_S)
@@ -71,6 +71,7 @@ def wake_copy(name, t, t_pd, out, vref, current, large_signal):
         return
     settle = measure.settle_time(t, signal, final, 0.01 * abs(final), start=t_pd, stop=FINAL_S)
     print(f"{name} = {settle * 1e9:.3f}")
+    return settle
 
 
 def glitch(t, t_pd, out, source):

@@ -11,7 +11,8 @@ netlist, header and seed in every run (one mismatch draw).
     temperature with the picked code: the closed loop (Zt), the probe's voltage and current injections, one
     short step at each code 0..31, .noise, and a transient of the macro waking with 20 uA of light.
   run 3 (model): model/baltrim.va (build/model/baltrim.osdi) with the fitted parameters in the same bench
-    parts: AC sweep, .noise and the same transient.
+    parts: AC sweep, .noise and the same transient; wake_error_pct (row model_wake) is the model's wake
+    against the transistors', in % of the latter.
 
 The fits (baltrim/fit.py): A(s) = T(s) / beta(s), T Tian's loop gain, beta = v(in)/v(fb) of the voltage
 injection, up to four times the loop's crossover; the network's admittance from fb to in from the closed
@@ -344,13 +345,16 @@ def main():
     # the transistors' figures, then the model's
     print(f"transistor_zt_db = {t_zt_db:.4f}\ntransistor_bw_mhz = {t_bw:.3f}\ntransistor_peak_db = {t_peak:.4f}\n"
           f"transistor_pm_deg = {details['pm_deg']:.3f}\ntransistor_inoise_na = {t_inoise * 1e9:.4f}")
-    wake_copy("transistor_wake_ns", t, t_pd, out, vref, 20e-6, large_signal=False)
+    t_wake = wake_copy("transistor_wake_ns", t, t_pd, out, vref, 20e-6, large_signal=False)
     if not alive(10 ** (m_zt_db / 20), "model", "the model"):
         return 0
     print(f"zt_db = {m_zt_db:.4f}\nbw_mhz = {m_bw:.3f}\npeak_db = {m_peak:.4f}\ninoise_na = {m_inoise * 1e9:.4f}")
-    wake_copy("wake_ns", mt, measure.crossing(mt, mpd, vdd_v / 2, rising=False), mout, mvref, 20e-6,
-               large_signal=False)
+    m_wake = wake_copy("wake_ns", mt, measure.crossing(mt, mpd, vdd_v / 2, rising=False), mout, mvref, 20e-6,
+                       large_signal=False)
     print(f"bw_error_pct = {fit.bw_error_pct(m_bw, t_bw):.3f}")
+    # the model's wake against the transistors' (row model_wake), both from pd falling to 1 % settling
+    if t_wake is not None and m_wake is not None and t_wake > 0:
+        print(f"wake_error_pct = {100 * abs(m_wake - t_wake) / t_wake:.3f}")
     return 0
 
 

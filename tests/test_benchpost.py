@@ -76,6 +76,15 @@ def test_wake_with_an_output_offset_is_judged_from_it(tmp_path, capsys, offset):
     assert float(values["wake_ns"]) == pytest.approx(expected * 1e9, rel=0.01)
 
 
+def test_wake_copy_returns_what_it_prints(capsys):
+    t = np.linspace(0, 2.4e-6, 24001)
+    got = benchpost.wake_copy("x_ns", t, 0.5e-6, _wake_signal(t, 20e-6, 5000.0, 30e-9), np.full(len(t), 0.65),
+                              20e-6, large_signal=False)
+    assert float(_values(capsys.readouterr().out)["x_ns"]) == pytest.approx(got * 1e9, abs=1e-3)
+    assert benchpost.wake_copy("x_ns", t, 0.5e-6, np.full(len(t), 0.65), np.full(len(t), 0.65), 20e-6,
+                               large_signal=False) is None
+
+
 def test_wake_of_a_dead_macro_prints_no_figure(tmp_path, capsys):
     _wake_files(tmp_path, zt=1.0)
     benchpost.wake(tmp_path, {})
