@@ -181,6 +181,40 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   vrz added, and the loop gain taken by Tian's probe at out/fb as the bench does: within 1.8 degrees and 3.2 %
   of the schematic at all five corners (trimmed bench, tt 60.5 against 59.0 degrees).
 
+- **No bench saw the drawn n-wells.** Magic's capacitance-only extraction carries no n-well-to-substrate
+  capacitance and PSP has no well junction, so the wells that move with a signal loaded nothing: Mz's on
+  n1 (98 um2), the trim switches' on fb and c0 to c3 (171, 96, 61, 43, 35 um2), the input hold's on vref
+  (44 um2) and Mzr's on n1r (7 um2). Fix: `make gds` writes each well off vdd beside the GDS
+  (layout/wells.py, held against the GDS's own connectivity by tests/test_wells.py), and every bench on
+  the core adds the kit's ddnwpsub for each (the decks through build/gds/tia_core_wells.sp, the command
+  benches inside tia_core of the netlist they write). What moved (extracted core, wells against none,
+  `signoff sim ... --samples 0` of both trees): the trimmed phase margin 60.31 to 58.41 deg at ff_cold and
+  60.49 to 58.54 at ff_hot, the bandwidth 110.8 to 113.1 MHz at ss_cold, the peaking 0.0028 to
+  0.0042 dB at ff_cold,
+  model_bw 113.8 to 116.0 MHz at ss_cold. The core alone at ff_hot with 10 uA into ibn fell from 55.6 to
+  53.6 deg (one-off run of the core bench's deck).
+- **core_phase_margin with the bias's own current.** Its bench took a fixed 10 uA; it now takes ibn from
+  the bias schematic at the corner (10.06, 9.33, 7.38, 11.77 and 14.29 uA at tt, ss_hot, ss_cold, ff_cold,
+  ff_hot), with the wells: 59.0, 63.6, 71.3, 57.0 and 57.1 deg (`signoff sim signoff/tia_core.toml core`,
+  extracted). At ff_hot the bias's 14.3 uA gives back the 2 deg that the wells take: the row is met at
+  every corner, closest at ff_cold.
+- **The output glitches by 3 to 5 times its signal at the release.** Row wake_glitch (benches/wake.sp,
+  glitch_pct: out's greatest distance outside the band from the vref source's level to its final level,
+  pd falling to the light's step): 387, 355, 478, 442 and 292 % at tt, ss_hot, ss_cold, ff_cold, ff_hot
+  against 20 % (`signoff sim signoff/baltrim.toml wake --samples 0`, extracted). At tt out sits on vref
+  until 45 ns after pd falls, where it reaches 0.27 V, and 6 ns later stands at 1.14 V before it settles
+  on 0.751 V. In the dark the same swing is 186 to 341 mV (glitch_dark_mv, wake_extra), with 60 uA 129 to
+  224 %. It comes with the release of the holds; not analysed further here. Open: the holds and their
+  release are being reworked.
+- **wake_vref_1k reads 326 to 347 ns once out is judged from the reference's source.** The pin sags with
+  the light while asleep (20.2 to 20.9 mV through 1 kohm, vref_hiz_sag_mv) and recovers after the
+  release; out less the pin hid the recovery, and the row read 52 to 117 ns. From the source's 0.65 V (`signoff sim
+  signoff/baltrim.toml wake_extra --samples 0`, extracted): 326.8, 346.6, 326.1, 325.7 and 341.3 ns
+  against 200 ns. Cause: after the release the pin recovers the sag through 1 kohm and 100 pF
+  (100 ns), and out follows it; 1 % of the 100 mV signal is 1 mV of a 20 mV sag, ln(20) x 100 ns = 300 ns
+  after the release. Open: the sag comes from the input hold, which carries the light into vref while
+  asleep.
+
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
 Before drawing, each of the loop's nets got a wiring budget beyond the devices' own junctions: in 30 fF,
@@ -254,7 +288,9 @@ unless a one-off run is named.
   from the transistors' hold pin) and the linear loop's settling, but not the slewing of n1 and the
   output sink's gate after the release: at tt the model reads 45.1 ns against the transistors' 64.3 ns,
   at ss_cold 55.8 against 91.2 ns.
-  Not fixed: no row holds the model's wake-up, and it is printed beside the transistors'.
+  Row model_wake (wake_error_pct, at most 10 %) now holds it, and fails. Most of the transistors' extra
+  time is the glitch at the release (see wake_glitch above), which a linear loop after the release does
+  not make; open until the holds' rework settles what the model has to follow.
 - **The planted slip of the bias's Rs leaves the macro asleep instead of slow.** At twice its length
   (tests/faults/bias_rs_long.patch) ibn falls from 10.1 to 3.8 uA at tt, but the ready detector's Rd
   stays at 1.6 times the intended Rs, so the detector's copy of mp2 outruns its copy of mp1: y rests at
@@ -264,3 +300,9 @@ unless a one-off run is named.
   137.6 MHz, model 134.4 MHz): the phase margin falls from 61.0 to 56.4 degrees and the noise rises from
   34.2 to 38.2 nA. The closed loop's bandwidth is held by Rf and Cf, so model_bw sees a bias slip only
   when it stops the macro. Open: a row on the model's gain-bandwidth (a0 x fp1) would see a slower bias.
+- **A Cf at twice its area is caught through the model with a value.** tests/faults/cf_double.patch types
+  Cf at 22u x 18.6u; the model bench fits 0.55 to 0.67 pF and reads 51 to 62 MHz, under model_bw at every
+  corner (one-off `signoff sim` on a patched copy after `make gds`). The first choice, 20.2u x 20.2u, failed
+  LVS instead: layout/feedback.py places the gate resistors from Cf's left edge, and at some widths a gate
+  stub's Metal3 line lands on a switch gate's (gg4 to gg2 joined; also at 28.6u x 14.3u and 20.8u x
+  19.65u).
