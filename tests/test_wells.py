@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "tia_core.gds"
@@ -27,8 +27,16 @@ STACK = [("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10
          ("Metal5", (67, 0)), ("TopVia1", (125, 0)), ("TopMetal1", (126, 0))]
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 
-needs_gds = pytest.mark.skipif(not (GDS.exists() and TABLE.exists() and NETLIST.exists()),
-                               reason="build/gds/ has no tia_core.gds and wells files: run make gds")
+
+
+@pytest.fixture
+def drawn():
+    """The drawn core and its wells files; a test that needs them fails without them (make test draws first)."""
+    missing = [path.name for path in (GDS, TABLE, NETLIST) if not path.exists()]
+    assert not missing, f"build/gds/ lacks {', '.join(missing)}: run make gds"
+
+
+needs_gds = pytest.mark.usefixtures("drawn")
 
 
 def read_table(path):
