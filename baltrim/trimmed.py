@@ -64,11 +64,11 @@ MACRO = """\
 * the macro as bias + tia_core, with baltrim.sp's wire loads, and the loop probe between out and fb:
 * vprobe injects a voltage (run pv = 1), iprobe a current (run pi = 1); both are 0 V / 0 A at DC and in
 * every other step, where they leave fb joined to out.
-xb vdd 0 pd ibn hold holdb bias
-xc vdd 0 in vref out fb ibn hold holdb g4 g3 g2 g1 g0 tia_core
+xb vdd 0 pd ibn hold run bias
+xc vdd 0 in vref out fb ibn hold run g4 g3 g2 g1 g0 tia_core
 cw_ibn ibn 0 20f
 cw_hold hold 0 20f
-cw_holdb holdb 0 20f
+cw_run run 0 20f
 vprobe out fb dc 0 ac {{pv}}
 iprobe 0 out dc 0 ac {{pi}}
 """

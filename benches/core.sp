@@ -23,11 +23,11 @@ vdd vdd 0 {vdd}
 * the bias, awake (pd low through 1 kohm), its ibn through a 0 V ammeter; wire loads as in spice/baltrim.sp
 vpd pdd 0 0
 rpd pdd pd 1k
-xb vdd 0 pd ibn hold holdb bias
+xb vdd 0 pd ibn hold run bias
 vibn ibn ibnc 0
 cw_ibn ibn 0 20f
 cw_hold hold 0 20f
-cw_holdb holdb 0 20f
+cw_run run 0 20f
 * code 16
 vg4 g4d 0 {vdd}
 rg4 g4d g4 1k
@@ -45,7 +45,7 @@ iin in 0 dc 20u
 cpd in 0 0.4p
 cpad in 0 0.1p
 
-xc vdd 0 in vref out fb ibnc hold holdb g4 g3 g2 g1 g0 tia_core
+xc vdd 0 in vref out fb ibnc hold run g4 g3 g2 g1 g0 tia_core
 xw 0 fb xc.n1 vref xc.x3.n1r xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
 vprobe out fb dc 0 ac {pv}
 iprobe 0 out dc 0 ac {pi}

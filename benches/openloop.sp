@@ -23,7 +23,7 @@ cref vref 0 10p
 * the core's vbn diode with the bias's 10 uA
 ibn vdd vbn 10u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-* holds released (awake)
+* holds released (awake); run high (holdb's level)
 vhold hold 0 0
 vholdb holdb 0 {vdd}
 * photodiode and pad on inn; post-amplifier and feedback estimate on out
@@ -36,8 +36,8 @@ lfb out in 1e9
 vac vac 0 dc 0 ac 1
 cac vac in 1
 
-xs1 vdd1 0 vref in n1 vbn hold holdb stage1
-xs2 vdd2 0 n1 out vbn vrz vref hold holdb stage2
+xs1 vdd1 0 vref in n1 vbn hold holdb holdb stage1
+xs2 vdd2 0 n1 out vbn vrz vref hold holdb holdb stage2
 xrep vddr 0 vbn vrz holdb replica
 
 .control

@@ -1,6 +1,6 @@
 Baltrim ready: the bias's ready detector, settled awake (row ready_margin, design review R10)
 * One bias with its ibn into the core's NMOS diode through a 0 V ammeter, 20 fF of wire on ibn, 100 fF on
-* hold and on holdb (the hold switches' gates); pd falls at 0.1 us through 1 kohm with a 100 ps edge.
+* hold and on run (the gates of the holds and of the footers that run drives); pd falls at 0.1 us through 1 kohm with a 100 ps edge.
 *   ready_y_pct: the detector's output y at 1.1 us, in % of vdd; yb's threshold lies near 50 %, so this is
 *     the detector's margin. Printed only when ibn at 1.1 us is 5 to 20 uA (the bias is running).
 *   ready_hold_ns: from pd's 50 % fall to hold's 50 % fall; ready_hold_pct: ibn then, in % of ibn at 1.1 us.
@@ -14,12 +14,12 @@ Baltrim ready: the bias's ready detector, settled awake (row ready_margin, desig
 vdd vdd 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0)
 rpd pdsrc pd 1k
-xb vdd 0 pd ibn hold holdb bias
+xb vdd 0 pd ibn hold run bias
 vam ibn ibl 0
 xmbn ibl ibl 0 0 sg13_lv_nmos w=2u l=1u ng=1
 cw ibn 0 20f
 ch hold 0 100f
-chb holdb 0 100f
+chb run 0 100f
 
 .control
 set num_threads=1

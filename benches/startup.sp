@@ -1,10 +1,10 @@
 Baltrim bias start-up: from vss, from vdd, from the power-down state, and under a 100 us supply ramp
 * Three copies of the bias, each with its ibn feeding the core's NMOS diode (as in tia_core) through a 0 V
-* ammeter, pd held low through 1 kOhm, hold and holdb loaded with 100 fF each (the hold switches' gates),
-* about 20 fF of wire on ibn. One transient of 2 us; each copy starts from its own .ic:
+* ammeter, pd held low through 1 kOhm, hold and run loaded with 100 fF each (the gates of the holds and
+* of the footers that run drives), about 20 fF of wire on ibn. One transient of 2 us; each copy starts from its own .ic:
 *   low  - every bias net at vss;  high - every bias net at vdd;
 *   off  - the state that power-down leaves: PMOS gates (vbp) and resistor ends at vdd, NMOS gates (vbnc,
-*          x, vbd) at vss, detector output y high, hold high; pd decode awake (pd is low).
+*          x) at vss, detector output y high, hold high; pd decode awake (pd is low).
 * ibn of each copy is written to startup_low.txt, startup_high.txt, startup_off.txt (time, ibn in A), for
 * baltrim/benchpost.py, which prints from_low_ns, from_high_ns, from_off_ns (time until ibn stays within
 * 1 % of its value at 2 us, only when that value is within +-20 % of design_ibn) and ramp_ok.
@@ -31,48 +31,48 @@ vpd pdsrc 0 0
 
 * ---- copy from vss ----
 rpdl pdsrc pdl 1k
-xbl vdd 0 pdl ibnl holdl holdbl bias
+xbl vdd 0 pdl ibnl holdl runl bias
 vaml ibnl ibll 0
 xmbnl ibll ibll 0 0 sg13_lv_nmos w=2u l=1u ng=1
 cwl ibnl 0 20f
 chl holdl 0 100f
-chbl holdbl 0 100f
-.ic v(xbl.pdb)=0 v(xbl.pdi)=0 v(xbl.vbp)=0 v(xbl.s2)=0 v(xbl.vbnc)=0 v(xbl.x)=0 v(xbl.vbd)=0
-.ic v(xbl.y)=0 v(xbl.sd)=0 v(xbl.yb)=0 v(xbl.nh)=0 v(holdl)=0 v(holdbl)=0 v(ibnl)=0 v(ibll)=0
+chbl runl 0 100f
+.ic v(xbl.pdb)=0 v(xbl.pdi)=0 v(xbl.vbp)=0 v(xbl.s2)=0 v(xbl.vbnc)=0 v(xbl.x)=0
+.ic v(xbl.y)=0 v(xbl.sd)=0 v(xbl.yb)=0 v(xbl.nh)=0 v(holdl)=0 v(runl)=0 v(ibnl)=0 v(ibll)=0
 
 * ---- copy from vdd ----
 rpdh pdsrc pdh 1k
-xbh vdd 0 pdh ibnh holdh holdbh bias
+xbh vdd 0 pdh ibnh holdh runh bias
 vamh ibnh ibl_h 0
 xmbnh ibl_h ibl_h 0 0 sg13_lv_nmos w=2u l=1u ng=1
 cwh ibnh 0 20f
 chh holdh 0 100f
-chbh holdbh 0 100f
+chbh runh 0 100f
 .ic v(xbh.pdb)={vdd} v(xbh.pdi)={vdd} v(xbh.vbp)={vdd} v(xbh.s2)={vdd} v(xbh.vbnc)={vdd}
-.ic v(xbh.x)={vdd} v(xbh.vbd)={vdd} v(xbh.y)={vdd} v(xbh.sd)={vdd} v(xbh.yb)={vdd} v(xbh.nh)={vdd}
-.ic v(holdh)={vdd} v(holdbh)={vdd} v(ibnh)={vdd} v(ibl_h)={vdd}
+.ic v(xbh.x)={vdd} v(xbh.y)={vdd} v(xbh.sd)={vdd} v(xbh.yb)={vdd} v(xbh.nh)={vdd}
+.ic v(holdh)={vdd} v(runh)={vdd} v(ibnh)={vdd} v(ibl_h)={vdd}
 
 * ---- copy from the power-down state ----
 rpdo pdsrc pdo 1k
-xbo vdd 0 pdo ibno holdo holdbo bias
+xbo vdd 0 pdo ibno holdo runo bias
 vamo ibno iblo 0
 xmbno iblo iblo 0 0 sg13_lv_nmos w=2u l=1u ng=1
 cwo ibno 0 20f
 cho holdo 0 100f
-chbo holdbo 0 100f
+chbo runo 0 100f
 .ic v(xbo.pdb)={vdd} v(xbo.pdi)=0 v(xbo.vbp)={vdd} v(xbo.s2)={vdd} v(xbo.sd)={vdd} v(xbo.vbnc)=0
-.ic v(xbo.x)=0 v(xbo.vbd)=0 v(xbo.y)={vdd} v(xbo.yb)=0 v(xbo.nh)=0 v(holdo)={vdd} v(holdbo)=0
+.ic v(xbo.x)=0 v(xbo.y)={vdd} v(xbo.yb)=0 v(xbo.nh)=0 v(holdo)={vdd} v(runo)=0
 .ic v(ibno)=0 v(iblo)=0
 
 * ---- copy under a supply ramp ----
 vddr vddr 0 pwl(0 0 100u {vdd})
 rpdr 0 pdr 1k
-xbr vddr 0 pdr ibnr holdr holdbr bias
+xbr vddr 0 pdr ibnr holdr runr bias
 vamr ibnr iblr 0
 xmbnr iblr iblr 0 0 sg13_lv_nmos w=2u l=1u ng=1
 cwr ibnr 0 20f
 chr holdr 0 100f
-chbr holdbr 0 100f
+chbr runr 0 100f
 
 * ---- design current: the core's PMOS pair (unit, K = 4) at five branch currents, and Rs ----
 i1a a1 0 3u

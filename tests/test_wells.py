@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "tia_core.gds"
 TABLE = GDS.parent / "tia_core.wells"
 NETLIST = GDS.parent / "tia_core_wells.sp"
-PORTS = {"vdd", "vss", "in", "vref", "out", "fb", "ibn", "hold", "holdb", "g4", "g3", "g2", "g1", "g0"}
+PORTS = {"vdd", "vss", "in", "vref", "out", "fb", "ibn", "hold", "run", "g4", "g3", "g2", "g1", "g0"}
 
 # conductors from the well up: (name, layer), each joined to the next by the cut between them
 STACK = [("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
