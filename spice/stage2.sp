@@ -1,14 +1,14 @@
 * stage2: PMOS common-source second stage of the Baltrim amplifier, with its Miller network and holds.
 * Ports: vdd vss n1 (stage1's output, M6's gate) out vbn (NMOS bias, 10 uA unit diode) vrz (gate of the
 * nulling device, from replica.sp) vref hold holdb (hold high = asleep or not yet released; holdb its
-* complement) run (high from pd's fall: the sinks run).
+* complement) run (high from pd's fall: the sinks run) n1m (stage1's mirror diode, x's level while held).
 * Awake: M6 sources about 650 uA into M7; Cc in series with the triode PMOS Mz (Rz about 1/gm6) from n1
 * to out; the Mz-Cc node is x. Asleep: run low, M7 footed off, n1 and x at vdd (M6 off), vrz at vdd, out on
 * vref. Wake (architecture.md, "Wake sequence"): run rises at pd's fall, so M7, stage1's tail and the
-* replica start together from vbn while hold keeps out on vref, x on n1 and n1 on stage1's mirror diode
-* (stage1.sp, Mh4), whose VSG is M6's at M7's current; when hold falls the loop closes with vbn, vrz, n1,
-* x and Cc's charge near their operating levels.
-.subckt stage2 vdd vss n1 out vbn vrz vref hold holdb run
+* replica start together from vbn while hold keeps out on vref, n1 on the preset diode M6d (below), whose
+* VSG is M6's at M7's current, and x on stage1's mirror diode n1m; when hold falls the loop closes with
+* vbn, vrz, n1, x and Cc's charge near their operating levels.
+.subckt stage2 vdd vss n1 out vbn vrz vref hold holdb run n1m
 * M6: L minimum for the least gate capacitance on n1; 13 fingers of 12 um at 50 uA each (about 4.2 uA/um,
 * moderate inversion): gm6 9.5 mS at tt (benches/rz.sp). 13 rather than 11 fingers buy 0.8 degree of the
 * core's phase margin at ff_hot, which the extraction needs (doc/design-notes.md). replica.sp holds one finger
@@ -39,14 +39,34 @@ xmz n1 vrz x n1 sg13_lv_pmos w=104u l=0.13u ng=52
 xcc x out cap_cmim w=10u l=10u
 * Holds. Mh1: n1 to vdd while asleep (M6 off), gate run.
 xmh1 n1 run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* Mh2n/Mh2p: x to n1 while hold is high, across Mz (which is open asleep, its gate on vdd), so that x
-* follows n1 down to its level as the sinks start; x held on vref instead was joined by Mz to n1 once vrz
-* was set. No DC current; small to keep x light. The PMOS n-well stays on vdd (x is at most vdd).
-xmh2n x hold n1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmh2p x holdb n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Mh2n/Mh2p: x to stage1's mirror diode n1m while hold is high, so that x falls to about n1's level as
+* the sinks start and Cc's charge is drawn by stage1's tail, not by the preset of n1 (on n1 it slowed n1
+* and the ramp's glitch at ss_cold rose from 19 to 29 %); x held on vref instead was joined by Mz to n1
+* once vrz was set. No DC current; small to keep x light. The PMOS n-well stays on vdd (x is at most vdd).
+xmh2n x hold n1m vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmh2p x holdb n1m vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Mh3n/Mh3p: out to vref, sized as stage1's input hold for 60 uA; out rises to about 0.95 V awake, so the
 * PMOS n-well stays on vdd (10 mV drop at 60 uA at tt, 32 mV at ss_cold; asleep it carries only the Rf
 * current set by stage1's input hold drop, about 1 uA).
 xmh3n out hold vref vss sg13_lv_nmos w=24u l=0.13u ng=4
 xmh3p out holdb vref vdd sg13_lv_pmos w=48u l=0.13u ng=8
+* Preset of n1 while held: M6d, 8 fingers of M6 (same 12 um finger and L) as a diode on nd, fed by M7d,
+* 40 units of M7's sink (same 2u/1u unit, from vbn): 50 uA a finger as in M6, so n1 = nd sits at M6's VSG
+* at M7's current from the first nA of the ramp on, and M6 follows M7 while out is held on vref. Its
+* 400 uA carry n1's gate charge (0.34 pF over 0.5 V) as the sinks ramp: with 20 units the ramp's glitch
+* at ss_cold was 30 %, with 40 units 19 % (stage1's diode, 55 uA on n1, left 102 %). The error left is
+* M6's VDS (vdd - vref) against M6d's VSG: M6 leads by up to 30 % at ff_hot and lags a few % at ss.
+* Mh5n/Mh5p: nd to n1 while hold is high; 2 um, the least junction on n1 that passes the preset.
+xmh5n n1 hold nd vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmh5p n1 holdb nd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm6d nd nd vdd vdd sg13_lv_pmos w=96u l=0.13u ng=8
+xm7d nd gd sd vss sg13_lv_nmos w=80u l=1u ng=40
+* M7d's gate gd: passed from vbn by Mgd while hold is high, then cut and pulled to vss by Mgd0 (holdb).
+* Mgd opens as hold falls below vbn + VT, before holdb rises, so that M7d's channel charge goes to vss:
+* a footer on hold in M7d's source instead dumped it into vbn at the release (+30 mV on vbn at ss_hot, a
+* 40 mV kick of out in the dark at tt). No DC current; gd carries 80 um^2 of gate, about 1 ns through 2 um.
+xmgd gd hold vbn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmgd0 gd holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* M7df: M7d's footer, gate run: off asleep, where 40 units at VGS = 0 would leak about 1 uA at ff_hot.
+xm7df sd run vss vss sg13_lv_nmos w=48u l=0.13u ng=4
 .ends stage2
