@@ -64,8 +64,10 @@ xm7d nd gd sd vss sg13_lv_nmos w=80u l=1u ng=40
 * M7d's gate gd: passed from vbn by Mgd while hold is high, then cut and pulled to vss by Mgd0 (holdb).
 * Mgd opens as hold falls below vbn + VT, before holdb rises, so that M7d's channel charge goes to vss:
 * a footer on hold in M7d's source instead dumped it into vbn at the release (+30 mV on vbn at ss_hot, a
-* 40 mV kick of out in the dark at tt). No DC current; gd carries 80 um^2 of gate, about 1 ns through 2 um.
-xmgd gd hold vbn vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 40 mV kick of out in the dark at tt). No DC current, but gd's 80 um^2 of gate follow vbn's ramp through
+* it: at 2 um (0.4 V of drive at ss_cold) M7d ran about 12 % short of M7 a unit 3 ns before the release
+* and M6 lagged; 8 um (glitch 18.9 -> 17.5 % at ss_cold; 20 um no better, more charge on n1's side).
+xmgd gd hold vbn vss sg13_lv_nmos w=8u l=0.13u ng=1
 xmgd0 gd holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * M7df: M7d's footer, gate run: off asleep, where 40 units at VGS = 0 would leak about 1 uA at ff_hot.
 xm7df sd run vss vss sg13_lv_nmos w=48u l=0.13u ng=4
