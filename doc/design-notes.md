@@ -154,6 +154,45 @@ extracted layout say so.
    not the switch; 4 um cost 0.3 deg of phase margin at ff_hot (`trimmed`), so Mh4 stays at 1 um. M7's
    footer and Mh4 together cost 0.3 deg there (61.8 against 62.2 deg, schematic). Next: n1's charge from a path that does not set M6's current, or the loop closed as a
    follower (out joined to in) before the final release, so that M6 follows M7 by feedback.
+12. n1 preset on its own diode (supersedes Mh4 of note 10; note 11's lag mostly closed). Stage1's diode
+   gave n1 only M2's 55 uA against M7's 650 uA while the sinks ramp. Fix: M6d, 8 fingers of M6 as a
+   diode, fed by M7d, 40 units of M7 (400 uA while held, none awake), joined to n1 by Mh5 while hold is
+   high; x moves to n1m (Mh2), so that Cc's charge is drawn by the tail. glitch_pct at 20 uA: 6.6 % tt,
+   11.2 % ss_hot, 17.5 % ss_cold, 4.6 % ff_cold, 4.3 % ff_hot; 60 uA 3.6 to 6.9 %; dark 33 mV tt, 43 mV
+   ss_hot, 86 mV ss_cold, 69 mV ff_cold, 83 mV ff_hot (33, 48, 107, 75 and 99 mV before)
+   (`signoff sim signoff/baltrim.toml wake` and `wake_extra --schematic --samples 0`, glitch from their
+   wake.txt; the dark from one-off runs of the same deck). On the way: 20 units left 30 % at ss_cold;
+   x on n1 with 40 units 24 %; a footer on hold under M7d turned it off by its source and dumped its
+   channel charge into vbn at the release (+30 mV on vbn at ss_hot, a 40 mV kick of out in the dark at
+   tt); M7d's gate is now passed from vbn (Mgd) and pulled to vss (Mgd0) after the pass has opened.
+   Mgd at 2 um let gd lag vbn's ramp (M7d 12 % short of M7 a unit at ss_cold): 8 um.
+   Cost: 80 um^2 more gate on vbn, so vbn and the release are later: wake 82.5 ns at tt, 119.2 ns at
+   ss_hot, 104.3 ns at ss_cold (68.0, 100.4 and 94.1 before; wake_fast missed at both slow corners,
+   `signoff sim ... wake --schematic`). Phase margin (`trimmed`, schematic): 61.59 against 61.63 deg at
+   ff_cold, 61.78 against 61.83 at ff_hot. Twice out's hold (Mh3) would halve what every uA of
+   difference costs, but took 0.45 deg at both ff corners: not taken.
+13. Open: over 24 mismatch samples the preset is not close enough at the slow corners (glitch 16 to 52 %
+   at ss_cold, median 18.1 %, 6 of 24 over 20 %; 7 to 37 % at ss_hot, 4 over; tt 6 to 7 %, ff_cold 4 to
+   5 %, ff_hot 4 to 17 %; `signoff sim ... wake --schematic --samples 24`, glitch from each sample's
+   wake.txt; before this change ss_cold gave 92 to 106 %). In the worst sample (ss_cold, 3) n1 is preset
+   13 mV above the nominal run's at the same vbn and out drifts 50 mV below vref before the release.
+   Cause: M6 against its preset diode. 3 ns before the release M6 carries 0.87 of M6d's current a finger
+   in that sample against 1.11 in the nominal run, while stage1 puts less than 2 uA into n1 (M4 - M2) in
+   both (one-off reruns of the sample's deck with the devices' currents saved). The kit's mismatch draws
+   each instance's L with 2 nm sigma whatever its width, and at ss_cold, 3 ns before the release, M6 runs
+   at half its final current near threshold, where the threshold's roll-off with L makes a few mV a
+   large share of the current; no copy can follow M6's own draw, only feedback through M6 can. (Drawing
+   M1 to M4 without mismatch, mm_ok=0, seemed to cure the sample, but it changes the other instances'
+   draws too: M6 against M6d went back to 1.12.) Out's hold is about 430 ohm at ss_cold, so every 10 uA
+   of difference costs 4 mV. The VDS difference adds a systematic part: M6d runs at its VSG (0.56 V at
+   ss, 0.42 V at ff_hot), M6 at vdd - vref (0.43 and 0.67 V), so M6 leads by about 11 % at ss_cold 3 ns
+   before the release and by about 200 uA at ff_hot, where the dark kicks 80 mV. Tried: in joined to out
+   instead of vref while held (stage1 then senses out's difference through out's hold): 30 % at ss_cold,
+   worse, since the light then crosses both holds and the preset diode leaves that loop a gain near 1;
+   n1 also joined to n1m (Mh4 back, 1 um): 25 % nominal and 23 to 52 % over the samples at ss_cold;
+   stage1's tail held off until the release: 44 % at ss_cold (the tail starts at the release). Next: the
+   loop closed through M6 itself in a phase after the ramp (out joined to in, the preset diode cut), which
+   needs a second edge after run and before hold's fall.
 
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
 
