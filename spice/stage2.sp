@@ -54,8 +54,9 @@ xmh3p out holdb vref vdd sg13_lv_pmos w=48u l=0.13u ng=8
 * 40 units of M7's sink (same 2u/1u unit, from vbn): 50 uA a finger as in M6, so n1 = nd sits at M6's VSG
 * at M7's current from the first nA of the ramp on, and M6 follows M7 while out is held on vref. Its
 * 400 uA carry n1's gate charge (0.34 pF over 0.5 V) as the sinks ramp: with 20 units the ramp's glitch
-* at ss_cold was 30 %, with 40 units 19 % (stage1's diode, 55 uA on n1, left 102 %). The error left is
-* M6's VDS (vdd - vref) against M6d's VSG: M6 leads by up to 30 % at ff_hot and lags a few % at ss.
+* at ss_cold was 30 %, with 40 units 17.5 % (stage1's diode, 55 uA on n1, left 102 %). The error left:
+* M6's VDS (vdd - vref) against M6d's (its VSG), so M6 leads by about 30 % at ff_hot, and M6's own
+* mismatch, which no copy follows (doc/design-notes.md, Amplifier stages, 13).
 * Mh5n/Mh5p: nd to n1 while hold is high; 2 um, the least junction on n1 that passes the preset.
 xmh5n n1 hold nd vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmh5p n1 holdb nd vdd sg13_lv_pmos w=2u l=0.13u ng=1
