@@ -67,7 +67,7 @@ xm7d nd gd sd vss sg13_lv_nmos w=80u l=1u ng=40
 * a footer on hold in M7d's source instead dumped it into vbn at the release (+30 mV on vbn at ss_hot, a
 * 40 mV kick of out in the dark at tt). No DC current, but gd's 80 um^2 of gate follow vbn's ramp through
 * it: at 2 um (0.4 V of drive at ss_cold) M7d ran about 12 % short of M7 a unit 3 ns before the release
-* and M6 lagged; 8 um (glitch 18.9 -> 17.5 % at ss_cold; 20 um no better, more charge on n1's side).
+* and M6 lagged; 8 um: glitch 18.9 -> 17.5 % at ss_cold (20 um 16.9 %, but a larger kick at the release at ff).
 xmgd gd hold vbn vss sg13_lv_nmos w=8u l=0.13u ng=1
 xmgd0 gd holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * M7df: M7d's footer, gate run: off asleep, where 40 units at VGS = 0 would leak about 1 uA at ff_hot.
