@@ -42,12 +42,13 @@ xmz n1 vrz x vrz sg13_lv_pmos w=212u l=0.13u ng=106
 xcc x out cap_cmim w=10u l=10u
 * Holds. Mh1: n1 to vdd while asleep (M6 off), gate run.
 xmh1 n1 run vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* Mh2n/Mh2p: x to stage1's mirror diode n1m while hold is high, so that x falls to about n1's level as
-* the sinks start and Cc's charge is drawn by stage1's tail, not by the preset of n1 (on n1 it slowed n1
-* and the ramp's glitch at ss_cold rose from 19 to 29 %); x held on vref instead was joined by Mz to n1
-* once vrz was set. No DC current; small to keep x light. The PMOS n-well stays on vdd (x is at most vdd).
-xmh2n x hold n1m vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmh2p x holdb n1m vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Mh2n/Mh2p: x to n1 while hold is high, so that Cc holds n1's level when the loop closes. With M6's
+* well on n1 (forward body bias, about 80 mV less VSG than stage1's mirror diode) x on n1m sat that far
+* from n1 and Cc kicked out at the release: glitch 62 to 126 % over the corners, 4 to 62 % on n1. x held
+* on vref instead was joined by Mz to n1 once vrz was set. No DC current; small to keep x light. The
+* PMOS n-well stays on vdd (x is at most vdd).
+xmh2n x hold n1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmh2p x holdb n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Mh3n/Mh3p: out to vref, sized as stage1's input hold for 60 uA; out rises to about 0.95 V awake, so the
 * PMOS n-well stays on vdd (10 mV drop at 60 uA at tt, 32 mV at ss_cold; asleep it carries only the Rf
 * current set by stage1's input hold drop, about 1 uA).
@@ -60,10 +61,13 @@ xmh3p out holdb vref vdd sg13_lv_pmos w=48u l=0.13u ng=8
 * at ss_cold was 30 %, with 40 units 17.5 % (stage1's diode, 55 uA on n1, left 102 %). The error left:
 * M6's VDS (vdd - vref) against M6d's (its VSG), so M6 leads by about 30 % at ff_hot, and M6's own
 * mismatch, which no copy follows (doc/design-notes.md, Amplifier stages, 13).
-* Mh5n/Mh5p: nd to n1 while hold is high; 2 um, the least junction on n1 that passes the preset.
-xmh5n n1 hold nd vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmh5p n1 holdb nd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xm6d nd nd vdd vdd sg13_lv_pmos w=96u l=0.13u ng=8
+* Mh5n/Mh5p: nd to n1 while hold is high. At 2 um n1 sat 55 mV under nd at ss_cold (the junctions on n1
+* and stage1's error through the switch's few kohm) and the glitch there was 62 %; 8 um: 22 %, 16 um no
+* better (schematic, wake bench).
+xmh5n n1 hold nd vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmh5p n1 holdb nd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* M6d's n-well on its own gate nd, as M6's on n1: with it on vdd M6d's VSG exceeded M6's by the body step.
+xm6d nd nd vdd nd sg13_lv_pmos w=96u l=0.13u ng=8
 xm7d nd gd sd vss sg13_lv_nmos w=80u l=1u ng=40
 * M7d's gate gd: passed from vbn by Mgd while hold is high, then cut and pulled to vss by Mgd0 (holdb).
 * Mgd opens as hold falls below vbn + VT, before holdb rises, so that M7d's channel charge goes to vss:
