@@ -1,11 +1,10 @@
 * stage1: NMOS-input differential pair with PMOS mirror load, the first stage of the Baltrim amplifier.
 * Ports: vdd vss inp (non-inverting, on vref) inn (inverting: the TIA input, fed back from out through Rf)
 * n1 (output, M6's gate) vbn (NMOS bias, 10 uA unit diode) hold holdb (hold high = asleep or not yet
-* released; holdb its complement) run (high from pd's fall: the tail runs before the release) n1m (the
-* mirror's diode node, brought out for stage2's hold of x).
+* released; holdb its complement) run (high from pd's fall: the tail runs before the release).
 * Polarity: inn drives M1 on the mirror's diode side, so n1 follows inn; stage2 inverts, so out rises when
 * photocurrent is drawn from inn (shunt feedback is negative).
-.subckt stage1 vdd vss inp inn n1 vbn hold holdb run n1m
+.subckt stage1 vdd vss inp inn n1 vbn hold holdb run
 * M1/M2: about 52 uA each, near weak inversion, so gm1 stays above review R5's 0.7 mS. The 110 uA tail
 * keeps the mirror's share of the noise down (M3/M4 give 43 % of the input-referred noise power at
 * ss_hot, M1/M2 29 %): 41.0 nA at ss_hot on the schematic, 41.5 nA on the extracted core (`trimmed`).
@@ -26,7 +25,7 @@ xm4 n1 n1m vdd vdd sg13_lv_pmos w=12.8u l=0.16u ng=2
 xm5 tail vbn s5 vss sg13_lv_nmos w=22u l=1u ng=11
 * M5f: footer, gate run: about 4 mV at 110 uA awake (tail current about 2 % low); off asleep, where the
 * pair is on (both gates on vref) and M5's own off-state leakage (about 20 nA a unit at ff_hot) would flow.
-* On from pd's fall, so that the tail and the mirror have settled before the release (x is held on n1m: stage2.sp).
+* On from pd's fall, so that the tail and the mirror have settled before the release.
 xm5f s5 run vss vss sg13_lv_nmos w=32u l=0.13u ng=4
 * Input hold: while hold is high, inn is joined to inp (the input node rests at vref and the photocurrent
 * flows from the vref pin). Transmission gate at 0.65 V, sized for 60 uA: about 7 mV drop at tt and 16 mV

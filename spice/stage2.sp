@@ -1,14 +1,14 @@
 * stage2: PMOS common-source second stage of the Baltrim amplifier, with its Miller network and holds.
 * Ports: vdd vss n1 (stage1's output, M6's gate) out vbn (NMOS bias, 10 uA unit diode) vrz (gate of the
 * nulling device, from replica.sp) vref hold holdb (hold high = asleep or not yet released; holdb its
-* complement) run (high from pd's fall: the sinks run) n1m (stage1's mirror diode, x's level while held).
+* complement) run (high from pd's fall: the sinks run).
 * Awake: M6 sources about 650 uA into M7; Cc in series with the triode PMOS Mz (Rz about 1/gm6) from n1
 * to out; the Mz-Cc node is x. Asleep: run low, M7 footed off, n1 and x at vdd (M6 off), vrz at vdd, out on
 * vref. Wake (architecture.md, "Wake sequence"): run rises at pd's fall, so M7, stage1's tail and the
 * replica start together from vbn while hold keeps out on vref, n1 on the preset diode M6d (below), whose
-* VSG is M6's at M7's current, and x on stage1's mirror diode n1m; when hold falls the loop closes with
-* vbn, vrz, n1, x and Cc's charge near their operating levels.
-.subckt stage2 vdd vss n1 out vbn vrz vref hold holdb run n1m
+* VSG is M6's at M7's current, and x on n1; when hold falls the loop closes with vbn, vrz, n1, x and Cc's
+* charge near their operating levels.
+.subckt stage2 vdd vss n1 out vbn vrz vref hold holdb run
 * M6: L minimum for the least gate capacitance on n1; 13 fingers of 12 um at 50 uA each (about 4.2 uA/um,
 * moderate inversion): gm6 11.6 mS at tt with the body term (benches/rz.sp). 13 rather than 11 fingers
 * buy 0.8 degree of the core's phase margin at ff_hot, which the extraction needs (doc/design-notes.md).

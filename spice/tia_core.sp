@@ -19,8 +19,8 @@ xmbn ibn ibn vss vss sg13_lv_nmos w=2u l=1u ng=1
 * holdb, hold's complement for the holds' PMOS halves, made here: the bias's second line is run.
 xmhbn holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; about 0.2 pF of PMOS hold gates in < 1 ns
 xmhbp holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-x1 vdd vss vref in n1 ibn hold holdb run n1m stage1
-x2 vdd vss n1 out ibn vrz vref hold holdb run n1m stage2
+x1 vdd vss vref in n1 ibn hold holdb run stage1
+x2 vdd vss n1 out ibn vrz vref hold holdb run stage2
 x3 vdd vss ibn vrz run replica
 x4 in fb vdd vss g4 g3 g2 g1 g0 feedback
 .ends tia_core
