@@ -288,7 +288,9 @@ unless a one-off run is named.
   from the transistors' hold pin) and the linear loop's settling, but not the slewing of n1 and the
   output sink's gate after the release: at tt the model reads 45.1 ns against the transistors' 64.3 ns,
   at ss_cold 55.8 against 91.2 ns.
-  Row model_wake (wake_error_pct, at most 10 %) now holds it, and fails. Most of the transistors' extra
+  Row model_wake (wake_error_pct, at most 10 %) now holds it, and fails: 30.0, 18.5, 38.6, 34.4 and
+  18.6 % at tt, ss_hot, ss_cold, ff_cold, ff_hot (`signoff sim signoff/baltrim.toml model`, extracted core
+  with its wells). Most of the transistors' extra
   time is the glitch at the release (see wake_glitch above), which a linear loop after the release does
   not make; open until the holds' rework settles what the model has to follow.
 - **The planted slip of the bias's Rs leaves the macro asleep instead of slow.** At twice its length
