@@ -28,8 +28,10 @@ module baltrim(vdd, vss, in, vref, out, pd, g4, g3, g2, g1, g0);
     parameter real iawake = 887.37e-6 from [0:inf);  // supply current awake, dark, A: same transient
     parameter real iasleep = 6.6e-9 from [0:inf);    // supply current asleep, A: same transient
     parameter real rhold = 117 from (0:inf);         // the input hold to vref, ohm (stage1.sp: 7 mV at 60 uA)
-    // The bias's current rises as a first-order lag; the ready detector lets go at this share of it
-    // (bias.sp: hold falls with ibn at 89 % of its settled value, tt).
+    // The bias's current rises as a first-order lag; the ready detector lets go at this share of it.
+    // Its time is tready, the transistors' own; the release itself is an edge (bias.sp: the hold logic),
+    // so run turns over within a thousandth of the lag's range (about 1 ns): over a hundredth the
+    // model's loop closed over 12 ns and woke 11 to 14 ns after the transistors.
     parameter real ready = 0.9 from (0:1);
 
     real half, asleep, run, rf, vin, clamp;
@@ -62,7 +64,7 @@ module baltrim(vdd, vss, in, vref, out, pd, g4, g3, g2, g1, g0);
         asleep = 0.5 * (1 + tanh((V(pd, vss) - half) / 0.02));
         I(bias) <+ V(bias) - (1 - asleep);
         I(bias) <+ ddt(tau * V(bias));
-        run = 0.5 * (1 + tanh((V(bias) - ready) / 0.01));
+        run = 0.5 * (1 + tanh((V(bias) - ready) / 0.001));
 
         // input-referred noise voltage, white and flicker, across one ohm
         I(noise_in) <+ V(noise_in);
