@@ -17,7 +17,7 @@ import feedback  # noqa: E402
 import stage1  # noqa: E402
 import stage2  # noqa: E402
 import wells  # noqa: E402
-from kit import METALS, Drawing, snap  # noqa: E402
+from kit import METALS, Drawing, read_subcircuit, snap  # noqa: E402
 
 CELL = "tia_core"
 GDS = os.path.join(ROOT, "build", "gds", CELL + ".gds")
@@ -28,26 +28,31 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 LINE = 0.29          # signal lines: a 0.19 cut with 0.05 around
 SUPPLY = 0.60        # vdd and vss trunks and columns
 
-# Placement: region origins (global um); the replica keeps stage2's offset
+# Placement: region origins (global um). stage1's y is set so that its n1 port faces stage2's (one straight
+# Metal2 line); the replica keeps stage2's offset
 PLACEMENT = {
     "feedback": (0.0, 0.0),
     "stage2": (44.1, 12.0),
-    "stage1": (8.0, 42.6),
+    "stage1": (4.4, None),
 }
 
 # Tracks (global um)
 X_IN = 3.3               # in: Metal3 from stage1's inn down to feedback's in
-X_HOLDB_WEST = 6.5       # holdb: Metal3 from stage1's west port down to its Metal2 run
-WEST = {"vdd": 33.0, "vref": 34.2, "hold": 35.2, "holdb": 36.2, "vbn": 37.2, "vss": 43.0}
-EAST = {"vss": 82.8, "vbn": 83.8, "holdb": 84.8, "vdd": 85.8}  # Metal3 beside the replica
-SOUTH = {"vss": 6.5, "vdd": 8.0, "holdb": 9.2, "vbn": 10.2}    # Metal2 trunks over feedback
-NORTH = {"vref": 70.5, "hold": 71.5}                            # Metal2 over stage1
-Y_VBN = 41.0             # vbn: Metal2 from stage1's south port to its column
+WEST = {"vdd": 33.0, "vref": 34.2, "hold": 35.2, "holdb": 36.2, "run": 37.2, "vbn": 38.2, "vss": 43.0}
+EAST = {"vss": 87.6, "vbn": 88.6, "run": 89.6, "vdd": 90.6}     # Metal3 beside the replica
+SOUTH = {"vss": 6.5, "vdd": 8.0, "run": 9.2, "vbn": 10.2}      # Metal2 trunks over feedback
+NORTH = ("vref", "hold", "holdb", "run", "vdd")                 # Metal2 over stage1, bottom up
+NORTH_PITCH = 1.0
+Y_VBN_GAP = 1.5          # vbn: Metal2 this far under stage1, from its south port to its column
 
 # xmbn: its Activ's lower left, and a ptap1 below it
-XMBN = (39.0, 32.6)
+XMBN = (39.4, 32.6)
 XMBN_SIZE = {"w": 2.0, "l": 1.0, "ng": 1}   # as in spice/tia_core.sp
 TAP_GAP = 0.60           # ptap1 Activ to the diode's Activ
+
+# holdb's inverter xmhbn/xmhbp (spice/tia_core.sp), north of stage1: x of its NMOS from stage1's west edge
+X_INV = 12.0
+INV_GAP = 2.3            # stage1's north edge to the inverter's Activ (its n-well 0.31 clear of the ptap row)
 
 
 # Wires and vias
@@ -109,6 +114,38 @@ def bias_diode(d, cell):
     return drain, source
 
 
+def hold_inverter(d, cell, x, y):
+    """xmhbn/xmhbp: holdb from hold, the NMOS (over a ptap1) west of the PMOS (in its vdd n-well over an
+    ntap1); Activ tops level at y + 2, so one Metal1 bar joins the gates. Returns the Metal1 points of the
+    gate (hold), the output (holdb), the ntap (vdd) and the ptap's Metal1 box (vss)."""
+    _, inst = read_subcircuit(os.path.join(ROOT, "spice", CELL + ".sp"), CELL)
+    sizes = {i.name: i for i in inst}
+    mn, mp = sizes["xmhbn"], sizes["xmhbp"]
+    n = d.mos(cell, "nmos", mn.w, mn.l, mn.ng, x, y + 2.0 - mn.w)
+    xp = snap(x + 1.8)
+    p = d.mos(cell, "pmos", mp.w, mp.l, mp.ng, xp, y + 2.0 - mp.w)
+    # gates: one bar over both
+    b1, b2 = n.bars[0]
+    d.box(cell, "Metal1", n.gates[0][0] - 0.08, b1, p.gates[-1][1] + 0.08, b2)
+    gate = (snap((n.gates[-1][1] + p.gates[0][0]) / 2), snap(b1 + LINE / 2))
+    d.box(cell, "Metal1", gate[0] - LINE / 2, b1, gate[0] + LINE / 2, b1 + LINE)
+    # output: the NMOS's drain (east strip) to the PMOS's (west strip)
+    (dn1, dn2), (dp1, dp2) = n.strips[1], p.strips[0]
+    yo = snap(y + 2.0 - 0.5)
+    d.box(cell, "Metal1", dn1, yo - LINE / 2, dp2, yo + LINE / 2)
+    out = (snap((dn2 + dp1) / 2), yo)
+    # NMOS source to a ptap1 under it, PMOS source to an ntap1 under it, in the PMOS's well
+    ptap = d.tap(cell, "ptap1", x, y + 2.0 - mn.w - 0.85, 0.81, 0.5)
+    (s1, s2) = n.strips[0]
+    d.box(cell, "Metal1", s1, ptap[1], s2, y + 2.0 - mn.w)
+    ntap = d.tap(cell, "ntap1", xp - 0.1, y + 2.0 - mp.w - 1.6, 1.0, 1.0)
+    (q1, q2) = p.strips[1]
+    d.box(cell, "Metal1", q1, ntap[1], q2, y + 2.0 - mp.w)
+    d.well(cell, "vdd", xp - 0.34, y + 2.0 - mp.w - 1.84, xp + 1.15, y + 2.0 + 0.31)
+    vdd = (snap((ntap[0] + ntap[2]) / 2), snap((ntap[1] + ntap[3]) / 2))
+    return gate, out, vdd, ptap
+
+
 def draw(d):
     top = d.cell(CELL)
     ports = Ports()
@@ -120,6 +157,8 @@ def draw(d):
     origins = dict(PLACEMENT)
     sx, sy = origins["stage2"]
     origins["replica"] = (sx + rx, sy + ry)
+    n1_at = lambda table: (table["n1"][2] + table["n1"][4]) / 2  # noqa: E731
+    origins["stage1"] = (origins["stage1"][0], snap(sy + n1_at(s2_ports["stage2"]) - n1_at(s1_ports)))
     cells = {"feedback": fb_cell, "stage1": s1_cell, "stage2": s2_cells["stage2"], "replica": s2_cells["replica"]}
     tables = {"feedback": fb_ports, "stage1": s1_ports, "stage2": s2_ports["stage2"], "replica": s2_ports["replica"]}
     for region, (x, y) in origins.items():
@@ -136,37 +175,58 @@ def draw(d):
 
     drain, tap = bias_diode(d, top)
 
+    # holdb's inverter north of stage1, the north tracks above it
+    x1, y1 = origins["stage1"]
+    s1_top = snap(y1 + s1_cell.dbbox().height())
+    y_inv = snap(s1_top + INV_GAP)
+    gate, out, vdd_tap, ptap = hold_inverter(d, top, snap(x1 + X_INV), y_inv)
+    d.box(top, "Metal1", ptap[0], snap(s1_top - 0.35), ptap[2], ptap[3])   # onto stage1's north tap row
+    north = {net: snap(y_inv + 3.3 + NORTH_PITCH * k) for k, net in enumerate(NORTH)}
+    y_vbn = snap(y1 - Y_VBN_GAP)
+    x_hb = snap(out[0] + 0.6)    # holdb's riser over the PMOS's drain strip
+    x_vdd = snap(vdd_tap[0] + 0.35)
+
     # Nets and tracks: (width, points, (metal at the first point, metal at the last))
-    m2, m3 = "Metal2", "Metal3"
+    m1, m2, m3 = "Metal1", "Metal2", "Metal3"
     inn = west_end("stage1", "inn")
     fb_in = P("feedback", "in")
-    s1_holdb = west_end("stage1", "holdb")
-    y_holdb = P("stage2", "holdb")[1]
     y_vdd2 = P("stage2", "vdd")[1]
+
+    def down_from_north(net, port=None):
+        """From stage1's north port of a net up to its north track, along it to the net's west column and
+        down to stage2's west port."""
+        port = port or net
+        return (LINE, [P("stage1", port), (P("stage1", port)[0], north[net]), (WEST[net], north[net]),
+                       (WEST[net], P("stage2", net)[1]), west_end("stage2", net)], (m3, m2))
+
+    def up_to_north(net, port):
+        return (LINE, [P("stage1", port), (P("stage1", port)[0], north[net])], (m3, m2))
+
     nets = {
         "in": [(LINE, [inn, (X_IN, inn[1]), (X_IN, fb_in[1])], (m2, m3))],
-        "n1": [(LINE, [east_end("stage1", "n1"), (P("stage2", "n1")[0], P("stage1", "n1")[1]),
-                       P("stage2", "n1")], (m2, m3))],
+        "n1": [(LINE, [east_end("stage1", "n1"), west_end("stage2", "n1")], (m2, m2))],
         "vrz": [(LINE, [east_end("stage2", "vrz"), west_end("replica", "vrz")], (m2, m2))],
-        "vref": [(LINE, [P("stage1", "inp"), (P("stage1", "inp")[0], NORTH["vref"]),
-                         (WEST["vref"], NORTH["vref"]), (WEST["vref"], P("stage2", "vref")[1]),
-                         west_end("stage2", "vref")], (m3, m2))],
-        "hold": [(LINE, [P("stage1", "hold"), (P("stage1", "hold")[0], NORTH["hold"]),
-                         (WEST["hold"], NORTH["hold"]), (WEST["hold"], P("stage2", "hold")[1]),
-                         west_end("stage2", "hold")], (m3, m2))],
-        "holdb": [(LINE, [s1_holdb, (X_HOLDB_WEST, s1_holdb[1]), (X_HOLDB_WEST, y_holdb),
-                          west_end("stage2", "holdb")], (m2, m2)),
-                  (LINE, [(WEST["holdb"], y_holdb), (WEST["holdb"], SOUTH["holdb"]),
-                          (EAST["holdb"], SOUTH["holdb"]), (EAST["holdb"], P("replica", "holdb")[1]),
-                          east_end("replica", "holdb")], (m2, m2))],
-        "vbn": [(LINE, [P("stage1", "vbn"), (P("stage1", "vbn")[0], Y_VBN), (WEST["vbn"], Y_VBN),
+        "vref": [down_from_north("vref", "inp")],
+        "hold": [down_from_north("hold"), up_to_north("hold", "hold_e"),
+                 (LINE, [gate, (gate[0], north["hold"])], (m1, m2))],
+        "holdb": [down_from_north("holdb"), up_to_north("holdb", "holdb_e"),
+                  (LINE, [(x_hb, out[1]), (x_hb, north["holdb"])], (m1, m2))],
+        "run": [down_from_north("run"),
+                (LINE, [(WEST["run"], P("stage2", "run")[1]), (WEST["run"], SOUTH["run"]),
+                        (EAST["run"], SOUTH["run"]), (EAST["run"], P("replica", "run")[1]),
+                        east_end("replica", "run")], (m3, m2)),
+                (LINE, [P("stage2", "run_m7f"), (P("stage2", "run_m7f")[0], SOUTH["run"])], (m3, m2))],
+        "vbn": [(LINE, [P("stage1", "vbn"), (P("stage1", "vbn")[0], y_vbn), (WEST["vbn"], y_vbn),
                         (WEST["vbn"], SOUTH["vbn"]), (EAST["vbn"], SOUTH["vbn"]),
                         (EAST["vbn"], P("replica", "vbn")[1]), east_end("replica", "vbn")], (m3, m2)),
+                (LINE, [(WEST["vbn"], y_vbn), (WEST["vbn"], max(P("stage2", "vbn")[1], drain[1]))], (m3, m3)),
                 (LINE, [(WEST["vbn"], P("stage2", "vbn")[1]), west_end("stage2", "vbn")], (m3, m2)),
                 (LINE, [(WEST["vbn"], drain[1]), drain], (m3, m2))],
-        "vdd": [(SUPPLY, [east_end("stage1", "vdd"), (WEST["vdd"], P("stage1", "vdd")[1]),
+        "vdd": [(SUPPLY, [(x_vdd, north["vdd"]), (WEST["vdd"], north["vdd"]),
                           (WEST["vdd"], SOUTH["vdd"]), (EAST["vdd"], SOUTH["vdd"]),
                           (EAST["vdd"], y_vdd2)], (m2, m3)),
+                (LINE, [(x_vdd, vdd_tap[1]), (x_vdd, north["vdd"])], (m1, m2)),
+                (LINE, [east_end("stage1", "vdd"), (WEST["vdd"], P("stage1", "vdd")[1])], (m2, m3)),
                 (LINE, [(WEST["vdd"], y_vdd2), west_end("stage2", "vdd")], (m3, m2)),
                 (LINE, [(EAST["vdd"], y_vdd2), east_end("replica", "vdd")], (m3, m2))],
         "vss": [(SUPPLY, [(P("feedback", "vss")[0], SOUTH["vss"]), (EAST["vss"], SOUTH["vss"])], (m2, m2)),
@@ -186,12 +246,13 @@ def draw(d):
 
     # Port labels, in the top cell on metal
     h = LINE / 2
+    x_label = snap(P("stage1", "inp")[0] + 2.0)
     labels = {
         "in": (m3, X_IN - h, 30.0, X_IN + h, 30.6),
-        "vref": (m2, 24.0, NORTH["vref"] - h, 25.0, NORTH["vref"] + h),
-        "hold": (m2, 24.0, NORTH["hold"] - h, 25.0, NORTH["hold"] + h),
-        "holdb": (m3, X_HOLDB_WEST - h, 46.0, X_HOLDB_WEST + h, 46.6),
-        "ibn": (m2, 30.0, Y_VBN - h, 31.0, Y_VBN + h),
+        "vref": (m2, x_label, north["vref"] - h, x_label + 1.0, north["vref"] + h),
+        "hold": (m2, x_label, north["hold"] - h, x_label + 1.0, north["hold"] + h),
+        "run": (m2, x_label, north["run"] - h, x_label + 1.0, north["run"] + h),
+        "ibn": (m2, 30.0, y_vbn - h, 31.0, y_vbn + h),
         "vdd": (m3, WEST["vdd"] - SUPPLY / 2, 50.0, WEST["vdd"] + SUPPLY / 2, 51.0),
         "vss": (m2, 10.0, SOUTH["vss"] - SUPPLY / 2, 11.0, SOUTH["vss"] + SUPPLY / 2),
         "out": ports.rect("stage2", "out"),

@@ -30,6 +30,7 @@ TAP_GAP = 0.40      # between ptap instances (pSD.b), joined on Metal1
 ROW_GAP = 0.82      # pair rows: the inn contact rows of both face each other here
 PITCH = 0.60        # Metal2 tracks over a device row
 MIN_LENGTH = 0.80   # a track's shortest run (Mn.d, 0.144 um2)
+X_RUN, X_HOLDB = 0.45, 1.05   # Metal3 lines of run and holdb up to the north edge, from the west edge
 
 
 # ---- Sizes from the schematic ----------------------------------------------------------------------
@@ -124,6 +125,8 @@ def draw(d: Drawing):
     _, w_footer, l_footer, ng_footer = size["xm5f"]
     _, w_hold_n, l_hold_n, ng_hold_n = size["xmhn"]
     _, w_hold_p, l_hold_p, ng_hold_p = size["xmhp"]
+    _, w_h4n, l_h4n, ng_h4n = size["xmh4n"]
+    _, w_h4p, l_h4p, ng_h4p = size["xmh4p"]
     cell = d.cell(CELL)
     box = lambda layer, *r: d.box(cell, layer, *r)  # noqa: E731
 
@@ -178,11 +181,16 @@ def draw(d: Drawing):
     mirror = mos(d, cell, "pmos", finger_mirror * ng_both, l_mirror, ng_both, x_mirror, y_mirror)
     dummy_pe = mos(d, cell, "pmos", finger_mirror, l_mirror, 1, mirror.x2 + DUMMY_GAP, y_mirror)
     mirror_units = ["A" if i % 4 in (1, 2) else "B" for i in range(ng_both)]
-    x_east = dummy_pe.x2 + WELL_ENC
-    box("pSD", dummy_pw.x1 - 0.18, mirror.y1 - 0.3, dummy_pe.x2 + 0.18, mirror.y2 + 0.3)  # pSD.b
+    # n1's preset switch (n1 to n1m while held): Mh4p in the mirror's well, Mh4n beyond it, each across
+    # the mirror's n1 and n1m tracks with its gate bar below
+    y_h4 = y_gap - ROW_GAP / 2 - 0.3 - 0.16   # n1 track 0.16 above the Activ edge: its landing clears the bar's by Mn.b
+    h4p = mos(d, cell, "pmos", w_h4p, l_h4p, ng_h4p, dummy_pe.x2 + DUMMY_GAP, y_h4)
+    x_east = h4p.x2 + WELL_ENC
+    h4n = mos(d, cell, "nmos", w_h4n, l_h4n, ng_h4n, x_east + WELL_GAP + 0.3, y_h4)
+    box("pSD", dummy_pw.x1 - 0.18, mirror.y1 - 0.3, h4p.x2 + 0.18, mirror.y2 + 0.3)  # pSD.b
 
     # ptap ring (south row, west column, north row) and the pair's columns
-    width = max(x_east, tail.x2 + 0.4)
+    width = max(h4n.x2 + 0.9, tail.x2 + 0.4)
     south = d.tap(cell, "ptap1", 0, 0, width, TAP)
     north = d.tap(cell, "ptap1", 0, y_north, width, TAP)
     west = d.tap(cell, "ptap1", 0, TAP + TAP_GAP, TAP, y_north - TAP - 2 * TAP_GAP)
@@ -229,6 +237,8 @@ def draw(d: Drawing):
     footer_bar = contact_gates(d, cell, footer, list(range(ng_footer)), "top")
     hold_p_bar = contact_gates(d, cell, hold_p, list(range(ng_hold_p)), "bottom")
     hold_n_bar = contact_gates(d, cell, hold_n, list(range(ng_hold_n)), "top")
+    h4p_bar = contact_gates(d, cell, h4p, list(range(ng_h4p)), "bottom")
+    h4n_bar = contact_gates(d, cell, h4n, list(range(ng_h4n)), "bottom")
 
     # ---- nets of each Metal1 strip ----
     def drains(units, a, b, common):
@@ -260,7 +270,6 @@ def draw(d: Drawing):
         if j % 2 == 0:
             box("Metal1", x1, hold_p.y2 - 0.01, x2, tie_inp[1] + 0.1)
     x_strap = max(footer_bar[0], hold_p_bar[0]) + PAD / 2
-    box("Metal1", x_strap - PAD / 2, footer_bar[1], x_strap + PAD / 2, hold_p_bar[3])
 
     # ---- tracks: Metal2 at y over strips (via1 at each x), Metal3 at x ----
     track = {  # Metal2 track heights in the pair: upper row from its south edge, lower row from its north
@@ -287,16 +296,27 @@ def draw(d: Drawing):
     x_hold, x_vbn = hold_n.strip(ng_hold_n // 2), tail_bar[0] + PAD / 2
     y_hold = bar_via(d, cell, hold_n_bar, x_hold, "top", stack=2)
     y_vbn = bar_via(d, cell, tail_bar, x_vbn, "bottom", stack=2)
-    y_holdb = (footer_bar[3] + hold_p_bar[1]) / 2
+    y_run = bar_via(d, cell, footer_bar, x_strap, "top")
+    y_holdb = bar_via(d, cell, hold_p_bar, x_strap, "bottom")
+    # Mh4's gates: Metal2 landings on their bars, Metal3 up to the north edge beside the devices
+    x_h4p, x_h4n = h4p.gate(0), h4n.gate(0)
+    y_h4p = bar_via(d, cell, h4p_bar, x_h4p, "bottom", stack=2)
+    y_h4n = bar_via(d, cell, h4n_bar, x_h4n, "bottom", stack=2)
 
+    # Mh4p and Mh4n: strip 0 on n1m (Metal1 up to its track), strip 1 on n1
+    h4_n1m = [dev.strip(0) for dev in (h4p, h4n)]
+    h4_n1 = [dev.strip(1) for dev in (h4p, h4n)]
+    for dev in (h4p, h4n):
+        x1, x2 = dev.strips[0]
+        box("Metal1", x1, dev.y2 - 0.01, x2, track["n1m_upper"])
     upper_on = lambda net: strips_of(row1, upper_nets, net)  # noqa: E731
     lower_on = lambda net: strips_of(row2, lower_nets, net)  # noqa: E731
     mirror_on = lambda net: strips_of(mirror, mirror_nets, net)  # noqa: E731
     metal2 = [  # net, y, via1 x list, Metal2 extent (x list)
-        ("n1m", track["n1m_upper"], upper_on("n1m") + mirror_on("n1m"), []),
+        ("n1m", track["n1m_upper"], upper_on("n1m") + mirror_on("n1m") + h4_n1m, []),
         ("n1", track["n1_upper"], upper_on("n1"), [x_n1]),
         ("tail", track["tail_upper"], upper_on("tail"), [x_tail]),
-        ("n1", track["n1_lower"], lower_on("n1") + mirror_on("n1"), [x_n1]),
+        ("n1", track["n1_lower"], lower_on("n1") + mirror_on("n1") + h4_n1, [x_n1]),
         ("n1m", track["n1m_lower"], lower_on("n1m"), [x_n1m]),
         ("tail", track["tail_lower"], lower_on("tail"), [x_tail]),
         ("tail", y_tail, tail_drains, [x_tail]),
@@ -305,7 +325,8 @@ def draw(d: Drawing):
         ("inp", y_inp, hold_p_inp + hold_n_inp, [x_inp]),
         ("inp", y_inp1, [], [inp1_x, x_inp]),
         ("inp", y_inp2, [], [inp2_x, x_inp]),
-        ("holdb", y_holdb, [x_strap], []),
+        ("holdb", y_holdb, [], [x_strap]),
+        ("run", y_run, [], [x_strap]),
     ]
     metal3 = [  # net, x, via2 y list
         ("n1", x_n1, [track["n1_upper"], track["n1_lower"]]),
@@ -344,18 +365,29 @@ def draw(d: Drawing):
     half = 0.15
     ports = {
         "inn": ("Metal2", left, y_gap - half, left + 0.6, y_gap + half),
-        "holdb": ("Metal2", left, y_holdb - half, left + 0.6, y_holdb + half),
+        "run": ("Metal3", left + X_RUN - half, top - 0.6, left + X_RUN + half, top),
+        "holdb": ("Metal3", left + X_HOLDB - half, top - 0.6, left + X_HOLDB + half, top),
         "n1": ("Metal2", right - 0.6, track["n1_lower"] - half, right, track["n1_lower"] + half),
         "vdd": ("Metal2", x_vdd, tie_vdd[1], right, tie_vdd[3]),
         "inp": ("Metal3", x_inp - half, top - 0.6, x_inp + half, top),
         "hold": ("Metal3", x_hold - half, top - 0.6, x_hold + half, top),
+        "hold_e": ("Metal3", x_h4n - half, top - 0.6, x_h4n + half, top),
+        "holdb_e": ("Metal3", x_h4p - half, top - 0.6, x_h4p + half, top),
         "vbn": ("Metal3", x_vbn - half, bottom, x_vbn + half, bottom + 0.6),
         "vss": ("Metal2", x_vss - 0.5, bottom, x_vss + 0.5, y_vss + 0.17),
     }
     # port runs: from each net's track to its landing
     horizontal(d, cell, "Metal2", y_gap, left + PAD / 2, inn_x)
     horizontal(d, cell, "Metal2", y_holdb, left + PAD / 2, x_strap)
-    horizontal(d, cell, "Metal2", track["n1_lower"], right - PAD / 2, max(mirror_on("n1")))
+    horizontal(d, cell, "Metal2", y_run, left + PAD / 2, x_strap)
+    # run and holdb leave on the north edge, over the west tap column
+    for x, y in ((left + X_RUN, y_run), (left + X_HOLDB, y_holdb)):
+        d.via(cell, "Metal2", x, y)
+        vertical(d, cell, "Metal3", x, y, top - PAD / 2)
+    horizontal(d, cell, "Metal2", track["n1_lower"], right - PAD / 2, max(h4_n1))
+    for x, y in ((x_h4p, y_h4p), (x_h4n, y_h4n)):
+        d.via(cell, "Metal2", x, y)
+        vertical(d, cell, "Metal3", x, top - PAD / 2, y)
     vertical(d, cell, "Metal3", x_inp, top - PAD / 2, y_inp1)
     vertical(d, cell, "Metal3", x_hold, top - PAD / 2, y_hold)
     vertical(d, cell, "Metal3", x_vbn, bottom + PAD / 2, y_vbn)

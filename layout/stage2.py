@@ -16,17 +16,20 @@ BAR = (0.20, 0.36)   # kit.mos: gate bar beyond the Activ edge
 WELL_GAP = 1.8       # NW.b1
 CELL_GAP = 3.5       # between the two cells' wells: NBL.c 3.2 between their ntaps
 X_VSS = (0.0, 0.3)   # stage2's vss strap
-X_G7 = 0.8           # stage2's g7 trunk
+X_G7 = 0.8           # M7's gate trunk (vbn)
 X_M7 = 1.6           # M7 rows' left edge
+M7F_GAP = 0.8        # M7 rows to the footer M7f beside them
 
-# Holds: strip nets (source, drain) and gate net, left to right
-HOLDS_N = [("mg7p", ("vss", "g7"), "hold"), ("mh2n", ("vref", "x"), "hold"),
-           ("mh3n", ("vref", "out"), "hold"), ("mg7", ("vbn", "g7"), "holdb")]
-HOLDS_P = [("mh3p", ("vref", "out"), "holdb"), ("mh2p", ("vref", "x"), "holdb"),
-           ("mh1", ("vdd", "n1"), "holdb")]
+# Holds: strip nets (source, drain) and gate net, left to right; gates on hold, holdb or run, each
+# group joined by one gate bar
+HOLDS_N = [("mh3n", ("vref", "out"), "hold"), ("mh2n", ("x", "n1"), "hold")]
+HOLDS_P = [("mh2p", ("n1", "x"), "holdb"), ("mh3p", ("vref", "out"), "holdb"),
+           ("mh1", ("vdd", "n1"), "run")]
 # Metal2 buses under the holds, bottom up: out (on into M6's drains) beside x only
-CHANNEL = ("vref", "g7", "vbn", "x", "out")
+CHANNEL = ("vref", "vbn", "x", "out")
 BUS_PITCH = 0.8
+# Metal2 gate lines of the holds to the west edge, above their gate bars (hold on the bar's via)
+GATE_LINES = {"holdb": 0.9, "run": 1.5}
 
 
 def subcircuit(name):
@@ -78,8 +81,8 @@ class Canvas:
     def via(self, metal, x, y):
         self.stack(metal, METALS[METALS.index(metal) + 1], x, y)
 
-    def mos(self, kind, w, l, ng, x, y):
-        m = self.d.mos(self.cell, kind, round(w, 3), l, ng, x - self.dx, y)
+    def mos(self, kind, w, l, ng, x, y, gate="top"):
+        m = self.d.mos(self.cell, kind, round(w, 3), l, ng, x - self.dx, y, gate)
         m.x += self.dx
         m.strips = [(a + self.dx, b + self.dx) for a, b in m.strips]
         m.gates = [(a + self.dx, b + self.dx) for a, b in m.gates]
@@ -110,7 +113,7 @@ class Plan:
 
 # stage2
 def _stage2(c, s, d):
-    m6, mz, m7, cc = s["m6"], s["mz"], s["m7"], s["cc"]
+    m6, mz, m7, m7f, cc = s["m6"], s["mz"], s["m7"], s["m7f"], s["cc"]
     p = Plan()
     ports = {}
 
@@ -124,57 +127,100 @@ def _stage2(c, s, d):
     for name, _, _ in HOLDS_P:
         hold_x[name] = x
         x += active_width(s[name].l, s[name].ng) + 0.7
-    ref = max(x - 0.7 + 2.5, cc.w + 2.9)
+    hold_right = x - 0.7
+    ref = max(hold_right + 2.5, cc.w + 2.9)
     rows_z = max(1, round(mz.ng / m6.ng))
     counts_z = split(mz.ng, rows_z)
     w6 = active_width(m6.l, m6.ng)
     xr = ref + max(w6, active_width(mz.l, max(counts_z)))
     x6 = xr - w6
+    # M6's own well (on n1) and the holds' (on vdd) apart by NW.b1
+    assert x6 - 0.31 - WELL_GAP >= hold_right + 0.31, "M6's n1 well reaches the holds' vdd well"
     x_out, x_x, x_n1 = ref - 2.0, ref - 0.8, xr + 1.0
     vrz_strap = (xr + 0.3, xr + 0.56)
 
-    # y: M7 rows, the vdd well (M6, holds), the n1 well (Mz)
-    f7, f6, fz = m7.finger, m6.finger, mz.finger
-    per_row = int((xr - X_M7 - 0.3) // (m7.l + 0.38))
-    counts7 = split(m7.ng, math.ceil(m7.ng / per_row))
-    tap7 = [0.6 + (f7 + 1.45) * k for k in range(len(counts7))]
+    # y: M7 rows with the footer M7f beside the lowest ones, the holds' vdd well and M6's n1 well, the vrz
+    # well (Mz). M7f's sources rise to the tap row of the first M7 row above it.
+    f7, f6, fz, f7f = m7.finger, m6.finger, mz.finger, m7f.finger
+    w7f = active_width(m7f.l, m7f.ng)
+    x7f = xr - w7f
+    pitch7 = f7 + 1.45
+    k_top = math.ceil((f7f + 0.35 + BAR[1] + 0.5 - 0.6) / pitch7)   # M7f's gate bar above the cell's edge
+    counts7, left = [], m7.ng
+    while left:
+        right = x7f - M7F_GAP if len(counts7) < k_top else xr - 0.3
+        n = min(left, int((right - X_M7 - 0.3) // (m7.l + 0.38)))
+        counts7.append(n)
+        left -= n
+    assert len(counts7) > k_top, "M7's rows end below M7f's tap row"
+    tap7 = [0.6 + pitch7 * k for k in range(len(counts7))]
     a7 = [y + 0.85 for y in tap7]  # pSD.j: 0.3 from the tap's pSD to the gate
+    a7f = tap7[k_top] - 0.35 - f7f
     yw = a7[-1] + f7 + BAR[1] + 0.4
     y6 = yw + 1.8
     bus = {net: y6 + 0.4 + BUS_PITCH * k for k, net in enumerate(CHANNEL)}
     f_hold = max(s[name].finger for name, _, _ in HOLDS_N + HOLDS_P)
     yt = bus[CHANNEL[-1]] + 0.6 + f_hold
-    assert y6 + f6 + BAR[0] >= yt + 1.1, "M6's gate bar runs over the holds' gate lines"
-    well_top = max(y6 + f6, yt) + 0.5
+    assert y6 + f6 + BAR[0] >= yt + max(GATE_LINES.values()) + 0.41, "M6's gate bar runs over the holds' gate lines"
+    ntap6 = y6 + f6 + 0.6
+    well_top = ntap6 + 1.0 + 0.24
     yz = well_top + WELL_GAP
-    az = [yz + 0.45 + (fz + 0.9) * k for k in range(rows_z)]
+    ntap_zb = yz + 0.24
+    az = [ntap_zb + 1.0 + 0.6 + (fz + 0.9) * k for k in range(rows_z)]
     ntap_z = az[-1] + fz + 0.6
     z_top = ntap_z + 1.0 + 0.24
     top = max(z_top + 0.5, yz + cc.l + 0.9)
 
-    # M7 rows: sources to a ptap below each, drains on a Metal2 track to the out trunk
+    # M7f: the footer between M7's sources (s7) and vss, gate run on a bar below it
+    mf = c.mos("nmos", m7f.w, m7f.l, m7f.ng, x7f, a7f, gate="bottom")
+    x_s7 = centre(mf.drains[0])
+    s7_ys = []
+
+    # M7 rows: drains on the upper Metal2 track to the out trunk, sources on the lower to the s7 trunk
     for k, n in enumerate(counts7):
         m = c.mos("nmos", f7 * n, m7.l, n, X_M7, a7[k])
-        tap = c.tap("ptap1", X_M7, tap7[k], active_width(m7.l, n), 0.5)
+        tap_w = xr - X_M7 if k == k_top else active_width(m7.l, n)
+        tap = c.tap("ptap1", X_M7, tap7[k], tap_w, 0.5)
         c.box("Metal1", X_VSS[0], tap[1], tap[0] + 0.1, tap[3])
-        for x1, x2 in m.sources:
-            c.box("Metal1", x1, tap[1], x2, a7[k])
-        yd = a7[k] + f7 / 2
+        if k == k_top:
+            for x1, x2 in mf.sources:
+                c.box("Metal1", x1, a7f + f7f, x2, tap[3])
+        ys, yd = a7[k] + f7 / 4, a7[k] + 3 * f7 / 4
+        for span in m.sources:
+            c.via("Metal1", centre(span), ys)
         for span in m.drains:
             c.via("Metal1", centre(span), yd)
         c.hline("Metal2", min(centre(m.drains[0]), x_out), max(centre(m.drains[-1]), x_out), yd)
         c.via("Metal2", x_out, yd)
+        beside = a7f + 0.3 <= ys <= a7f + f7f - 0.3
+        east = max(centre(m.sources[-1]), centre(mf.drains[-1]) if beside else x_s7)
+        c.hline("Metal2", min(centre(m.sources[0]), x_s7), east, ys)
+        if beside:
+            for span in mf.drains:
+                c.via("Metal1", centre(span), ys)
+        c.via("Metal2", x_s7, ys)
+        s7_ys.append(ys)
         b1, b2 = m.bars[0]
         c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
         c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
-    c.vline("Metal3", X_G7, a7[0] + f7 + BAR[0] + LINE / 2, bus["g7"])
+    c.vline("Metal3", x_s7, min(s7_ys), max(s7_ys))
+    c.vline("Metal3", X_G7, a7[0] + f7 + BAR[0] + LINE / 2, bus["vbn"])
     c.box("Metal1", X_VSS[0], tap7[0], X_VSS[1], yt - 1.3)
+    # M7f's gate: a landing under its bar at the east end, down to the south edge
+    g1, g2 = mf.bars[0]
+    x_run = centre(mf.gates[-1])
+    c.box("Metal1", x_run - LINE / 2, g2 - LINE, x_run + LINE / 2, g2)
+    c.stack("Metal1", "Metal3", x_run, g2 - LINE / 2)
+    c.vline("Metal3", x_run, LINE / 2, g2 - LINE / 2)
+    ports["run_m7f"] = c.pin("Metal3", "run", x_run - 0.3, 0.0, x_run + 0.3, 0.6)
 
-    # vdd well: ntap row along its bottom, M6 above it
-    c.well("vdd", well_left, yw, xr + 0.31, well_top)
-    ntap = c.tap("ntap1", well_left + 0.24, yw + 0.24, xr - 0.5 - (well_left + 0.24), 1.0)
+    # the holds' vdd well: its ntap row along the bottom, on Metal1 on under M6's sources
+    c.well("vdd", well_left, yw, hold_right + 0.31, yt + 0.5)
+    ntap = c.tap("ntap1", well_left + 0.24, yw + 0.24, hold_right + 0.31 - 0.24 - (well_left + 0.24), 1.0)
     c.box("Metal1", ntap[0], ntap[1], xr - 0.07, ntap[3])
+    # M6 in its own n-well on n1, tied on top to its gate bar; the well hugs the device and the tap
     m = c.mos("pmos", m6.w, m6.l, m6.ng, x6, y6)
+    c.well("n1", x6 - 0.31, y6 - 0.31, xr + 0.31, well_top)
     for x1, x2 in m.sources:
         c.box("Metal1", x1, ntap[1], x2, y6)
     tracks = max(1, round(f6 / 6))
@@ -187,10 +233,13 @@ def _stage2(c, s, d):
     g6_left, g6_right = bar_span(m)
     c.box("Metal1", g6_right, g6[0], x_n1 + LINE / 2, g6[1])
     c.stack("Metal1", "Metal3", x_n1, g6[0] + LINE / 2)
+    tap6 = c.tap("ntap1", xr - 1.93, ntap6, 1.0, 1.0)   # as Mz's: its nBuLay well inside the well's (NBL.a)
+    c.box("Metal1", tap6[0], g6[0], tap6[2], tap6[1] + 0.1)
 
-    # holds, top-aligned at yt; strips down to their channel bus
+    # holds, top-aligned at yt; strips down to their channel bus, n1 strips up to M6's gate bar
     taps = {net: [] for net in CHANNEL}
-    gates = {"hold": [], "holdb": []}
+    gates = {"hold": [], "holdb": [], "run": []}
+    risers = []
     hold_tap = c.tap("ptap1", 0.5, yt - 2.0, 0.5, 2.0)
     c.box("Metal1", X_VSS[0], yt - 1.6, hold_tap[0] + 0.05, yt - 1.3)
     for name, nets, gate in HOLDS_N + HOLDS_P:
@@ -210,38 +259,49 @@ def _stage2(c, s, d):
             elif net == "vss":
                 c.box("Metal1", hold_tap[2] - 0.05, a + dev.finger / 2 - 0.15, span[1], a + dev.finger / 2 + 0.15)
             elif net == "n1":
-                # up to M6's gate bar, drawn out to here
-                c.via("Metal1", cx, a + dev.finger / 2)
-                c.vline("Metal2", cx, a + dev.finger / 2, g6[0] + LINE / 2)
-                c.via("Metal1", cx, g6[0] + LINE / 2)
-                c.box("Metal1", cx - LINE / 2, g6[0], g6_left, g6[1])
+                # Metal3 over the gate lines
+                c.stack("Metal1", "Metal3", cx, a + dev.finger / 2)
+                risers.append((cx, a + dev.finger / 2))
+    yn1 = g6[0] + LINE / 2
+    for cx, y in risers:
+        c.vline("Metal3", cx, y, yn1)
+        c.stack("Metal1", "Metal3", cx, yn1)
+    # n1 enters on the west edge at the height of M6's gate bar, onto the risers' landings
+    x_west = min(cx for cx, _ in risers)
+    c.box("Metal1", x_west - LINE / 2, g6[0], g6_left, g6[1])
+    c.hline("Metal2", LINE / 2, x_west, yn1)
+    ports["n1"] = c.pin("Metal2", "n1", 0.0, yn1 - LINE / 2, 0.6, yn1 + LINE / 2)
     for gate, devices in gates.items():
-        b1, b2 = devices[0].bars[0]
-        c.box("Metal1", bar_span(devices[0])[0], b1, bar_span(devices[-1])[1], b2)
+        if devices:
+            b1, b2 = devices[0].bars[0]
+            c.box("Metal1", bar_span(devices[0])[0], b1, bar_span(devices[-1])[1], b2)
     yg = yt + BAR[0] + LINE / 2
     c.via("Metal1", centre(gates["hold"][0].gates[0]), yg)
     c.hline("Metal2", LINE / 2, centre(gates["hold"][0].gates[0]), yg)
     ports["hold"] = c.pin("Metal2", "hold", 0.0, yg - LINE / 2, 0.6, yg + LINE / 2)
-    xb = centre(gates["holdb"][0].gates[0])
-    c.via("Metal1", xb, yg)
-    c.vline("Metal2", xb, yg, yt + 0.9)
-    c.hline("Metal2", LINE / 2, xb, yt + 0.9)
-    ports["holdb"] = c.pin("Metal2", "holdb", 0.0, yt + 0.9 - LINE / 2, 0.6, yt + 0.9 + LINE / 2)
+    for net, dy in GATE_LINES.items():
+        xb = centre(gates[net][0].gates[0])
+        c.box("Metal1", xb - LINE / 2, yt + BAR[0], xb + LINE / 2, yt + BAR[0] + 0.4)   # M1.d
+        c.via("Metal1", xb, yg)
+        c.vline("Metal2", xb, yg, yt + dy)
+        c.hline("Metal2", LINE / 2, xb, yt + dy)
+        ports[net] = c.pin("Metal2", net, 0.0, yt + dy - LINE / 2, 0.6, yt + dy + LINE / 2)
 
-    # channel buses: to their trunks or to the left edge
-    ends = {"x": x_x, "out": x_out, "g7": X_G7, "vbn": LINE / 2, "vref": LINE / 2}
+    # channel buses: to their trunks or to the west edge
+    ends = {"x": x_x, "out": x_out, "vbn": X_G7}
     for net, y in bus.items():
-        xs = taps[net] + [ends[net]]
-        c.hline("Metal2", min(xs), max(xs), y)
-        if net in ("x", "out", "g7"):
-            c.via("Metal2", ends[net], y)
-        else:
+        xs = taps[net] + ([ends[net]] if net in ends else [])
+        if net in ("vbn", "vref"):
+            xs.append(LINE / 2)
             ports[net] = c.pin("Metal2", net, 0.0, y - LINE / 2, 0.6, y + LINE / 2)
+        c.hline("Metal2", min(xs), max(xs), y)
+        if net in ends:
+            c.via("Metal2", ends[net], y)
 
-    # n1 well: Mz rows, x on the lower track, n1 on the upper, gates to the vrz strap
+    # vrz well: Mz rows, x on the lower track, n1 on the upper, gates to the vrz strap
     x_z = xr - active_width(mz.l, max(counts_z))
     # one rectangle: an L-shaped well leaves a notch in the nBuLay that the deck derives from it (NBL.b)
-    c.well("n1", x_z - 0.31, yz, xr + 0.31, z_top)
+    c.well("vrz", x_z - 0.31, yz, xr + 0.31, z_top)
     c.box("pSD", x_z - 0.18, az[0] - 0.3, xr + 0.18, az[-1] + fz + 0.3)
     for k, n in enumerate(counts_z):
         m = c.mos("pmos", fz * n, mz.l, n, xr - active_width(mz.l, n), az[k])
@@ -257,18 +317,17 @@ def _stage2(c, s, d):
         c.box("Metal1", bar_span(m)[1] - 0.05, m.bars[0][0], vrz_strap[1], m.bars[0][1])
     # vrz leaves at the height of the replica's vrz line, beside Mz's middle row
     yv = az[len(az) // 2] + fz / 4
-    c.box("Metal1", vrz_strap[0], min(yv - LINE / 2, az[0] + fz + BAR[0]), vrz_strap[1], az[-1] + fz + BAR[1])
+    # its nBuLay inside the one the deck derives from the well (NBL.a); tied to the strap
+    # ntaps above and below the rows (LU.a: 20 um at most from any P+ in the well)
+    tap = c.tap("ntap1", xr - 1.93, ntap_z, 1.0, 1.0)
+    tap_b = c.tap("ntap1", xr - 1.93, ntap_zb, 1.0, 1.0)
+    for t in (tap, tap_b):
+        c.box("Metal1", t[2] - 0.1, t[1], vrz_strap[1], t[3])
+    c.box("Metal1", vrz_strap[0], tap_b[1], vrz_strap[1], tap[3])
     c.via("Metal1", centre(vrz_strap), yv)
     c.hline("Metal2", centre(vrz_strap), xr + 1.6 - LINE / 2, yv)
     ports["vrz"] = c.pin("Metal2", "vrz", xr + 1.0, yv - LINE / 2, xr + 1.6, yv + LINE / 2)
-    # its nBuLay inside the one the deck derives from the well (NBL.a)
-    tap = c.tap("ntap1", xr - 1.93, ntap_z, 1.0, 1.0)
-    yn = (tap[1] + tap[3]) / 2
-    c.via("Metal1", centre(tap[0::2]), yn)
-    c.hline("Metal2", centre(tap[0::2]), x_n1, yn)
-    c.via("Metal2", x_n1, yn)
-    c.vline("Metal3", x_n1, g6[0] + LINE / 2, top - LINE / 2)
-    ports["n1"] = c.pin("Metal3", "n1", x_n1 - 0.3, top - 0.6, x_n1 + 0.3, top)
+    c.vline("Metal3", x_n1, g6[0] + LINE / 2, az[-1] + 3 * fz / 4)
 
     # Cc: bottom plate (out) at its lower right corner, top plate (x) through a Metal5 island
     mim_right = ref - 2.3
@@ -336,9 +395,10 @@ def _replica(c, r, p):
     tap = c.tap("ntap1", x0, a + fz + 0.6, w_tap, 1.0)
     ytap = (tap[1] + tap[3]) / 2
     c.via("Metal1", tap[0] + 0.2, ytap)
-    c.hline("Metal2", tap[0] + 0.2, x_n1r, ytap)
-    c.via("Metal2", x_n1r, ytap)
-    c.well("n1r", x0 - 0.31, a - 0.31, x0 + w_tap + 0.31, tap[3] + 0.27)
+    c.hline("Metal2", tap[0] + 0.2, x_vrz, ytap)
+    c.via("Metal2", x_vrz, ytap)
+    # Mzr's well on vrz, its own gate and drain, as Mz's
+    c.well("vrz", x0 - 0.31, a - 0.31, x0 + w_tap + 0.31, tap[3] + 0.27)
 
     # vdd well: M6r (diode), Mpr and Mpu, ntap row along the bottom
     f6 = m6r.finger
@@ -405,8 +465,8 @@ def _replica(c, r, p):
         c.via("Metal2", x_sf, ys)
         c.hline("Metal2", min(centre(m.drains[0]), x_net), max(centre(m.drains[-1]), x_net), yd)
         c.via("Metal2", x_net, yd)
-        c.box("Metal1", bar_span(m)[1] - 0.05, m.bars[0][0], x0 + w_ab + 0.41, m.bars[0][1])
-    vbn_strap = (x0 + w_ab + 0.15, x0 + w_ab + 0.41)
+        c.box("Metal1", bar_span(m)[1] - 0.05, m.bars[0][0], x0 + w_ab + 0.51, m.bars[0][1])
+    vbn_strap = (x0 + w_ab + 0.25, x0 + w_ab + 0.51)
     c.box("Metal1", vbn_strap[0], sinks[0].bars[0][0], vbn_strap[1], sinks[1].bars[0][1])
     yg = sinks[1].bars[0][0] + LINE / 2
     c.via("Metal1", centre(vbn_strap), yg)
@@ -426,7 +486,7 @@ def _replica(c, r, p):
     c.box("Metal1", bar_span(m)[1] - 0.05, gf[0], x_hb + LINE / 2, gf[1])
     c.stack("Metal1", "Metal3", x_hb, gf[0] + LINE / 2)
     c.hline("Metal2", x_hb, right - LINE / 2, gf[0] + LINE / 2)
-    ports["holdb"] = c.pin("Metal2", "holdb", right - 0.6, gf[0], right, gf[0] + LINE)
+    ports["run"] = c.pin("Metal2", "run", right - 0.6, gf[0], right, gf[0] + LINE)
     # the via's pad is taller than the tap's Metal1: on a tab past the strips
     yv = (tap[1] + tap[3]) / 2
     c.box("Metal1", tap[2] - 0.1, tap[1], tap[2] + 0.8, tap[3])
@@ -435,8 +495,8 @@ def _replica(c, r, p):
     ports["vss"] = c.pin("Metal2", "vss", right - 0.6, yv - LINE / 2, right, yv + LINE / 2)
 
     # trunks
-    c.vline("Metal3", x_n1r, ya + 3 * ma.finger / 4, ytap)
-    c.vline("Metal3", x_vrz, yb + 3 * mb.finger / 4, gz[0] + LINE / 2)
+    c.vline("Metal3", x_n1r, ya + 3 * ma.finger / 4, yn)
+    c.vline("Metal3", x_vrz, yb + 3 * mb.finger / 4, ytap)
     c.vline("Metal3", x_sf, ya + ma.finger / 4, max(yb + mb.finger / 4, y_sf))
     c.vline("Metal3", x_hb, gf[0] + LINE / 2, gp[0] + LINE / 2)
     return ports

@@ -55,6 +55,8 @@ def net_names(cell=CELL):
 
 def name(names, region, net):
     """The net's (extracted, schematic) names in tia_core."""
+    if region == CELL:
+        return net, net     # a device of tia_core itself (holdb's inverter)
     if region not in names:
         raise ValueError(f"a well in cell {region}, which tia_core's schematic does not instantiate")
     instance, ports = names[region]
