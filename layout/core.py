@@ -1,10 +1,15 @@
-"""Cell tia_core: stage1, stage2 and its replica, the feedback network and the bias diode xmbn."""
-# Metal: regions inside their cells; between them Metal2 horizontal, Metal3 vertical; Metal1 at xmbn only.
+"""Cell tia_core: stage1, stage2 and its replica, the feedback network, the bias diode xmbn and holdb's
+inverter xmhbn/xmhbp."""
+# Metal: regions inside their cells; between them Metal2 horizontal, Metal3 vertical; Metal1 at xmbn and
+# the inverter only.
 #
 # Floorplan (global um): feedback at the origin along the south; stage2 over its east half with the
-# replica beside it; stage1 to the north-west, its n1 port just above stage2's top edge. A south channel
-# (between feedback and stage2) carries the trunks to the replica; a west channel (between stage1 and
-# stage2) carries the columns down to stage2's west ports, with xmbn beside stage2's vbn port.
+# replica beside it; stage1 to the north-west, placed so that its n1 port faces stage2's (n1 enters stage2
+# on its west edge at the height of M6's gate bar: one straight Metal2 line). A south channel (between
+# feedback and stage2) carries the trunks to the replica and M7f's gate; a west channel (between stage1 and
+# stage2) carries the columns down to stage2's west ports, with xmbn beside stage2's vbn port. hold, holdb,
+# run and vref leave stage1 on its north edge onto tracks over it, with holdb's inverter between stage1 and
+# the tracks. Room is left in the west channel north of the n1 line and in stage1 over its mirror.
 
 import os
 import sys

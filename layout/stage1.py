@@ -1,9 +1,12 @@
-"""stage1: the input pair (ABBA over BAAB), its PMOS mirror, the tail, its footer and the input hold."""
+"""stage1: the input pair (ABBA over BAAB), its PMOS mirror, the tail, its footer, the input hold and
+n1's preset switch."""
 # Layers: Metal1 device straps and gate bars, Metal2 horizontal tracks, Metal3 vertical tracks.
 #
 # Floorplan (west to east): input hold (Mhp in its own inp well, Mhn) over the footer M5f; the pair
-# between two ptap columns over the tail M5; the mirror in its vdd well. A ptap ring runs along the
-# south, west and north sides. inn leaves on the west side (feedback network), n1 on the east (stage2).
+# between two ptap columns over the tail M5; the mirror in its vdd well, with Mh4p beside it in the same
+# well and Mh4n beyond, both across the mirror's n1 and n1m tracks. A ptap ring runs along the south,
+# west and north sides. inn leaves on the west side (feedback network), n1 on the east (stage2); the
+# gates' nets (hold, holdb, run) and inp leave on the north side.
 
 import os
 import sys

@@ -1,4 +1,10 @@
-"""Cells stage2 (second stage, Miller network, holds) and replica (bias of the nulling device)."""
+"""Cells stage2 (second stage, its footer M7f, Miller network, holds) and replica (bias of the nulling
+device).
+
+stage2, bottom up: M7's rows with M7f beside the lowest (its sources up to the tap row above it, its gate
+on run down to the south edge); the holds in their vdd well west of M6 in its own well on n1 (tied on
+top to its gate bar); Cc and Mz's rows in their well on vrz (ntaps above and below the rows, LU.a). n1
+enters on the west edge at the height of M6's gate bar, where the holds' n1 strips rise to it."""
 # Routing: Metal1 device straps and gate lines, Metal2 horizontal, Metal3 vertical, Metal4 to TopMetal1 at Cc.
 
 import math

@@ -283,6 +283,39 @@ last item below answers.
   11 to 13 fingers and 55 to 65 units (650 uA, 100 uA more of the 1 mA at tt) and Cf from 14.1 to
   14.3 um: 55.6 deg at ff_hot and 57.4 at ff_cold on the extraction (`signoff run signoff/tia_core.toml`).
   Mz went from 44 to 52 fingers with M6, since Rz x gm6 at tt had risen to 1.40 (1.18 again).
+- **The drawing stopped on the reworked circuit (KeyError 'mg7p').** The regions read their sizes from
+  spice/, and the wake rework had removed Mg7/Mg7p and added M7f, Mh4n/Mh4p, holdb's inverter and the run
+  port, with M6's well on n1 and Mz's and Mzr's on vrz. Redrawn (104.0 x 99.7 um, from 99 x 94): M7f
+  beside M7's lowest rows, its sources up to the tap row above it and its gate down to the south channel;
+  M6 in its own well on n1, tied on top to its gate bar (106.8 um^2, the device and one ntap row); Mz's
+  106 fingers in 8 rows and Mzr's 15 in one row, each in its own well on vrz (209.4 and 35.6 um^2); Mh4p
+  in the mirror's vdd well and Mh4n beyond it, both across the mirror's n1 and n1m tracks; holdb's
+  inverter in the top cell north of stage1. n1 now enters stage2 on its west edge at the height of M6's
+  gate bar, where the holds' n1 strips rise to it, and stage1 is placed so that its n1 port faces it: one
+  straight Metal2 line of 12 um between the two. The first pass failed the kit's rules at six places and
+  LVS at three nets; each cause and fix:
+  - M7's sources, now on s7, had Via1 landings east of the s7 trunk that no track reached (M2.d) and were
+    open (LVS): each row's s7 track spans all its sources and the trunk.
+  - stage1 moved down with its n1 port, and stage2's vbn port and xmbn's drain were left above the end
+    of the vbn column: their Metal3 landings were islands (M3.d) and both open (LVS). The column runs up
+    to the higher of the two.
+  - Mz's well had one ntap, above the top row: the bottom row's P+ was more than 20 um from it (LU.a).
+    Fix: an ntap row below the rows as well.
+  - M6's ntap 0.55 um inside its well's edge left the nBuLay that the deck derives under 1 um wide
+    (NBL.a): 1.24 um inside, as Mz's.
+  - Mh1's gate, alone on run, was a one-finger bar with a via landing, under M1.d's 0.09 um^2: each gate
+    line's landing is 0.4 um tall.
+  - The replica's vbn strap was 0.155 um from the landings of Mb's last strip once Mb (3 units) became
+    the wider sink (M1.b): 0.1 um further out.
+  Extraction (`signoff run signoff/tia_core.toml`): n1 59.3 fF, 30.9 fF of it to x across Mz; x 47.3 fF;
+  out 58.6 fF (17.7 fF to vdd, mostly M6's drain strips beside its sources; 12.2 fF to s7, M7's drain
+  strips and tracks beside its sources, which were on vss before the footer). The
+  core's phase margin with each drawn well's diode on its own net (the tool's run folders of the `core`
+  bench with the wells line naming vrz where benches/core.sp still names x3.n1r, rerun by hand): 57.7 deg
+  at tt, 59.6 ss_hot, 59.3 ss_cold, 56.2 ff_cold, 56.4 ff_hot, against 59.7, 61.4, 61.1, 58.2 and 58.4 on
+  the schematic with the same wells (`signoff sim signoff/tia_core.toml core --schematic`, rerun the
+  same way): the drawing costs 2.0 deg at ff_cold, the closest corner to the 55 deg limit. The run as
+  configured, with the vrz wells on n1r, reads 56.6 at ff_cold and 56.8 at ff_hot.
 
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
