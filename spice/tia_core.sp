@@ -1,5 +1,5 @@
 * tia_core: the amplifier, its compensation and its feedback network (the cell that gets drawn).
-* Hand-written. Ports: vdd vss in vref out fb ibn hold holdb g4 g3 g2 g1 g0.
+* Hand-written. Ports: vdd vss in vref out fb ibn hold run g4 g3 g2 g1 g0.
 *   in    the photodiode node (the inverting input); photocurrent is drawn from it, so out rises.
 *   vref  the non-inverting input's reference, 0.65 V from outside. Asleep it also feeds the input hold,
 *         so it carries the photocurrent that flows while the macro sleeps (up to 60 uA).
@@ -8,7 +8,7 @@
 *   ibn   the bias current from bias.sp (10 uA at typical), turned into vbn here.
 *   hold  high while asleep and until the bias is ready (the release).
 *   run   high from pd's fall: the core's sinks, tail and replica start with the bias, while hold keeps in
-*         and out on vref, n1 on stage2's preset diode and x on stage1's mirror diode (architecture.md,
+*         and out on vref, n1 on stage2's preset diode and x on n1 (architecture.md,
 *         "Wake sequence").
 *   g4..g0 the trim code, 0/vdd static pins; a larger code is a larger Rf.
 .subckt tia_core vdd vss in vref out fb ibn hold run g4 g3 g2 g1 g0
