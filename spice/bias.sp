@@ -49,6 +49,7 @@ xmpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; pmos gates to vdd: cor
 xmpd2 vbnc pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; nmos mirror gates to vss
 xmpd3 x pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up gate to vss (mst3 is off too)
 xmpd5 y pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; detector output high asleep: not ready
+xmpd6 ibn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; the core's vbn to vss asleep
 
 * ---- ready detector -----------------------------------------------------------------------------------
 * md2, a full copy of mp2 (with Rd = 1.6 Rs), against md4, half of the core's vbn unit on the ibn pin
