@@ -54,29 +54,34 @@ xmh2p x holdb n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * current set by stage1's input hold drop, about 1 uA).
 xmh3n out hold vref vss sg13_lv_nmos w=24u l=0.13u ng=4
 xmh3p out holdb vref vdd sg13_lv_pmos w=48u l=0.13u ng=8
-* Preset of n1 while held: M6d, 8 fingers of M6 (same 12 um finger and L) as a diode on nd, fed by M7d,
-* 40 units of M7's sink (same 2u/1u unit, from vbn): 50 uA a finger as in M6, so n1 = nd sits at M6's VSG
+* Preset of n1 while held: M6d, 16 fingers of M6 (same 12 um finger and L) as a diode on nd, fed by M7d,
+* 80 units of M7's sink (same 2u/1u unit, from vbn): 50 uA a finger as in M6, so n1 = nd sits at M6's VSG
 * at M7's current from the first nA of the ramp on, and M6 follows M7 while out is held on vref. Its
-* 400 uA carry n1's gate charge (0.34 pF over 0.5 V) as the sinks ramp: with 20 units the ramp's glitch
-* at ss_cold was 30 %, with 40 units 17.5 % (stage1's diode, 55 uA on n1, left 102 %). The error left:
-* M6's VDS (vdd - vref) against M6d's (its VSG), so M6 leads by about 30 % at ff_hot, and M6's own
-* mismatch, which no copy follows (doc/design-notes.md, Amplifier stages, 13).
+* 800 uA carry n1's gate charge (M6's gate and well, Cc, about 0.5 V) as the sinks ramp, where M6 lags and
+* out sags under vref (ss_cold, 30 ns before the release): 20 units left 30 % there, 40 units 22.3 %
+* (20.8 to 23.8 % over 24 samples), 60 units with 12 fingers 16.8 %, 80 units with 16 fingers 13.6 % (12.6
+* to 14.5 %) at the cost of 80 um^2 more gate on vbn: the release 16 ns later at ss_cold and ss_hot
+* (schematic, wake bench). Stage1's diode, 55 uA on n1, left 102 %. The error left: M6's VDS (vdd - vref)
+* against M6d's (its VSG), so M6 leads by about 30 % at ff_hot, and M6's own mismatch, which no copy
+* follows (doc/design-notes.md, Amplifier stages, 13 and 14).
 * Mh5n/Mh5p: nd to n1 while hold is high. At 2 um n1 sat 55 mV under nd at ss_cold (the junctions on n1
 * and stage1's error through the switch's few kohm) and the glitch there was 62 %; 8 um: 22 %, 16 um no
 * better (schematic, wake bench).
 xmh5n n1 hold nd vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmh5p n1 holdb nd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * M6d's n-well on its own gate nd, as M6's on n1: with it on vdd M6d's VSG exceeded M6's by the body step.
-xm6d nd nd vdd nd sg13_lv_pmos w=96u l=0.13u ng=8
-xm7d nd gd sd vss sg13_lv_nmos w=80u l=1u ng=40
+xm6d nd nd vdd nd sg13_lv_pmos w=192u l=0.13u ng=16
+xm7d nd gd sd vss sg13_lv_nmos w=160u l=1u ng=80
 * M7d's gate gd: passed from vbn by Mgd while hold is high, then cut and pulled to vss by Mgd0 (holdb).
 * Mgd opens as hold falls below vbn + VT, before holdb rises, so that M7d's channel charge goes to vss:
 * a footer on hold in M7d's source instead dumped it into vbn at the release (+30 mV on vbn at ss_hot, a
-* 40 mV kick of out in the dark at tt). No DC current, but gd's 80 um^2 of gate follow vbn's ramp through
-* it: at 2 um (0.4 V of drive at ss_cold) M7d ran about 12 % short of M7 a unit 3 ns before the release
-* and M6 lagged; 8 um: glitch 18.9 -> 17.5 % at ss_cold (20 um 16.9 %, but a larger kick at the release at ff).
+* 40 mV kick of out in the dark at tt). No DC current, but gd's gate follows vbn's ramp through it: with
+* 40 units (80 um^2) at 2 um (0.4 V of drive at ss_cold) M7d ran about 12 % short of M7 a unit 3 ns before
+* the release and M6 lagged; 8 um: glitch 18.9 -> 17.5 % at ss_cold (20 um 16.9 %, but a larger kick at the
+* release at ff). With 60 units, 12 um gave no better than 8 um (16.1 against 16.4 %, scratch runs).
 xmgd gd hold vbn vss sg13_lv_nmos w=8u l=0.13u ng=1
 xmgd0 gd holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* M7df: M7d's footer, gate run: off asleep, where 40 units at VGS = 0 would leak about 1 uA at ff_hot.
-xm7df sd run vss vss sg13_lv_nmos w=48u l=0.13u ng=4
+* M7df: M7d's footer, gate run: off asleep, where 80 units at VGS = 0 would leak about 2 uA at ff_hot; the
+* same 12 um per 10 units as before.
+xm7df sd run vss vss sg13_lv_nmos w=96u l=0.13u ng=8
 .ends stage2
