@@ -44,12 +44,14 @@ xmst2 x vbnc vss vss sg13_lv_nmos w=1u l=1u ng=1        ; senses the core: 4x mn
 xmst1 vbp x vss vss sg13_lv_nmos w=0.15u l=2u ng=1      ; the start-up device: pulls vbp down while x is high;
 *                                                         weak (~10 uA) so the core does not overshoot 2x
 
-* ---- power-down switches: zero-current state (vbp at vdd, vbnc and x at vss, y at vdd) ------------------
+* ---- power-down switches: zero-current state (vbp at vdd, vbnc, x and ibn at vss, y at vdd) -------------
 xmpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; pmos gates to vdd: core, ibn and detector off
 xmpd2 vbnc pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; nmos mirror gates to vss
 xmpd3 x pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up gate to vss (mst3 is off too)
 xmpd5 y pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; detector output high asleep: not ready
 xmpd6 ibn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; the core's vbn to vss asleep
+*                                                         (M7's gate charge left on vbn after a short sleep
+*                                                         let md4 pull y low before md2 ran: a false release)
 
 * ---- ready detector -----------------------------------------------------------------------------------
 * md2, a full copy of mp2 (with Rd = 1.6 Rs), against md4, half of the core's vbn unit on the ibn pin

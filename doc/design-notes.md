@@ -59,6 +59,14 @@ extracted layout say so.
   less). hold now falls 62 ns after pd at tt with vbn at 96 % of its level; the wake rows stay met
   (100.9 ns at ss_hot, the worst, `signoff sim signoff/baltrim.toml wake --schematic --samples 0`).
   The bias also drives a second line, run (high from pd's fall), for the core's footers and pull-ups.
+- **A false release after a short sleep.** After 50 ns asleep the core's vbn still held 0.26 to 0.27 V
+  (M7's gate charge, through the one diode), and once pd fell md4 pulled y down from that charge before the
+  restarted core drove md2: hold fell to 0.74 V for a few ns at ss_hot (a one-off wake run of the schematic,
+  light 20 uA, awake 0.85 us, asleep 50 ns); with the larger preset sink of stage2 (Amplifier stages, 14)
+  it fell to 0 V, gd rejoined vbn as hold rose again, vbn dropped to 0.09 V, and the glitch was 26.6 %
+  against 5.8 % after a long sleep. Fix: mpd6, the ibn pin to vss while pd is high (w=1u l=0.13u), so
+  that every wake starts from vbn at 0 V as from a long sleep: 4.3 to 13.5 % after 50 ns asleep at the
+  five corners, hold stays at vdd until the release (same one-off runs).
 
 ## Amplifier stages (spice/stage1.sp, stage2.sp, replica.sp; benches/rz.sp, benches/openloop.sp)
 
@@ -193,6 +201,40 @@ extracted layout say so.
    stage1's tail held off until the release: 44 % at ss_cold (the tail starts at the release). Next: the
    loop closed through M6 itself in a phase after the ramp (out joined to in, the preset diode cut), which
    needs a second edge after run and before hold's fall.
+14. The ramp's sag at the slow corners (supersedes the proposal at the end of note 13). With the replica's
+   rework (M6's well on n1, x on n1) the mismatch spread that note 13 measured is gone: at ss_cold the
+   glitch was 22.3 % nominal and 20.8 to 23.8 % over 24 samples, at ss_hot 9.9 and 9.1 to 10.4 %
+   (`signoff sim signoff/baltrim.toml wake --schematic --samples 24`). The excursion is a sag of out under
+   vref 56 ns after pd at ss_cold, 30 ns before the release, while vbn crosses M7's threshold: nd and n1
+   fall at 50 mV/ns, n1 within 15 mV of nd, and the current that moves n1's charge (M6's gate and well,
+   Cc) is M7d's, which M6d then lacks, so M6 lags M7 by about 45 uA through out's hold (430 ohm). The
+   lead later in the ramp (up to 175 uA into the vref pin, out at 0.71 V) lies inside the band from vref
+   to the final level. A follower phase after the ramp (out joined to in, the preset cut) comes after
+   the sag, so it was not built. Fix: M6d and M7d doubled at the same ratio (16 fingers, 80 units):
+   the charge is a smaller share of M7d's current. glitch_pct 5.7 % tt, 6.4 % ss_hot, 14.1 % ss_cold,
+   5.6 % ff_cold, 4.7 % ff_hot; over 24 samples 12.7 to 15.5 % at ss_cold and 6.0 to 6.9 % at ss_hot
+   (wake 115.6 to 128.0 and 130.5 to 140.8 ns). Tried (scratch runs of the same deck): M6d at 7
+   fingers against 40 units (M6 leading by 14 %) changed nothing (21.4 %), since the sag is dynamic;
+   12 fingers and 60 units 16.8 % (15.6 to 17.8 % over 24 samples at ss_cold); M7d at L = 0.5 um (the
+   same W/L, a quarter of the gate) 35.5 % at ss_cold and 33 % at tt, as M7d no longer tracks M7; out's
+   hold twice as wide 12.4 %, but it costs 0.45 deg of phase margin at the fast corners (note 12).
+   Cost: 80 um^2 more gate on vbn, the release about 16 ns later at the slow corners (wake 134.5 ns at
+   ss_hot, 119.8 ns at ss_cold, against 117.6 and 99.8), so wake_fast is missed at ss_cold too. M6d and
+   M7d carry no current awake; the phase margin is unchanged (`trimmed --schematic`: 60.29 deg at ff_hot,
+   60.13 at ff_cold, as before; 121.9 MHz at ss_cold). glitch60_pct 3.8 to 6.1 %, dark 30 to 63 mV (33 to
+   66 before; `wake_extra --schematic --samples 0`).
+15. Open: the lead after the ramp into the vref pin (review R21), and wake_vref_1k with it. Once vbn has
+   crossed M7's threshold, M6 leads M7 until the release: n1 sits about 30 mV under nd at ss_cold, and at
+   ff M6's VDS (vdd - vref) exceeds M6d's (note 13). With 20 uA of light up to 132 uA flows from out's hold
+   into the vref pin at ss_cold, 149 at ff_cold and 177 at ff_hot (180, 157 and 185 before note 14;
+   one-off wake runs of the schematic without the wells). Out stays inside the band, so glitch_pct does
+   not see it, but a 1 kohm, 100 pF reference takes it as charge and recovers with its own 100 ns: the
+   row wake_vref_1k is missed on the schematic at four corners, 96 to 413 ns, worst at ff_hot, where the
+   lead is largest (164 to 382 ns before note 14; `signoff sim signoff/baltrim.toml wake_extra --schematic
+   --samples 0`). Next: the follower phase of note 13 for this part: after the ready edge, out joined to
+   in, the input and out holds and the preset cut, so that M6 carries M7's current plus the light by
+   feedback and the vref pin carries nothing; the final release a fixed delay later (a starved inverter
+   on vbn inside tia_core gives the second edge without a new port).
 
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
 
