@@ -228,13 +228,17 @@ extracted layout say so.
    ff M6's VDS (vdd - vref) exceeds M6d's (note 13). With 20 uA of light up to 132 uA flows from out's hold
    into the vref pin at ss_cold, 149 at ff_cold and 177 at ff_hot (180, 157 and 185 before note 14;
    one-off wake runs of the schematic without the wells). Out stays inside the band, so glitch_pct does
-   not see it, but a 1 kohm, 100 pF reference takes it as charge and recovers with its own 100 ns: the
+   not see it, but a 1 kohm, 100 pF reference takes it as charge and recovers with its own 100 ns. The
    row wake_vref_1k is missed on the schematic at four corners, 96 to 413 ns, worst at ff_hot, where the
-   lead is largest (164 to 382 ns before note 14; `signoff sim signoff/baltrim.toml wake_extra --schematic
-   --samples 0`). Next: the follower phase of note 13 for this part: after the ready edge, out joined to
-   in, the input and out holds and the preset cut, so that M6 carries M7's current plus the light by
-   feedback and the vref pin carries nothing; the final release a fixed delay later (a starved inverter
-   on vbn inside tia_core gives the second edge without a new port).
+   lead is largest, which points to this charge besides the light's own 20 mV through 1 kohm (164 to
+   382 ns before note 14; `signoff sim signoff/baltrim.toml wake_extra --schematic --samples 0`). A follower phase after the ready edge does not reach it: a trial with out joined to in
+   by a transmission gate (8 um + 16 um) from hold's fall until a second edge about 20 ns later (a
+   starved inverter on vbn inside tia_core, no new port) left the vref pin's current before hold's fall as
+   it was (92, 143 and 170 uA at ss_cold, ff_cold and ff_hot), because the lead builds up before the ready
+   edge; it did soften the release (glitch 2.5 to 12.3 %, dark 22 to 46 mV; one-off wake runs of the
+   schematic without the wells) at about 20 ns of wake, and was not kept. Next: a preset that follows
+   M6's VDS (M6d's drain at vref's level rather than on its gate), or the follower phase begun before the
+   end of the ramp.
 
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
 
