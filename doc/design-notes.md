@@ -443,6 +443,12 @@ unless a one-off run is named.
   with its wells). Most of the transistors' extra
   time is the glitch at the release (see wake_glitch above), which a linear loop after the release does
   not make; open until the holds' rework settles what the model has to follow.
+- **With the quiet release the model woke 11 to 14 ns late.** Once the core was preset while held, the
+  transistors' out moved from vref to its final level within about 10 ns of hold's fall, while the model's
+  release (run, a tanh of the bias state over a hundredth of its range) turned over in about 12 ns, and
+  its loop closed as slowly. The release is an edge in the circuit (the hold logic), so the model's turns
+  over within a thousandth (about 1 ns): model_wake 4.0 tt, 3.0 ss_hot, 4.6 ss_cold, 7.4 ff_cold and
+  3.7 % ff_hot (`signoff sim signoff/baltrim.toml model --schematic`, before the preset's redraw).
 - **The planted slip of the bias's Rs leaves the macro asleep instead of slow.** At twice its length
   (tests/faults/bias_rs_long.patch) ibn falls from 10.1 to 3.8 uA at tt, but the ready detector's Rd
   stays at 1.6 times the intended Rs, so the detector's copy of mp2 outruns its copy of mp1: y rests at
@@ -452,6 +458,10 @@ unless a one-off run is named.
   137.6 MHz, model 134.4 MHz): the phase margin falls from 61.0 to 56.4 degrees and the noise rises from
   34.2 to 38.2 nA. The closed loop's bandwidth is held by Rf and Cf, so model_bw sees a bias slip only
   when it stops the macro. Open: a row on the model's gain-bandwidth (a0 x fp1) would see a slower bias.
+  Since the ready detector watches the core's own vbn (Bias, above), the same slip no longer stops the
+  macro: it wakes and runs on about a quarter of the current, model_bw reads 121 MHz at tt and the
+  transistors' phase margin 52.1 deg at tt, 53.0 at ss_hot (`trimmed`, schematic, one-off patched copy).
+  The fault now names phase_margin; cf_double is the slip that moves a figure of the model.
 - **A Cf at twice its area is caught through the model with a value.** tests/faults/cf_double.patch types
   Cf at 22u x 18.6u; the model bench fits 0.55 to 0.67 pF and reads 51 to 62 MHz, under model_bw at every
   corner (one-off `signoff sim` on a patched copy after `make gds`). The first choice, 20.2u x 20.2u, failed
