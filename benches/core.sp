@@ -46,7 +46,7 @@ cpd in 0 0.4p
 cpad in 0 0.1p
 
 xc vdd 0 in vref out fb ibnc hold run g4 g3 g2 g1 g0 tia_core
-xw 0 fb xc.n1 vref xc.vrz xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
+xw 0 fb xc.n1 vref xc.vrz xc.x2.nd xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
 vprobe out fb dc 0 ac {pv}
 iprobe 0 out dc 0 ac {pi}
 cl out 0 100f

@@ -37,7 +37,7 @@ cpdp in_p 0 0.4p
 cpap in_p 0 0.1p
 xbp vdd 0 pd ibn_p hold_p run_p bias
 xcp vdd 0 in_p vref_p out_p fb_p ibn_p hold_p run_p g4 g3 g2 g1 g0 tia_core
-xwp 0 fb_p xcp.n1 vref_p xcp.vrz xcp.x4.c0 xcp.x4.c1 xcp.x4.c2 xcp.x4.c3 tia_core_wells
+xwp 0 fb_p xcp.n1 vref_p xcp.vrz xcp.x2.nd xcp.x4.c0 xcp.x4.c1 xcp.x4.c2 xcp.x4.c3 tia_core_wells
 cwp1 ibn_p 0 20f
 cwp2 hold_p 0 20f
 cwp3 run_p 0 20f
@@ -54,7 +54,7 @@ cpdo in_o 0 0.4p
 cpao in_o 0 0.1p
 xbo vdd 0 pd ibn_o hold_o run_o bias
 xco vdd 0 in_o vref_o out_o fb_o ibn_o hold_o run_o g4 g3 g2 g1 g0 tia_core
-xwo 0 fb_o xco.n1 vref_o xco.vrz xco.x4.c0 xco.x4.c1 xco.x4.c2 xco.x4.c3 tia_core_wells
+xwo 0 fb_o xco.n1 vref_o xco.vrz xco.x2.nd xco.x4.c0 xco.x4.c1 xco.x4.c2 xco.x4.c3 tia_core_wells
 cwo1 ibn_o 0 20f
 cwo2 hold_o 0 20f
 cwo3 run_o 0 20f

@@ -46,7 +46,7 @@ cac vac in 1
 iac 0 xc.x2.x dc 0 ac 0
 
 xc vddc 0 in vref out fb ibn hold run g4 g0 g0 g0 g0 tia_core
-xw 0 fb xc.n1 vref xc.vrz xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
+xw 0 fb xc.n1 vref xc.vrz xc.x2.nd xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ ip in 0 0
 cpd in 0 0.4p
 cpad in 0 0.1p
 x1 vdd 0 in vref out pd g4 g3 g2 g1 g0 baltrim
-xw1 0 out x1.xc.n1 vref x1.xc.vrz x1.xc.x4.c0 x1.xc.x4.c1 x1.xc.x4.c2 x1.xc.x4.c3 tia_core_wells
+xw1 0 out x1.xc.n1 vref x1.xc.vrz x1.xc.x2.nd x1.xc.x4.c0 x1.xc.x4.c1 x1.xc.x4.c2 x1.xc.x4.c3 tia_core_wells
 cl out 0 100f
 
 .control

@@ -39,19 +39,22 @@ PLACEMENT = {
     "feedback": (0.0, 0.0),
     "stage2": (44.1, 12.0),
     "stage1": (4.4, None),
+    "preset": (3.9, 11.0),   # n1's preset devices (drawn in stage2's cell): under stage1, west of its column
 }
 
 # Tracks (global um)
 X_IN = 3.3               # in: Metal3 from stage1's inn down to feedback's in
 WEST = {"vdd": 33.0, "vref": 34.2, "hold": 35.2, "holdb": 36.2, "run": 37.2, "vbn": 38.2, "vss": 43.0}
-EAST = {"vss": 87.6, "vbn": 88.6, "run": 89.6, "vdd": 90.6}     # Metal3 beside the replica
+EAST = ("vss", "vbn", "run", "vdd")   # Metal3 beside the replica, west to east, 1 um apart
+EAST_GAP = 0.92          # the replica's east edge to the first
 SOUTH = {"vss": 6.5, "vdd": 8.0, "run": 9.2, "vbn": 10.2}      # Metal2 trunks over feedback
 NORTH = ("vref", "hold", "holdb", "run", "vdd")                 # Metal2 over stage1, bottom up
 NORTH_PITCH = 1.0
 Y_VBN_GAP = 1.5          # vbn: Metal2 this far under stage1, from its south port to its column
 
-# xmbn: its Activ's lower left, and a ptap1 below it
-XMBN = (39.4, 32.6)
+# xmbn: its Activ's lower left (y under stage2's vbn port, its drain between stage2's vdd and vref lines),
+# and a ptap1 below it
+XMBN = (39.4, 3.86)
 XMBN_SIZE = {"w": 2.0, "l": 1.0, "ng": 1}   # as in spice/tia_core.sp
 TAP_GAP = 0.60           # ptap1 Activ to the diode's Activ
 
@@ -95,10 +98,10 @@ class Ports:
 
 
 # The bias diode
-def bias_diode(d, cell):
+def bias_diode(d, cell, y_vbn2):
     """xmbn: an NMOS diode (gate bar on top, joined to its drain) over a ptap1 tied to its source.
     Returns the Metal2 points of its drain (vbn) and of its tap (vss)."""
-    x, y = XMBN
+    x, y = XMBN[0], snap(y_vbn2 - XMBN[1])
     m = d.mos(cell, "nmos", XMBN_SIZE["w"], XMBN_SIZE["l"], XMBN_SIZE["ng"], x, y, gate="top")
     (s1, s2), (_, d2) = m.sources[0], m.drains[0]
     bar = m.bars[0]
@@ -158,9 +161,10 @@ def draw(d):
     # regions
     fb_cell, fb_ports = feedback.draw(d)
     s1_cell, s1_ports = stage1.draw(d)
-    s2_cells, s2_ports, (rx, ry) = stage2.draw(d)
     origins = dict(PLACEMENT)
     sx, sy = origins["stage2"]
+    px, py = origins.pop("preset")
+    s2_cells, s2_ports, (rx, ry), preset = stage2.draw(d, (snap(px - sx), snap(py - sy)))
     origins["replica"] = (sx + rx, sy + ry)
     n1_at = lambda table: (table["n1"][2] + table["n1"][4]) / 2  # noqa: E731
     origins["stage1"] = (origins["stage1"][0], snap(sy + n1_at(s2_ports["stage2"]) - n1_at(s1_ports)))
@@ -170,6 +174,8 @@ def draw(d):
         d.place(top, cells[region], x, y)
         ports.add(region, tables[region], x, y)
     P = ports.centre
+    x_east = snap(origins["replica"][0] + s2_cells["replica"].dbbox().right + EAST_GAP)
+    EAST_AT = {net: snap(x_east + k) for k, net in enumerate(EAST)}
 
     def west_end(region, name):
         """The point of a west-edge Metal2 port where a line from the west stops."""
@@ -178,7 +184,7 @@ def draw(d):
     def east_end(region, name):
         return snap(ports.rect(region, name)[3] - 0.30), P(region, name)[1]
 
-    drain, tap = bias_diode(d, top)
+    drain, tap = bias_diode(d, top, P("stage2", "vbn")[1])
 
     # holdb's inverter north of stage1, the north tracks above it
     x1, y1 = origins["stage1"]
@@ -204,44 +210,53 @@ def draw(d):
         return (LINE, [P("stage1", port), (P("stage1", port)[0], north[net]), (WEST[net], north[net]),
                        (WEST[net], P("stage2", net)[1]), west_end("stage2", net)], (m3, m2))
 
-    def up_to_north(net, port):
-        return (LINE, [P("stage1", port), (P("stage1", port)[0], north[net])], (m3, m2))
-
     nets = {
         "in": [(LINE, [inn, (X_IN, inn[1]), (X_IN, fb_in[1])], (m2, m3))],
         "n1": [(LINE, [east_end("stage1", "n1"), west_end("stage2", "n1")], (m2, m2))],
         "vrz": [(LINE, [east_end("stage2", "vrz"), west_end("replica", "vrz")], (m2, m2))],
         "vref": [down_from_north("vref", "inp")],
-        "hold": [down_from_north("hold"), up_to_north("hold", "hold_e"),
+        "hold": [down_from_north("hold"),
                  (LINE, [gate, (gate[0], north["hold"])], (m1, m2))],
-        "holdb": [down_from_north("holdb"), up_to_north("holdb", "holdb_e"),
+        "holdb": [down_from_north("holdb"),
                   (LINE, [(x_hb, out[1]), (x_hb, north["holdb"])], (m1, m2))],
         "run": [down_from_north("run"),
                 (LINE, [(WEST["run"], P("stage2", "run")[1]), (WEST["run"], SOUTH["run"]),
-                        (EAST["run"], SOUTH["run"]), (EAST["run"], P("replica", "run")[1]),
+                        (EAST_AT["run"], SOUTH["run"]), (EAST_AT["run"], P("replica", "run")[1]),
                         east_end("replica", "run")], (m3, m2)),
                 (LINE, [P("stage2", "run_m7f"), (P("stage2", "run_m7f")[0], SOUTH["run"])], (m3, m2))],
         "vbn": [(LINE, [P("stage1", "vbn"), (P("stage1", "vbn")[0], y_vbn), (WEST["vbn"], y_vbn),
-                        (WEST["vbn"], SOUTH["vbn"]), (EAST["vbn"], SOUTH["vbn"]),
-                        (EAST["vbn"], P("replica", "vbn")[1]), east_end("replica", "vbn")], (m3, m2)),
+                        (WEST["vbn"], SOUTH["vbn"]), (EAST_AT["vbn"], SOUTH["vbn"]),
+                        (EAST_AT["vbn"], P("replica", "vbn")[1]), east_end("replica", "vbn")], (m3, m2)),
                 (LINE, [(WEST["vbn"], y_vbn), (WEST["vbn"], max(P("stage2", "vbn")[1], drain[1]))], (m3, m3)),
                 (LINE, [(WEST["vbn"], P("stage2", "vbn")[1]), west_end("stage2", "vbn")], (m3, m2)),
                 (LINE, [(WEST["vbn"], drain[1]), drain], (m3, m2))],
         "vdd": [(SUPPLY, [(x_vdd, north["vdd"]), (WEST["vdd"], north["vdd"]),
-                          (WEST["vdd"], SOUTH["vdd"]), (EAST["vdd"], SOUTH["vdd"]),
-                          (EAST["vdd"], y_vdd2)], (m2, m3)),
+                          (WEST["vdd"], SOUTH["vdd"]), (EAST_AT["vdd"], SOUTH["vdd"]),
+                          (EAST_AT["vdd"], y_vdd2)], (m2, m3)),
                 (LINE, [(x_vdd, vdd_tap[1]), (x_vdd, north["vdd"])], (m1, m2)),
                 (LINE, [east_end("stage1", "vdd"), (WEST["vdd"], P("stage1", "vdd")[1])], (m2, m3)),
                 (LINE, [(WEST["vdd"], y_vdd2), west_end("stage2", "vdd")], (m3, m2)),
-                (LINE, [(EAST["vdd"], y_vdd2), east_end("replica", "vdd")], (m3, m2))],
-        "vss": [(SUPPLY, [(P("feedback", "vss")[0], SOUTH["vss"]), (EAST["vss"], SOUTH["vss"])], (m2, m2)),
+                (LINE, [(EAST_AT["vdd"], y_vdd2), east_end("replica", "vdd")], (m3, m2))],
+        "vss": [(SUPPLY, [(P("feedback", "vss")[0], SOUTH["vss"]), (EAST_AT["vss"], SOUTH["vss"])], (m2, m2)),
                 (SUPPLY, [P("stage1", "vss"), (P("stage1", "vss")[0], SOUTH["vss"])], (m2, m2)),
                 (SUPPLY, [(WEST["vss"], SOUTH["vss"]), (WEST["vss"], tap[1])], (m2, m3)),
                 (LINE, [(WEST["vss"], P("stage2", "vss")[1]), west_end("stage2", "vss")], (m3, m2)),
                 (LINE, [(WEST["vss"], tap[1]), tap], (m3, m2)),
-                (LINE, [(EAST["vss"], SOUTH["vss"]), (EAST["vss"], P("replica", "vss")[1]),
+                (LINE, [(EAST_AT["vss"], SOUTH["vss"]), (EAST_AT["vss"], P("replica", "vss")[1]),
                         east_end("replica", "vss")], (m2, m2))],
     }
+    # n1's preset devices (in stage2's cell, under stage1): their ports on their east edge, off the west
+    # columns (hold and holdb run on down to them); vss where stage1's vss column crosses their tap row
+    for net in ("hold", "holdb"):
+        nets[net].append((LINE, [(WEST[net], P("stage2", net)[1]), (WEST[net], P("stage2", net + "_p")[1]),
+                                 east_end("stage2", net + "_p")], (m3, m2)))
+    for net in ("run", "vbn", "vdd"):
+        nets[net].append((LINE, [(WEST[net], P("stage2", net + "_p")[1]), east_end("stage2", net + "_p")],
+                          (m3, m2)))
+    _, _, _, preset_top, preset_vss = preset
+    x_col = P("stage1", "vss")[0]
+    d.stack(top, "Metal1", "Metal3", x_col, snap(sy + preset_vss))
+    assert sy + preset_top + 1.0 < y_vbn, "n1's preset devices reach stage1's vbn line"
     for net, paths in nets.items():
         for width, points, ends in paths:
             route(d, top, points, width, ends)

@@ -1,10 +1,8 @@
-"""stage1: the input pair (ABBA over BAAB), its PMOS mirror, the tail, its footer, the input hold and
-n1's preset switch."""
+"""stage1: the input pair (ABBA over BAAB), its PMOS mirror, the tail, its footer and the input hold."""
 # Layers: Metal1 device straps and gate bars, Metal2 horizontal tracks, Metal3 vertical tracks.
 #
 # Floorplan (west to east): input hold (Mhp in its own inp well, Mhn) over the footer M5f; the pair
-# between two ptap columns over the tail M5; the mirror in its vdd well, with Mh4p beside it in the same
-# well and Mh4n beyond, both across the mirror's n1 and n1m tracks. A ptap ring runs along the south,
+# between two ptap columns over the tail M5; the mirror in its vdd well. A ptap ring runs along the south,
 # west and north sides. inn leaves on the west side (feedback network), n1 on the east (stage2); the
 # gates' nets (hold, holdb, run) and inp leave on the north side.
 
@@ -128,8 +126,6 @@ def draw(d: Drawing):
     _, w_footer, l_footer, ng_footer = size["xm5f"]
     _, w_hold_n, l_hold_n, ng_hold_n = size["xmhn"]
     _, w_hold_p, l_hold_p, ng_hold_p = size["xmhp"]
-    _, w_h4n, l_h4n, ng_h4n = size["xmh4n"]
-    _, w_h4p, l_h4p, ng_h4p = size["xmh4p"]
     cell = d.cell(CELL)
     box = lambda layer, *r: d.box(cell, layer, *r)  # noqa: E731
 
@@ -184,16 +180,11 @@ def draw(d: Drawing):
     mirror = mos(d, cell, "pmos", finger_mirror * ng_both, l_mirror, ng_both, x_mirror, y_mirror)
     dummy_pe = mos(d, cell, "pmos", finger_mirror, l_mirror, 1, mirror.x2 + DUMMY_GAP, y_mirror)
     mirror_units = ["A" if i % 4 in (1, 2) else "B" for i in range(ng_both)]
-    # n1's preset switch (n1 to n1m while held): Mh4p in the mirror's well, Mh4n beyond it, each across
-    # the mirror's n1 and n1m tracks with its gate bar below
-    y_h4 = y_gap - ROW_GAP / 2 - 0.3 - 0.16   # n1 track 0.16 above the Activ edge: its landing clears the bar's by Mn.b
-    h4p = mos(d, cell, "pmos", w_h4p, l_h4p, ng_h4p, dummy_pe.x2 + DUMMY_GAP, y_h4)
-    x_east = h4p.x2 + WELL_ENC
-    h4n = mos(d, cell, "nmos", w_h4n, l_h4n, ng_h4n, x_east + WELL_GAP + 0.3, y_h4)
-    box("pSD", dummy_pw.x1 - 0.18, mirror.y1 - 0.3, h4p.x2 + 0.18, mirror.y2 + 0.3)  # pSD.b
+    x_east = dummy_pe.x2 + WELL_ENC
+    box("pSD", dummy_pw.x1 - 0.18, mirror.y1 - 0.3, dummy_pe.x2 + 0.18, mirror.y2 + 0.3)  # pSD.b
 
     # ptap ring (south row, west column, north row) and the pair's columns
-    width = max(h4n.x2 + 0.9, tail.x2 + 0.4)
+    width = max(x_east, tail.x2 + 0.4)
     south = d.tap(cell, "ptap1", 0, 0, width, TAP)
     north = d.tap(cell, "ptap1", 0, y_north, width, TAP)
     west = d.tap(cell, "ptap1", 0, TAP + TAP_GAP, TAP, y_north - TAP - 2 * TAP_GAP)
@@ -240,8 +231,6 @@ def draw(d: Drawing):
     footer_bar = contact_gates(d, cell, footer, list(range(ng_footer)), "top")
     hold_p_bar = contact_gates(d, cell, hold_p, list(range(ng_hold_p)), "bottom")
     hold_n_bar = contact_gates(d, cell, hold_n, list(range(ng_hold_n)), "top")
-    h4p_bar = contact_gates(d, cell, h4p, list(range(ng_h4p)), "bottom")
-    h4n_bar = contact_gates(d, cell, h4n, list(range(ng_h4n)), "bottom")
 
     # ---- nets of each Metal1 strip ----
     def drains(units, a, b, common):
@@ -301,25 +290,14 @@ def draw(d: Drawing):
     y_vbn = bar_via(d, cell, tail_bar, x_vbn, "bottom", stack=2)
     y_run = bar_via(d, cell, footer_bar, x_strap, "top")
     y_holdb = bar_via(d, cell, hold_p_bar, x_strap, "bottom")
-    # Mh4's gates: Metal2 landings on their bars, Metal3 up to the north edge beside the devices
-    x_h4p, x_h4n = h4p.gate(0), h4n.gate(0)
-    y_h4p = bar_via(d, cell, h4p_bar, x_h4p, "bottom", stack=2)
-    y_h4n = bar_via(d, cell, h4n_bar, x_h4n, "bottom", stack=2)
-
-    # Mh4p and Mh4n: strip 0 on n1m (Metal1 up to its track), strip 1 on n1
-    h4_n1m = [dev.strip(0) for dev in (h4p, h4n)]
-    h4_n1 = [dev.strip(1) for dev in (h4p, h4n)]
-    for dev in (h4p, h4n):
-        x1, x2 = dev.strips[0]
-        box("Metal1", x1, dev.y2 - 0.01, x2, track["n1m_upper"])
     upper_on = lambda net: strips_of(row1, upper_nets, net)  # noqa: E731
     lower_on = lambda net: strips_of(row2, lower_nets, net)  # noqa: E731
     mirror_on = lambda net: strips_of(mirror, mirror_nets, net)  # noqa: E731
     metal2 = [  # net, y, via1 x list, Metal2 extent (x list)
-        ("n1m", track["n1m_upper"], upper_on("n1m") + mirror_on("n1m") + h4_n1m, []),
+        ("n1m", track["n1m_upper"], upper_on("n1m") + mirror_on("n1m"), []),
         ("n1", track["n1_upper"], upper_on("n1"), [x_n1]),
         ("tail", track["tail_upper"], upper_on("tail"), [x_tail]),
-        ("n1", track["n1_lower"], lower_on("n1") + mirror_on("n1") + h4_n1, [x_n1]),
+        ("n1", track["n1_lower"], lower_on("n1") + mirror_on("n1"), [x_n1]),
         ("n1m", track["n1m_lower"], lower_on("n1m"), [x_n1m]),
         ("tail", track["tail_lower"], lower_on("tail"), [x_tail]),
         ("tail", y_tail, tail_drains, [x_tail]),
@@ -374,8 +352,6 @@ def draw(d: Drawing):
         "vdd": ("Metal2", x_vdd, tie_vdd[1], right, tie_vdd[3]),
         "inp": ("Metal3", x_inp - half, top - 0.6, x_inp + half, top),
         "hold": ("Metal3", x_hold - half, top - 0.6, x_hold + half, top),
-        "hold_e": ("Metal3", x_h4n - half, top - 0.6, x_h4n + half, top),
-        "holdb_e": ("Metal3", x_h4p - half, top - 0.6, x_h4p + half, top),
         "vbn": ("Metal3", x_vbn - half, bottom, x_vbn + half, bottom + 0.6),
         "vss": ("Metal2", x_vss - 0.5, bottom, x_vss + 0.5, y_vss + 0.17),
     }
@@ -387,10 +363,7 @@ def draw(d: Drawing):
     for x, y in ((left + X_RUN, y_run), (left + X_HOLDB, y_holdb)):
         d.via(cell, "Metal2", x, y)
         vertical(d, cell, "Metal3", x, y, top - PAD / 2)
-    horizontal(d, cell, "Metal2", track["n1_lower"], right - PAD / 2, max(h4_n1))
-    for x, y in ((x_h4p, y_h4p), (x_h4n, y_h4n)):
-        d.via(cell, "Metal2", x, y)
-        vertical(d, cell, "Metal3", x, top - PAD / 2, y)
+    horizontal(d, cell, "Metal2", track["n1_lower"], right - PAD / 2, max(mirror_on("n1")))
     vertical(d, cell, "Metal3", x_inp, top - PAD / 2, y_inp1)
     vertical(d, cell, "Metal3", x_hold, top - PAD / 2, y_hold)
     vertical(d, cell, "Metal3", x_vbn, bottom + PAD / 2, y_vbn)

@@ -25,14 +25,18 @@ X_VSS = (0.0, 0.3)   # stage2's vss strap
 X_G7 = 0.8           # M7's gate trunk (vbn)
 X_M7 = 1.6           # M7 rows' left edge
 M7F_GAP = 0.8        # M7 rows to the footer M7f beside them
+PRESET_ROWS = 4      # M7d's units in this many rows
 
 # Holds: strip nets (source, drain) and gate net, left to right; gates on hold, holdb or run, each
 # group joined by one gate bar
-HOLDS_N = [("mh3n", ("vref", "out"), "hold"), ("mh2n", ("x", "n1"), "hold")]
-HOLDS_P = [("mh2p", ("n1", "x"), "holdb"), ("mh3p", ("vref", "out"), "holdb"),
+# n1's preset switch Mh5 first, at n1's entry on the west edge
+HOLDS_N = [("mh5n", ("nd", "n1"), "hold"), ("mh3n", ("vref", "out"), "hold"), ("mh2n", ("x", "n1"), "hold")]
+HOLDS_P = [("mh5p", ("nd", "n1"), "holdb"), ("mh2p", ("n1", "x"), "holdb"), ("mh3p", ("vref", "out"), "holdb"),
            ("mh1", ("vdd", "n1"), "run")]
-# Metal2 buses under the holds, bottom up: out (on into M6's drains) beside x only
-CHANNEL = ("vref", "vbn", "x", "out")
+# Metal2 buses under the holds, bottom up: out (on into M6's drains) beside x only; nd (to the preset's
+# devices, west of the core) on top, clear of xmbn's tap line in the west channel
+CHANNEL = ("vref", "vbn", "x", "out", "nd")
+X_ND = -2.6          # nd's Metal3 column west of the cell, down to the preset's devices
 BUS_PITCH = 0.8
 # Metal2 gate lines of the holds to the west edge, above their gate bars (hold on the bar's via)
 GATE_LINES = {"holdb": 0.9, "run": 1.5}
@@ -63,45 +67,49 @@ def _size(value):
 class Canvas:
     """One cell, drawn in stage2's coordinates; the replica's shapes are shifted by its offset."""
 
-    def __init__(self, d, cell, dx=0.0):
-        self.d, self.cell, self.dx = d, cell, dx
+    def __init__(self, d, cell, dx=0.0, dy=0.0):
+        self.d, self.cell, self.dx, self.dy = d, cell, dx, dy
 
     def box(self, layer, x1, y1, x2, y2):
-        self.d.box(self.cell, layer, x1 - self.dx, y1, x2 - self.dx, y2)
+        self.d.box(self.cell, layer, x1 - self.dx, y1 - self.dy, x2 - self.dx, y2 - self.dy)
 
     def well(self, net, x1, y1, x2, y2):
-        self.d.well(self.cell, net, x1 - self.dx, y1, x2 - self.dx, y2)
+        self.d.well(self.cell, net, x1 - self.dx, y1 - self.dy, x2 - self.dx, y2 - self.dy)
 
     def hline(self, layer, x1, x2, y, width=LINE):
-        self.d.line(self.cell, layer, (x1 - self.dx, y), (x2 - self.dx, y), width)
+        self.d.line(self.cell, layer, (x1 - self.dx, y - self.dy), (x2 - self.dx, y - self.dy), width)
 
     def vline(self, layer, x, y1, y2, width=LINE):
-        self.d.line(self.cell, layer, (x - self.dx, y1), (x - self.dx, y2), width)
+        self.d.line(self.cell, layer, (x - self.dx, y1 - self.dy), (x - self.dx, y2 - self.dy), width)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def stack(self, bottom, top, x, y):
-        self.d.stack(self.cell, bottom, top, x - self.dx, y)
+        self.d.stack(self.cell, bottom, top, x - self.dx, y - self.dy)
 
     def via(self, metal, x, y):
         self.stack(metal, METALS[METALS.index(metal) + 1], x, y)
 
     def mos(self, kind, w, l, ng, x, y, gate="top"):
-        m = self.d.mos(self.cell, kind, round(w, 3), l, ng, x - self.dx, y, gate)
+        m = self.d.mos(self.cell, kind, round(w, 3), l, ng, x - self.dx, y - self.dy, gate)
         m.x += self.dx
+        m.y += self.dy
+        m.bars = [(a + self.dy, b + self.dy) for a, b in m.bars]
         m.strips = [(a + self.dx, b + self.dx) for a, b in m.strips]
         m.gates = [(a + self.dx, b + self.dx) for a, b in m.gates]
         return m
 
     def tap(self, kind, x, y, w, l):
         """A ptap1 or ntap1 with its Activ's lower left at (x, y); returns its Metal1 box."""
-        x1, y1, x2, y2 = self.d.tap(self.cell, kind, x - self.dx, y, w, l)
-        return (x1 + self.dx, y1, x2 + self.dx, y2)
+        x1, y1, x2, y2 = self.d.tap(self.cell, kind, x - self.dx, y - self.dy, w, l)
+        return (x1 + self.dx, y1 + self.dy, x2 + self.dx, y2 + self.dy)
 
     def pin(self, metal, name, x1, y1, x2, y2):
-        self.d.pin(self.cell, metal, name, x1 - self.dx, y1, x2 - self.dx, y2)
-        return (metal, round(x1 - self.dx, 3), round(y1, 3), round(x2 - self.dx, 3), round(y2, 3))
+        """A port in the cell's own coordinates, returned as (metal, x1, y1, x2, y2) in them."""
+        x1, y1, x2, y2 = x1 - self.dx, y1 - self.dy, x2 - self.dx, y2 - self.dy
+        self.d.pin(self.cell, metal, name, x1, y1, x2, y2)
+        return (metal, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3))
 
 
 def centre(span):
@@ -294,7 +302,7 @@ def _stage2(c, s, d):
         ports[net] = c.pin("Metal2", net, 0.0, yt + dy - LINE / 2, 0.6, yt + dy + LINE / 2)
 
     # channel buses: to their trunks or to the west edge
-    ends = {"x": x_x, "out": x_out, "vbn": X_G7}
+    ends = {"x": x_x, "out": x_out, "vbn": X_G7, "nd": X_ND}
     for net, y in bus.items():
         xs = taps[net] + ([ends[net]] if net in ends else [])
         if net in ("vbn", "vref"):
@@ -360,7 +368,124 @@ def _stage2(c, s, d):
     ports["vdd"] = c.pin("Metal2", "vdd", 0.0, yv - LINE / 2, 0.6, yv + LINE / 2)
 
     p.xr, p.yw, p.y6, p.az, p.a7, p.tap7, p.well_top = xr, yw, y6, az, a7, tap7, well_top
+    p.y_nd = bus["nd"]
     return ports, p
+
+
+# n1's preset devices: M6d, M7d, its footer M7df, M7d's gate pass Mgd and pull-down Mgd0
+def _preset(c, s):
+    """Drawn in stage2's cell in their own coordinates (the Canvas's offset), west of the core under stage1,
+    where nd's wiring stays off n1 (it reaches n1 only through Mh5, at n1's entry). West to east: M7d's
+    rows (a ptap row under each, gates to the gd column on the west), the footer M7df beside them, the nd
+    column, Mgd and Mgd0, M6d in its own n-well on nd. Ports on the east edge (Metal2): holdb, vdd, vbn,
+    hold, run and nd; vss is the lowest tap row, which stage1's vss column crosses."""
+    m6d, m7d, m7df, mgd, mgd0 = (s[k] for k in ("m6d", "m7d", "m7df", "mgd", "mgd0"))
+    ports = {}
+    f7, f6 = m7d.finger, m6d.finger
+    pitch = f7 + 1.45
+    rows = split(m7d.ng, PRESET_ROWS)
+    tap = [pitch * k for k in range(len(rows))]
+    a = [y + 0.85 for y in tap]
+    w7 = active_width(m7d.l, max(rows))
+    x_f = X_M7 + w7 + M7F_GAP
+    w_f = active_width(m7df.l, m7df.ng)
+    x_nd = x_f + w_f + 0.65
+    x_gd = x_nd + 0.7
+    x_gd0 = x_gd + active_width(mgd.l, mgd.ng) + 0.5
+    x6 = x_gd0 + active_width(mgd0.l, mgd0.ng) + 0.6 + 0.31
+    w6 = active_width(m6d.l, m6d.ng)
+    right = x6 + w6 + 0.31 + 0.3
+    y6 = a[0]
+
+    # M7d's rows: drains (nd) on the upper track to the nd column, sources (sd) on the lower track to
+    # M7df's drains beside them; gates to the gd column
+    mf = c.mos("nmos", m7df.w, m7df.l, m7df.ng, x_f, a[0])
+    x_end = x_gd0 + active_width(mgd0.l, mgd0.ng)
+    nd_ys = []
+    for k, n in enumerate(rows):
+        m = c.mos("nmos", f7 * n, m7d.l, n, X_M7, a[k])
+        t = c.tap("ptap1", X_M7, tap[k], (x_end - X_M7) if k == 0 else active_width(m7d.l, n), 0.5)
+        c.box("Metal1", X_VSS[0], t[1], t[0] + 0.1, t[3])
+        if k == 0:
+            tap0 = t
+        ys, yd = a[k] + f7 / 4, a[k] + 3 * f7 / 4
+        assert a[0] + 0.3 <= ys <= a[0] + m7df.finger - 0.3, "M7d's rows run above the footer's drains"
+        for span in m.sources:
+            c.via("Metal1", centre(span), ys)
+        for span in mf.drains:
+            c.via("Metal1", centre(span), ys)
+        c.hline("Metal2", centre(m.sources[0]), centre(mf.drains[-1]), ys)
+        for span in m.drains:
+            c.via("Metal1", centre(span), yd)
+        c.hline("Metal2", centre(m.drains[0]), x_nd, yd)
+        c.via("Metal2", x_nd, yd)
+        nd_ys.append(yd)
+        b1, b2 = m.bars[0]
+        c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
+        c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
+        y_gd_top = b1 + LINE / 2
+    c.box("Metal1", X_VSS[0], tap[0], X_VSS[1], tap[-1] + 0.5)
+    for x1, x2 in mf.sources:
+        c.box("Metal1", x1, tap0[1], x2, a[0])
+    # M7df's gate (run): a landing at the bar's east end
+    g1, _ = mf.bars[0]
+    x_run = centre(mf.gates[-1])
+    c.box("Metal1", x_run - LINE / 2, g1, x_run + LINE / 2, g1 + 0.4)
+    y_run = g1 + 0.2
+    c.via("Metal1", x_run, y_run)
+    c.hline("Metal2", x_run, right - LINE / 2, y_run)
+    ports["run_p"] = c.pin("Metal2", "run", right - 0.6, y_run - LINE / 2, right, y_run + LINE / 2)
+
+    # Mgd (gd to vbn, gate hold) and Mgd0 (gd to vss, gate holdb), on the lowest tap row
+    gd = c.mos("nmos", mgd.w, mgd.l, mgd.ng, x_gd, a[0])
+    gd0 = c.mos("nmos", mgd0.w, mgd0.l, mgd0.ng, x_gd0, a[0])
+    (v1, v2), (d1, d2) = gd.strips
+    (e1, e2), (s1, s2) = gd0.strips
+    c.box("Metal1", d1, a[0] + 0.2, e2, a[0] + 0.5)           # gd: Mgd's drain to Mgd0's
+    c.box("Metal1", s1, tap0[1], s2, a[0])                    # Mgd0's source to the tap row
+    y_vbn = a[0] + mgd.finger / 2
+    c.via("Metal1", centre((v1, v2)), y_vbn)
+    c.hline("Metal2", centre((v1, v2)), right - LINE / 2, y_vbn)
+    ports["vbn_p"] = c.pin("Metal2", "vbn", right - 0.6, y_vbn - LINE / 2, right, y_vbn + LINE / 2)
+    y_gd = a[0] + mgd.finger / 2 - 1.5
+    c.stack("Metal1", "Metal3", centre((d1, d2)), y_gd)
+    y_gd_line = a[-1] + f7 + BAR[1] + 0.7
+    c.vline("Metal3", centre((d1, d2)), y_gd, y_gd_line)
+    c.vline("Metal3", X_G7, a[0] + f7 + BAR[0] + LINE / 2, y_gd_line)
+    c.hline("Metal2", X_G7, centre((d1, d2)), y_gd_line)
+    c.via("Metal2", X_G7, y_gd_line)
+    c.via("Metal2", centre((d1, d2)), y_gd_line)
+    for dev, net in ((gd, "hold"), (gd0, "holdb")):
+        b1, _ = dev.bars[0]
+        xb = centre(dev.gates[0])
+        c.box("Metal1", xb - LINE / 2, b1, xb + LINE / 2, b1 + 0.4)   # M1.d
+        c.via("Metal1", xb, b1 + 0.2)
+        c.hline("Metal2", xb, right - LINE / 2, b1 + 0.2)
+        ports[net + "_p"] = c.pin("Metal2", net, right - 0.6, b1 + 0.2 - LINE / 2, right, b1 + 0.2 + LINE / 2)
+
+    # M6d: its drains joined to its gate bar (a diode), sources on a track to the east edge (vdd); its
+    # own n-well on nd, tied on top to the gate bar as M6's to n1
+    m = c.mos("pmos", m6d.w, m6d.l, m6d.ng, x6, y6)
+    bar = m.bars[0]
+    for x1, x2 in m.drains:
+        c.box("Metal1", x1, y6 + f6 - 0.1, x2, bar[1])
+    y_vdd = y6 + f6 / 4
+    for span in m.sources:
+        c.via("Metal1", centre(span), y_vdd)
+    c.hline("Metal2", centre(m.sources[0]), right - LINE / 2, y_vdd)
+    ports["vdd_p"] = c.pin("Metal2", "vdd", right - 0.6, y_vdd - LINE / 2, right, y_vdd + LINE / 2)
+    y_nd = y6 + 3 * f6 / 4
+    for span in m.drains:
+        c.via("Metal1", centre(span), y_nd)
+    c.hline("Metal2", x_nd, right - LINE / 2, y_nd)
+    c.via("Metal2", x_nd, y_nd)
+    nd_ys.append(y_nd)
+    c.vline("Metal3", x_nd, min(nd_ys), max(nd_ys))
+    ntap = y6 + f6 + 0.6
+    t6 = c.tap("ntap1", x6 + w6 - 1.93, ntap, 1.0, 1.0)     # 1.24 um inside the well's edge (NBL.a)
+    c.box("Metal1", t6[0], bar[0], t6[2], t6[1] + 0.1)
+    c.well("nd", x6 - 0.31, y6 - 0.31, x6 + w6 + 0.31, ntap + 1.0 + 0.24)
+    return ports, (right, y_nd), (tap0[1] + tap0[3]) / 2, y_gd_line
 
 
 # replica
@@ -508,19 +633,31 @@ def _replica(c, r, p):
     return ports
 
 
-def draw(d):
-    """Draws stage2 and replica; returns the cells, their ports and replica's origin in stage2."""
+def draw(d, preset_at=(-40.2, -1.0)):
+    """Draws stage2 (with n1's preset devices at preset_at, in stage2's coordinates) and replica; returns
+    the cells, their ports, replica's origin in stage2 and the preset's (x1, y1, x2, top, vss tap row's y)."""
     stage2, replica = d.cell("stage2"), d.cell("replica")
-    ports2, p = _stage2(Canvas(d, stage2), subcircuit("stage2"), d)
+    sizes = subcircuit("stage2")
+    ports2, p = _stage2(Canvas(d, stage2), sizes, d)
+    px, py = preset_at
+    ports_p, (x_e, y_e), y_vss, y_top = _preset(Canvas(d, stage2, -px, -py), sizes)
+    ports2.update(ports_p)
+    # nd: from the preset's east edge to its column and up to the holds' nd bus
+    c = Canvas(d, stage2)
+    assert px + x_e < X_ND - 0.5, "the preset's devices reach nd's column"
+    c.hline("Metal2", px + x_e - LINE / 2, X_ND, py + y_e)
+    c.via("Metal2", X_ND, py + y_e)
+    c.vline("Metal3", X_ND, py + y_e, p.y_nd)
+    p.preset = (px, py, px + x_e, py + y_top, py + y_vss)
     p.x0 = p.xr + 0.31 + CELL_GAP + 0.31
     dx = round(p.x0 - 1.0, 3)
     ports_r = _replica(Canvas(d, replica, dx), subcircuit("replica"), p)
-    return {"stage2": stage2, "replica": replica}, {"stage2": ports2, "replica": ports_r}, (dx, 0.0)
+    return {"stage2": stage2, "replica": replica}, {"stage2": ports2, "replica": ports_r}, (dx, 0.0), p.preset
 
 
 if __name__ == "__main__":
     d = Drawing()
-    cells, ports, (dx, dy) = draw(d)
+    cells, ports, (dx, dy), _ = draw(d)
     pair = d.cell("stage2_replica")
     d.place(pair, cells["stage2"], 0, 0)
     d.place(pair, cells["replica"], dx, dy)
