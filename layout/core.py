@@ -9,7 +9,10 @@ inverter xmhbn/xmhbp."""
 # feedback and stage2) carries the trunks to the replica and M7f's gate; a west channel (between stage1 and
 # stage2) carries the columns down to stage2's west ports, with xmbn beside stage2's vbn port. hold, holdb,
 # run and vref leave stage1 on its north edge onto tracks over it, with holdb's inverter between stage1 and
-# the tracks. Room is left in the west channel north of the n1 line and in stage1 over its mirror.
+# the tracks. n1's preset devices (M6d, M7d, M7df, Mgd, Mgd0; drawn in stage2's cell) sit under stage1,
+# west of the west channel, fed from its columns on their east edge; nd rises in the channel to the holds'
+# bus, so that its wiring stays off n1 (Mh5, at n1's entry, is its only device on n1). Room is left in the
+# west channel north of the n1 line and in stage1 over its mirror (Mh4 is gone from it).
 
 import os
 import sys

@@ -4,7 +4,10 @@ device).
 stage2, bottom up: M7's rows with M7f beside the lowest (its sources up to the tap row above it, its gate
 on run down to the south edge); the holds in their vdd well west of M6 in its own well on n1 (tied on
 top to its gate bar); Cc and Mz's rows in their well on vrz (ntaps above and below the rows, LU.a). n1
-enters on the west edge at the height of M6's gate bar, where the holds' n1 strips rise to it."""
+enters on the west edge at the height of M6's gate bar, where the holds' n1 strips rise to it; Mh5n and
+Mh5p (nd to n1) are the first of their rows, at that entry. n1's preset devices (M6d, M7d, M7df, Mgd, Mgd0)
+are drawn in this cell but away from it, under stage1 (_preset), with nd on a column west of the cell up to
+the holds' top bus."""
 # Routing: Metal1 device straps and gate lines, Metal2 horizontal, Metal3 vertical, Metal4 to TopMetal1 at Cc.
 
 import math
@@ -423,7 +426,6 @@ def _preset(c, s):
         b1, b2 = m.bars[0]
         c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
         c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
-        y_gd_top = b1 + LINE / 2
     c.box("Metal1", X_VSS[0], tap[0], X_VSS[1], tap[-1] + 0.5)
     for x1, x2 in mf.sources:
         c.box("Metal1", x1, tap0[1], x2, a[0])

@@ -355,6 +355,37 @@ last item below answers.
   the schematic with the same wells (`signoff sim signoff/tia_core.toml core --schematic`, rerun the
   same way): the drawing costs 2.0 deg at ff_cold, the closest corner to the 55 deg limit. The run as
   configured, with the vrz wells on n1r, reads 56.6 at ff_cold and 56.8 at ff_hot.
+- **The drawing stopped again on stage2's preset (KeyError 'mh4n', then 'm6d').** stage1 lost Mh4n/Mh4p
+  and stage2 gained n1's own preset: M6d (8 fingers of M6 as a diode on nd, its n-well on nd), M7d (40
+  units of M7's sink), its footer M7df, M7d's gate pass Mgd and pull-down Mgd0, and Mh5n/Mh5p from nd to
+  n1. Redrawn (108.1 x 96.2 um, from 104.0 x 99.7): Mh5n and Mh5p are the first devices of the two hold
+  rows, so that their n1 strips rise to the gate-bar line where n1 enters stage2, and nd leaves them on a
+  fifth Metal2 bus on top of the four under the holds; M6d, M7d (4 rows of 10 units), M7df, Mgd and Mgd0
+  are drawn in stage2's cell but under stage1, west of the west channel, where nd's wiring (a Metal3
+  column in the channel down from that bus) does not run beside n1, and they take hold, holdb, run, vbn
+  and vdd off the channel's columns on their east edge and vss from stage1's vss column where it crosses
+  their lowest tap row. M6d's n-well on nd is a new well off vdd (70.8 um^2, listed by layout/wells.py
+  as x2_nd) and each bench's wells line names it (x2.nd after vrz). The two Mh5 widen the hold rows by
+  4.0 um, so M6, Mz and the replica moved east and M7's rows hold more units (5 rows from 6); stage1
+  follows n1's port 3.45 um lower. The first pass failed DRC at one place, the second at two (LVS matched
+  from the first):
+  - The nd bus, first the lowest of the five, ran 0.07 um from xmbn's tap line in the west channel
+    (M2.b): nd is now the top bus.
+  - xmbn stood at a fixed place for stage2's earlier height, and with stage2's west ports 3.45 um lower
+    its drain and tap lines met the vref and vdd lines (M2.b): xmbn is placed from stage2's vbn port
+    (3.86 um under it, as before), and the replica's east columns from the replica's edge.
+  Extraction (`signoff run signoff/tia_core.toml`): n1 62.5 fF (59.3 before), 30.9 fF of it to x
+  across Mz as before and 1.9 fF to nd; x 47.9 fF, out 59.9 fF, nd 36.3 fF. The core's phase margin
+  (same run, the `core` bench with nd's well in its wells line): 57.7 deg at tt, 59.5 ss_hot, 59.3
+  ss_cold, 56.2 ff_cold, 56.4 ff_hot, as before the preset. The wake with the extraction (`signoff sim
+  signoff/baltrim.toml wake --corner tt,ss_cold --samples 0`, bias schematic): wake_ns 87.2 at tt and
+  106.8 at ss_cold, glitch_pct 8.4 and 22.2 %; the same run with `--schematic`: 82.1 and 99.5 ns, 8.8
+  and 23.8 %. The drawing costs 5 to 7 ns of the wake, which puts ss_cold over the 100 ns stretch goal
+  (wake_fast); its cause is not yet traced. The glitch over 20 % at ss_cold is the schematic's (stage2's
+  Mh5 comment, Amplifier stages 13). More wake switches on n1 would go into the hold rows beside Mh5
+  as it did (each widens the rows and moves M6, Mz and the replica east; the nd bus and n1's line end
+  at the cell's west edge, where the west channel has x = 41.65 to 42.7 um free of Metal3 beside nd's column);
+  stage1 has room over its mirror, where Mh4 was.
 
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
