@@ -381,11 +381,21 @@ last item below answers.
   signoff/baltrim.toml wake --corner tt,ss_cold --samples 0`, bias schematic): wake_ns 87.2 at tt and
   106.8 at ss_cold, glitch_pct 8.4 and 22.2 %; the same run with `--schematic`: 82.1 and 99.5 ns, 8.8
   and 23.8 %. The drawing costs 5 to 7 ns of the wake, which puts ss_cold over the 100 ns stretch goal
-  (wake_fast); its cause is not yet traced. The glitch over 20 % at ss_cold is the schematic's (stage2's
-  Mh5 comment, Amplifier stages 13). More wake switches on n1 would go into the hold rows beside Mh5
-  as it did (each widens the rows and moves M6, Mz and the replica east; the nd bus and n1's line end
-  at the cell's west edge, where the west channel has x = 41.65 to 42.7 um free of Metal3 beside nd's column);
-  stage1 has room over its mirror, where Mh4 was.
+  (wake_fast). Cause: the release is later. In one-off reruns of the ss_cold deck (hold and ibn saved)
+  hold falls 94.3 ns after pd on the extraction against 86.3 on the schematic, and vbn is 0.165 V
+  against 0.193 V 40 ns after pd; with every wiring capacitor of the extraction taken out the release is
+  at 88.2 ns (the devices' junctions), with only ibn's taken out at 90.5 ns: vbn's 80 fF of wiring (49
+  fF of it to vss; its south trunk and its east and west columns were drawn so in the first pass as
+  well) costs about 4 ns of the release, the other nets' wiring about 2. Not yet remedied. The glitch
+  over 20 % at ss_cold is the schematic's (stage2's Mh5 comment, Amplifier stages 13). Open: in the
+  extracted wake deck the wells line's xa.xc.x2.nd and xa.xc.x4.c0 to c3 are nodes of their own (0 V
+  at the operating point, against 1.2 and 0.65 V on xa.xc.x2_nd and xa.xc.x4_c0; a one-off op of the
+  tt deck). The tool mapped xc.x2.nd to xc.x2_nd in the core bench's deck but left the wake bench's
+  names, two instances down, as written, so the extracted wake figures above carry no well on nd or
+  on the trim switches' nets. More wake switches on n1 would go into the hold rows beside Mh5 as it
+  did (each widens the rows and moves M6, Mz and the replica east; the nd bus and n1's line end at the
+  cell's west edge, where the west channel has x = 41.65 to 42.7 um free of Metal3 beside nd's
+  column); stage1 has room over its mirror, where Mh4 was.
 
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
