@@ -13,7 +13,9 @@
 .lib cornerCAP.lib cap_typ
 .include macro.inc
 * The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
-* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist).
+* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist). A block's
+* inner nets by the extraction's names (x4_c0): the sign-off tool maps a schematic name only one level
+* deep, not inside the macro (layout/wells.py).
 .include ../build/gds/tia_core_wells.sp
 .param vdd=1.2 vref=0.65
 
@@ -36,7 +38,7 @@ ipb in_b 0 pwl(0 0 2n 60u 1.6u 60u 1.602u 66u 2u 66u 2.002u 0)
 cpdb in_b 0 0.4p
 cpab in_b 0 0.1p
 xb vdd 0 in_b vref_b out_b pd g4 g3 g2 g1 g0 baltrim
-xwb 0 out_b xb.xc.n1 vref_b xb.xc.vrz xb.xc.x2.nd xb.xc.x4.c0 xb.xc.x4.c1 xb.xc.x4.c2 xb.xc.x4.c3 tia_core_wells
+xwb 0 out_b xb.xc.n1 vref_b xb.xc.vrz xb.xc.x2_nd xb.xc.x4_c0 xb.xc.x4_c1 xb.xc.x4_c2 xb.xc.x4_c3 tia_core_wells
 clb out_b 0 100f
 
 * copy c
@@ -47,7 +49,7 @@ ipc in_c 0 pwl(0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0)
 cpdc in_c 0 0.4p
 cpac in_c 0 0.1p
 xc vdd 0 in_c vref_c out_c pd g4 g3 g2 g1 g0 baltrim
-xwc 0 out_c xc.xc.n1 vref_c xc.xc.vrz xc.xc.x2.nd xc.xc.x4.c0 xc.xc.x4.c1 xc.xc.x4.c2 xc.xc.x4.c3 tia_core_wells
+xwc 0 out_c xc.xc.n1 vref_c xc.xc.vrz xc.xc.x2_nd xc.xc.x4_c0 xc.xc.x4_c1 xc.xc.x4_c2 xc.xc.x4_c3 tia_core_wells
 clc out_c 0 100f
 
 * copy d: dark
@@ -57,7 +59,7 @@ crd vref_d 0 10p
 cpdd in_d 0 0.4p
 cpad in_d 0 0.1p
 xd vdd 0 in_d vref_d out_d pd g4 g3 g2 g1 g0 baltrim
-xwd 0 out_d xd.xc.n1 vref_d xd.xc.vrz xd.xc.x2.nd xd.xc.x4.c0 xd.xc.x4.c1 xd.xc.x4.c2 xd.xc.x4.c3 tia_core_wells
+xwd 0 out_d xd.xc.n1 vref_d xd.xc.vrz xd.xc.x2_nd xd.xc.x4_c0 xd.xc.x4_c1 xd.xc.x4_c2 xd.xc.x4_c3 tia_core_wells
 cld out_d 0 100f
 
 .control

@@ -13,10 +13,13 @@ n-well-to-substrate diode (ddnwpsub, diodes.lib) for each well from the two file
                        each well net in the table's order; a plain deck instantiates it once a copy of
                        tia_core, on that copy's nets (benches/core.sp)
 
-A --schematic run adds the same diodes on the same nets of the schematic (which has no well junction
-either): the decks name the nets as the schematic does (xa.xc.x4.c0), which the sign-off tool maps to
-the extraction's names (xa.xc.x4_c0) only in an extracted run, and the command benches take the table's
-schematic names there (baltrim/wells.py). The files come from the last `make gds`.
+A deck with tia_core itself (xc, one level) names the nets as the schematic does (xc.x4.c0), which the
+sign-off tool maps to the extraction's names (xc.x4_c0) in an extracted run, so that a --schematic run
+puts the same diodes on the same nets. The tool maps only that one level: in a deck with the macro (xa.xc,
+two levels) it leaves xa.xc.x4.c0 as written, a node of its own that the diode alone loads, so those decks
+name a block's inner nets by the extraction's names (xa.xc.x4_c0), and a --schematic run of them loads
+only tia_core's own nets (n1, vrz, fb, vref). The command benches take the table's schematic names in a
+schematic run (baltrim/wells.py). The files come from the last `make gds`.
 
 Each region draws its wells with Drawing.well, which leaves the net that the region ties the well to as a
 text on a layer that the GDS leaves out; a merged polygon takes the net of the texts inside it. A polygon

@@ -155,9 +155,12 @@ def test_subcircuit_matches_table():
 def test_every_copy_of_the_core_in_a_deck_has_its_wells():
     """Each plain deck on tia_core includes the wells file and instantiates tia_core_wells once for each
     copy of the core, on that copy's nets: the substrate, then each well net of the table (inner nets by
-    the copy's path and the schematic's name, ports by the deck's net)."""
+    the copy's path and, for a copy of tia_core itself, the schematic's name, which the sign-off tool maps
+    to the extraction's; inside a copy of the macro, which it does not map, the extraction's name; ports by
+    the deck's net)."""
     rows = read_table(TABLE)
     schematic = list(dict.fromkeys(r[1] for r in rows))
+    extracted = list(dict.fromkeys(r[0] for r in rows))
     checked = 0
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         lines = [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*+."]
@@ -172,7 +175,9 @@ def test_every_copy_of_the_core_in_a_deck_has_its_wells():
         for w in wells:
             nodes = w[1:-1]
             assert len(nodes) == 1 + len(schematic), f"{deck.name}: {w[0]} has {len(nodes)} nodes"
-            inner = [(node, net) for node, net in zip(nodes[1:], schematic) if net not in PORTS]
+            two_levels = any(node.count(".") > 1 for node in nodes)
+            names = extracted if two_levels else schematic
+            inner = [(node, net) for node, net in zip(nodes[1:], names) if net not in PORTS]
             owners = {path for path in paths.values() for node, net in inner if node == path + net}
             assert len(owners) == 1 and all(any(node == p + net for p in owners) for node, net in inner), \
                 f"{deck.name}: {w[0]} is not on one copy's inner nets {[n for n, _ in inner]}"
