@@ -175,7 +175,8 @@ def test_every_copy_of_the_core_in_a_deck_has_its_wells():
         for w in wells:
             nodes = w[1:-1]
             assert len(nodes) == 1 + len(schematic), f"{deck.name}: {w[0]} has {len(nodes)} nodes"
-            two_levels = any(node.count(".") > 1 for node in nodes)
+            two_levels = any(node.startswith(path) for node in nodes for path in paths.values()
+                             if path.endswith(".xc."))
             names = extracted if two_levels else schematic
             inner = [(node, net) for node, net in zip(nodes[1:], names) if net not in PORTS]
             owners = {path for path in paths.values() for node, net in inner if node == path + net}
