@@ -9,10 +9,13 @@ inverter xmhbn/xmhbp."""
 # feedback and stage2) carries the trunks to the replica and M7f's gate; a west channel (between stage1 and
 # stage2) carries the columns down to stage2's west ports, with xmbn beside stage2's vbn port. hold, holdb,
 # run and vref leave stage1 on its north edge onto tracks over it, with holdb's inverter between stage1 and
-# the tracks. n1's preset devices (M6d, M7d, M7df, Mgd, Mgd0; drawn in stage2's cell) sit under stage1,
-# west of the west channel, fed from its columns on their east edge; nd rises in the channel to the holds'
-# bus, so that its wiring stays off n1 (Mh5, at n1's entry, is its only device on n1). Room is left in the
-# west channel north of the n1 line and in stage1 over its mirror (Mh4 is gone from it).
+# the tracks. n1's preset devices (drawn in stage2's cell) in two groups: the diode M6d with Mgd and Mgd0
+# under stage1 at the west channel (the nearest free place to M6), fed from its columns on their east edge
+# (vbn's branch to Mgd 8 um long); the sink M7d (80 units) and its footer M7df in the strip west of the
+# `in` column, on the south run and vss trunks extended west to it; nd and gd cross between them on two
+# Metal2 lines and nd rises in the channel to the holds' bus, so that its wiring stays off n1 (Mh5, at n1's
+# entry, is its only device on n1). Room is left in the west channel north of the n1 line, in stage1 over
+# its mirror (Mh4 is gone from it) and in the strip north of the sink.
 
 import os
 import sys
@@ -42,8 +45,12 @@ PLACEMENT = {
     "feedback": (0.0, 0.0),
     "stage2": (44.1, 12.0),
     "stage1": (4.4, None),
-    "preset": (3.9, 11.0),   # n1's preset devices (drawn in stage2's cell): under stage1, west of its column
 }
+# n1's preset devices (drawn in stage2's cell): the sink in the strip west of the `in` column, its east
+# column (sd) at X_SINK_COL (1.7 um off `in`) and its run line on the south run trunk, extended west to it
+# as the vss trunk is; the diode group under stage1, its east edge at X_DIODE, beside the west channel
+X_SINK_COL = 1.32
+X_DIODE = 32.2
 
 # Tracks (global um)
 X_IN = 3.3               # in: Metal3 from stage1's inn down to feedback's in
@@ -166,8 +173,9 @@ def draw(d):
     s1_cell, s1_ports = stage1.draw(d)
     origins = dict(PLACEMENT)
     sx, sy = origins["stage2"]
-    px, py = origins.pop("preset")
-    s2_cells, s2_ports, (rx, ry), preset = stage2.draw(d, (snap(px - sx), snap(py - sy)))
+    s2_cells, s2_ports, (rx, ry), preset = stage2.draw(d, {
+        "x_col": snap(X_SINK_COL - sx), "y_run": snap(SOUTH["run"] - sy), "y_vss": snap(SOUTH["vss"] - sy),
+        "x_east": snap(X_DIODE - sx)})
     origins["replica"] = (sx + rx, sy + ry)
     n1_at = lambda table: (table["n1"][2] + table["n1"][4]) / 2  # noqa: E731
     origins["stage1"] = (origins["stage1"][0], snap(sy + n1_at(s2_ports["stage2"]) - n1_at(s1_ports)))
@@ -240,7 +248,7 @@ def draw(d):
                 (LINE, [east_end("stage1", "vdd"), (WEST["vdd"], P("stage1", "vdd")[1])], (m2, m3)),
                 (LINE, [(WEST["vdd"], y_vdd2), west_end("stage2", "vdd")], (m3, m2)),
                 (LINE, [(EAST_AT["vdd"], y_vdd2), east_end("replica", "vdd")], (m3, m2))],
-        "vss": [(SUPPLY, [(P("feedback", "vss")[0], SOUTH["vss"]), (EAST_AT["vss"], SOUTH["vss"])], (m2, m2)),
+        "vss": [(SUPPLY, [(P("stage2", "vss_s")[0], SOUTH["vss"]), (EAST_AT["vss"], SOUTH["vss"])], (m2, m2)),
                 (SUPPLY, [P("stage1", "vss"), (P("stage1", "vss")[0], SOUTH["vss"])], (m2, m2)),
                 (SUPPLY, [(WEST["vss"], SOUTH["vss"]), (WEST["vss"], tap[1])], (m2, m3)),
                 (LINE, [(WEST["vss"], P("stage2", "vss")[1]), west_end("stage2", "vss")], (m3, m2)),
@@ -248,17 +256,21 @@ def draw(d):
                 (LINE, [(EAST_AT["vss"], SOUTH["vss"]), (EAST_AT["vss"], P("replica", "vss")[1]),
                         east_end("replica", "vss")], (m2, m2))],
     }
-    # n1's preset devices (in stage2's cell, under stage1): their ports on their east edge, off the west
-    # columns (hold and holdb run on down to them); vss where stage1's vss column crosses their tap row
+    # n1's preset devices (in stage2's cell): the diode group's ports on its east edge, off the west
+    # columns (hold and holdb run on down to them), its vss onto stage1's vss column; the sink's run on
+    # the south run trunk
     for net in ("hold", "holdb"):
         nets[net].append((LINE, [(WEST[net], P("stage2", net)[1]), (WEST[net], P("stage2", net + "_p")[1]),
                                  east_end("stage2", net + "_p")], (m3, m2)))
-    for net in ("run", "vbn", "vdd"):
+    for net in ("vbn", "vdd"):
         nets[net].append((LINE, [(WEST[net], P("stage2", net + "_p")[1]), east_end("stage2", net + "_p")],
                           (m3, m2)))
-    _, _, _, preset_top, preset_vss = preset
+    nets["run"].append((LINE, [east_end("stage2", "run_p"), (WEST["run"], SOUTH["run"])], (m2, m3)))
+    assert abs(P("stage2", "run_p")[1] - SOUTH["run"]) < 1e-6 and abs(P("stage2", "vss_s")[1] - SOUTH["vss"]) < 1e-6
     x_col = P("stage1", "vss")[0]
-    d.stack(top, "Metal1", "Metal3", x_col, snap(sy + preset_vss))
+    nets["vss"].append((LINE, [(x_col, P("stage2", "vss_p")[1]), P("stage2", "vss_p")], (m3, m2)))
+    _, _, x_diode, _, preset_top = preset
+    assert x_col + SUPPLY / 2 + 0.5 < sx + x_diode, "n1's preset diode reaches stage1's vss column"
     assert sy + preset_top + 1.0 < y_vbn, "n1's preset devices reach stage1's vbn line"
     for net, paths in nets.items():
         for width, points, ends in paths:

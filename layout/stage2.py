@@ -5,9 +5,10 @@ stage2, bottom up: M7's rows with M7f beside the lowest (its sources up to the t
 on run down to the south edge); the holds in their vdd well west of M6 in its own well on n1 (tied on
 top to its gate bar); Cc and Mz's rows in their well on vrz (ntaps above and below the rows, LU.a). n1
 enters on the west edge at the height of M6's gate bar, where the holds' n1 strips rise to it; Mh5n and
-Mh5p (nd to n1) are the first of their rows, at that entry. n1's preset devices (M6d, M7d, M7df, Mgd, Mgd0)
-are drawn in this cell but away from it, under stage1 (_preset), with nd on a column west of the cell up to
-the holds' top bus."""
+Mh5p (nd to n1) are the first of their rows, at that entry. n1's preset devices are drawn in this cell but
+away from it: the diode M6d with Mgd and Mgd0 under stage1 (_preset_diode), the sink M7d and its footer
+M7df west of the core's `in` column (_preset_sink), with nd on a column west of the cell up to the holds'
+top bus."""
 # Routing: Metal1 device straps and gate lines, Metal2 horizontal, Metal3 vertical, Metal4 to TopMetal1 at Cc.
 
 import math
@@ -28,7 +29,6 @@ X_VSS = (0.0, 0.3)   # stage2's vss strap
 X_G7 = 0.8           # M7's gate trunk (vbn)
 X_M7 = 1.6           # M7 rows' left edge
 M7F_GAP = 0.8        # M7 rows to the footer M7f beside them
-PRESET_ROWS = 4      # M7d's units in this many rows
 
 # Holds: strip nets (source, drain) and gate net, left to right; gates on hold, holdb or run, each
 # group joined by one gate bar
@@ -375,88 +375,153 @@ def _stage2(c, s, d):
     return ports, p
 
 
-# n1's preset devices: M6d, M7d, its footer M7df, M7d's gate pass Mgd and pull-down Mgd0
-def _preset(c, s):
-    """Drawn in stage2's cell in their own coordinates (the Canvas's offset), west of the core under stage1,
-    where nd's wiring stays off n1 (it reaches n1 only through Mh5, at n1's entry). West to east: M7d's
-    rows (a ptap row under each, gates to the gd column on the west), the footer M7df beside them, the nd
-    column, Mgd and Mgd0, M6d in its own n-well on nd. Ports on the east edge (Metal2): holdb, vdd, vbn,
-    hold, run and nd; vss is the lowest tap row, which stage1's vss column crosses."""
-    m6d, m7d, m7df, mgd, mgd0 = (s[k] for k in ("m6d", "m7d", "m7df", "mgd", "mgd0"))
-    ports = {}
-    f7, f6 = m7d.finger, m6d.finger
-    pitch = f7 + 1.45
-    rows = split(m7d.ng, PRESET_ROWS)
-    tap = [pitch * k for k in range(len(rows))]
-    a = [y + 0.85 for y in tap]
-    w7 = active_width(m7d.l, max(rows))
-    x_f = X_M7 + w7 + M7F_GAP
-    w_f = active_width(m7df.l, m7df.ng)
-    x_nd = x_f + w_f + 0.65
-    x_gd = x_nd + 0.7
-    x_gd0 = x_gd + active_width(mgd.l, mgd.ng) + 0.5
-    x6 = x_gd0 + active_width(mgd0.l, mgd0.ng) + 0.6 + 0.31
-    w6 = active_width(m6d.l, m6d.ng)
-    right = x6 + w6 + 0.31 + 0.3
-    y6 = a[0]
+# n1's preset devices, in two groups drawn in stage2's cell in their own coordinates (the Canvas's offset).
+# The sink (M7d, 80 units, and its footer M7df) fills the strip west of the core's `in` column; the diode
+# M6d (with M7d's gate pass Mgd and pull-down Mgd0) sits under stage1 at the west channel, the nearest free
+# place to M6. nd and gd are two straight Metal2 lines from the sink to the diode's group (nd on to its
+# column west of stage2), so that nd's wiring stays off n1 (it reaches n1 only through Mh5).
+SINK_ROWS = 10       # M7d's units in this many rows (8 a row, so that its columns keep 1.7 um off `in`)
+ND_GD = 0.8          # nd's line this far over gd's
 
-    # M7d's rows: drains (nd) on the upper track to the nd column, sources (sd) on the lower track to
-    # M7df's drains beside them; gates to the gd column
-    mf = c.mos("nmos", m7df.w, m7df.l, m7df.ng, x_f, a[0])
-    x_end = x_gd0 + active_width(mgd0.l, mgd0.ng)
-    nd_ys = []
-    for k, n in enumerate(rows):
-        m = c.mos("nmos", f7 * n, m7d.l, n, X_M7, a[k])
-        t = c.tap("ptap1", X_M7, tap[k], (x_end - X_M7) if k == 0 else active_width(m7d.l, n), 0.5)
-        c.box("Metal1", X_VSS[0], t[1], t[0] + 0.1, t[3])
-        if k == 0:
-            tap0 = t
-        ys, yd = a[k] + f7 / 4, a[k] + 3 * f7 / 4
-        assert a[0] + 0.3 <= ys <= a[0] + m7df.finger - 0.3, "M7d's rows run above the footer's drains"
-        for span in m.sources:
-            c.via("Metal1", centre(span), ys)
-        for span in mf.drains:
-            c.via("Metal1", centre(span), ys)
-        c.hline("Metal2", centre(m.sources[0]), centre(mf.drains[-1]), ys)
-        for span in m.drains:
-            c.via("Metal1", centre(span), yd)
-        c.hline("Metal2", centre(m.drains[0]), x_nd, yd)
-        c.via("Metal2", x_nd, yd)
-        nd_ys.append(yd)
-        b1, b2 = m.bars[0]
-        c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
-        c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
-    c.box("Metal1", X_VSS[0], tap[0], X_VSS[1], tap[-1] + 0.5)
-    for x1, x2 in mf.sources:
-        c.box("Metal1", x1, tap0[1], x2, a[0])
-    # M7df's gate (run): a landing at the bar's east end
-    g1, _ = mf.bars[0]
+
+def _sink_plan(s):
+    """The sink's east column (sd) x and run line y in its own coordinates."""
+    w7 = active_width(s["m7d"].l, max(split(s["m7d"].ng, SINK_ROWS)))
+    return X_M7 + w7 + 0.65 + 0.7, 1.0 - BAR[0] - LINE / 2
+
+
+def _diode_plan(s):
+    """The diode group's east edge in its own coordinates."""
+    w6 = active_width(s["m6d"].l, s["m6d"].ng)
+    return 0.31 + w6 + 0.31 + 0.6 + active_width(s["mgd"].l, s["mgd"].ng) + 0.5 + \
+        active_width(s["mgd0"].l, s["mgd0"].ng) + 0.3
+
+
+def _preset_sink(c, s, y_vss):
+    """M7df at the bottom (gate run on a bar under it, a ptap row below that, its sources up to the first
+    tap row), M7d's rows above (a ptap row under each, gates on the gd column at the west edge, sources on
+    the sd column at the east edge and drains on the nd column inside it, off the `in` column east of the
+    sink). Returns the ports (run on the east edge at the bar's landing; vss at the foot of the west vss
+    strap, at y_vss), the starts of the gd and nd lines and the sink's top."""
+    m7d, m7df = s["m7d"], s["m7df"]
+    ports = {}
+    f7, ff = m7d.finger, m7df.finger
+    pitch = f7 + 1.45
+    rows = split(m7d.ng, SINK_ROWS)
+    x_sd, y_run = _sink_plan(s)
+    x_nd = x_sd - 0.7          # sd (still while awake) on the east column, beside the `in` column
+    right = x_sd + 0.3
+    a_f = 1.0
+    t0 = a_f + ff + 0.35      # pSD.j: the first tap row 0.35 over M7df's Activ
+    tap = [t0 + pitch * k for k in range(len(rows))]
+    a = [y + 0.85 for y in tap]
+    y_gd = t0 - 0.19           # under the first tap row's Metal1, over M7df's Activ
+    y_nd = y_gd + ND_GD
+
+    # M7df: sources up to the first tap row, drains (sd) on a track to the sd column, gate run below
+    mf = c.mos("nmos", m7df.w, m7df.l, m7df.ng, X_M7, a_f, gate="bottom")
+    y_sf = a_f + ff / 2
+    for span in mf.drains:
+        c.via("Metal1", centre(span), y_sf)
+    c.hline("Metal2", centre(mf.drains[0]), x_sd, y_sf)
+    c.via("Metal2", x_sd, y_sf)
+    g1, g2 = mf.bars[0]
     x_run = centre(mf.gates[-1])
-    c.box("Metal1", x_run - LINE / 2, g1, x_run + LINE / 2, g1 + 0.4)
-    y_run = g1 + 0.2
+    c.box("Metal1", x_run - LINE / 2, g2 - LINE, x_run + LINE / 2, g2)
+    assert abs(y_run - (g2 - LINE / 2)) < 1e-6
+    # a ptap row under the gate bar as well: the first tap row alone left M7df's foot 11.9 um from a tie
+    t = c.tap("ptap1", X_M7, a_f - 2.1, active_width(m7df.l, m7df.ng), 0.5)
+    c.box("Metal1", X_VSS[0], t[1], t[0] + 0.1, t[3])
     c.via("Metal1", x_run, y_run)
     c.hline("Metal2", x_run, right - LINE / 2, y_run)
     ports["run_p"] = c.pin("Metal2", "run", right - 0.6, y_run - LINE / 2, right, y_run + LINE / 2)
 
-    # Mgd (gd to vbn, gate hold) and Mgd0 (gd to vss, gate holdb), on the lowest tap row
-    gd = c.mos("nmos", mgd.w, mgd.l, mgd.ng, x_gd, a[0])
-    gd0 = c.mos("nmos", mgd0.w, mgd0.l, mgd0.ng, x_gd0, a[0])
+    # M7d's rows: sources (sd) on the lower track, drains (nd) on the upper
+    sd_ys, nd_ys = [y_sf], [y_nd]
+    for k, n in enumerate(rows):
+        m = c.mos("nmos", f7 * n, m7d.l, n, X_M7, a[k])
+        t = c.tap("ptap1", X_M7, tap[k], active_width(m7d.l, n), 0.5)
+        c.box("Metal1", X_VSS[0], t[1], t[0] + 0.1, t[3])
+        if k == 0:
+            for x1, x2 in mf.sources:
+                c.box("Metal1", x1, a_f + ff, x2, t[3])
+        ys, yd = a[k] + f7 / 4, a[k] + 3 * f7 / 4
+        for span in m.sources:
+            c.via("Metal1", centre(span), ys)
+        for span in m.drains:
+            c.via("Metal1", centre(span), yd)
+        c.hline("Metal2", centre(m.sources[0]), x_sd, ys)
+        c.via("Metal2", x_sd, ys)
+        c.hline("Metal2", centre(m.drains[0]), x_nd, yd)
+        c.via("Metal2", x_nd, yd)
+        sd_ys.append(ys)
+        nd_ys.append(yd)
+        b1, b2 = m.bars[0]
+        c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
+        c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
+    c.vline("Metal3", x_sd, min(sd_ys), max(sd_ys))
+    c.vline("Metal3", x_nd, min(nd_ys), max(nd_ys))
+    c.via("Metal2", x_nd, y_nd)
+    c.vline("Metal3", X_G7, y_gd, a[-1] + f7 + BAR[0] + LINE / 2)
+    c.via("Metal2", X_G7, y_gd)
+    # vss: the west strap over every tap row, down to the south vss trunk's level
+    c.box("Metal1", X_VSS[0], y_vss - LINE / 2, X_VSS[1], tap[-1] + 0.5)
+    c.via("Metal1", centre(X_VSS), y_vss)
+    ports["vss_s"] = c.pin("Metal2", "vss", X_VSS[0], y_vss - LINE / 2, X_VSS[1], y_vss + LINE / 2)
+    return ports, (X_G7, y_gd), (x_nd, y_nd), tap[-1] + pitch
+
+
+def _preset_diode(c, s):
+    """M6d in its own n-well on nd (a diode: drains up to its gate bar, tied on top to the ntap as M6 to
+    n1), sources on a track to the east edge (vdd); east of it Mgd (gd to vbn, gate hold) and Mgd0 (gd to
+    vss, gate holdb) over a ptap row. Local y 0 is M6d's Activ; nd's line runs at 3/4 of its finger, over
+    its drains, and gd's ND_GD under it, onto Mgd's drain. Ports on the east edge (Metal2): vdd, holdb,
+    vbn and hold; vss at the tap row's west end."""
+    m6d, mgd, mgd0 = s["m6d"], s["mgd"], s["mgd0"]
+    ports = {}
+    f6 = m6d.finger
+    w6 = active_width(m6d.l, m6d.ng)
+    x6 = 0.31
+    x_gd = x6 + w6 + 0.31 + 0.6
+    x_gd0 = x_gd + active_width(mgd.l, mgd.ng) + 0.5
+    x_end = x_gd0 + active_width(mgd0.l, mgd0.ng)
+    right = _diode_plan(s)
+    y_nd = 3 * f6 / 4
+    y_gd = y_nd - ND_GD
+    a_g = y_gd - 3.7
+    assert a_g + mgd.finger + 1.0 < f6 + 0.6 + 1.24 + 0.5, "Mgd's hold line runs over M6d's well"
+
+    # M6d
+    m = c.mos("pmos", m6d.w, m6d.l, m6d.ng, x6, 0.0)
+    bar = m.bars[0]
+    for x1, x2 in m.drains:
+        c.box("Metal1", x1, f6 - 0.1, x2, bar[1])
+    for span in m.drains:
+        c.via("Metal1", centre(span), y_nd)
+    y_vdd = f6 / 4
+    for span in m.sources:
+        c.via("Metal1", centre(span), y_vdd)
+    c.hline("Metal2", centre(m.sources[0]), right - LINE / 2, y_vdd)
+    ports["vdd_p"] = c.pin("Metal2", "vdd", right - 0.6, y_vdd - LINE / 2, right, y_vdd + LINE / 2)
+    ntap = f6 + 0.6
+    t6 = c.tap("ntap1", x6 + w6 - 1.93, ntap, 1.0, 1.0)     # 1.24 um inside the well's edge (NBL.a)
+    c.box("Metal1", t6[0], bar[0], t6[2], t6[1] + 0.1)
+    well_top = ntap + 1.0 + 0.24
+    c.well("nd", x6 - 0.31, -0.31, x6 + w6 + 0.31, well_top)
+
+    # Mgd and Mgd0 over their ptap row
+    t = c.tap("ptap1", x_gd, a_g - 0.85, x_end - x_gd, 0.5)
+    gd = c.mos("nmos", mgd.w, mgd.l, mgd.ng, x_gd, a_g)
+    gd0 = c.mos("nmos", mgd0.w, mgd0.l, mgd0.ng, x_gd0, a_g)
     (v1, v2), (d1, d2) = gd.strips
     (e1, e2), (s1, s2) = gd0.strips
-    c.box("Metal1", d1, a[0] + 0.2, e2, a[0] + 0.5)           # gd: Mgd's drain to Mgd0's
-    c.box("Metal1", s1, tap0[1], s2, a[0])                    # Mgd0's source to the tap row
-    y_vbn = a[0] + mgd.finger / 2
+    c.box("Metal1", d1, a_g + 0.2, e2, a_g + 0.5)            # gd: Mgd's drain to Mgd0's
+    c.box("Metal1", s1, t[1], s2, a_g)                       # Mgd0's source to the tap row
+    c.via("Metal1", centre((d1, d2)), y_gd)
+    y_vbn = y_nd + 2.0
     c.via("Metal1", centre((v1, v2)), y_vbn)
     c.hline("Metal2", centre((v1, v2)), right - LINE / 2, y_vbn)
     ports["vbn_p"] = c.pin("Metal2", "vbn", right - 0.6, y_vbn - LINE / 2, right, y_vbn + LINE / 2)
-    y_gd = a[0] + mgd.finger / 2 - 1.5
-    c.stack("Metal1", "Metal3", centre((d1, d2)), y_gd)
-    y_gd_line = a[-1] + f7 + BAR[1] + 0.7
-    c.vline("Metal3", centre((d1, d2)), y_gd, y_gd_line)
-    c.vline("Metal3", X_G7, a[0] + f7 + BAR[0] + LINE / 2, y_gd_line)
-    c.hline("Metal2", X_G7, centre((d1, d2)), y_gd_line)
-    c.via("Metal2", X_G7, y_gd_line)
-    c.via("Metal2", centre((d1, d2)), y_gd_line)
     for dev, net in ((gd, "hold"), (gd0, "holdb")):
         b1, _ = dev.bars[0]
         xb = centre(dev.gates[0])
@@ -464,30 +529,10 @@ def _preset(c, s):
         c.via("Metal1", xb, b1 + 0.2)
         c.hline("Metal2", xb, right - LINE / 2, b1 + 0.2)
         ports[net + "_p"] = c.pin("Metal2", net, right - 0.6, b1 + 0.2 - LINE / 2, right, b1 + 0.2 + LINE / 2)
-
-    # M6d: its drains joined to its gate bar (a diode), sources on a track to the east edge (vdd); its
-    # own n-well on nd, tied on top to the gate bar as M6's to n1
-    m = c.mos("pmos", m6d.w, m6d.l, m6d.ng, x6, y6)
-    bar = m.bars[0]
-    for x1, x2 in m.drains:
-        c.box("Metal1", x1, y6 + f6 - 0.1, x2, bar[1])
-    y_vdd = y6 + f6 / 4
-    for span in m.sources:
-        c.via("Metal1", centre(span), y_vdd)
-    c.hline("Metal2", centre(m.sources[0]), right - LINE / 2, y_vdd)
-    ports["vdd_p"] = c.pin("Metal2", "vdd", right - 0.6, y_vdd - LINE / 2, right, y_vdd + LINE / 2)
-    y_nd = y6 + 3 * f6 / 4
-    for span in m.drains:
-        c.via("Metal1", centre(span), y_nd)
-    c.hline("Metal2", x_nd, right - LINE / 2, y_nd)
-    c.via("Metal2", x_nd, y_nd)
-    nd_ys.append(y_nd)
-    c.vline("Metal3", x_nd, min(nd_ys), max(nd_ys))
-    ntap = y6 + f6 + 0.6
-    t6 = c.tap("ntap1", x6 + w6 - 1.93, ntap, 1.0, 1.0)     # 1.24 um inside the well's edge (NBL.a)
-    c.box("Metal1", t6[0], bar[0], t6[2], t6[1] + 0.1)
-    c.well("nd", x6 - 0.31, y6 - 0.31, x6 + w6 + 0.31, ntap + 1.0 + 0.24)
-    return ports, (right, y_nd), (tap0[1] + tap0[3]) / 2, y_gd_line
+    y_vss = (t[1] + t[3]) / 2
+    c.via("Metal1", x_gd + 0.3, y_vss)
+    ports["vss_p"] = c.pin("Metal2", "vss", x_gd, y_vss - LINE / 2, x_gd + 0.6, y_vss + LINE / 2)
+    return ports, (centre((d1, d2)), y_gd), y_nd, right, well_top
 
 
 # replica
@@ -635,26 +680,39 @@ def _replica(c, r, p):
     return ports
 
 
-def draw(d, preset_at=(-40.2, -1.0)):
-    """Draws stage2 (with n1's preset devices at preset_at, in stage2's coordinates) and replica; returns
-    the cells, their ports, replica's origin in stage2 and the preset's (x1, y1, x2, top, vss tap row's y)."""
+def draw(d, preset=None):
+    """Draws stage2 (with n1's preset devices where `preset` says, in stage2's coordinates: the sink's nd
+    east column at x_col, its run line at y_run, its vss at y_vss; the diode group's east edge at x_east) and
+    replica; returns the cells, their ports, replica's origin in stage2 and the preset's extent
+    (sink's x1, y1, diode group's x1, x2, top)."""
+    preset = preset or {"x_col": -42.78, "y_run": -2.8, "y_vss": -5.5, "x_east": -11.9}
     stage2, replica = d.cell("stage2"), d.cell("replica")
     sizes = subcircuit("stage2")
     ports2, p = _stage2(Canvas(d, stage2), sizes, d)
-    px, py = preset_at
-    ports_p, (x_e, y_e), y_vss, y_top = _preset(Canvas(d, stage2, -px, -py), sizes)
-    ports2.update(ports_p)
-    # nd: from the preset's east edge to its column and up to the holds' nd bus
+
+    # the sink: placed so that its east column is at x_col and its run line at y_run
+    x_col0, y_run0 = _sink_plan(sizes)
+    sx, sy = round(preset["x_col"] - x_col0, 3), round(preset["y_run"] - y_run0, 3)
+    ports_s, (xg, yg), (xn, yn), _ = _preset_sink(Canvas(d, stage2, -sx, -sy), sizes, preset["y_vss"] - sy)
+    ports2.update(ports_s)
+    # the diode group: its nd line level with the sink's
+    dx, dy = round(preset["x_east"] - _diode_plan(sizes), 3), round(sy + yn - 3 * sizes["m6d"].finger / 4, 3)
+    ports_d, (xg2, yg2), _, right, top = _preset_diode(Canvas(d, stage2, -dx, -dy), sizes)
+    ports2.update(ports_d)
+    assert abs(sy + yg - (dy + yg2)) < 1e-6, "gd's line bends"
+    assert dx + right < X_ND - 0.5, "the preset's devices reach nd's column"
     c = Canvas(d, stage2)
-    assert px + x_e < X_ND - 0.5, "the preset's devices reach nd's column"
-    c.hline("Metal2", px + x_e - LINE / 2, X_ND, py + y_e)
-    c.via("Metal2", X_ND, py + y_e)
-    c.vline("Metal3", X_ND, py + y_e, p.y_nd)
-    p.preset = (px, py, px + x_e, py + y_top, py + y_vss)
+    # gd: from the sink's gate column to Mgd's drain; nd: from the sink's drain column over M6d's drains to
+    # nd's column and up to the holds' nd bus
+    c.hline("Metal2", sx + xg, dx + xg2, sy + yg)
+    c.hline("Metal2", sx + xn, X_ND, sy + yn)
+    c.via("Metal2", X_ND, sy + yn)
+    c.vline("Metal3", X_ND, sy + yn, p.y_nd)
+    p.preset = (sx, sy, dx, dx + right, dy + top)
     p.x0 = p.xr + 0.31 + CELL_GAP + 0.31
-    dx = round(p.x0 - 1.0, 3)
-    ports_r = _replica(Canvas(d, replica, dx), subcircuit("replica"), p)
-    return {"stage2": stage2, "replica": replica}, {"stage2": ports2, "replica": ports_r}, (dx, 0.0), p.preset
+    rdx = round(p.x0 - 1.0, 3)
+    ports_r = _replica(Canvas(d, replica, rdx), subcircuit("replica"), p)
+    return {"stage2": stage2, "replica": replica}, {"stage2": ports2, "replica": ports_r}, (rdx, 0.0), p.preset
 
 
 if __name__ == "__main__":
