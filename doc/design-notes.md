@@ -442,6 +442,38 @@ last item below answers.
   did (each widens the rows and moves M6, Mz and the replica east; the nd bus and n1's line end at the
   cell's west edge, where the west channel has x = 41.65 to 42.7 um free of Metal3 beside nd's
   column); stage1 has room over its mirror, where Mh4 was.
+- **The drawing stopped on the preset at its final sizes ("the preset's devices reach nd's column").**
+  stage2's preset doubled after the drawing above (M6d 16 fingers, M7d 80 units, M7df 8 fingers), and
+  the preset's block under stage1 grew to 48 um wide, over the west channel. The room under stage1, west
+  of the channel, is about 28 x 17 um, short of the devices' 600 um^2. Redrawn in two groups, at the
+  same 108.1 x 96.2 um: the diode group (M6d in its n-well on nd, Mgd and Mgd0 east of it over their
+  ptap row) under stage1 at the west channel, M6d's centre 47.5 um from M6's (44 um before; their Activ
+  36.1 um apart across the channel and 6.3 um in height); the sink (M7d in 10 rows of 8 units, M7df
+  under them) in the empty strip west of the `in` column, with the south run and vss trunks carried west
+  to it. nd and gd cross from the sink to the diode group on two straight Metal2 lines (nd over M6d's
+  drains and on to its column), away from n1; vbn's branch to Mgd is now 8.3 um from the west column
+  (13.8 before). DRC clean and LVS matched from the first pass; two figures were fixed on the way:
+  - With 9 units a row the sink's east columns ran 0.6 um from `in`: in rose from 20.8 to 23.4 fF (3.3
+    fF to nd), and with sd on the outer column to 24.1 fF (4.2 fF to sd). 8 units a row keep them 1.7 um
+    off: 20.8 fF, 0.7 fF of it to sd where the lines cross.
+  - M7df's foot was 11.9 um from the tap row over it (latchup_tie 8.35 -> 11.88 um): a ptap row under
+    its gate bar gives 8.35 um again (the replica's, as before).
+  Extraction (`signoff run signoff/tia_core.toml`, SIGNOFF PASS): n1 62.5 fF, x 47.8 fF and out 59.9 fF
+  as before; vbn 79.4 fF (80.1 before); nd 63.8 fF (36.3: M6d's and M7d's strips at twice the size), gd
+  70.7 fF (35.2; 47.7 fF of it to vss, mostly the gate bars of the 80 units); nd's well 128.5 um^2.
+  The core's phase margin (same run): 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold, 56.4
+  ff_hot, as before. The wake (`signoff sim signoff/baltrim.toml wake --corner tt,ss_cold --samples 0`,
+  bias schematic): extracted wake_ns 104.9 at tt and 130.6 at ss_cold, glitch_pct 5.6 and 13.4 %; with
+  `--schematic` 97.3 and 119.4 ns, 6.0 and 14.9 %. The circuit's own release is 16 ns later than before
+  (stage2's preset comment), and the drawing now costs 7.5 ns at tt and 11.2 at ss_cold (5 to 7 ns
+  before). In one-off reruns of the ss_cold deck (hold saved, its fall through 0.54 V) hold falls 118.2
+  ns after pd on the extraction and 106.4 on the schematic; with gd's extracted capacitors taken out
+  113.3 ns, with vbn's 114.2 ns: gd's 70.7 fF, charged from vbn through Mgd while held, cost about 5 ns
+  of the release, and vbn's own wiring about 4 as before. gd's capacitance to vss doubled with the units
+  (23.1 to 47.7 fF), so most of it is likely M7d's drawn gate bars rather than its line across; a
+  shorter gd would not remove it. vbn's wiring is still mostly the south trunk and east column to the
+  replica that the item above traces (48.6 fF to vss), which this redraw did not move; the extracted
+  wake deck still carries no well on nd or on the trim switches' nets (the item above).
 
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
