@@ -452,7 +452,7 @@ last item below answers.
   under them) in the empty strip west of the `in` column, with the south run and vss trunks carried west
   to it. nd and gd cross from the sink to the diode group on two straight Metal2 lines (nd over M6d's
   drains and on to its column), away from n1; vbn's branch to Mgd is now 8.3 um from the west column
-  (13.8 before). DRC clean and LVS matched from the first pass; two figures were fixed on the way:
+  (about 14 before). DRC clean and LVS matched from the first pass; two figures were fixed on the way:
   - With 9 units a row the sink's east columns ran 0.6 um from `in`: in rose from 20.8 to 23.4 fF (3.3
     fF to nd), and with sd on the outer column to 24.1 fF (4.2 fF to sd). 8 units a row keep them 1.7 um
     off: 20.8 fF, 0.7 fF of it to sd where the lines cross.
