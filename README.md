@@ -8,28 +8,34 @@ resistors and cap_cmim capacitors; no clocked logic.
 
 It is a shunt-feedback amplifier: a two-stage Miller op amp with its non-inverting input on vref, an rppd
 feedback resistor with binary trim segments and a MIM shunt capacitor, and a constant-gm bias that owns
-power-down and releases the core's holds once it is ready. The nulling device in series with the Miller
-capacitor is a triode PMOS whose gate comes from a replica of the second stage, so that its resistance
-follows 1/gm6; while asleep the input and both plates of the Miller capacitor are held at vref, so that
-waking moves little charge.
+power-down and the wake sequence. The nulling device in series with the Miller capacitor is a triode PMOS
+whose gate comes from a replica of the second stage, so that its resistance follows 1/gm6.
+
+Asleep every current is zero and the input and the output rest on vref. When pd falls the bias starts
+and raises `run` at once: the core's sinks, the input pair's tail and the replica start from vbn while
+`hold` keeps in and out on vref, n1 on a preset diode of M6 fingers (M6d, fed by copies of M7's sink
+units, so that M6 follows M7 while held) and the Miller capacitor's node x on n1. The ready detector
+drops hold once the core's own vbn has settled, and the loop closes with vbn, vrz, n1, x and the Miller
+capacitor's charge near their operating levels, so that out moves from vref to its signal with little
+overshoot (row wake_glitch).
 
 ```
                  +------------- Cf (cap_cmim, 0.31 pF) --------------+
                  +--- Rf (rppd units) --- trim segments <- g4..g0 ---+ fb
   photo-    in   |                                                   |   (fb joined to out in baltrim.sp)
   diode  --------+--(-) stage1 --- n1 --- stage2 --------------------+--- out
-  0.4 pF + 0.1 pF     NMOS pair        PMOS common source M6, sink M7
+  0.4 pF + 0.1 pF     NMOS pair        PMOS common source M6, sink M7 (footed on run)
         vref -----(+) PMOS mirror      Cc in series with Mz (triode, gate vrz)
-                          ^ vbn                ^ vrz
+                          ^ vbn        preset: M6d diode on nd, M7d copies of M7, nd -> n1 while held
         pd -> bias -- ibn -> diode        replica (one finger of M6, a diode of Mz's type)
-              constant-gm, static start-up, ready detector -> hold/holdb
-              (asleep: in, x and out on vref, M6 and M7 off, every current zero)
+              constant-gm, static start-up, run; ready detector on vbn -> hold
+              (asleep: in and out on vref, n1, x, vrz at vdd, every current zero)
 ```
 
-tia_core (the amplifier, its compensation and the feedback network) is drawn from the kit's PCells by
-layout/core.py: 99 x 94 um, DRC clean and LVS matched (`signoff run signoff/tia_core.toml`), with a
-common-centroid input pair, an interdigitated mirror, the Rf units in one array with dummies, M6r and Mzr
-beside M6 and Mz, and Cc and Cf as single MIM plates. The bias stays a schematic.
+tia_core (the amplifier, its compensation, its wake preset and the feedback network) is drawn from the
+kit's PCells by layout/core.py: 108 x 96 um, DRC clean and LVS matched (`signoff run signoff/tia_core.toml`),
+with a common-centroid input pair, an interdigitated mirror, the Rf units in one array with dummies, M6r
+and Mzr beside M6 and Mz, and Cc and Cf as single MIM plates. The bias stays a schematic.
 
 ![tia_core](doc/tia_core.png)
 
