@@ -438,7 +438,9 @@ last item below answers.
   at the operating point, against 1.2 and 0.65 V on xa.xc.x2_nd and xa.xc.x4_c0; a one-off op of the
   tt deck). The tool mapped xc.x2.nd to xc.x2_nd in the core bench's deck but left the wake bench's
   names, two instances down, as written, so the extracted wake figures above carry no well on nd or
-  on the trim switches' nets. More wake switches on n1 would go into the hold rows beside Mh5 as it
+  on the trim switches' nets. Mended: the decks with the macro name a block's inner nets by the
+  extraction's names (xa.xc.x2_nd; layout/wells.py, tests/test_wells.py), and the tool's mapping is a
+  'tool:' item in signoff/pending. More wake switches on n1 would go into the hold rows beside Mh5 as it
   did (each widens the rows and moves M6, Mz and the replica east; the nd bus and n1's line end at the
   cell's west edge, where the west channel has x = 41.65 to 42.7 um free of Metal3 beside nd's
   column); stage1 has room over its mirror, where Mh4 was.
