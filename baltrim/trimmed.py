@@ -119,15 +119,21 @@ def header_without_temp(text):
     return re.sub(r"(?im)^\.temp\b.*$", "* .temp set by each step", text)
 
 
+# A run fails on an error, a failed measure or vector, and an operating point that never converged: after
+# source stepping failed ngspice falls back to a transient op, which leaves latches wherever the ramp put
+# them. "Dynamic gmin stepping failed" alone is not such a failure: ngspice then goes on to true gmin
+# stepping and source stepping, and a point that one of them reaches is converged.
+FAILED = re.compile(r"(?i)^\s*error|simulation interrupted|timestep too small|transient op|no such vector|"
+                    r"failed!|source stepping failed")
+
+
 def run_ngspice(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|transient op finished|"
-                        r"no such vector|failed!|gmin stepping failed|source stepping failed", line)]
+    bad = [line for line in log.splitlines() if FAILED.search(line)]
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return log

@@ -55,3 +55,15 @@ def test_model_loop_reads_every_op_value_and_the_capacitors():
     assert loop.gvrz == pytest.approx(1 / (1 / 2e-3 + 1 / 2e-3) + 1e-3)
     with pytest.raises(RuntimeError):
         trimmed.model_loop(log.replace("op_cgdol6 =", "op_other ="), 5000.0)
+
+
+def test_failed_run_lines():
+    from baltrim.trimmed import FAILED
+
+    converged = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                 "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    assert not any(FAILED.search(line) for line in converged)
+    for line in ["Warning: source stepping failed", "Note: Transient op started",
+                 "Error: Transient op failed, timestep too small", "Error: no such vector v(out)",
+                 "meas tran x failed!", "Simulation interrupted due to error!"]:
+        assert FAILED.search(line), line
