@@ -72,6 +72,10 @@ xmh5p n1 holdb nd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * M6d's n-well on its own gate nd, as M6's on n1: with it on vdd M6d's VSG exceeded M6's by the body step.
 xm6d nd nd vdd nd sg13_lv_pmos w=192u l=0.13u ng=16
 xm7d nd gd sd vss sg13_lv_nmos w=160u l=1u ng=80
+* Mpn: nd to vdd while awake (gate hold), in M6d's well: awake nothing else drives nd (M7d is off, Mh5
+* open), and a node left to the leakages stopped the rz bench's operating point at ss_hot. Weak (about
+* 2 uA) so that it does not pull n1 through Mh5 in the fraction of a ns both conduct at the release.
+xmpn nd hold vdd nd sg13_lv_pmos w=0.3u l=2u ng=1
 * M7d's gate gd: passed from vbn by Mgd while hold is high, then cut and pulled to vss by Mgd0 (holdb).
 * Mgd opens as hold falls below vbn + VT, before holdb rises, so that M7d's channel charge goes to vss:
 * a footer on hold in M7d's source instead dumped it into vbn at the release (+30 mV on vbn at ss_hot, a
