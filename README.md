@@ -93,8 +93,9 @@ The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extr
 10 uA into ibn): 60.8 deg at tt, 66.3 ss_hot, 82.1 ss_cold, 57.4 ff_cold and 55.6 deg at ff_hot, the
 closest to its 55 deg limit; DRC zero errors and LVS matched in the same run.
 
-Also printed by the benches (no row): the 60 uA wake (wake60_ns, `wake_extra`), the dark output offset
-(wake_offset_mv), the bias current and the ready detector's release point over the mismatch samples
+Also printed by the benches (no row): the 60 uA wake and its glitch (wake60_ns, glitch60_pct,
+`wake_extra`), the glitch in the dark in mV (glitch_dark_mv), the loop with 60 uA of light at the trimmed
+code (zt60_db, bw60_mhz, peak60_db, pm60_deg, `trimmed`), the dark output offset (wake_offset_mv), the bias current and the ready detector's release point over the mismatch samples
 (ibn_ua, ready_hold_pct, `ready`), the per-device noise breakdown (`trimmed`'s log), and, in a run of
 `signoff sim signoff/baltrim.toml trimmed --schematic`, the nodal loop model's phase margin and bandwidth
 beside the transistors' (review R3).
@@ -114,11 +115,13 @@ beside the transistors' (review R3).
 
     make            # the main job: draws tia_core, runs the burst, wake and trimmed benches at tt and
                     # prints their figures
-    make test       # installs the Python packages the tests import, runs the tests, draws tia_core,
+    make test       # installs the Python packages the tests import, draws tia_core, runs the tests,
                     # compiles the model, runs `signoff run` whole on each configuration in signoff/,
-                    # then the trim yield's 2-sample run (CI: .ci/run calls this)
+                    # then the trim yield's 2-sample run (CI: .ci/run calls this inside a virtual
+                    # environment of its own, build/venv, so that an externally managed python3 serves)
 
-Other targets: `make gds` (build/gds/tia_core.gds and doc/tia_core.png from layout/core.py), `make
+Other targets: `make gds` (build/gds/tia_core.gds, doc/tia_core.png, and beside the GDS the drawn n-wells
+off vdd, tia_core.wells and tia_core_wells.sp, which every bench on the core loads), `make
 readme-table` (the table above, from the last whole run), `make crossings` (each block's shortest bench at
 the crossings of the ranges, outside CI; recorded in doc/design_review.rst), `make char` (the short
 characterisation of sg13_lv that baltrim/sizing.py's typed-in numbers come from), `make sizing`,
@@ -129,8 +132,8 @@ its 2-sample run at 27 C, `make trim-yield-short`, is part of `make test`), `mak
 datasheet's plots and its generated sections, from the last whole run and the trim yield's output).
 
 Needed tools: ngspice, KLayout (with the kit's PCells, and its Python module for layout/rules.py), Magic
-and netgen (used by `signoff`), OpenVAF (openvaf, for the model), Python 3.11 with numpy, pytest and
-matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and **`signoff`**, the project's sign-off tool. `signoff run signoff/baltrim.toml` judges every row; its last
+and netgen (used by `signoff`), OpenVAF (openvaf, for the model), Python 3 with venv, numpy, pytest,
+klayout and matplotlib (requirements-test.txt), the IHP SG13G2 kit under $PDK_ROOT, and **`signoff`**, the project's sign-off tool. `signoff run signoff/baltrim.toml` judges every row; its last
 line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part
 of the specification not built yet.
@@ -147,7 +150,8 @@ estimated from the CPU time at 40 to 55 min, within the 120 min that a CI run ma
 - spice/: one block a file (bias, stage1, stage2, replica, feedback), hand-written with the reason for each
   size beside the device; tia_core.sp (the drawn cell's schematic) and baltrim.sp above them.
 - layout/: core.py draws tia_core from the regions stage1.py, stage2.py (with the replica) and
-  feedback.py on the primitives of kit.py; rules.py measures LU.b and the wide-metal spacing on the GDS.
+  feedback.py on the primitives of kit.py; wells.py writes the drawn n-wells off vdd for the benches;
+  rules.py measures LU.b and the wide-metal spacing on the GDS.
 - benches/: plain ngspice decks (wake, wake_extra, supply, startup, ready, burst, linearity, loopcheck, rz,
   core and the blocks' own short benches); crossings.toml, the crossings' configuration; the command
   benches `trimmed` and `model` are baltrim/trimmed.py and baltrim/model.py.
@@ -156,7 +160,8 @@ estimated from the CPU time at 40 to 55 min, within the 120 min that a CI run ma
   trim) with trim_table.py and its output trim_table.csv, bias_design.py (design bias current per corner),
   measure.py (waveforms), frequency.py (bandwidth, peaking, Tian's loop gain and phase margin, shared by
   the benches and the nodal model), benchpost.py, prbs.py, table.py, model.py (the `model` bench and the
-  block simulations behind the model's parameters) with fit.py (its fits), trim_yield.py (`make
+  block simulations behind the model's parameters) with fit.py (its fits), wells.py (the drawn wells in the
+  command benches' netlists), trim_yield.py (`make
   trim-yield`), plots.py (`make plots`).
 - signoff/: baltrim.toml (cells, benches, project rows, faults), tia_core.toml (the drawn core: DRC, LVS,
   extraction, its own row), the locked limits (*.limits.toml), pending.
