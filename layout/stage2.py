@@ -477,7 +477,7 @@ def _preset_diode(c, s):
     vss, gate holdb) over a ptap row. Local y 0 is M6d's Activ; nd's line runs at 3/4 of its finger, over
     its drains, and gd's ND_GD under it, onto Mgd's drain. Ports on the east edge (Metal2): vdd, holdb,
     vbn and hold; vss at the tap row's west end."""
-    m6d, mgd, mgd0 = s["m6d"], s["mgd"], s["mgd0"]
+    m6d, mgd, mgd0, mpn = s["m6d"], s["mgd"], s["mgd0"], s["mpn"]
     ports = {}
     f6 = m6d.finger
     w6 = active_width(m6d.l, m6d.ng)
@@ -509,6 +509,22 @@ def _preset_diode(c, s):
     well_top = ntap + 1.0 + 0.24
     c.well("nd", x6 - 0.31, -0.31, x6 + w6 + 0.31, well_top)
 
+    # Mpn (nd to vdd, gate hold) in the same well over M6d's gate bar, west of the ntap: its poly 0.19 um
+    # over the bar's (Gat.b), its drain (east strip) down onto the bar (nd), its source (west strip) on a
+    # Metal3 line down to M6d's vdd track; its gate's hold line runs east over the ntap to Mgd's gate
+    a_n = bar[1] + 0.07 + 0.19 + 0.3                        # the bar's poly top, Gat.b, the gate's end cap
+    mn = c.mos("pmos", mpn.w, mpn.l, mpn.ng, x6 + 0.5, a_n)
+    assert a_n + mpn.finger + 0.31 <= well_top, "Mpn reaches the top of nd's well"
+    assert mn.strips[-1][1] + 0.6 < t6[0], "Mpn reaches M6d's ntap"
+    (n1_, n2_), (p1_, p2_) = mn.strips
+    c.box("Metal1", p1_, bar[0], p2_, a_n + mpn.finger / 2)   # drain to M6d's gate bar (nd)
+    x_pn = centre((n1_, n2_))
+    c.stack("Metal1", "Metal3", x_pn, a_n + mpn.finger / 2)
+    c.box("Metal1", x_pn - LINE / 2 - 0.1, a_n + mpn.finger / 2 - LINE / 2, x_pn, a_n + mpn.finger / 2 + LINE / 2)  # M1.d
+    c.vline("Metal3", x_pn, y_vdd, a_n + mpn.finger / 2)
+    c.via("Metal2", x_pn, y_vdd)
+    y_hn = mn.bars[0][0] + 0.2
+
     # Mgd and Mgd0 over their ptap row
     t = c.tap("ptap1", x_gd, a_g - 0.85, x_end - x_gd, 0.5)
     gd = c.mos("nmos", mgd.w, mgd.l, mgd.ng, x_gd, a_g)
@@ -522,13 +538,20 @@ def _preset_diode(c, s):
     c.via("Metal1", centre((v1, v2)), y_vbn)
     c.hline("Metal2", centre((v1, v2)), right - LINE / 2, y_vbn)
     ports["vbn_p"] = c.pin("Metal2", "vbn", right - 0.6, y_vbn - LINE / 2, right, y_vbn + LINE / 2)
-    for dev, net in ((gd, "hold"), (gd0, "holdb")):
+    for dev, net in ((gd, "hold"), (gd0, "holdb"), (mn, None)):
         b1, _ = dev.bars[0]
         xb = centre(dev.gates[0])
         c.box("Metal1", xb - LINE / 2, b1, xb + LINE / 2, b1 + 0.4)   # M1.d
         c.via("Metal1", xb, b1 + 0.2)
+        if net is None:
+            break
         c.hline("Metal2", xb, right - LINE / 2, b1 + 0.2)
         ports[net + "_p"] = c.pin("Metal2", net, right - 0.6, b1 + 0.2 - LINE / 2, right, b1 + 0.2 + LINE / 2)
+        if net == "hold":
+            x_hold, y_hold = xb, b1 + 0.2
+    # Mpn's gate: west from Mgd's hold via, above it, over the ntap
+    c.vline("Metal2", x_hold, y_hold, y_hn)
+    c.hline("Metal2", centre(mn.gates[0]), x_hold, y_hn)
     y_vss = (t[1] + t[3]) / 2
     c.via("Metal1", x_gd + 0.3, y_vss)
     ports["vss_p"] = c.pin("Metal2", "vss", x_gd, y_vss - LINE / 2, x_gd + 0.6, y_vss + LINE / 2)

@@ -476,6 +476,8 @@ last item below answers.
   shorter gd would not remove it. vbn's wiring is still mostly the south trunk and east column to the
   replica that the item above traces (48.6 fF to vss), which this redraw did not move; the extracted
   wake deck still carries no well on nd or on the trim switches' nets (the item above).
+- Mpn (nd to vdd, gate hold) drawn in M6d's n-well over its gate bar, west of the ntap: drain onto the bar, source on Metal3 down to M6d's vdd track, gate on hold from Mgd's via; well and latchup_tie (8.35 um) unchanged.
+  `signoff run signoff/tia_core.toml -j 2`: SIGNOFF PASS (DRC clean after one M1.d fix at Mpn's source via, LVS matched); extracted nd 64.6 fF (63.8), gd 70.8 fF, hold 17.7 fF.
 
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
