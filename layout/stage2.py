@@ -473,7 +473,8 @@ def _preset_sink(c, s, y_vss):
 
 def _preset_diode(c, s):
     """M6d in its own n-well on nd (a diode: drains up to its gate bar, tied on top to the ntap as M6 to
-    n1), sources on a track to the east edge (vdd); east of it Mgd (gd to vbn, gate hold) and Mgd0 (gd to
+    n1), sources on a track to the east edge (vdd), and Mpn (nd to vdd, gate hold) in the same well over
+    its gate bar; east of it Mgd (gd to vbn, gate hold) and Mgd0 (gd to
     vss, gate holdb) over a ptap row. Local y 0 is M6d's Activ; nd's line runs at 3/4 of its finger, over
     its drains, and gd's ND_GD under it, onto Mgd's drain. Ports on the east edge (Metal2): vdd, holdb,
     vbn and hold; vss at the tap row's west end."""
