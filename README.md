@@ -87,11 +87,12 @@ The datasheet, with each row's least, typical and greatest value and its limit: 
 The production trim on the model over 200 process and mismatch samples (`make trim-yield`, ending
 2026-12-25 13:22, cells of the `model` bench at tt: bias schematic, tia_core extracted): 200 of 200 within
 74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner supplies and temperatures, 199 of 200
-before trim over all five; none rejected (doc/datasheet.md, Trim yield).
+before trim over all five; none rejected (doc/datasheet.md, Trim yield). That run is of the circuit before
+this round's wake preset, reworked replica and drawn wells, and has not been repeated on it; the trim law,
+the feedback network and the trim procedure are unchanged, and CI's 2-sample run passes on the present one.
 
-The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16 with
-10 uA into ibn): 60.8 deg at tt, 66.3 ss_hot, 82.1 ss_cold, 57.4 ff_cold and 55.6 deg at ff_hot, the
-closest to its 55 deg limit; DRC zero errors and LVS matched in the same run.
+The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16, ibn from
+the bias block at the corner, the drawn wells added): {CPM}; DRC zero errors and LVS matched in the same run.
 
 Also printed by the benches (no row): the 60 uA wake and its glitch (wake60_ns, glitch60_pct,
 `wake_extra`), the glitch in the dark in mV (glitch_dark_mv), the loop with 60 uA of light at the trimmed

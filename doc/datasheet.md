@@ -20,22 +20,24 @@ out of `in`, so `out` rises above vref by the photocurrent times Rf. A replica o
 the triode nulling device in series with the Miller capacitor, so that its resistance follows 1/gm6 over
 the corners.
 
-When `pd` is high the constant-gm bias is off and every current of the core is zero; the input and both
-plates of the Miller capacitor are held on vref. When `pd` falls, the bias starts, and once its current is
-near its settled value the ready detector releases the holds. The amplifier then only settles from a
-state close to its operating point.
+When `pd` is high the constant-gm bias is off and every current of the core is zero; the input and the
+output rest on vref. When `pd` falls, the bias starts and at once lets the core's sinks, the input pair's
+tail and the replica run, while the holds keep in and out on vref, n1 on a preset diode of M6 fingers fed
+by copies of M7's sink (so that M6 follows M7 while held) and the Miller capacitor's node on n1. The ready
+detector releases the holds once the core's own bias has settled, and the loop closes from near its
+operating point: out moves from vref to its signal with little overshoot (row wake_glitch).
 
 ```
                  +------------- Cf (cap_cmim, 0.31 pF) --------------+
                  +--- Rf (rppd units) --- trim segments <- g4..g0 ---+ fb
   photo-    in   |                                                   |   (fb joined to out in baltrim.sp)
   diode  --------+--(-) stage1 --- n1 --- stage2 --------------------+--- out
-  0.4 pF + 0.1 pF     NMOS pair        PMOS common source M6, sink M7
+  0.4 pF + 0.1 pF     NMOS pair        PMOS common source M6, sink M7 (footed on run)
         vref -----(+) PMOS mirror      Cc in series with Mz (triode, gate vrz)
-                          ^ vbn                ^ vrz
+                          ^ vbn        preset: M6d diode on nd, M7d copies of M7, nd -> n1 while held
         pd -> bias -- ibn -> diode        replica (one finger of M6, a diode of Mz's type)
-              constant-gm, static start-up, ready detector -> hold/holdb
-              (asleep: in, x and out on vref, M6 and M7 off, every current zero)
+              constant-gm, static start-up, run; ready detector on vbn -> hold
+              (asleep: in and out on vref, n1, x, vrz at vdd, every current zero)
 ```
 
 ## Pins
@@ -136,15 +138,15 @@ g0. It is continuous-time (no events) and reads as its equations:
 - the input-referred noise voltage en (white) and its flicker term kf, and Rf's thermal noise, which
   ngspice's .noise sees;
 - the supply current awake and asleep;
-- the wake-up: the bias's current as a first-order lag from pd's level, the holds released at 90 % of it,
-  timed by tready (pd falling to hold falling in the transistors).
+- the wake-up: the bias's current as a first-order lag from pd's level, the holds released as an edge at
+  90 % of it, timed by tready (pd falling to hold falling in the transistors); the settling after the
+  release is the model's own loop's (row model_wake).
 
 Every parameter comes from block simulations of bias and the extracted tia_core at the same corner, in
 the `model` bench (baltrim/model.py, which prints each one); the defaults in the file are from its tt run.
 The model's figures against the transistors' at each corner are in the electrical characteristics (rows
-model_bandwidth and model_bw), in the table below and in the noise plot. What it leaves out: the slewing
-of the amplifier's internal nodes after the holds let go, so it wakes 11 to 36 ns earlier than the
-transistors, and the output's swing at wake-up (see Known limits); its output is an ideal voltage, so a
+model_bandwidth and model_bw), in the table below and in the noise plot. What it leaves out: the
+preset's small glitch while the holds let go (see Known limits); its output is an ideal voltage, so a
 load other than 100 fF is not modelled. The tt defaults in the file are from `signoff sim
 signoff/baltrim.toml model --corner tt` of 2026-12-25; that run and the whole run give the same
 figures.
