@@ -2,7 +2,7 @@ Design review
 =============
 
 The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
-on the plan for the drawn core and the model) and both cases of the second review of the plan. Each row
+on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield) and both cases of the second review of the plan. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
 core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH --corner
@@ -109,8 +109,43 @@ Findings
    * - R18
      - rz_tracking was declared out of reach too early
      - medium
-     - The out-of-reach claim is withdrawn: the row stays pending as unmet; the replica is reworked once the specification is built (doc/attempts/rz_tracking_c.md)
-     - signoff/pending; signoff run prints the row as unmet (3.06 ss_hot, 15.1 ss_cold).
+     - The out-of-reach claim was withdrawn, and the replica reworked with the stack's headroom from the kit's curves at every corner (doc/attempts/rz_tracking_headroom.md) and three new attempts (rz_tracking_d.md to _f.md): kept (f), Mz's and Mzr's wells on vrz, M6's on n1 (its forward body bias lifts Mz's VSG without taking the replica's headroom), Mzr at 1 uA/um, Mz at 106 fingers
+     - rz_tracking: 0.877 tt, 1.076 ss_cold (15.1 before), 0.794 ff_cold, 0.819 ff_hot, no value at ss_hot where the extracted bench's operating point does not converge (1.009 on the schematic); 0.89 to 1.19 at the six crossings on the schematic (``signoff sim benches/crossings.toml rz --schematic``, before the wake's preset). Pending at ff_cold (0.6 % short) and ss_hot.
+   * - R19
+     - The drawn wells' capacitance was in no simulation: Magic's capacitance-only extraction carries no n-well-to-substrate capacitance and PSP has no well junction; with the wells added by hand the core's phase margin fell to 53.7 deg at ff_hot
+     - high
+     - make gds writes each drawn n-well off vdd with its net, area and perimeter (layout/wells.py); every bench on the extracted core adds the kit's ddnwpsub for each (plain decks at the instance's inner nets, trimmed and model inside tia_core of the netlist they write); the item stays open as a 'tool:' row under tia_core:pex. The margin was restored by the core's own current (R23) and kept through the redraws (n1's and x's wiring unchanged)
+     - tests/test_wells.py (the table against the GDS's own connectivity, every deck's copies against the table; a missing, empty or garbled file fails the bench). With the wells, before any change: trimmed phase_margin 60.31 to 58.41 deg at ff_cold, 60.49 to 58.54 at ff_hot; bandwidth at ss_cold 110.8 to 113.1 MHz (``signoff sim`` on the extracted core). Row core_phase_margin now: 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (signoff run signoff/tia_core.toml in CI's clean-clone run of 2026-12-25 from 19:12, extracted core).
+   * - R20
+     - wake_vref_1k judged out against the vref pin, which cancels what the row exists for; against the source it read 326 to 347 ns
+     - high
+     - The row now judges out against the reference's source (benches/wake_extra.sp copy c). Not met: keeping the sleeping light out of vref (a loop from vdd within the asleep budget) is not built; the analysis stands in signoff/pending
+     - Row wake_vref_1k: 104.1 ns tt, 279.7 ss_hot, 268.6 ss_cold, 334.7 ff_cold, 422.6 ff_hot against 200 (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core); pending.
+   * - R21
+     - The loop was released with its bias collapsed (M7's gate shared with vbn) and its Miller branch open; out swung -370 to +490 mV about vref at the start of every burst
+     - high
+     - The wake sequence: run from pd's fall starts M7 (footed at its source, gate always on vbn), the tail and the replica; while hold is high n1 is preset on M6d (16 fingers of M6, well on its gate as M6's) fed by M7d (80 units of M7's sink), x on n1, in and out on vref; the ready detector watches the core's own vbn; vbn pulled to vss asleep so that a short sleep cannot release early (doc/design-notes.md, Bias; Amplifier stages 10 to 15)
+     - Rows wake_glitch (at most 20 %): 5.67 % tt, 6.55 ss_hot, 13.67 ss_cold, 5.79 ff_cold, 4.87 ff_hot; wake_glitch_mismatch over 24 samples at every corner: 3.92 to 15.96 % (ss_cold 12.23 to 15.96); wake 81.9 to 143.4 ns; wake_mismatch 78.7 to 151.3 ns (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core). Printed by wake_extra: glitch60_pct 3.9 to 6.7 %, glitch_dark_mv 28 to 63 mV. Cost: the release waits for vbn with 145 sink units on it, so wake_fast is missed at three corners (pending). Open: up to 130 to 180 uA flows into vref while held (R20).
+   * - R22
+     - At 60 uA on 1.08 V M6 sits at the edge of triode; the small-signal rows hold only at 20 uA
+     - medium
+     - Not mended in the circuit (a second gain mode comes later); trimmed prints the loop with 60 uA at the trimmed code, and the datasheet says where the small-signal rows hold
+     - trimmed's bw60_mhz 102.4 to 160.7 MHz and pm60_deg 58.5 to 64.3 deg at the trimmed code (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core).
+   * - R23
+     - The core's own row and the rz bench fed ibn from an ideal 10 uA; the bias gives 14.3 uA at ff_hot
+     - medium
+     - benches/core.sp and benches/rz.sp take ibn (and rz the holds) from the bias block at the corner
+     - core_phase_margin at ff_hot 53.63 deg on a fixed 10 uA against 57.06 on the bias's own (one-off run, before the redraws); rz_tracking 0.877 tt, 1.076 ss_cold, 0.794 ff_cold, 0.819 ff_hot, no value at ss_hot (the extracted bench's operating point does not converge; 1.009 on the schematic): pending (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core); the replica reworked (R18: Mz's and Mzr's wells on vrz, M6's on n1, Mzr at 1 uA/um; doc/attempts/rz_tracking_d.md to _f.md and the headroom table)
+   * - R24
+     - The second circuit fault stopped the macro instead of moving the model's figure
+     - medium
+     - Fault cf_double (Cf typed at twice its area, drawn so by make gds) fails model_bw with a value; bias_rs_long now fails phase_margin with a value, since the detector on vbn lets the slow macro wake
+     - signoff run faults: no_startup (startup_off and wake), no_stage1_ties and cf_double caught; bias_rs_long takes phase_margin to 48.7 to 50.2 deg at four corners but stops the loop at ff_hot, so the tool does not count it: pending (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core); cf_double on a patched copy: model_bw 50.8 to 62.5 MHz at every corner (one-off ``signoff sim``).
+   * - R25
+     - CI's first step failed on a fresh machine whose python3 is externally managed (PEP 668)
+     - medium
+     - .ci/run makes its own virtual environment (build/venv), installing python3-venv where it is missing
+     - .ci/run on a clean clone with the system's python3 first on PATH and an empty HOME: green, exit 0, 25.3 min on 8 cores (126 CPU-min), 2026-12-25 from 19:12; SIGNOFF OPEN baltrim with every failure in signoff/pending, SIGNOFF PASS tia_core.
 
 Second review of the plan
 -------------------------
@@ -275,3 +310,21 @@ not committed):
   6.6 nA from vdd, and reads 749.2 mV awake at code 16 both times (99.2 mV above 0.65 V: 4.96 kohm,
   73.91 dBOhm) with 887.4 uA, and 764.3 mV at code 31 (114.3 mV: the trim law's 5.76 kohm times the
   loop's a0/(1 + a0)). Run on 2026-12-25, model.
+
+Cases outside the project's benches in the round of the quiet wake (R19 to R25), run once on 2026-12-25
+with scratch decks that are not committed, on the schematic unless named:
+
+- Sleeps of other lengths with 20 uA of light: after a 50 ns sleep the glitch is 4.3 to 13.5 % at the five
+  corners (the core's vbn is pulled to vss asleep since a 50 ns sleep left it at 0.27 V and released the
+  core early), after 2.5 us 5.8 % at tt and 13.9 % at ss_cold (the last before the preset was doubled).
+- The forward-biased wells (R18's rework): operating points of the rz bench with ammeters in the bulk
+  ties, before the wake's preset: M6's junction feeds 0.14 uA into n1 at ss_hot and 24 nA at ff_hot,
+  Mz's 0.27 uA and 73 nA into vrz, Mzr's 6 and 1 nA. The vertical PNP that M6's source forms with its
+  well and the substrate is not in the models.
+- The bias's Rs at twice its length (the bias_rs_long slip) on the present circuit: the macro wakes on
+  about a quarter of its current (the detector watches the core's own vbn), model_bw reads 121 MHz at tt
+  and trimmed's phase margin 52.1 deg at tt, 53.0 at ss_hot (schematic).
+- Not run in this round: ``make crossings`` on the final circuit (rz alone ran at the crossings, on the
+  schematic, before the wake's preset: 0.89 to 1.19); the trim yield's 200 samples (its short run in CI
+  passes).
+
