@@ -223,7 +223,7 @@ extracted layout say so.
    M7d carry no current awake; the phase margin is unchanged (`trimmed --schematic`: 60.29 deg at ff_hot,
    60.13 at ff_cold, as before; 121.9 MHz at ss_cold). glitch60_pct 3.8 to 6.1 %, dark 30 to 63 mV (33 to
    66 before; `wake_extra --schematic --samples 0`).
-15. Open: the lead after the ramp into the vref pin (review R21), and wake_vref_1k with it. Once vbn has
+15. Open: M6's lead after the ramp into the vref pin (review R21), and wake_vref_1k with it. Once vbn has
    crossed M7's threshold, M6 leads M7 until the release: n1 sits about 30 mV under nd at ss_cold, and at
    ff M6's VDS (vdd - vref) exceeds M6d's (note 13). With 20 uA of light up to 132 uA flows from out's hold
    into the vref pin at ss_cold, 149 at ff_cold and 177 at ff_hot (180, 157 and 185 before note 14;
@@ -234,7 +234,7 @@ extracted layout say so.
    382 ns before note 14; `signoff sim signoff/baltrim.toml wake_extra --schematic --samples 0`). A follower phase after the ready edge does not reach it: a trial with out joined to in
    by a transmission gate (8 um + 16 um) from hold's fall until a second edge about 20 ns later (a
    starved inverter on vbn inside tia_core, no new port) left the vref pin's current before hold's fall as
-   it was (92, 143 and 170 uA at ss_cold, ff_cold and ff_hot), because the lead builds up before the ready
+   it was (92, 143 and 170 uA at ss_cold, ff_cold and ff_hot), because M6's lead builds up before the ready
    edge; it did soften the release (glitch 2.5 to 12.3 %, dark 22 to 46 mV; one-off wake runs of the
    schematic without the wells) at about 20 ns of wake, and was not kept. Next: a preset that follows
    M6's VDS (M6d's drain at vref's level rather than on its gate), or the follower phase begun before the
