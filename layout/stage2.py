@@ -45,6 +45,29 @@ BUS_PITCH = 0.8
 GATE_LINES = {"holdb": 0.9, "run": 1.5}
 
 
+def _sink_row(c, finger, l, n, y, y_tap, tap_w, footer=None):
+    """One row of n sink units (M7's or M7d's) at X_M7: its ptap row below on the vss column, the footer's
+    sources strapped up to the tap where a footer (its device, its top edge) sits beside the row, Metal1 cuts
+    on the sources' lower and the drains' upper track, and the gate bar onto the gate column X_G7. Returns
+    the device and the two tracks' y."""
+    m = c.mos("nmos", finger * n, l, n, X_M7, y)
+    tap = c.tap("ptap1", X_M7, y_tap, tap_w, 0.5)
+    c.box("Metal1", X_VSS[0], tap[1], tap[0] + 0.1, tap[3])
+    if footer:
+        foot, top = footer
+        for x1, x2 in foot.sources:
+            c.box("Metal1", x1, top, x2, tap[3])
+    ys, yd = y + finger / 4, y + 3 * finger / 4
+    for span in m.sources:
+        c.via("Metal1", centre(span), ys)
+    for span in m.drains:
+        c.via("Metal1", centre(span), yd)
+    b1, b2 = m.bars[0]
+    c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
+    c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
+    return m, ys, yd
+
+
 def subcircuit(name):
     """The sized devices of one subcircuit in spice/NAME.sp (kit.Instance: w, l, ng, finger in um), by
     instance name without its x."""
@@ -195,18 +218,9 @@ def _stage2(c, s, d):
 
     # M7 rows: drains on the upper Metal2 track to the out trunk, sources on the lower to the s7 trunk
     for k, n in enumerate(counts7):
-        m = c.mos("nmos", f7 * n, m7.l, n, X_M7, a7[k])
         tap_w = xr - X_M7 if k == k_top else active_width(m7.l, n)
-        tap = c.tap("ptap1", X_M7, tap7[k], tap_w, 0.5)
-        c.box("Metal1", X_VSS[0], tap[1], tap[0] + 0.1, tap[3])
-        if k == k_top:
-            for x1, x2 in mf.sources:
-                c.box("Metal1", x1, a7f + f7f, x2, tap[3])
-        ys, yd = a7[k] + f7 / 4, a7[k] + 3 * f7 / 4
-        for span in m.sources:
-            c.via("Metal1", centre(span), ys)
-        for span in m.drains:
-            c.via("Metal1", centre(span), yd)
+        m, ys, yd = _sink_row(c, f7, m7.l, n, a7[k], tap7[k], tap_w,
+                              (mf, a7f + f7f) if k == k_top else None)
         c.hline("Metal2", min(centre(m.drains[0]), x_out), max(centre(m.drains[-1]), x_out), yd)
         c.via("Metal2", x_out, yd)
         beside = a7f + 0.3 <= ys <= a7f + f7f - 0.3
@@ -217,9 +231,6 @@ def _stage2(c, s, d):
                 c.via("Metal1", centre(span), ys)
         c.via("Metal2", x_s7, ys)
         s7_ys.append(ys)
-        b1, b2 = m.bars[0]
-        c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
-        c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
     c.vline("Metal3", x_s7, min(s7_ys), max(s7_ys))
     c.vline("Metal3", X_G7, a7[0] + f7 + BAR[0] + LINE / 2, bus["vbn"])
     c.box("Metal1", X_VSS[0], tap7[0], X_VSS[1], yt - 1.3)
@@ -439,26 +450,14 @@ def _preset_sink(c, s, y_vss):
     # M7d's rows: sources (sd) on the lower track, drains (nd) on the upper
     sd_ys, nd_ys = [y_sf], [y_nd]
     for k, n in enumerate(rows):
-        m = c.mos("nmos", f7 * n, m7d.l, n, X_M7, a[k])
-        t = c.tap("ptap1", X_M7, tap[k], active_width(m7d.l, n), 0.5)
-        c.box("Metal1", X_VSS[0], t[1], t[0] + 0.1, t[3])
-        if k == 0:
-            for x1, x2 in mf.sources:
-                c.box("Metal1", x1, a_f + ff, x2, t[3])
-        ys, yd = a[k] + f7 / 4, a[k] + 3 * f7 / 4
-        for span in m.sources:
-            c.via("Metal1", centre(span), ys)
-        for span in m.drains:
-            c.via("Metal1", centre(span), yd)
+        m, ys, yd = _sink_row(c, f7, m7d.l, n, a[k], tap[k], active_width(m7d.l, n),
+                              (mf, a_f + ff) if k == 0 else None)
         c.hline("Metal2", centre(m.sources[0]), x_sd, ys)
         c.via("Metal2", x_sd, ys)
         c.hline("Metal2", centre(m.drains[0]), x_nd, yd)
         c.via("Metal2", x_nd, yd)
         sd_ys.append(ys)
         nd_ys.append(yd)
-        b1, b2 = m.bars[0]
-        c.box("Metal1", X_G7 - LINE / 2, b1, bar_span(m)[0], b2)
-        c.stack("Metal1", "Metal3", X_G7, b1 + LINE / 2)
     c.vline("Metal3", x_sd, min(sd_ys), max(sd_ys))
     c.vline("Metal3", x_nd, min(nd_ys), max(nd_ys))
     c.via("Metal2", x_nd, y_nd)
