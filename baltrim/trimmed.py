@@ -204,7 +204,7 @@ def op_lines():
 def model_loop(log, rf_ohm):
     """The nodal model of the loop from the operating point: each element of sizing.Loop from the devices
     that make it, with the bench's photodiode (0.5 pF) and post-amplifier (100 fF).
-    Left out: M7's gate is taken as an AC ground (it is held by Mg7 from vbn, which out moves through M7's
+    Left out: M7's gate is taken as an AC ground (it is vbn itself, which out moves through M7's
     gate-drain capacitance and which moves the tail through M5), and PSP's non-reciprocal transcapacitances."""
     from .sizing import Loop
     v = {name: value(log, f"op_{name}") for name, _, _, _ in OP_VALUES}

@@ -15,7 +15,7 @@ inverter xmhbn/xmhbp."""
 # `in` column, on the south run and vss trunks extended west to it; nd and gd cross between them on two
 # Metal2 lines and nd rises in the channel to the holds' bus, so that its wiring stays off n1 (Mh5, at n1's
 # entry, is its only device on n1). Room is left in the west channel north of the n1 line, in stage1 over
-# its mirror (Mh4 is gone from it) and in the strip north of the sink.
+# its mirror and in the strip north of the sink.
 
 import os
 import sys
