@@ -48,6 +48,12 @@ iac 0 xc.x2.x dc 0 ac 0
 xc vddc 0 in vref out fb ibn hold run g4 g0 g0 g0 g0 tia_core
 xw 0 fb xc.n1 vref xc.vrz xc.x2.nd xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
 
+* The awake bias's levels as the operating point's first guess. From the default guess the
+* extracted core's operating point failed at ss_hot by every fallback (gmin, source stepping, transient
+* op); the check below still refuses any state but the awake one.
+.nodeset v(hold)=0 v(run)={vdd} v(xb.yb)={vdd} v(xb.nh)=0 v(xb.pdb)={vdd} v(xb.pdi)=0
+.nodeset v(ibn)=0.45 v(xb.vbp)={vdd-0.6} v(xb.vbnc)=0.6 v(xb.s2)={vdd-0.15} v(xb.sd)={vdd-0.17} v(xb.x)=0
+
 .control
 set num_threads=1
 op
