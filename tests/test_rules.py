@@ -130,8 +130,11 @@ def test_kit_nmos_and_ptap1(tmp_path):
         "    assert variant is not None, name\n"
         "    top.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, 0.0)))\n"
         f"layout.write({str(out)!r})\n")
+    # a temporary folder of its own: the kit's PCell library writes fixed names there
+    scratch = tmp_path / "tmp"
+    scratch.mkdir()
     done = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True,
-                          env=dict(os.environ, KLAYOUT_PATH=str(kit)), timeout=120)
+                          env=dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=str(scratch)), timeout=120)
     assert done.returncode == 0 and out.is_file(), done.stdout + done.stderr
     values, _ = figures(out)
     # the nmos Activ's left edge (x 0, y 0 to 0.3) to the ptap1 Activ's left edge (x 12, y 0 to 0.78)
