@@ -2,7 +2,7 @@ Design review
 =============
 
 The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
-on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield) and both cases of the second review of the plan. Each row
+on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield; R26 on the quiet wake's landing) and both cases of the second review of the plan. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
 core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH --corner
@@ -109,13 +109,13 @@ Findings
    * - R18
      - rz_tracking was declared out of reach too early
      - medium
-     - The out-of-reach claim was withdrawn, and the replica reworked with the stack's headroom from the kit's curves at every corner (doc/attempts/rz_tracking_headroom.md) and three new attempts (rz_tracking_d.md to _f.md): kept (f), Mz's and Mzr's wells on vrz, M6's on n1 (its forward body bias lifts Mz's VSG without taking the replica's headroom), Mzr at 1 uA/um, Mz at 106 fingers
-     - rz_tracking: 0.877 tt, 1.076 ss_cold (15.1 before), 0.794 ff_cold, 0.819 ff_hot, no value at ss_hot where the extracted bench's operating point does not converge (1.009 on the schematic); 0.89 to 1.19 at the six crossings on the schematic (``signoff sim benches/crossings.toml rz --schematic``, before the wake's preset). Pending at ff_cold (0.6 % short) and ss_hot.
+     - The out-of-reach claim was withdrawn, and the replica reworked with the stack's headroom from the kit's curves at every corner (doc/attempts/rz_tracking_headroom.md) and three new attempts (rz_tracking_d.md to _f.md): kept (f), Mz's and Mzr's wells on vrz, M6's on n1 (its forward body bias lifts Mz's VSG without taking the replica's headroom), Mzr at 1 uA/um, Mz at 106 fingers; a fourth (rz_tracking_g.md) measured the spread over mismatch and doubled the replica, which does not fit the samples in the window, and was not kept
+     - rz_tracking: 0.877 tt, 1.009 ss_hot, 1.076 ss_cold (15.1 before), 0.794 ff_cold, 0.819 ff_hot (``signoff sim rz`` at each corner, extracted, 2026-12-26, with the bench's operating point started from the awake bias's levels: doc/design-notes.md, Amplifier stages 16); 0.864 to 1.142 at the six crossings (``signoff sim benches/crossings.toml rz``, extracted, 2026-12-26). Over 24 mismatch samples (a scratch copy of the configuration with ``samples = 24`` on the row): 0.749 to 0.849 at ff_cold and 0.991 to 1.227 at ss_cold (extracted), 0.708 to 1.189 over the five corners (schematic, 25 of 120 outside); the replica at twice its area with Mz at 100 fingers still left 9 of 120 outside (schematic). The greatest sample is 1.62 to 1.68 times the least against the window's 1.5: out of reach (doc/attempts/rz_tracking_g.md), pending with its best figure, 0.794 at ff_cold.
    * - R19
      - The drawn wells' capacitance was in no simulation: Magic's capacitance-only extraction carries no n-well-to-substrate capacitance and PSP has no well junction; with the wells added by hand the core's phase margin fell to 53.7 deg at ff_hot
      - high
      - make gds writes each drawn n-well off vdd with its net, area and perimeter (layout/wells.py); every bench on the extracted core adds the kit's ddnwpsub for each (plain decks at the instance's inner nets, trimmed and model inside tia_core of the netlist they write); the item stays open as a 'tool:' row under tia_core:pex. The margin was restored by the core's own current (R23) and kept through the redraws (n1's and x's wiring unchanged)
-     - tests/test_wells.py (the table against the GDS's own connectivity, every deck's copies against the table; a missing, empty or garbled file fails the bench). With the wells, before any change: trimmed phase_margin 60.31 to 58.41 deg at ff_cold, 60.49 to 58.54 at ff_hot; bandwidth at ss_cold 110.8 to 113.1 MHz (``signoff sim`` on the extracted core). Row core_phase_margin now: 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (signoff run signoff/tia_core.toml in CI's clean-clone run of 2026-12-25 from 19:12, extracted core).
+     - tests/test_wells.py (the table against the GDS's own connectivity, every deck's copies against the table; a missing, empty or garbled file fails the bench). With the wells, before any change: trimmed phase_margin 60.31 to 58.41 deg at ff_cold, 60.49 to 58.54 at ff_hot; bandwidth at ss_cold 110.8 to 113.1 MHz (``signoff sim`` on the extracted core). Row core_phase_margin now: 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (signoff run signoff/tia_core.toml in CI's clean-clone run of 2026-12-25 from 19:12, extracted core). Over 24 mismatch samples at ff_cold, its thinnest corner, 55.07 to 57.27 deg (sd 0.67), and at ff_hot 55.42 to 57.17 deg (sd 0.52): met in every sample, by 0.07 deg in the worst (``signoff sim signoff/tia_core.toml core --corner C --samples 24``, extracted, 2026-12-26; the row itself draws no mismatch).
    * - R20
      - wake_vref_1k judged out against the vref pin, which cancels what the row exists for; against the source it read 326 to 347 ns
      - high
@@ -135,7 +135,7 @@ Findings
      - The core's own row and the rz bench fed ibn from an ideal 10 uA; the bias gives 14.3 uA at ff_hot
      - medium
      - benches/core.sp and benches/rz.sp take ibn (and rz the holds) from the bias block at the corner
-     - core_phase_margin at ff_hot 53.63 deg on a fixed 10 uA against 57.06 on the bias's own (one-off run, before the redraws); rz_tracking 0.877 tt, 1.076 ss_cold, 0.794 ff_cold, 0.819 ff_hot, no value at ss_hot (the extracted bench's operating point does not converge; 1.009 on the schematic): pending (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core); the replica reworked (R18: Mz's and Mzr's wells on vrz, M6's on n1, Mzr at 1 uA/um; doc/attempts/rz_tracking_d.md to _f.md and the headroom table)
+     - core_phase_margin at ff_hot 53.63 deg on a fixed 10 uA against 57.06 on the bias's own (one-off run, before the redraws); rz_tracking 0.877 tt, 1.009 ss_hot, 1.076 ss_cold, 0.794 ff_cold, 0.819 ff_hot: pending (``signoff sim rz``, extracted core, 2026-12-26; R18); the replica reworked (R18: Mz's and Mzr's wells on vrz, M6's on n1, Mzr at 1 uA/um; doc/attempts/rz_tracking_d.md to _f.md and the headroom table)
    * - R24
      - The second circuit fault stopped the macro instead of moving the model's figure
      - medium
@@ -146,6 +146,11 @@ Findings
      - medium
      - .ci/run makes its own virtual environment (build/venv), installing python3-venv where it is missing
      - .ci/run on a clean clone with the system's python3 first on PATH and an empty HOME: green, exit 0, 25.3 min on 8 cores (126 CPU-min), 2026-12-25 from 19:12; SIGNOFF OPEN baltrim with every failure in signoff/pending, SIGNOFF PASS tia_core.
+   * - R26
+     - CI failed at random when two KLayout runs started together: the kit's PCell library wrote and deleted its preprocessed modules under fixed names in the system's temporary folder, and one run deleted the other's (FileNotFoundError, then SG13_dev has no PCell rppd)
+     - high
+     - Every KLayout call gets a temporary folder of its own (``make gds``: TMPDIR from mktemp -d, removed afterwards; tests/test_rules.py's KLayout run likewise)
+     - One-off run (2026-12-26): eight copies of the tree, each running ``make gds`` side by side in rounds beside eight busy loops on the 8 cores. Without the fix 3 of 40 starts failed (FileNotFoundError on the kit's via_stack module, then no PCell rppd); with it 0 of 64, each drawing its GDS.
 
 Second review of the plan
 -------------------------

@@ -239,6 +239,22 @@ extracted layout say so.
    schematic without the wells) at about 20 ns of wake, and was not kept. Next: a preset that follows
    M6's VDS (M6d's drain at vref's level rather than on its gate), or the follower phase begun before the
    end of the ramp.
+16. The rz bench's operating point failed at ss_hot on the extraction. From ngspice's default guess
+   dynamic and true gmin stepping, source stepping and the transient op all failed, so rz_tracking had no
+   value there while the schematic gave 1.009. Cause: the start, not the circuit. The bench closes a DC
+   servo of very high gain around the amplifier (in set by a tanh of out's current through a 1 kH choke),
+   and from all nodes at zero the solver did not find the awake state of the extracted core; from the
+   awake bias's levels the same netlist converges at once. Fix: a .nodeset of those levels (hold at 0, run
+   and the inverters' outputs at vdd, ibn, vbp, vbnc and the detector's sources near their values), the
+   bench's own check still refusing any state but the awake one: 1.009 at ss_hot, the other four corners
+   as before to the three digits printed (0.877, 1.076, 0.794, 0.819), each run about 3 s (23 s with the
+   logic levels alone; `signoff sim signoff/baltrim.toml rz --corner C`, extracted, 2026-12-26).
+17. rz_tracking over mismatch (not fixed, out of reach: doc/attempts/rz_tracking_g.md). Over 24 samples a
+   corner the figure runs from 0.708 (ff_cold) to 1.189 (ss_cold) on the schematic and 0.749 to 1.227 on
+   the extraction at those two corners, a ratio of 1.62 to 1.68 against the window's 1.5, so no width of
+   Mz fits every sample. The spread comes from every device of the stack and from the bias's current; the
+   replica at twice its area (50 uA more) cut it by a fifth only. The design keeps Mz at 106 fingers, about
+   the geometric middle of the corners and the crossings (0.794 to 1.142, extracted).
 
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
 
