@@ -43,7 +43,7 @@ and Mzr beside M6 and Mz, and Cc and Cf as single MIM plates. The bias stays a s
 
 Every row of the specification and of the project's own configuration at the five corners (tt 1.2 V
 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_cold 1.32 V 0 C; ff_hot 1.32 V 85 C), from
-`signoff run signoff/baltrim.toml` (whole, in CI's clean-clone run of 2026-12-25 from 18:47). In every bench tia_core is its **extracted
+`signoff run signoff/baltrim.toml` (whole, in CI's clean-clone run of 2026-12-26 from 00:21). In every bench tia_core is its **extracted
 layout** (Magic, capacitance only) and the bias is its **schematic** (it is not drawn); the last column
 names the source of each cell that the row's bench holds (the two layout rules are measured on the drawn
 GDS whose extraction the tool hands the bench). The rows model_bandwidth and model_bw are the Verilog-A
@@ -80,13 +80,15 @@ their reasons.
 | wake_glitch_mismatch | % | 5.264 to 7.112 (24 samples) | 6.026 to 7.089 (24 samples) | 12.23 to 15.96 (24 samples) | 4.586 to 7.343 (24 samples) | 3.917 to 6.235 (24 samples) | bias schematic, tia_core extracted |
 | wake_vref_1k | ns | 104.1 | 279.7 | 268.6 | 334.7 | 422.6 | bias schematic, tia_core extracted |
 | ready_margin | % | 5.523 to 6.399 (24 samples) | 7.628 to 8.689 (24 samples) | 4.993 to 5.954 (24 samples) | 4.681 to 5.438 (24 samples) | 7.042 to 7.865 (24 samples) | bias schematic, tia_core extracted |
+| rz_tracking |  | 0.8774 | 1.009 | 1.076 | 0.7943 | 0.8192 | bias schematic, tia_core extracted |
 | model_bw | MHz | 138.1 | 120.1 | 122.8 | 158.6 | 155.9 | model (blocks: bias schematic, tia_core extracted) |
 | model_wake | % | 3.944 | 2.356 | 3.155 | 5.229 | 4.955 | model (blocks: bias schematic, tia_core extracted) |
 <!-- end of generated table -->
 
-rz_tracking is left out of the table because one corner gave no value (ss_hot, where the extracted rz
-bench's operating point does not converge); it read 0.877 tt, 1.076 ss_cold, 0.794 ff_cold and 0.819 ff_hot
-in the same run, and stands in signoff/pending with wake_vref_1k and the bias_rs_long fault.
+rz_tracking (the nulling device's resistance times gm6) misses its window at ff_cold by 0.6 % and, over
+mismatch samples, at ff_cold and ss_cold; it is recorded as out of reach (doc/attempts/rz_tracking_g.md) and
+stands in signoff/pending with wake_vref_1k and the bias_rs_long fault. The loop's phase margin, which the
+nulling device protects, is met at every corner and over 24 mismatch samples at the core's thinnest corners.
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
@@ -98,7 +100,7 @@ this round's wake preset, reworked replica and drawn wells, and has not been rep
 the feedback network and the trim procedure are unchanged, and CI's 2-sample run passes on the present one.
 
 The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16, ibn from
-the bias block at the corner, the drawn wells added): 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (in CI's clean-clone run of 2026-12-25 from 19:12); DRC zero errors and LVS matched in the same run.
+the bias block at the corner, the drawn wells added): 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (in CI's clean-clone run of 2026-12-26 from 00:21); DRC zero errors and LVS matched in the same run. Over 24 mismatch samples: 55.07 to 57.27 deg at ff_cold and 55.42 to 57.17 at ff_hot (`signoff sim signoff/tia_core.toml core --corner C --samples 24`, extracted, 2026-12-26).
 
 Also printed by the benches (no row): the 60 uA wake and its glitch (wake60_ns, glitch60_pct,
 `wake_extra`), the glitch in the dark in mV (glitch_dark_mv), the loop with 60 uA of light at the trimmed
@@ -145,11 +147,11 @@ line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part
 of the specification not built yet.
 
-CI time: `.ci/run` on a clean clone with the system's python3 first on PATH and an empty HOME took 25.3 min
-on 8 cores (126 CPU-min), 2026-12-25 from 19:12, almost all of it `signoff run signoff/baltrim.toml` (its
-spec rows 1032 s and its five faults 400 s of wall time); the wake bench's 120 mismatch draws and the
+CI time: `.ci/run` on a clean clone with the system's python3 first on PATH and an empty HOME took 23.4 min
+on 8 cores (129 CPU-min), 2026-12-26 from 00:21, almost all of it `signoff run signoff/baltrim.toml` (its
+spec rows 852 s and its five faults 460 s of wall time); the wake bench's 120 mismatch draws and the
 `model` bench are the largest shares. The tests take about 26 s, `signoff run signoff/tia_core.toml` under
-a minute and the trim yield's 2-sample run 12 s. On 2 cores the whole of CI is estimated from the CPU time
+a minute and the trim yield's 2-sample run under a minute. On 2 cores the whole of CI is estimated from the CPU time
 at 65 to 80 min, within the 120 min that a CI run may take.
 
 ## Layout of the project
