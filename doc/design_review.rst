@@ -2,7 +2,7 @@ Design review
 =============
 
 The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
-on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield; R26 on the quiet wake's landing) and both cases of the second review of the plan. Each row
+on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield; R26 to R31 on the quiet wake's landing, most of them still open) and both cases of the second review of the plan. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
 core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH --corner
@@ -151,6 +151,31 @@ Findings
      - high
      - Every KLayout call gets a temporary folder of its own (``make gds``: TMPDIR from mktemp -d, removed afterwards; tests/test_rules.py's KLayout run likewise)
      - One-off run (2026-12-26): eight copies of the tree, each running ``make gds`` side by side in rounds beside eight busy loops on the 8 cores. Without the fix 3 of 40 starts failed (FileNotFoundError on the kit's via_stack module, then no PCell rppd); with it 0 of 64, each drawing its GDS.
+   * - R27
+     - While held the macro pushes up to 176 uA into vref (ff_hot, about 89 ns), which moves anything else on the same reference: an awake second copy follows the pin by 10.1 mV, 10.2 % of its signal
+     - high
+     - Not mended yet: the held imbalance (M6's VDS against M6d's) is to go to vss in a later round; meanwhile the datasheet gives the pin's current
+     - Open. Printed today: wake_extra's vref60_peak_ua, the pin's peak current at wake with 60 uA of light, 64.9 to 90.4 uA over the corners (signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core). The two-copy bench is not built yet.
+   * - R28
+     - The wells tied to gates (M6's on n1, Mz's and Mzr's on vrz, M6d's on nd) forward-bias their source junctions by up to 0.5 V at ss_hot; with the kit's vertical PNP, 33 to 164 nA at 85 C, about 50 uA into the substrate in an overload
+     - medium
+     - Not mended yet: a p+ ring on vss around those wells comes with the drawn macro; the datasheet's known limits name the forward-biased wells
+     - Open. No bench prints the forward bias yet.
+   * - R29
+     - The wake waits on ibn's capacitance: the bias's 10 uA charges about 2 pF of sink gates, and each 200 fF of wire on ibn adds about 8 ns to the release
+     - low
+     - Not mended yet: the bias is to sit at the core's ibn diode in the drawn macro, with ibn's wire capacitance printed
+     - Open. Stretch row wake_fast: 81.9 to 143.4 ns against 100, missed at tt, ss_hot and ss_cold (signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core; pending).
+   * - R30
+     - The quiet wake is quiet only against a 20 uA signal: the dark glitch is a step of 28 to 63 mV that does not shrink with the light
+     - medium
+     - Not mended yet: the same cause as R27 (M6 against M6d); the glitch at 5 uA is not printed yet
+     - Open. wake_extra's glitch_dark_mv: 39.3 tt, 28.0 ss_hot, 58.5 ss_cold, 59.8 ff_cold, 62.7 ff_hot mV (signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core).
+   * - R31
+     - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
+     - medium
+     - Mended for the rz bench only: its operating point starts from the awake bias's levels (doc/design-notes.md, Amplifier stages 16). The trim yield's operating points and memory are not mended yet
+     - rz_tracking has a value at every corner (1.009 at ss_hot; signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core). ``make trim-yield`` not rerun; CI's 2-sample run passes.
 
 Second review of the plan
 -------------------------
