@@ -40,8 +40,9 @@ def startup(folder, environ):
     print(f"ramp_ok = {int(abs(final / design - 1) <= 0.2)}")
 
 
-# The wake decks' timing: light on from 0, pd falls at 0.5 us, +10 % of the light at 1.6 us, dark from 2 us
-FINAL_S, STEP_S, DARK_S, END_S = 1.5e-6, 1.6e-6, 2.0e-6, 2.4e-6
+# The wake decks' timing: light on from the operating point, pd falls at 0.1 us, +10 % of the light at 1.2 us,
+# dark from 1.6 us
+FINAL_S, STEP_S, DARK_S, END_S = 1.1e-6, 1.2e-6, 1.6e-6, 2.0e-6
 
 
 def wake_copy(name, t, t_pd, out, vref, current, large_signal):

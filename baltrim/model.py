@@ -20,9 +20,9 @@ loop and the voltage injection together (the shunt on fb, the LSB switch's n-wel
 v(fb) - v(in) of the voltage injection alone) -> Cf; Rf at each code from its own step, 1/Re(i/(v(fb) -
 v(in))) at 1 MHz in the closed loop, and the trim law fitted to the 32 values; Cin from beta with Rf and Cf
 known, less the bench's 0.5 pF; en and the flicker coefficient from the input-referred density with Rf's
-own thermal noise taken off; the supply current awake (dark, 2.2 to 2.4 us) and asleep (0.3 to 0.5 us)
-from the transient; the wake-up's hold release, pd falling to hold falling at vdd/2, from the same
-transient.
+own thermal noise taken off; the supply current awake (dark, 1.8 to 2.0 us) and asleep (0 to 0.1 us, the
+operating point's state) from the transient; the wake-up's hold release, pd falling to hold falling at
+vdd/2, from the same transient.
 
 Files left in the run folder for the plots, each a plain numeric table whose first line names its columns:
   zt.txt          freq_hz transistor_zt_ohm transistor_phase_deg model_zt_ohm model_phase_deg
@@ -62,11 +62,12 @@ VREF_V = 0.65
 FIT_CROSSOVERS = 4    # A(s), Cf and Cin are fitted up to this multiple of the loop's crossover
 SAME_DRAW = 1e-5      # Zt16 of run 2 against run 1; a different draw moves it by about 1e-3
 # The wake transient, as benches/wake.sp (baltrim/benchpost.py reads it with this timing): light on from
-# 0, pd falls at 0.5 us, +10 % at 1.6 us, dark from 2 us; asleep current before pd falls, awake after dark
-PD_FALL_S = 0.5e-6
-LIGHT_PWL = "0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0"
-TRAN = "tran 0.2n 2.4u 0 0.5n"
-ASLEEP_S, AWAKE_S = (0.3e-6, 0.5e-6), (2.2e-6, 2.4e-6)
+# the operating point, pd falls at 0.1 us, +10 % at 1.2 us, dark from 1.6 us; the asleep current from the
+# operating point's state before pd falls, the awake one 200 to 400 ns after dark
+PD_FALL_S = 0.1e-6
+LIGHT_PWL = "0 20u 1.2u 20u 1.202u 22u 1.6u 22u 1.602u 0"
+TRAN = "option trtol=0.03\ntran 0.2n 2u 0 5n"
+ASLEEP_S, AWAKE_S = (0.0, 0.1e-6), (1.8e-6, 2.0e-6)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -8,7 +8,9 @@ Baltrim bias start-up: from vss, from vdd, from the power-down state, and under 
 * ibn of each copy is written to startup_low.txt, startup_high.txt, startup_off.txt (time, ibn in A), for
 * baltrim/benchpost.py, which prints from_low_ns, from_high_ns, from_off_ns (time until ibn stays within
 * 1 % of its value at 2 us, only when that value is within +-20 % of design_ibn) and ramp_ok.
-* A fourth copy sees vdd ramp from 0 over 100 us (pd low); its ibn goes to startup_ramp.txt.
+* A fourth copy sees vdd ramp from 0 over 100 us (pd low); its ibn goes to startup_ramp.txt. Its 110 us
+* transient steps at most 100 ns: the ramp is slow, and its figure is ibn at 110 us (ibn_ramp_ua is the
+* same as with 10 ns steps at every corner).
 * The deck's own checks, from the same waveforms, against the design current computed here:
 *   design_ibn_deck_ua; ibn_final_{l,h,o,r}_ua (value at the end);
 *   settle_{l,h,o}_ns: time until ibn stays within 1 %  } printed only when the copy's ibn at 2 us lies
@@ -199,7 +201,7 @@ foreach case l h o
 end
 
 * -- supply ramp: vdd from 0 over 100 us, pd low --
-tran 10n 110u
+tran 10n 110u 0 100n
 wrdata startup_ramp.txt i(vamr)
 meas tran ifr find i(vamr) at=110u
 let ifru = ifr*1e6

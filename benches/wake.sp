@@ -1,12 +1,15 @@
 * wake: power-down pin falling to the output settled, with the light already on (rows wake, wake_fast,
-* wake_mismatch). One copy of the macro: 20 uA of light from t = 0, vref through 50 ohm with 10 pF (the
-* specification's bench reference); pd falls at 0.5 us with a 100 ps edge. At 1.6 us the light steps up by
-* 10 % (the transimpedance in the same run) and at 2 us it goes off (the output's offset in the dark), so
-* that baltrim/benchpost.py can check that the settled signal is the one that the transimpedance and the
-* offset predict (review R9, R11). glitch_pct: the greatest distance of out outside the band from the vref
-* source's level (v(vrs_a), not the pin, which the light pulls while asleep) to out's final level (its mean
-* over the 100 ns before the step), from pd's fall to the step, in % of the final signal. One copy (review
-* R13). benches/wake_extra.sp holds the 60 uA, 1 kohm reference and dark cases.
+* wake_mismatch). One copy of the macro: 20 uA of light from the operating point on (asleep it has flowed
+* for ever), vref through 50 ohm with 10 pF (the specification's bench reference); pd falls at 0.1 us with
+* a 100 ps edge. At 1.2 us the light steps up by 10 % (the transimpedance in the same run) and at 1.6 us it
+* goes off (the output's offset in the dark), so that baltrim/benchpost.py can check that the settled
+* signal is the one that the transimpedance and the offset predict (review R9, R11). glitch_pct: the
+* greatest distance of out outside the band from the vref source's level (v(vrs_a), not the pin, which the
+* light pulls while asleep) to out's final level (its mean over the 100 ns before the step), from pd's fall
+* to the step, in % of the final signal. One copy (review R13). benches/wake_extra.sp holds the 60 uA,
+* 1 kohm reference and dark cases.
+* Steps of at most 5 ns, with trtol=0.03 so that the release is resolved (doc/design-notes.md,
+* "The wake benches' time step").
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -20,7 +23,7 @@
 
 vdd vdd 0 {vdd}
 * pd and the trim code (mid code 16) through 1 kohm with 100 ps edges
-vpd pdd 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
+vpd pdd 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0)
 rpd pdd pd 1k
 vg4 g4d 0 {vdd}
 rg4 g4d g4 1k
@@ -33,7 +36,7 @@ rg0 g0d g0 1k
 vra vrs_a 0 {vref}
 rra vrs_a vref_a 50
 cra vref_a 0 10p
-ipa in_a 0 pwl(0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0)
+ipa in_a 0 pwl(0 20u 1.2u 20u 1.202u 22u 1.6u 22u 1.602u 0)
 cpda in_a 0 0.4p       $ photodiode
 cpaa in_a 0 0.1p       $ pad
 xa vdd 0 in_a vref_a out_a pd g4 g3 g2 g1 g0 baltrim
@@ -43,7 +46,8 @@ cla out_a 0 100f       $ post-amplifier
 .control
 set num_threads=1
 save v(pd) v(out_a) v(vref_a) v(vrs_a)
-tran 0.2n 2.4u 0 0.5n
+option trtol=0.03
+tran 0.2n 2u 0 5n
 wrdata wake.txt v(pd) v(out_a) v(vref_a) v(vrs_a)
 .endc
 .end

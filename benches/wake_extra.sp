@@ -5,7 +5,8 @@
 *      out judged from the source's level v(vrs_c), 0.65 V: the pin sags with the light while asleep
 *   d: no light, vref through 50 ohm with 10 pF -> glitch_dark_mv, the glitch in mV from the source's level
 *      to out's final level (the dark offset, dark_offset_mv)
-* Timing as benches/wake.sp: light from t = 0, pd falls at 0.5 us, +10 % at 1.6 us, dark from 2 us.
+* Timing and step as benches/wake.sp: light from the operating point on, pd falls at 0.1 us, +10 % at
+* 1.2 us, dark from 1.6 us. Copy c's reference (tau 100 ns) has settled at the operating point too.
 * Asleep the input is held on vref, so the vref pin sources the light; vref60_peak_ua and vref_hiz_sag_mv
 * give the pin's peak current at 60 uA and the sag of the 1 kohm reference for the pin list.
 .lib cornerMOSlv.lib mos_tt
@@ -20,7 +21,7 @@
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
-vpd pdd 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0)
+vpd pdd 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0)
 rpd pdd pd 1k
 vg4 g4d 0 {vdd}
 rg4 g4d g4 1k
@@ -34,7 +35,7 @@ rg0 g0d g0 1k
 vrb vrs_b 0 {vref}
 rrb vrs_b vref_b 50
 crb vref_b 0 10p
-ipb in_b 0 pwl(0 0 2n 60u 1.6u 60u 1.602u 66u 2u 66u 2.002u 0)
+ipb in_b 0 pwl(0 60u 1.2u 60u 1.202u 66u 1.6u 66u 1.602u 0)
 cpdb in_b 0 0.4p
 cpab in_b 0 0.1p
 xb vdd 0 in_b vref_b out_b pd g4 g3 g2 g1 g0 baltrim
@@ -45,7 +46,7 @@ clb out_b 0 100f
 vrc vrs_c 0 {vref}
 rrc vrs_c vref_c 1k
 crc vref_c 0 100p
-ipc in_c 0 pwl(0 0 2n 20u 1.6u 20u 1.602u 22u 2u 22u 2.002u 0)
+ipc in_c 0 pwl(0 20u 1.2u 20u 1.202u 22u 1.6u 22u 1.602u 0)
 cpdc in_c 0 0.4p
 cpac in_c 0 0.1p
 xc vdd 0 in_c vref_c out_c pd g4 g3 g2 g1 g0 baltrim
@@ -65,13 +66,14 @@ cld out_d 0 100f
 .control
 set num_threads=1
 save v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vref_c) v(vrs_c) v(out_d) v(vrs_d) i(vrb)
-tran 0.2n 2.4u 0 0.5n
+option trtol=0.03
+tran 0.2n 2u 0 5n
 * The vref pin (printed for the pin list, no row): the greatest current that copy b's 60 uA draws out of
 * its vref source from pd falling to the light's step, and the lowest that copy c's 1 kohm, 100 pF reference
 * falls below its source over that time (20 mV of it is the light through 1 kohm, held on vref asleep).
-meas tran vrefb_min min i(vrb) from=0.5u to=1.6u
-meas tran vrefc_min min v(vref_c) from=0.5u to=1.6u
-meas tran vrefc_set avg v(vrs_c) from=0.5u to=1.6u
+meas tran vrefb_min min i(vrb) from=0.1u to=1.2u
+meas tran vrefc_min min v(vref_c) from=0.1u to=1.2u
+meas tran vrefc_set avg v(vrs_c) from=0.1u to=1.2u
 let vref60_peak_ua = -1e6*vrefb_min
 let vref_hiz_sag_mv = 1e3*(vrefc_set - vrefc_min)
 echo "vref60_peak_ua = $&vref60_peak_ua"

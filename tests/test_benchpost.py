@@ -15,31 +15,31 @@ def _write(path, t, *columns):
 
 
 def _wake_signal(t, current, zt, tau, offset=0.0, final_scale=1.0, delay=0.0):
-    """A macro that wakes with a first-order settling, then sees +10 % of its light at 1.6 us and the
-    dark from 2 us."""
-    on = t >= 0.5e-6 + delay
+    """A macro that wakes with a first-order settling, then sees +10 % of its light at 1.2 us and the
+    dark from 1.6 us."""
+    on = t >= 0.1e-6 + delay
     def rise(start, time_constant):
         return 1 - np.exp(-np.maximum(t - start, 0.0) / time_constant)
 
-    signal = current * zt * final_scale * rise(0.5e-6 + delay, tau)
-    signal += 0.1 * current * zt * rise(1.6e-6, 5e-9)
-    signal -= 1.1 * current * zt * final_scale * rise(2.0e-6, 5e-9)
+    signal = current * zt * final_scale * rise(0.1e-6 + delay, tau)
+    signal += 0.1 * current * zt * rise(1.2e-6, 5e-9)
+    signal -= 1.1 * current * zt * final_scale * rise(1.6e-6, 5e-9)
     return 0.65 + offset + np.where(on, signal, 0.0)
 
 
 def _wake_files(folder, tau=30e-9, zt=5000.0, **kwargs):
-    t = np.linspace(0, 2.4e-6, 24001)
-    pd = np.where(t < 0.5e-6, 1.2, 0.0)
+    t = np.linspace(0, 2.0e-6, 20001)
+    pd = np.where(t < 0.1e-6, 1.2, 0.0)
     ref = np.full(len(t), 0.65)
     _write(folder / "wake.txt", t, pd, _wake_signal(t, 20e-6, zt, tau, **kwargs), ref, ref)
 
 
 def _wake_extra_files(folder, taus=(40e-9, 50e-9), zt=5000.0, **kwargs):
-    t = np.linspace(0, 2.4e-6, 24001)
-    pd = np.where(t < 0.5e-6, 1.2, 0.0)
+    t = np.linspace(0, 2.0e-6, 20001)
+    pd = np.where(t < 0.1e-6, 1.2, 0.0)
     ref = np.full(len(t), 0.65)
     b, c = (_wake_signal(t, current, zt, tau, **kwargs) for current, tau in zip((60e-6, 20e-6), taus))
-    _write(folder / "wake.txt", t, pd, b, ref, ref, c, ref, ref + 0.002 * (t >= 0.5e-6), ref)
+    _write(folder / "wake.txt", t, pd, b, ref, ref, c, ref, ref + 0.002 * (t >= 0.1e-6), ref)
 
 
 def _values(out):
@@ -77,11 +77,11 @@ def test_wake_with_an_output_offset_is_judged_from_it(tmp_path, capsys, offset):
 
 
 def test_wake_copy_returns_what_it_prints(capsys):
-    t = np.linspace(0, 2.4e-6, 24001)
-    got = benchpost.wake_copy("x_ns", t, 0.5e-6, _wake_signal(t, 20e-6, 5000.0, 30e-9), np.full(len(t), 0.65),
+    t = np.linspace(0, 2.0e-6, 20001)
+    got = benchpost.wake_copy("x_ns", t, 0.1e-6, _wake_signal(t, 20e-6, 5000.0, 30e-9), np.full(len(t), 0.65),
                               20e-6, large_signal=False)
     assert float(_values(capsys.readouterr().out)["x_ns"]) == pytest.approx(got * 1e9, abs=1e-3)
-    assert benchpost.wake_copy("x_ns", t, 0.5e-6, np.full(len(t), 0.65), np.full(len(t), 0.65), 20e-6,
+    assert benchpost.wake_copy("x_ns", t, 0.1e-6, np.full(len(t), 0.65), np.full(len(t), 0.65), 20e-6,
                                large_signal=False) is None
 
 
@@ -94,8 +94,8 @@ def test_wake_of_a_dead_macro_prints_no_figure(tmp_path, capsys):
 
 def test_wake_of_a_stuck_macro_with_an_offset_prints_no_figure(tmp_path, capsys):
     # asleep for ever: the output sits at vref + 50 mV, light or none
-    t = np.linspace(0, 2.4e-6, 24001)
-    pd = np.where(t < 0.5e-6, 1.2, 0.0)
+    t = np.linspace(0, 2.0e-6, 20001)
+    pd = np.where(t < 0.1e-6, 1.2, 0.0)
     _write(tmp_path / "wake.txt", t, pd, np.full(len(t), 0.70), np.full(len(t), 0.65), np.full(len(t), 0.65))
     benchpost.wake(tmp_path, {})
     out = capsys.readouterr().out
@@ -120,14 +120,14 @@ def test_wake_garbled_file_fails(tmp_path):
 
 
 def _glitch_files(folder, dip, final, sign=1, pin_sag=0.0):
-    """A wake that dips `dip` V past the source's level at 0.6 us, then settles on the source's level
+    """A wake that dips `dip` V past the source's level at 0.2 us, then settles on the source's level
     + sign x final; the pin (third column) sags by pin_sag while the source (fourth) stays at 0.65 V."""
-    t = np.linspace(0, 2.4e-6, 24001)
-    pd = np.where(t < 0.5e-6, 1.2, 0.0)
-    settle = 1 - np.exp(-np.maximum(t - 0.65e-6, 0.0) / 30e-9)
-    bump = np.maximum(0.0, 1 - np.abs(t - 0.6e-6) / 20e-9)
-    out = 0.65 + sign * (final * settle * (t >= 0.65e-6) - dip * bump)
-    pin = 0.65 - pin_sag * (t >= 0.5e-6)
+    t = np.linspace(0, 2.0e-6, 20001)
+    pd = np.where(t < 0.1e-6, 1.2, 0.0)
+    settle = 1 - np.exp(-np.maximum(t - 0.25e-6, 0.0) / 30e-9)
+    bump = np.maximum(0.0, 1 - np.abs(t - 0.2e-6) / 20e-9)
+    out = 0.65 + sign * (final * settle * (t >= 0.25e-6) - dip * bump)
+    pin = 0.65 - pin_sag * (t >= 0.1e-6)
     _write(folder / "wake.txt", t, pd, out, pin, np.full(len(t), 0.65))
 
 
@@ -174,7 +174,7 @@ def test_wake_extra_glitches_and_the_source_of_copy_c(tmp_path, capsys):
 
 
 def test_wake_extra_missing_column_fails(tmp_path):
-    t = np.linspace(0, 2.4e-6, 101)
+    t = np.linspace(0, 2.0e-6, 101)
     _write(tmp_path / "wake.txt", t, *[np.full(len(t), 0.65)] * 5)
     assert benchpost.main(["wake_extra", str(tmp_path)]) == 1
 

@@ -203,11 +203,11 @@ def test_model_rests_at_vref_asleep_and_wakes_after_tready(tmp_path, osdi):
     run_ngspice(tmp_path, "wake", deck)
     from baltrim import measure
     t, (pd, out, vref, idd) = measure.read_wrdata(tmp_path / "wake.txt", 4)
-    asleep = (t > 0.3e-6) & (t < 0.5e-6)
+    asleep = t < model.PD_FALL_S
     assert np.max(np.abs(out[asleep] - vref[asleep])) < 1e-4
-    assert -measure.mean_between(t, idd, 0.3e-6, 0.5e-6) == pytest.approx(10e-9, rel=1e-3)
-    assert -measure.mean_between(t, idd, 2.2e-6, 2.4e-6) == pytest.approx(900e-6, rel=1e-3)
+    assert -measure.mean_between(t, idd, *model.ASLEEP_S) == pytest.approx(10e-9, rel=1e-3)
+    assert -measure.mean_between(t, idd, *model.AWAKE_S) == pytest.approx(900e-6, rel=1e-3)
     t_pd = measure.crossing(t, pd, 0.6, rising=False)
     t_rise = measure.crossing(t, out - vref, 0.05, rising=True, after=t_pd)
     assert 40e-9 < t_rise - t_pd < 50e-9
-    assert measure.value_at(t, out - vref, 1.5e-6) == pytest.approx(20e-6 * abs(_closed_loop(_blocks(), 16, [1.0])[0]), rel=1e-3)
+    assert measure.value_at(t, out - vref, 1.1e-6) == pytest.approx(20e-6 * abs(_closed_loop(_blocks(), 16, [1.0])[0]), rel=1e-3)

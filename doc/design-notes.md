@@ -68,6 +68,15 @@ extracted layout say so.
   that every wake starts from vbn at 0 V as from a long sleep: 4.3 to 13.5 % after 50 ns asleep at the
   five corners, hold stays at vdd until the release (same one-off runs).
 
+- **The start-up bench's supply ramp stepped at 10 ns.** Its 110 us transient took every copy of the bias
+  through 11000 steps at most 10 ns apart for one figure, ibn at 110 us. Fix: steps of at most 100 ns
+  there; every figure of the bench is the same at every corner, to the last digit, and a run takes 46 to
+  49 s instead of 56 to 57 s (`signoff sim signoff/baltrim.toml startup --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4`, 2026-12-26, against CI's clean-clone run of
+  2026-12-26 from 00:21). The 2 us transient keeps its 0.05 ns step: against a 0.025 ns run, 0.1 ns moves the
+  settling times by up to 0.06 ns and hold_o_pct by 0.19 points (ff_cold), where 0.05 ns is off by at
+  most 0.025 ns and 0.03 points (hand runs of CI's run.sp at the five corners).
+
 ## Amplifier stages (spice/stage1.sp, stage2.sp, replica.sp; benches/rz.sp, benches/openloop.sp)
 
 1. Nulling device off at the slow corners (design review R1, not fixed; the rz_tracking row is pending).
@@ -347,6 +356,43 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   (100 ns), and out follows it; 1 % of the 100 mV signal is 1 mV of a 20 mV sag, ln(20) x 100 ns = 300 ns
   after the release. Open: the sag comes from the input hold, which carries the light into vref while
   asleep.
+
+- **The wake benches' time step.** The wake decks stepped at 0.5 ns at most over 2.4 us (30 s a run, 125
+  runs of wake alone in a sign-off), and the glitch was not converged at that step: against a reference at
+  0.25 ns it read 0.7 to 0.9 points high at ff_cold and ff_hot. The decks (wake, wake_extra and the
+  model bench's transient) now start with the light flowing at the operating point, let pd fall at 0.1 us
+  (every later event 0.4 us earlier, end at 2.0 us; the windows after pd's fall, the step and the dark are
+  unchanged), and step at most 5 ns with `option trtol=0.03`, which resolves the release where it happens.
+  With the old 0.5 ns step the new timing gives the old figures within 0.001 at every corner.
+  Check (hand runs of wake's run.sp from CI's clean-clone run of 2026-12-26 from 00:21, new timing, bias
+  schematic and tia_core extracted, 2026-12-26; "fine" is 0.125 ns with trtol=1, "ref" 0.25 ns):
+
+  | run | wake_ns fine | ref | 0.5 ns | new | glitch_pct fine | ref | 0.5 ns | new |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 104.531 | 104.504 | 104.751 | 104.561 | 5.689 | 5.684 | 5.674 | 5.683 |
+  | ss_hot | 143.357 | 143.324 | 143.418 | 143.420 | 6.569 | 6.566 | 6.553 | 6.557 |
+  | ss_cold | 130.350 | 130.341 | 130.541 | 130.404 | 13.718 | 13.713 | 13.670 | 13.709 |
+  | ff_cold | 81.351 | 81.404 | 81.902 | 81.365 | 4.565 | 4.910 | 5.791 | 4.509 |
+  | ff_hot | - | 97.068 | 97.472 | 97.070 | - | 4.203 | 4.865 | 3.885 |
+  | tt sample 3 | - | 101.956 | 102.230 | 102.003 | - | 5.829 | 5.798 | 5.826 |
+  | ss_hot sample 10 (slowest) | 151.252 | 151.211 | 151.303 | 151.314 | 6.234 | 6.231 | 6.221 | 6.225 |
+  | ff_cold sample 7 (fastest) | - | 78.224 | 78.706 | 78.200 | - | 4.506 | 5.383 | 4.099 |
+  | ss_cold sample 17 (largest glitch) | 125.377 | 125.404 | 125.683 | 125.433 | 15.240 | 15.571 | 15.959 | 15.096 |
+
+  The rule was that each figure stays as close to the 0.25 ns reference as the 0.5 ns step was. It holds
+  for 15 of the 18 pairs of runs and figures with the new step; it misses wake_ns at ss_hot (0.096 ns off
+  against 0.094) and ss_hot sample 10 (0.103 against 0.092), and glitch_pct at ss_cold sample 17, where
+  the 0.25 ns reference is itself 0.33 points above the fine one (the new step is 0.14 below that). The
+  glitch falls as the step control tightens (ff_cold: 5.79 at 0.5 ns, 4.91 at 0.25 ns, 4.57 fine, 4.51
+  new), so the old step overstated it. wake_zt_ohm and wake_offset_mv are the same at every step.
+  Looser controls tried on the same runs: 2 ns with trtol=1 misses wake_ns at 6 of the 9 runs (up to
+  0.57 ns off), trtol=0.1 at 5 ns misses it by 0.15 ns at ss_hot and ss_hot sample 10. The model's own
+  wake (model bench's model.sp at tt, by hand) reads 100.82 ns at 0.5 ns, 99.26 fine and 99.17 new. A
+  run takes 13 to 15 s instead of 34 to 37 s (`signoff sim signoff/baltrim.toml wake --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4`, 2026-12-26), wake_extra 63 to 122 s instead of
+  119 to 214 s. With the light flowing since the operating point, wake_extra's
+  1 kohm, 100 pF reference (tau 100 ns) is settled when pd falls; before, 0.5 us after the light came on,
+  it was 5 tau in, and vref_hiz_sag_mv now reads 0.07 to 0.11 mV more (21.83 against 21.74 at tt).
 
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
