@@ -67,15 +67,22 @@ extracted layout say so.
   against 5.8 % after a long sleep. Fix: mpd6, the ibn pin to vss while pd is high (w=1u l=0.13u), so
   that every wake starts from vbn at 0 V as from a long sleep: 4.3 to 13.5 % after 50 ns asleep at the
   five corners, hold stays at vdd until the release (same one-off runs).
-
 - **The start-up bench's supply ramp stepped at 10 ns.** Its 110 us transient took every copy of the bias
-  through 11000 steps at most 10 ns apart for one figure, ibn at 110 us. Fix: steps of at most 100 ns
-  there; every figure of the bench is the same at every corner, to the last digit, and a run takes 46 to
-  49 s instead of 56 to 57 s (`signoff sim signoff/baltrim.toml startup --corner
-  tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 4`, 2026-12-26, against CI's clean-clone run of
-  2026-12-26 from 00:21). The 2 us transient keeps its 0.05 ns step: against a 0.025 ns run, 0.1 ns moves the
-  settling times by up to 0.06 ns and hold_o_pct by 0.19 points (ff_cold), where 0.05 ns is off by at
-  most 0.025 ns and 0.03 points (hand runs of CI's run.sp at the five corners).
+  through 11000 steps at most 10 ns apart for one figure, ibn at 110 us. Fix: steps of at most 100 ns there;
+  every figure of the bench is the same at every corner, to the last digit, and a run takes 46 to 49 s
+  instead of 56 to 57 s (`signoff sim signoff/baltrim.toml startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+  --samples 0 -j 4`, 2026-12-26, against CI's clean-clone run of 2026-12-26 from 00:21). The 2 us transient
+  keeps its 0.05 ns step: against a 0.025 ns run, 0.1 ns moves the settling times by up to 0.06 ns and
+  hold_o_pct by 0.19 points (ff_cold), where 0.05 ns is off by at most 0.025 ns and 0.03 points (hand runs
+  of CI's run.sp at the five corners).
+- **Fault bias_rs_long was not counted.** Aimed at row phase_margin (bench `trimmed`, 54 to 85 s a corner),
+  the slip takes the margin under 55 deg at four corners but stops the loop at ff_hot, where `trimmed` exits
+  with an error, and the tool counts no catch (CI's clean-clone run of 2026-12-26 from 00:21). Fix: the
+  fault is aimed at row idd_awake (supply bench, tt only, about 17 s): the awake current falls to 357 uA at
+  tt (329 uA at ss_hot) against 860 uA by design, outside the bench's 50 to 150 %, and the bench prints no
+  idd_awake_ua (`signoff sim signoff/baltrim.toml supply --corner tt,ss_hot --samples 0` on a patched copy,
+  2026-12-26), as the bench's own check of a dead bias does; no_startup_wake is counted in the same way, by
+  its row's missing value. The fault check itself runs only in the whole sign-off run, not run here.
 
 ## Amplifier stages (spice/stage1.sp, stage2.sp, replica.sp; benches/rz.sp, benches/openloop.sp)
 
@@ -384,7 +391,12 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   against 0.094) and ss_hot sample 10 (0.103 against 0.092), and glitch_pct at ss_cold sample 17, where
   the 0.25 ns reference is itself 0.33 points above the fine one (the new step is 0.14 below that). The
   glitch falls as the step control tightens (ff_cold: 5.79 at 0.5 ns, 4.91 at 0.25 ns, 4.57 fine, 4.51
-  new), so the old step overstated it. wake_zt_ohm and wake_offset_mv are the same at every step.
+  new), so the old step overstated it: over the 24 samples at every corner (`signoff sim
+  signoff/baltrim.toml wake --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 24 -j 4`, 2026-12-26) the
+  new step reads the glitch up to 1.49 points lower than CI's run did, and on tt sample 12 and ff_cold
+  sample 12 (0.86 and 1.49 points lower) it is within 0.07 points of the fine run (6.252 against 6.277, 5.858
+  against 5.929; 7.112 and 7.343 at 0.5 ns). wake_ns moves by -0.61 to +0.05 ns over those samples.
+  wake_zt_ohm and wake_offset_mv are the same at every step.
   Looser controls tried on the same runs: 2 ns with trtol=1 misses wake_ns at 6 of the 9 runs (up to
   0.57 ns off), trtol=0.1 at 5 ns misses it by 0.15 ns at ss_hot and ss_hot sample 10. The model's own
   wake (model bench's model.sp at tt, by hand) reads 100.82 ns at 0.5 ns, 99.26 fine and 99.17 new. A
