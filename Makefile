@@ -96,7 +96,9 @@ clean:
 	rm -rf build
 
 # The production trim on the model over 200 process and mismatch samples (seeds 1 to 200), outside CI:
-# build/trim_yield/samples.csv and summary.txt. NETLIST is the model bench's cells from a whole sign-off run.
+# build/trim_yield/samples.csv and summary.txt, with each sample's time and largest ngspice run's memory
+# (about 75 MB a run: eight workers need under 1 GB). NETLIST is the model bench's cells from a whole
+# sign-off run.
 NETLIST ?= build/signoff/baltrim/spec/model/tt/cells.spice
 JOBS ?= 1
 .PHONY: trim-yield trim-yield-short

@@ -5,10 +5,10 @@ Run by the sign-off tool once for each corner, with $SIGNOFF_HEADER, $SIGNOFF_NE
 the `trimmed` bench (baltrim/trimmed.py): bias + tia_core with the loop probe between out and fb, the same
 netlist, header and seed in every run (one mismatch draw).
 
-  run 1 (trim): 27 C, 1.2 V, code 16: the operating point (kept as the next run's .nodeset, which only
-    speeds up the 32 code steps' operating points) and Zt at 1 MHz -> baltrim.trim.pick_code -> the code
+  run 1 (trim): 27 C, 1.2 V, code 16: the operating point, checked, and Zt at 1 MHz ->
+    baltrim.trim.pick_code -> the code
   run 2 (blocks): Zt16 again (it must equal run 1's: the same draw), then at the corner's supply and
-    temperature with the picked code: the closed loop (Zt), the probe's voltage and current injections, one
+    temperature with the picked code: the operating point, checked, the closed loop (Zt), the probe's voltage and current injections, one
     short step at each code 0..31, .noise, and a transient of the macro waking with 20 uA of light.
   run 3 (model): model/baltrim.va (build/model/baltrim.osdi) with the fitted parameters in the same bench
     parts: AC sweep, .noise and the same transient; wake_error_pct (row model_wake) is the model's wake
@@ -31,7 +31,8 @@ Files left in the run folder for the plots, each a plain numeric table whose fir
   wake_transistor.txt  time_s pd_v out_v vref_v hold_v
   wake_model.txt       time_s pd_v out_v vref_v
 
-Every figure is printed as `name = number`; the transistors' own figures as transistor_*. Nothing is
+Every analysis starts from its condition's checked operating point (trimmed.bench_points). Every figure is printed as
+`name = number`; the transistors' own figures as transistor_*. Nothing is
 printed for a circuit that is not alive (Zt at 1 MHz not within 50 to 150 % of 74 dBOhm). Any ngspice
 error, failed measure or fit, or a missing .osdi exits non-zero.
 
@@ -42,7 +43,6 @@ supply and returns Zt at 1 MHz (and the AC figures).
 
 import dataclasses
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -52,7 +52,8 @@ from . import fit, measure
 from .benchpost import wake_copy
 from .frequency import ac_figures, phase_margin, tian
 from .trimmed import (CIRCUIT, LOAD, MID_CODE, NOISE, PARTS, PHOTO_DC_A, SWEEP, TRIM_TEMP_C, TRIM_VDD_V,
-                      alive, environment, header_without_temp, loop_sweeps, read_columns, run_bench, run_ngspice,
+                      alive, bench_points, environment, header_without_temp, loop_sweeps, op_nodeset, operating_points,
+                      read_columns, read_state, require_same, require_state, run_bench, run_ngspice, runs_text, state_lines,
                       step, tester_code, value, write_vectors)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +62,8 @@ PHOTODIODE_F = 0.5e-12
 VREF_V = 0.65
 FIT_CROSSOVERS = 4    # A(s), Cf and Cin are fitted up to this multiple of the loop's crossover
 SAME_DRAW = 1e-5      # Zt16 of run 2 against run 1; a different draw moves it by about 1e-3
+# The vectors that the block simulations read; the state's nodes for the operating point's check
+SAVE = ".save v(out) v(fb) v(in) i(vprobe) v(hold) v(run) v(ibn) v(vref)\n"
 # The wake transient, as benches/wake.sp (baltrim/benchpost.py reads it with this timing): light on from
 # 0, pd falls at 0.5 us, +10 % at 1.6 us, dark from 2 us; asleep current before pd falls, awake after dark
 PD_FALL_S = 0.5e-6
@@ -112,23 +115,6 @@ class Blocks:
 
 def _control(lines):
     return f"\n.control\nset num_threads=1\n{lines}.endc\n.end\n"
-
-
-def _op_lines(name):
-    return f"op\nprint all > {name}\n"
-
-
-def _nodeset(path):
-    """A .nodeset of every node of an operating point printed by `print all` (device-internal nodes and
-    branch currents left out). It only starts the next operating points near the solution."""
-    pairs = []
-    for line in Path(path).read_text().splitlines():
-        found = re.match(r"^(\S+) = (\S+)$", line.strip())
-        if found and "#" not in found[1] and not found[1].startswith("n.") and "(" not in found[1]:
-            pairs.append(f"v({found[1]})={float(found[2]):.6g}")
-    if len(pairs) < 10:
-        raise RuntimeError(f"{Path(path).name}: {len(pairs)} node voltages, too few for an operating point")
-    return "".join(f".nodeset {' '.join(pairs[k:k + 8])}\n" for k in range(0, len(pairs), 8))
 
 
 def block_steps(index, temp_c, vdd_v, code):
@@ -191,24 +177,30 @@ def read_blocks(folder, log, index, temp_c, vdd_v, code):
 
 
 def block_parameters(header, netlist, folder, conditions, code=MID_CODE):
-    """Block simulations of one sample at each (temp_c, vdd_v) in conditions, in one ngspice run (after a
-    short one for the operating point).
+    """Block simulations of one sample at each (temp_c, vdd_v) in conditions, in one ngspice run.
 
     header: the text of the model lines, `.option seed` and one .temp (the .temp is taken out: each step
     sets its own); netlist: the file that holds bias and tia_core; folder: where the decks, logs and data
     files go; code: the code at which the loop probe runs (Rf is stepped through every code).
+    A first run finds each condition's operating point and checks it (trimmed.operating_points); every
+    analysis of the block run starts from its condition's point. Only the vectors read are kept (.save):
+    with every node kept, the run held 4.3 to 5.0 GB at five conditions.
     Returns one Blocks for each condition, in order. Raises RuntimeError or ValueError when a run, a
-    measure or a fit fails."""
+    measure, a check or a fit fails."""
     folder = Path(folder)
     conditions = [(float(t), float(v)) for t, v in conditions]
     if not conditions:
         raise ValueError("no condition given")
     body = header_without_temp(header) + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A)
-    run_ngspice(folder, "blocks_op", "* model: operating point\n" + body +
-                _control(step(*conditions[0], code) + _op_lines("blocks_op.txt")))
-    body += _nodeset(folder / "blocks_op.txt")
-    control = "".join(block_steps(k, t, v, code) for k, (t, v) in enumerate(conditions))
+    where = [f"at {t:g} C and {v:g} V, code {code}" for t, v in conditions]
+    ops = operating_points(folder, "blocks_op", body, Path(netlist).read_text(),
+                           [(step(t, v, code), v, PHOTO_DC_A, w) for (t, v), w in zip(conditions, where)])
+    body += op_nodeset(ops) + SAVE
+    control = "".join(f"alterparam opk={k}\n" + step(t, v, code) + "op\n" + state_lines(f"blocks_{k}")
+                      + block_steps(k, t, v, code) for k, (t, v) in enumerate(conditions))
     log = run_ngspice(folder, "blocks", "* model: block simulations\n" + body + _control(control))
+    for k, (t, v) in enumerate(conditions):
+        require_same(read_state(log, f"blocks_{k}"), ops[k], v, PHOTO_DC_A, where[k])
     return [read_blocks(folder, log, k, t, v, code)[0] for k, (t, v) in enumerate(conditions)]
 
 
@@ -271,22 +263,24 @@ def main():
     folder, header, netlist, temp_c, vdd_v = environment()
     if not OSDI.is_file():
         raise RuntimeError(f"{OSDI} is missing: the model is compiled by `make model`")
-    body = header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A)
+    body = bench_points(folder, header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A), netlist.read_text(),
+                        temp_c, vdd_v)
 
     # run 1: the tester's measurement at 27 C and 1.2 V with the mid code; its operating point
-    picked = tester_code(folder, body, "model", _op_lines("trim_op.txt"))
+    picked = tester_code(folder, body, "model")
     if picked is None:
         return 0
     zt16, code = picked
     mid = step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE)
 
     # run 2: the blocks at the corner with the picked code, the noise and the wake transient
-    lines = (mid + "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt16_again_ohm = $&z\"\n"
+    lines = ("alterparam opk=0\n" + mid + "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt16_again_ohm = $&z\"\n"
+             + "alterparam opk=1\n" + step(temp_c, vdd_v, code) + "op\n" + state_lines("corner")
              + block_steps(0, temp_c, vdd_v, code) + step(temp_c, vdd_v, code) + _noise_lines("noise_transistor.txt")
              + step(temp_c, vdd_v, code)
              + _tran_lines(vdd_v, "wake_transistor.raw", ["v(pd)", "v(out)", "v(vref)", "v(hold)", "i(vdd)"]))
-    log2 = run_ngspice(folder, "blocks", "* model: block simulations\n" + body + _nodeset(folder / "trim_op.txt")
-                       + _control(lines))
+    log2 = run_ngspice(folder, "blocks", "* model: block simulations\n" + body + _control(lines))
+    require_state(read_state(log2, "corner"), vdd_v, PHOTO_DC_A, f"at the corner, code {code}")
     again = value(log2, "zt16_again_ohm")
     if abs(again / zt16 - 1) > SAME_DRAW:
         raise RuntimeError(f"Zt16 is {again:.6g} ohm in run 2 and {zt16:.6g} ohm in run 1: not the same sample")
@@ -355,6 +349,7 @@ def main():
     # the model's wake against the transistors' (row model_wake), both from pd falling to 1 % settling
     if t_wake is not None and m_wake is not None and t_wake > 0:
         print(f"wake_error_pct = {100 * abs(m_wake - t_wake) / t_wake:.3f}")
+    print(runs_text())
     return 0
 
 

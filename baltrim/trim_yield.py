@@ -8,7 +8,9 @@ block simulations (baltrim.model) at 27 C and 1.2 V and at the four supply and t
 tester's one measurement is the model's Zt at code 16 at 27 C and 1.2 V; baltrim.trim.pick_code picks the
 code or rejects the part; the model then gives Zt at code 16 (before) and at the picked code (after) at every
 condition, with Rf at that code from the sample's own network run at every code. Results go to
-DIR/samples.csv (one row a sample) and DIR/summary.txt. The command exits non-zero when any sample failed.
+DIR/samples.csv (one row a sample, with its largest ngspice run's peak memory) and DIR/summary.txt (with the
+largest of the run). The command exits non-zero when any sample failed, with the reason in its row: a run
+that failed, or an operating point that is not the awake state (baltrim.trimmed.check_state).
 """
 
 from __future__ import annotations
@@ -28,6 +30,7 @@ from pathlib import Path
 from . import trim
 from .model import VREF_V
 from .trim import MID_CODE, TARGET_DB, TOLERANCE_DB
+from . import trimmed
 from .trimmed import TRIM_TEMP_C, TRIM_VDD_V, run_bench, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,7 +55,7 @@ def label(condition):
 LABELS = [label(c) for c in CONDITIONS]
 COLUMNS = (["seed", "status", "zt16_db", "code"]
            + [f"{when}_{name}_db" for name in LABELS for when in ("before", "after")]
-           + ["zt16_transistors_db", "sample_s", "note"])
+           + ["zt16_transistors_db", "sample_s", "peak_mb", "note"])
 
 
 # ---- headers ----------------------------------------------------------------------------------------------
@@ -248,6 +251,7 @@ class Sample:
     after: dict = dataclasses.field(default_factory=dict)
     zt16_transistors_db: float | None = None
     seconds: float | None = None
+    peak_mb: float | None = None     # the largest peak memory of the sample's ngspice runs
     note: str = ""
 
 
@@ -291,6 +295,7 @@ def model_zt(blocks, code, folder):
 def run_sample(seed, netlist, conditions, folder, models):
     """One sample, start to end. A simulation that fails makes the sample failed, with the reason."""
     start = time.monotonic()
+    trimmed.RUNS.clear()
     sample = Sample(seed, "failed")
     if list(conditions)[0] != TRIM_CONDITION:
         raise ValueError(f"the first condition must be the trim's, {label(TRIM_CONDITION)}")
@@ -322,6 +327,8 @@ def run_sample(seed, netlist, conditions, folder, models):
         sample = Sample(seed, "failed", note=f"{type(error).__name__}: {error}")
     finally:
         sample.seconds = time.monotonic() - start
+        if trimmed.RUNS:
+            sample.peak_mb = max(kb for _, _, kb in trimmed.RUNS) / 1024
     return sample
 
 
@@ -361,6 +368,7 @@ class Summary:
     before: dict                 # label or "all" -> parts in the window at code 16
     after: dict                  # label or "all" -> parts in the window at the picked code
     worst: tuple | None          # (signed error dB, seed, label) of the greatest |after - 74|
+    peak: tuple | None = None    # (MB, seed): the largest peak memory of one ngspice run
 
 
 def summarize(samples, labels):
@@ -398,7 +406,9 @@ def summarize(samples, labels):
     after["all"] = sum(all(within(s.after[n]) for n in labels) for s in ok)
     errors = [(s.after[n] - TARGET_DB, s.seed, n) for s in ok for n in labels]
     worst = max(errors, key=lambda e: abs(e[0])) if errors else None
-    return Summary(labels, len(samples), ok, rejected, failed, len(counted), before, after, worst)
+    peaks = [(s.peak_mb, s.seed) for s in samples if s.peak_mb is not None]
+    return Summary(labels, len(samples), ok, rejected, failed, len(counted), before, after, worst,
+                   max(peaks) if peaks else None)
 
 
 def _fraction(count, total):
@@ -431,6 +441,10 @@ def summary_text(summary, netlist, workers, wall_s, date=None):
         lines.append(f"worst after-trim error: {error:+.3f} dB (seed {seed}, {name})")
     else:
         lines.append("worst after-trim error: none (no part was trimmed)")
+    if summary.peak:
+        lines.append(f"largest ngspice run: {summary.peak[0]:.0f} MB peak memory (seed {summary.peak[1]})")
+    else:
+        lines.append("largest ngspice run: no memory recorded")
     for title, group in (("rejected", summary.rejected), ("failed", summary.failed)):
         lines.append(f"{title}: {len(group)}")
         lines += [f"  seed {s.seed}: {s.note}" for s in group]
@@ -451,7 +465,7 @@ def write_samples(path, samples):
             row = [s.seed, s.status, _cell(s.zt16_db), "" if s.code is None else s.code]
             for name in LABELS:
                 row += [_cell(s.before.get(name)), _cell(s.after.get(name))]
-            row += [_cell(s.zt16_transistors_db), _cell(s.seconds, 1), s.note]
+            row += [_cell(s.zt16_transistors_db), _cell(s.seconds, 1), _cell(s.peak_mb, 0), s.note]
             out.writerow(row)
 
 
@@ -486,7 +500,8 @@ def read_samples(path):
             raise ValueError(f"{where}: the seed or the code is not an integer") from None
         sample = Sample(seed, cells["status"], _number(cells["zt16_db"], where), code,
                         zt16_transistors_db=_number(cells["zt16_transistors_db"], where),
-                        seconds=_number(cells["sample_s"], where), note=cells["note"])
+                        seconds=_number(cells["sample_s"], where), peak_mb=_number(cells["peak_mb"], where),
+                        note=cells["note"])
         for name in LABELS:
             for when in ("before", "after"):
                 value = _number(cells[f"{when}_{name}_db"], where)
@@ -562,7 +577,9 @@ def main(argv=None):
             samples.append(sample)
             print(f"seed {sample.seed}: {sample.status}"
                   + (f", code {sample.code}" if sample.code is not None else "")
-                  + f", {sample.seconds:.0f} s" + (f" ({sample.note})" if sample.note else ""), flush=True)
+                  + f", {sample.seconds:.0f} s"
+                  + (f", peak memory {sample.peak_mb:.0f} MB" if sample.peak_mb is not None else "")
+                  + (f" ({sample.note})" if sample.note else ""), flush=True)
 
     write_samples(out / "samples.csv", samples)
     summary = summarize(samples, [label(c) for c in conditions])

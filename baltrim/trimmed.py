@@ -3,8 +3,10 @@
 Run by the sign-off tool once for each corner and mismatch sample, with $SIGNOFF_HEADER (the corner's model
 lines, seed, temperature and parameters), $SIGNOFF_NETLIST (the blocks) and $SIGNOFF_DIR (the run folder).
 The macro is instantiated as bias + tia_core with a Tian loop-gain probe between out and fb in every step,
-so that both ngspice runs below hold the same netlist, header and seed: the same mismatch draw.
+so that the ngspice runs below hold the same netlist, header and seed: the same mismatch draw.
 
+  run 0 (op): the operating points at 27 C and 1.2 V and at the corner (20 and 60 uA), each checked to be
+    the awake state (check_state); every analysis of runs 1 and 2 starts from its condition's point
   run 1 (trim): 27 C, 1.2 V, code 16: Zt at 1 MHz -> baltrim.trim.pick_code -> the code
   run 2 (figures): first Zt16 again at 27 C and 1.2 V (it must equal run 1's, which shows that the two runs
     drew the same sample), then at the corner's own supply and temperature with the picked code: AC sweep
@@ -14,7 +16,9 @@ so that both ngspice runs below hold the same netlist, header and seed: the same
 
 Small-signal figures are taken with 20 uA of photocurrent flowing (a '1'; the trim table's point). Every
 figure is printed as `name = number`; nothing is printed for a circuit that is not alive (Zt at 1 MHz not
-within 50 to 150 % of 74 dBOhm). Any ngspice error, failed measure or missing output exits non-zero.
+within 50 to 150 % of 74 dBOhm). Any ngspice error, failed measure or check, missing output, or an
+operating point that fell back to a transient op outside run 0 exits non-zero. Each ngspice run's time and
+peak memory is printed last.
 """
 
 import math
@@ -22,6 +26,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -125,18 +131,196 @@ def header_without_temp(text):
 # stepping and source stepping, and a point that one of them reaches is converged.
 FAILED = re.compile(r"(?i)^\s*error|simulation interrupted|timestep too small|transient op|no such vector|"
                     r"failed!|source stepping failed")
+TRANSIENT_OP = re.compile(r"(?i)^\s*(note|warning): (transient op (started|finished successfully)|"
+                          r"source stepping failed)")
+SAFETY_STOP_S = 1800     # a run still going after this is killed and fails
+
+# (run name, seconds, peak memory in kB) of each ngspice run of this process, in order
+RUNS = []
 
 
-def run_ngspice(folder, name, deck):
+def run_ngspice(folder, name, deck, transient_op=False):
+    """Run one deck in folder; returns its log. Raises RuntimeError on a failure (FAILED). With transient_op
+    (operating_points only, which checks every state) ngspice's fallback to a transient op that finished is
+    let through. The run's time and peak memory (the child's ru_maxrss) go to RUNS and the log's end."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
+    start = time.monotonic()
+    # stdout and stderr apart: ngspice's notes on stderr would break the echoed lines
+    with open(folder / f"{name}.out", "w+") as output, open(folder / f"{name}.err", "w+") as errors:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors, text=True)
+        stop = threading.Timer(SAFETY_STOP_S, child.kill)
+        stop.start()
+        try:
+            _, status, usage = os.wait4(child.pid, 0)
+        finally:
+            stop.cancel()
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        errors.seek(0)
+        log = output.read() + errors.read()
+    seconds = time.monotonic() - start
+    RUNS.append((name, seconds, usage.ru_maxrss))
+    log += f"* ngspice run {name}: {seconds:.1f} s, peak memory {usage.ru_maxrss / 1024:.0f} MB\n"
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice run {name} failed: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    (folder / f"{name}.out").unlink()
+    (folder / f"{name}.err").unlink()
+    if seconds >= SAFETY_STOP_S:
+        raise RuntimeError(f"ngspice run {name} failed: killed by the safety stop after {SAFETY_STOP_S} s")
+    bad = [line for line in log.splitlines()
+           if FAILED.search(line) and not (transient_op and TRANSIENT_OP.search(line))]
+    if child.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice run {name} failed: {(bad or ['exit code %d' % child.returncode])[0].strip()}")
     return log
+
+
+def runs_text(runs=None):
+    """One line a run: its name, seconds and peak memory."""
+    return "\n".join(f"ngspice run {name}: {seconds:.1f} s, peak memory {kb / 1024:.0f} MB"
+                      for name, seconds, kb in (RUNS if runs is None else runs))
+
+
+# ---- the operating point ---------------------------------------------------------------------------------
+
+# The awake state as the first guess (.nodeset) of the operating-point run: the bias running and released
+# (hold low, run high, vbn at its level), the loop closed with in at vref and out above it by the light's
+# drop in Rf. The core's inner nets carry Magic's names in the extraction (x1_n1m) and the hierarchy's in
+# the schematic (x1.n1m); a name absent is left out.
+AWAKE_BIAS = [("hold", "0"), ("run", "{vdd}"), ("ibn", "0.42"), ("xb.yb", "{vdd}"), ("xb.nh", "0"),
+              ("xb.pdb", "{vdd}"), ("xb.pdi", "0"), ("xb.vbp", "{vdd-0.6}"), ("xb.vbnc", "0.6"),
+              ("xb.s2", "{vdd-0.15}"), ("xb.sd", "{vdd-0.17}"), ("xb.x", "0"), ("xb.y", "0.1")]
+AWAKE_CORE = [("in", "{vref}"), ("fb", "{vref+0.1}"), ("out", "{vref+0.1}"), ("xc.holdb", "{vdd}"),
+              ("xc.n1", "0.8"), ("xc.vrz", "0.5"), ("x1/tail", "0.4"), ("x1/n1m", "0.75"), ("x1/s5", "0"),
+              ("x2/x", "0.8"), ("x2/nd", "{vdd-0.07}"), ("x2/s7", "0"), ("x2/gd", "0"), ("x2/sd", "0"),
+              ("x3/n1r", "0.77"), ("x3/sf", "0")]
+
+
+def awake_nodeset(netlist_text):
+    """.nodeset lines of the awake state for the bench's xb (bias) and xc (tia_core) on this netlist."""
+    schematic = bool(re.search(r"(?im)^\.subckt\s+stage1\b", netlist_text))
+    words = set(re.findall(r"[\w.]+", netlist_text.lower()))
+    pairs = []
+    for node, level in AWAKE_BIAS + AWAKE_CORE:
+        if "/" in node:
+            block, net = node.split("/")
+            node, inner = (f"xc.{block}.{net}", net) if schematic else (f"xc.{block}_{net}", f"{block}_{net}")
+            if inner not in words:
+                continue
+        pairs.append(f"v({node})={level}")
+    return "".join(f".nodeset {' '.join(pairs[k:k + 6])}\n" for k in range(0, len(pairs), 6))
+
+
+# The awake state's windows, from the design: hold released and run high (the ready detector, bias.sp);
+# ibn is the core's vbn, its NMOS diode (w=2u l=1u) at 5 to 20 uA (10 uA at typical, 0.42 V); the loop
+# closed, in within 50 mV of vref and out above vref by the light times 50 to 150 % of 74 dBOhm.
+IBN_WINDOW_V = (0.3, 0.6)
+
+
+def check_state(state, vdd_v, light_a):
+    """Why an operating point (state: hold, run, ibn, in, out, vref in volts) is not the macro awake with
+    light_a of photocurrent; [] when it is."""
+    missing = [n for n in ("hold", "run", "ibn", "in", "out", "vref") if not math.isfinite(state.get(n, math.nan))]
+    if missing:
+        return [f"no {', '.join(missing)} in the operating point"]
+    reasons = []
+    if state["hold"] > 0.1 * vdd_v:
+        reasons.append(f"hold at {state['hold']:.3f} V, not released")
+    if state["run"] < 0.9 * vdd_v:
+        reasons.append(f"run at {state['run']:.3f} V, not high")
+    if not IBN_WINDOW_V[0] <= state["ibn"] <= IBN_WINDOW_V[1]:
+        reasons.append(f"ibn at {state['ibn']:.3f} V, outside {IBN_WINDOW_V[0]:g} to {IBN_WINDOW_V[1]:g} V")
+    if abs(state["in"] - state["vref"]) > 0.05:
+        reasons.append(f"in at {state['in']:.3f} V, {state['in'] - state['vref']:+.3f} V from vref")
+    drop = light_a * ZT_TARGET_OHM
+    if not 0.5 * drop <= state["out"] - state["vref"] <= 1.5 * drop:
+        reasons.append(f"out at {state['out']:.3f} V, {state['out'] - state['vref']:+.3f} V from vref where "
+                       f"{drop:.3f} V +- 50 % is the design")
+    return reasons
+
+
+def require_state(state, vdd_v, light_a, where):
+    reasons = check_state(state, vdd_v, light_a)
+    if reasons:
+        raise RuntimeError(f"the operating point {where} is not the awake state: {'; '.join(reasons)}")
+
+
+def state_lines(tag):
+    """Control lines after an `op`: the state's nodes echoed on one line (read by read_state)."""
+    lets = [f"let st_{n} = v({n})" for n in ("hold", "run", "ibn", "in", "out", "vref")]
+    return "\n".join(lets) + (f'\necho "state {tag}: hold $&st_hold run $&st_run ibn $&st_ibn in $&st_in '
+                             f'out $&st_out vref $&st_vref"\n')
+
+
+def read_state(log, tag):
+    found = re.findall(rf"(?m)^state {re.escape(tag)}: (.*)$", log)
+    if len(found) != 1:
+        raise RuntimeError(f"the state {tag} printed {len(found)} times, once expected")
+    words = found[0].split()
+    try:
+        return {words[k]: float(words[k + 1]) for k in range(0, len(words) - 1, 2)}
+    except ValueError:
+        raise RuntimeError(f"the state {tag} is garbled: {found[0]}") from None
+
+
+# Operating points. From ngspice's default guess every analysis's operating point went through gmin
+# stepping, and on some mismatch samples at 1.08 and 1.32 V gmin and source stepping failed; from the
+# awake state alone some still did (seed 4 at 0 C). So each bench first runs operating_points: from the
+# awake state, each condition's point, where a transient op is accepted since the state it reaches is
+# checked. The bench's other runs start every analysis from the checked point of its condition (op_nodeset,
+# chosen by the parameter opk), from which Newton's method converges directly; a fallback there fails.
+
+def read_op(path):
+    """{name: value} of an operating point printed by `print all`."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if found:
+            values[found[1]] = float(found[2])
+    return values
+
+
+def operating_points(folder, name, body, netlist_text, points):
+    """points: [(control lines that set a condition, vdd_v, light_a, where)]. Returns each point's node
+    voltages ({node: V}), each state checked (RuntimeError with the reason where it is not awake)."""
+    control = "".join(f"{lines}op\nprint all > {name}_{k}.txt\n" for k, (lines, _, _, _) in enumerate(points))
+    run_ngspice(folder, name, f"* operating points\n{body}{awake_nodeset(netlist_text)}"
+                f".control\nset num_threads=1\n{control}.endc\n.end\n", transient_op=True)
+    ops = []
+    for k, (_, vdd_v, light_a, where) in enumerate(points):
+        ops.append(read_op(Path(folder) / f"{name}_{k}.txt"))
+        require_state(ops[-1], vdd_v, light_a, where)
+    return ops
+
+
+def _is_node(name):
+    return bool(re.fullmatch(r"[\w.]+", name)) and not name.startswith("n.")
+
+
+def op_nodeset(ops):
+    """.param opk=0 and a .nodeset of every node (device-internal nodes and branch currents left out) at
+    operating point opk of ops; `alterparam opk=K` before a reset picks point K."""
+    nodes = [n for n in ops[0] if _is_node(n)]
+    if len(nodes) < 10:
+        raise RuntimeError(f"{len(nodes)} node voltages, too few for an operating point")
+    if any(set(filter(_is_node, op)) != set(nodes) for op in ops):
+        raise RuntimeError("the operating points name different nodes")
+    pairs = []
+    for n in nodes:
+        levels = [f"{op[n]:.9g}" for op in ops]
+        choice = levels[-1]
+        for k in range(len(ops) - 2, -1, -1):
+            choice = f"opk=={k} ? {levels[k]} : {choice}"
+        pairs.append(f"v({n})={{{choice}}}" if len(ops) > 1 else f"v({n})={levels[0]}")
+    return ".param opk=0\n" + "".join(f".nodeset {' '.join(pairs[k:k + 4])}\n" for k in range(0, len(pairs), 4))
+
+
+def require_same(state, op, vdd_v, light_a, where):
+    """A run's state: awake, and within 1 mV of the checked operating point of its condition."""
+    require_state(state, vdd_v, light_a, where)
+    off = [n for n in state if abs(state[n] - op[n]) > 1e-3]
+    if off:
+        raise RuntimeError(f"the operating point {where} is not the one checked: {', '.join(off)} moved by "
+                           + ", ".join(f"{(state[n] - op[n]) * 1e3:+.1f} mV" for n in off))
 
 
 def value(log, name):
@@ -244,13 +428,27 @@ def alive(zt_ohm, bench, what):
     return True
 
 
+def bench_points(folder, body, netlist_text, corner_temp, corner_vdd, light60=False):
+    """A bench's operating-point run (operating_points) at code 16: opk 0 at 27 C and 1.2 V (the trim
+    step), 1 at the corner, and with light60 2 at the corner with 60 uA of light. Returns body with
+    op_nodeset of them."""
+    points = [(step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE), TRIM_VDD_V, PHOTO_DC_A, "at 27 C and 1.2 V, code 16"),
+              (step(corner_temp, corner_vdd, MID_CODE), corner_vdd, PHOTO_DC_A, "at the corner, code 16")]
+    if light60:
+        points.append((f"alterparam light={PHOTO_MAX_A}\n" + step(corner_temp, corner_vdd, MID_CODE), corner_vdd,
+                       PHOTO_MAX_A, "at the corner, code 16, 60 uA"))
+    return body + op_nodeset(operating_points(folder, "op", body, netlist_text, points))
+
+
 def tester_code(folder, body, bench, extra=""):
     """Run 1 of a bench: the tester's one measurement, Zt at 1 MHz at 27 C and 1.2 V with the mid code
     (after the control lines extra), and the code that the production trim picks from it. Returns (Zt16,
     code), or None, said, for a part that is not alive or that the trim rejects."""
-    control = ("\n.control\nset num_threads=1\n" + step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE) + extra +
+    control = ("\n.control\nset num_threads=1\nalterparam opk=0\n" + step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE)
+               + "op\n" + extra + state_lines("trim") +
                "ac lin 1 1meg 1meg\nlet z = mag(v(out))\necho \"zt16_ohm = $&z\"\n.endc\n.end\n")
     log = run_ngspice(folder, "trim_step", f"* {bench}: trim step\n" + body + control)
+    require_state(read_state(log, "trim"), TRIM_VDD_V, PHOTO_DC_A, "at 27 C and 1.2 V, code 16")
     zt16 = value(log, "zt16_ohm")
     print(f"trim_temp_c = {TRIM_TEMP_C:g}\ntrim_vdd_v = {TRIM_VDD_V:g}\ntrim_code_in = {MID_CODE}")
     print(f"zt16_db = {20 * math.log10(zt16):.4f}")
@@ -278,7 +476,8 @@ def environment():
 def main():
     folder, header, netlist, corner_temp, corner_vdd = environment()
     schematic = bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist.read_text()))
-    body = header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A)
+    body = bench_points(folder, header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A), netlist.read_text(),
+                        corner_temp, corner_vdd, light60=True)
 
     # run 1: the tester's one measurement, at 27 C and 1.2 V with the mid code
     picked = tester_code(folder, body, "trimmed")
@@ -290,17 +489,22 @@ def main():
     where = step(corner_temp, corner_vdd, code)
     injection = [("v", "v(out)"), ("i", "i(vprobe)")]
     sweeps = loop_sweeps(where, ("zt.txt", [("z", "v(out)")]), ("probe1.txt", injection), ("probe2.txt", injection))
-    sweeps60 = (f"alterparam light={PHOTO_MAX_A}\n"
+    sweeps60 = (f"alterparam light={PHOTO_MAX_A}\nalterparam opk=2\n"
                 + loop_sweeps(where, ("zt60.txt", [("z", "v(out)")]), ("probe60_1.txt", injection),
                               ("probe60_2.txt", injection))
-                + f"alterparam light={PHOTO_DC_A}\n{where}")
+                + f"alterparam light={PHOTO_DC_A}\nalterparam opk=1\n{where}")
+    # the operating point of each DC condition at the picked code, checked
+    states = ("alterparam opk=1\n" + where + "op\n" + state_lines("corner")
+              + f"alterparam light={PHOTO_MAX_A}\nalterparam opk=2\n" + where + "op\n" + state_lines("corner60")
+              + f"alterparam light={PHOTO_DC_A}\nalterparam opk=1\n")
     control = f"""
 .control
 set num_threads=1
+alterparam opk=0
 {step(TRIM_TEMP_C, TRIM_VDD_V, MID_CODE)}ac lin 1 1meg 1meg
 let z = mag(v(out))
 echo "zt16_again_ohm = $&z"
-{sweeps}{where}{NOISE}
+{states}{sweeps}{where}{NOISE}
 * the current plot after .noise holds the integrated totals
 let inz = inoise_total
 echo "inoise_total_a = $&inz"
@@ -310,6 +514,8 @@ print all
 .end
 """
     log2 = run_ngspice(folder, "figures", "* trimmed: figures\n" + body + control)
+    require_state(read_state(log2, "corner"), corner_vdd, PHOTO_DC_A, f"at the corner, code {code}")
+    require_state(read_state(log2, "corner60"), corner_vdd, PHOTO_MAX_A, f"at the corner, code {code}, 60 uA")
     again = value(log2, "zt16_again_ohm")
     if abs(again / zt16 - 1) > 1e-6:
         raise RuntimeError(f"Zt16 is {again:.6g} ohm in run 2 and {zt16:.6g} ohm in run 1: not the same sample")
@@ -348,6 +554,7 @@ print all
     top = noise_breakdown(log2, inoise)[:10]
     print("noise breakdown, share of the input-referred noise power: " +
           ", ".join(f"{device} {share * 100:.1f} %" for device, share in top))
+    print(runs_text())
     return 0
 
 

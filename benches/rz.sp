@@ -48,11 +48,20 @@ iac 0 xc.x2.x dc 0 ac 0
 xc vddc 0 in vref out fb ibn hold run g4 g0 g0 g0 g0 tia_core
 xw 0 fb xc.n1 vref xc.vrz xc.x2.nd xc.x4.c0 xc.x4.c1 xc.x4.c2 xc.x4.c3 tia_core_wells
 
-* The awake bias's levels as the operating point's first guess. From the default guess the
-* extracted core's operating point failed at ss_hot by every fallback (gmin, source stepping, transient
-* op); the check below still refuses any state but the awake one.
-.nodeset v(hold)=0 v(run)={vdd} v(xb.yb)={vdd} v(xb.nh)=0 v(xb.pdb)={vdd} v(xb.pdi)=0
-.nodeset v(ibn)=0.45 v(xb.vbp)={vdd-0.6} v(xb.vbnc)=0.6 v(xb.s2)={vdd-0.15} v(xb.sd)={vdd-0.17} v(xb.x)=0
+* The operating point's first guess: the awake bias's levels, in and fb at vref, n1 and vrz near their
+* levels. From the default guess the extracted core's operating point failed at ss_hot by every
+* fallback (gmin, source stepping, transient op); the check below still refuses any state but the
+* awake one. Each later analysis (two AC, one transient) computes its operating point again: with
+* ns = 1 it starts from the first one's own levels, from which Newton's method converges at once.
+.param ns=0 ns_hold=0 ns_run=0 ns_xb_yb=0 ns_xb_nh=0 ns_xb_pdb=0 ns_xb_pdi=0 ns_ibn=0 ns_xb_vbp=0 ns_xb_vbnc=0
++ ns_xb_s2=0 ns_xb_sd=0 ns_xb_x=0 ns_xb_y=0 ns_in=0 ns_ins=0 ns_fb=0 ns_xc_holdb=0 ns_xc_n1=0 ns_xc_vrz=0
+.nodeset v(hold)={ns ? ns_hold : 0} v(run)={ns ? ns_run : vdd} v(xb.yb)={ns ? ns_xb_yb : vdd}
+.nodeset v(xb.nh)={ns ? ns_xb_nh : 0} v(xb.pdb)={ns ? ns_xb_pdb : vdd} v(xb.pdi)={ns ? ns_xb_pdi : 0}
+.nodeset v(ibn)={ns ? ns_ibn : 0.45} v(xb.vbp)={ns ? ns_xb_vbp : vdd-0.6} v(xb.vbnc)={ns ? ns_xb_vbnc : 0.6}
+.nodeset v(xb.s2)={ns ? ns_xb_s2 : vdd-0.15} v(xb.sd)={ns ? ns_xb_sd : vdd-0.17} v(xb.x)={ns ? ns_xb_x : 0}
+.nodeset v(xb.y)={ns ? ns_xb_y : 0.1} v(in)={ns ? ns_in : vref} v(ins)={ns ? ns_ins : vref}
+.nodeset v(fb)={ns ? ns_fb : vref} v(xc.holdb)={ns ? ns_xc_holdb : vdd} v(xc.n1)={ns ? ns_xc_n1 : vdd-0.45}
+.nodeset v(xc.vrz)={ns ? ns_xc_vrz : vdd-0.8}
 
 .control
 set num_threads=1
@@ -69,6 +78,47 @@ set vn1 = "$&vn1"
 set vin = "$&vin"
 set vrefv = "$&vrefv"
 set iout = "$&iout"
+* the later analyses start from this operating point
+let nsv = v(hold)
+alterparam ns_hold = $&nsv
+let nsv = v(run)
+alterparam ns_run = $&nsv
+let nsv = v(xb.yb)
+alterparam ns_xb_yb = $&nsv
+let nsv = v(xb.nh)
+alterparam ns_xb_nh = $&nsv
+let nsv = v(xb.pdb)
+alterparam ns_xb_pdb = $&nsv
+let nsv = v(xb.pdi)
+alterparam ns_xb_pdi = $&nsv
+let nsv = v(ibn)
+alterparam ns_ibn = $&nsv
+let nsv = v(xb.vbp)
+alterparam ns_xb_vbp = $&nsv
+let nsv = v(xb.vbnc)
+alterparam ns_xb_vbnc = $&nsv
+let nsv = v(xb.s2)
+alterparam ns_xb_s2 = $&nsv
+let nsv = v(xb.sd)
+alterparam ns_xb_sd = $&nsv
+let nsv = v(xb.x)
+alterparam ns_xb_x = $&nsv
+let nsv = v(xb.y)
+alterparam ns_xb_y = $&nsv
+let nsv = v(in)
+alterparam ns_in = $&nsv
+let nsv = v(ins)
+alterparam ns_ins = $&nsv
+let nsv = v(fb)
+alterparam ns_fb = $&nsv
+let nsv = v(xc.holdb)
+alterparam ns_xc_holdb = $&nsv
+let nsv = v(xc.n1)
+alterparam ns_xc_n1 = $&nsv
+let nsv = v(xc.vrz)
+alterparam ns_xc_vrz = $&nsv
+alterparam ns=1
+reset
 ac lin 1 10k 10k
 let gm6 = mag(i(vout))/mag(v(xc.n1))
 set gm6 = "$&gm6"

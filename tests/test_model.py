@@ -100,20 +100,6 @@ def test_read_blocks_refuses_a_garbled_file(tmp_path):
         model.read_blocks(tmp_path, log, 0, 27.0, 1.2, CODE)
 
 
-def test_nodeset_from_an_operating_point(tmp_path):
-    lines = ["fb = 7.5e-01", "xb.vbp = 7.1e-01", "n.xb.xmd1.nsg13_lv_pmos#gp = 6.1e-01", "vdd#branch = -8.8e-04"]
-    lines += [f"xc.net_{k} = {0.1 * k:.3e}" for k in range(12)]
-    path = tmp_path / "op.txt"
-    path.write_text("\n".join(lines) + "\n")
-    text = model._nodeset(path)
-    assert "v(fb)=0.75" in text and "v(xb.vbp)=0.71" in text and "v(xc.net_11)=1.1" in text
-    assert "#" not in text and "n.xb" not in text
-    assert all(line.startswith(".nodeset ") for line in text.splitlines())
-    path.write_text("\n".join(lines[:4]) + "\n")
-    with pytest.raises(RuntimeError):
-        model._nodeset(path)
-
-
 def _blocks(**changes):
     p = dict(PART, **changes)
     return model.Blocks(temp_c=27.0, vdd_v=1.2, a0=p["a0"], fp1_hz=p["fp1"], fp2_hz=p["fp2"], fz_hz=p["fz"],

@@ -257,3 +257,22 @@ def test_a_netlist_without_both_cells_fails(tmp_path):
     path.write_text("* bias\n.subckt bias vdd vss pd ibn hold holdb\n.ends\n")
     with pytest.raises(RuntimeError, match="tia_core"):
         trim_yield.check_netlist(path)
+
+
+def test_each_samples_largest_run_is_recorded_and_the_largest_of_all_summarized(stand_ins, tmp_path, monkeypatch):
+    from baltrim import trimmed
+
+    # stand-in block runs that leave the memory of two ngspice runs, as run_ngspice records it (kB)
+    def with_runs(header, netlist, folder, conditions, code=16):
+        trimmed.RUNS.extend([("blocks", 10.0, 300 * 1024), ("model_ac", 1.0, 40 * 1024)])
+        return stand_in_blocks(header, netlist, folder, conditions)
+    monkeypatch.setattr(model, "block_parameters", with_runs)
+    samples = [sample(seed, tmp_path, [trim_yield.TRIM_CONDITION]) for seed in (1, 2)]
+    assert [s.peak_mb for s in samples] == [300, 300]
+    samples[1].peak_mb = 512.4
+    trim_yield.write_samples(tmp_path / "samples.csv", samples)
+    again, labels = trim_yield.read_samples(tmp_path / "samples.csv")
+    assert [s.peak_mb for s in again] == [300, 512]
+    summary = trim_yield.summarize(again, labels)
+    assert summary.peak == (512, 2)
+    assert "largest ngspice run: 512 MB peak memory (seed 2)" in trim_yield.summary_text(summary, "x", 1, 1.0)

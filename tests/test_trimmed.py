@@ -1,8 +1,12 @@
 """The `trimmed` bench's own readers: its header, the printed values, the noise breakdown, the loop readout."""
 
+from pathlib import Path
+
 import pytest
 
 from baltrim import trimmed
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_header_without_temp():
@@ -67,3 +71,73 @@ def test_failed_run_lines():
                  "Error: Transient op failed, timestep too small", "Error: no such vector v(out)",
                  "meas tran x failed!", "Simulation interrupted due to error!"]:
         assert FAILED.search(line), line
+
+
+# ---- the operating point's start and check ------------------------------------------------------------------
+
+def test_the_awake_state_passes_and_each_wrong_state_fails():
+    log = (CASES / "state_wrong.log").read_text()
+    assert trimmed.check_state(trimmed.read_state(log, "good"), 1.32, 20e-6) == []
+    for tag, word in (("hold_high", "hold"), ("ibn_zero", "ibn"), ("out_low", "out")):
+        reasons = trimmed.check_state(trimmed.read_state(log, tag), 1.32, 20e-6)
+        assert any(r.startswith(word) for r in reasons), (tag, reasons)
+        with pytest.raises(RuntimeError, match="not the awake state"):
+            trimmed.require_state(trimmed.read_state(log, tag), 1.32, 20e-6, "here")
+    # hold high also leaves out at vref: both are named
+    assert len(trimmed.check_state(trimmed.read_state(log, "hold_high"), 1.32, 20e-6)) == 2
+    # the good state is wrong with 60 uA of light: out would be 0.3 V above vref
+    assert trimmed.check_state(trimmed.read_state(log, "good"), 1.32, 60e-6)
+
+
+def test_a_state_missing_or_garbled_fails():
+    log = (CASES / "state_wrong.log").read_text()
+    with pytest.raises(RuntimeError):
+        trimmed.read_state(log, "garbled")
+    with pytest.raises(RuntimeError):
+        trimmed.read_state(log, "absent")
+    assert trimmed.check_state({"hold": 0.0, "run": 1.2}, 1.2, 20e-6)
+
+
+def test_awake_nodeset_names_the_netlists_own_nets():
+    extracted = ".subckt tia_core vdd vss in\nX1 x1_n1m x1_tail n1 vss sg13_lv_nmos\n.ends\n"
+    text = trimmed.awake_nodeset(extracted)
+    assert "v(xc.x1_n1m)=0.75" in text and "v(xc.x1_tail)=0.4" in text and "v(hold)=0" in text
+    assert "x2_nd" not in text and "xc.x1.n1m" not in text
+    schematic = ".subckt stage1 vdd vss inp inn n1\nxm1 n1m inn tail vss sg13_lv_nmos\n.ends\n"
+    text = trimmed.awake_nodeset(schematic)
+    assert "v(xc.x1.n1m)=0.75" in text and "v(xc.x1.tail)=0.4" in text and "x1_n1m" not in text
+    assert all(line.startswith(".nodeset ") for line in text.splitlines())
+
+
+def test_op_nodeset_picks_each_point_by_opk():
+    ops = [{f"xc.net_{k}": 0.1 * k + p for k in range(12)} for p in (0.0, 0.01, 0.02)]
+    for op in ops:
+        op.update({"n.xb.xmd1.nsg13_lv_pmos#gp": 0.6, "vdd#branch": -8.8e-4, "@n.x[gm]": 1e-3})
+    text = trimmed.op_nodeset(ops)
+    assert text.startswith(".param opk=0\n")
+    assert "v(xc.net_11)={opk==0 ? 1.1 : opk==1 ? 1.11 : 1.12}" in text
+    assert "#" not in text and "n.xb" not in text and "@" not in text
+    one = trimmed.op_nodeset(ops[:1])
+    assert "v(xc.net_11)=1.1\n" in one and "?" not in one
+    with pytest.raises(RuntimeError):
+        trimmed.op_nodeset([{k: v for k, v in list(ops[0].items())[:5]}])
+    with pytest.raises(RuntimeError):
+        trimmed.op_nodeset([ops[0], dict(ops[1], extra=0.3)])
+
+
+def test_a_transient_op_passes_only_where_its_state_is_checked():
+    from baltrim.trimmed import FAILED, TRANSIENT_OP
+
+    fallback = ["Warning: source stepping failed", "Note: Transient op started",
+                "Note: Transient op finished successfully"]
+    assert all(FAILED.search(line) and TRANSIENT_OP.search(line) for line in fallback)
+    for line in ["Error: Transient op failed, timestep too small", "Error: no such vector v(out)"]:
+        assert FAILED.search(line) and not TRANSIENT_OP.search(line), line
+
+
+def test_a_state_off_the_checked_point_fails():
+    log = (CASES / "state_wrong.log").read_text()
+    good = trimmed.read_state(log, "good")
+    trimmed.require_same(dict(good), good, 1.32, 20e-6, "here")
+    with pytest.raises(RuntimeError, match="not the one checked: out"):
+        trimmed.require_same(dict(good, out=good["out"] + 0.002), good, 1.32, 20e-6, "here")

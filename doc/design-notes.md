@@ -249,6 +249,11 @@ extracted layout say so.
    bench's own check still refusing any state but the awake one: 1.009 at ss_hot, the other four corners
    as before to the three digits printed (0.877, 1.076, 0.794, 0.819), each run about 3 s (23 s with the
    logic levels alone; `signoff sim signoff/baltrim.toml rz --corner C`, extracted, 2026-12-26).
+   The three later analyses (two AC, one transient) still went through gmin stepping from the same guess,
+   26 s a run at tt and ff_hot. Since then the first operating point's own levels (19 nets, set with
+   alterparam after it) are each later analysis's guess, and they converge by Newton's method directly:
+   every printed line equal, 5 to 11 s a run (`signoff sim signoff/baltrim.toml rz --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, extracted, 2026-12-26 02:45).
 17. rz_tracking over mismatch (not fixed, out of reach: doc/attempts/rz_tracking_g.md). Over 24 samples a
    corner the figure runs from 0.708 (ff_cold) to 1.189 (ss_cold) on the schematic and 0.749 to 1.227 on
    the extraction at those two corners, a ratio of 1.62 to 1.68 against the window's 1.5, so no width of
@@ -347,6 +352,26 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   (100 ns), and out follows it; 1 % of the 100 mV signal is 1 mV of a 20 mV sag, ln(20) x 100 ns = 300 ns
   after the release. Open: the sag comes from the input hold, which carries the light into vref while
   asleep.
+
+- **Every analysis of the `trimmed` bench went through gmin stepping.** CI's clean-clone run of
+  2026-12-26 from 00:21 shows 24 to 32 gmin-stepping lines in each figures.log: from ngspice's default
+  guess no analysis's operating point converged by Newton's method alone, and each `reset` starts again.
+  At ff_cold and ff_hot the first iteration also warned "singular matrix: check node
+  xc.net_13_8_n0_43" (and other nets of Rf's string in the model bench). That net is not floating: it is
+  the Metal1 bar that joins the bottom heads of two rppd units of Rf's series string (columns 5 and 6 of
+  the array at x = 11.5 and 13.8 um, y = -0.43 um; X7 and X3 in the extraction), and in the converged
+  point it lies between its neighbours (0.6597830, 0.6597812, 0.6597793 V at ff_hot in the rz bench). It
+  is a start-up state of the solver far from the solution. Fix: the operating-point run
+  (trimmed.operating_points; the Verilog-A model's notes below): trim_step and figures now show no gmin
+  stepping and no singular matrix in any of the 45 runs at the five corners and their mismatch samples; only the
+  operating-point run steps gmin at ss_hot and ss_cold, where it converges so. Every printed figure equals
+  CI's run, and a run takes 17 to 35 s instead of 34 to 61 s (`signoff sim signoff/baltrim.toml trimmed
+  --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, extracted core, 2026-12-26 02:33).
+- **gmin stepping's answer can be a wrong state.** In CI's run of `make trim-yield-short`, seed 2's
+  operating point converged by gmin stepping with hold at 0.61 V, holdb at 0.48 V and ibn at 0.34 V
+  (the ready detector caught half-way), and the block run started from it: Zt16 read 73.9313 dBOhm,
+  where the awake state gives 73.9276 (seed 1, awake in both, agrees to every digit). A converged point is
+  not a checked one: the state check above now refuses it.
 
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
@@ -561,3 +586,37 @@ unless a one-off run is named.
   LVS instead: layout/feedback.py places the gate resistors from Cf's left edge, and at some widths a gate
   stub's Metal3 line lands on a switch gate's (gg4 to gg2 joined; also at 28.6u x 14.3u and 20.8u x
   19.65u).
+- **The trim yield's operating points failed on about 80 of 200 samples.** In `make trim-yield JOBS=8`
+  (2026-12-25, 100.7 min, 109 ok, 91 failed) ngspice's operating point failed by gmin and by source
+  stepping on some samples at 27 C and 1.2 V and on most at 1.32 V and 85 C; the transient op that ngspice
+  then runs reached the awake state (seed 4: hold low, ibn 0.42 V, out 0.755 V), but the run refuses an
+  unchecked transient op. Cause: every analysis computes its own operating point, after `reset` from
+  the start again, and from ngspice's default guess (all nodes at zero) Newton's method never reached
+  the awake state: each analysis went through gmin stepping (24 to 32 times a `trimmed` run), and on
+  some draws it failed. A .nodeset of the awake levels alone (bias, core nets by Magic's names) was not
+  enough: seed 4 still failed gmin and source stepping at 0 C and 1.08 V. Fix
+  (trimmed.operating_points, op_nodeset): each run first finds every condition's operating point from
+  the awake levels, a transient op accepted there only once its state is checked (hold below 10 % of
+  vdd, run above 90 %, ibn 0.3 to 0.6 V, in within 50 mV of vref, out above vref by the light times 50 to
+  150 % of 74 dBOhm); the runs that measure then start every analysis from their condition's point, as a
+  .nodeset of every node chosen by the parameter opk, check the state again (within 1 mV of the checked
+  point in the yield's block run) and still refuse any fallback. Seeds 1 to 12: 12 ok, no gmin stepping
+  and no transient op in any block run; in the operating-point runs 7 conditions of 6 samples reached
+  their point by the (checked) transient op (`python3 -m baltrim.trim_yield --samples 12 -j 2`, model,
+  extracted core, 2026-12-26 02:31): 41 to 68 s a sample, against about 240 s a sample at -j 8 in the
+  failed run. The `model` bench has the same runs (operating points, trim step, blocks): 46 to 55 s a
+  corner instead of 104 to 206 s, with no gmin stepping after the operating-point run; every printed
+  figure equals CI's run but for the fitted parameters' last digit at ss_cold, ff_cold and ff_hot, and
+  model_bw at ff_hot, 155.931 against 155.930 MHz. Newton's method now stops, within ngspice's tolerance,
+  at a point reached from another start: Rf at each code moves by at most 5e-6 of itself (`signoff sim
+  signoff/baltrim.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, 2026-12-26 02:44).
+- **The block runs held 4.3 to 5.0 GB each.** Eight workers exceeded the machine's 23 GB and the kernel
+  killed 11 samples. Cause: every analysis keeps every node's vector. A `save` command in the control
+  block changed nothing (the `model` bench's block run at tt, one condition and seven resets: 1.44 GB
+  either way), and each `reset` adds about 25 MB besides. Fix: a `.save` card of the eight vectors read (out, fb, in, the probe's
+  current and the state's nodes), which `reset` re-reads: 73 to 74 MB for the five conditions, and each
+  ngspice run's peak memory (the child's ru_maxrss) is printed, its largest a sample in samples.csv and
+  the run's largest in summary.txt.
+- **The operating point's state line came out garbled.** With ngspice's stdout and stderr in one file, a
+  note on stderr landed inside an echoed line ("in 0.65Note: Starting dynamic gmin stepping") and
+  the check could not read it (one-off trimmed run). Fix: run_ngspice reads the two apart, as before.
