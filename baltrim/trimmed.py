@@ -264,10 +264,12 @@ def read_state(log, tag):
 
 # Operating points. From ngspice's default guess every analysis's operating point went through gmin
 # stepping, and on some mismatch samples at 1.08 and 1.32 V gmin and source stepping failed; from the
-# awake state alone some still did (seed 4 at 0 C). So each bench first runs operating_points: from the
-# awake state, each condition's point, where a transient op is accepted since the state it reaches is
-# checked. The bench's other runs start every analysis from the checked point of its condition (op_nodeset,
-# chosen by the parameter opk), from which Newton's method converges directly; a fallback there fails.
+# awake state alone some still did (seed 4 at 0 C). So each bench first runs operating_points: each
+# condition's point from the one before (gmin stepping from there reached hold half-way on 2 of 12 seeds
+# at 85 C and 1.08 V: then again from the awake state), where a transient op is accepted since the state
+# it reaches is checked. The bench's other runs start every analysis from the
+# checked point of its condition (op_nodeset, chosen by the parameter opk), from which Newton's method
+# converges directly; a fallback there fails.
 
 def read_op(path):
     """{name: value} of an operating point printed by `print all`."""
@@ -281,14 +283,24 @@ def read_op(path):
 
 def operating_points(folder, name, body, netlist_text, points):
     """points: [(control lines that set a condition, vdd_v, light_a, where)]. Returns each point's node
-    voltages ({node: V}), each state checked (RuntimeError with the reason where it is not awake)."""
-    control = "".join(f"{lines}op\nprint all > {name}_{k}.txt\n" for k, (lines, _, _, _) in enumerate(points))
-    run_ngspice(folder, name, f"* operating points\n{body}{awake_nodeset(netlist_text)}"
-                f".control\nset num_threads=1\n{control}.endc\n.end\n", transient_op=True)
+    voltages ({node: V}), each state checked (RuntimeError with the reasons where it is not awake). One
+    short run a point (NAME_K), from the point before it, and where that does not reach the awake state,
+    again from the awake levels (NAME_K_awake); the first point from the awake levels."""
+    awake = awake_nodeset(netlist_text)
     ops = []
-    for k, (_, vdd_v, light_a, where) in enumerate(points):
-        ops.append(read_op(Path(folder) / f"{name}_{k}.txt"))
-        require_state(ops[-1], vdd_v, light_a, where)
+    for k, (lines, vdd_v, light_a, where) in enumerate(points):
+        starts = [(f"{name}_{k}", op_nodeset(ops[-1:]))] if ops else []
+        reasons = []
+        for run, guess in starts + [(f"{name}_{k}_awake" if ops else f"{name}_{k}", awake)]:
+            run_ngspice(folder, run, f"* operating point\n{body}{guess}.control\nset num_threads=1\n"
+                        f"{lines}op\nprint all > {run}.txt\n.endc\n.end\n", transient_op=True)
+            op = read_op(Path(folder) / f"{run}.txt")
+            reasons += [f"{run}: {r}" for r in check_state(op, vdd_v, light_a)]
+            if not check_state(op, vdd_v, light_a):
+                ops.append(op)
+                break
+        else:
+            raise RuntimeError(f"the operating point {where} is not the awake state: {'; '.join(reasons)}")
     return ops
 
 

@@ -174,8 +174,8 @@ Findings
    * - R31
      - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
      - medium
-     - Mended. Each bench run first finds every condition's operating point from the awake levels and checks its state (hold low, run high, ibn, in and out in their windows; a transient op accepted there only so checked); every later analysis starts from its condition's point and refuses any fallback. The block runs keep only the vectors they read (.save). The rz bench's later analyses start from its first operating point. (doc/design-notes.md: the macro's benches, the model's notes, Amplifier stages 16)
-     - ``python3 -m baltrim.trim_yield --samples 12 -j 2`` (seeds 1 to 12, model, extracted core, 2026-12-26 02:31): 12 ok, 0 failed, 41 to 68 s a sample, largest ngspice run 74 MB; no gmin stepping in any block run. ``signoff sim`` trimmed, model, rz at the five corners (-j 2, 2026-12-26 02:33 to 02:45): every figure as CI's clean-clone run but model_bw at ff_hot (155.931 against 155.930 MHz) and fitted parameters' last digits. ``make trim-yield`` (200 samples) not rerun. Found: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses.
+     - Mended. Each bench run first finds every condition's operating point (from the point before, else from the awake levels) and checks its state (hold low, run high, ibn, in and out in their windows; a transient op accepted there only so checked); every later analysis starts from its condition's point and refuses any fallback. The block runs keep only the vectors they read (.save). The rz bench's later analyses start from its first operating point. (doc/design-notes.md: the macro's benches, the model's notes, Amplifier stages 16)
+     - ``python3 -m baltrim.trim_yield --samples 12 -j 3`` (seeds 1 to 12, model, extracted core, 2026-12-26 02:56): 12 ok, 0 failed, 42 to 72 s a sample, largest ngspice run 74 MB; no gmin stepping in any block run. ``signoff sim`` trimmed and model (-j 3, 2026-12-26 03:02 and 03:05), rz (-j 2, 02:45) at the five corners: every figure as CI's clean-clone run but model_bw at ff_hot (155.931 against 155.930 MHz) and fitted parameters' last digits. ``make trim-yield`` (200 samples) not rerun. Found: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses.
 
 Second review of the plan
 -------------------------

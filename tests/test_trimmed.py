@@ -141,3 +141,30 @@ def test_a_state_off_the_checked_point_fails():
     trimmed.require_same(dict(good), good, 1.32, 20e-6, "here")
     with pytest.raises(RuntimeError, match="not the one checked: out"):
         trimmed.require_same(dict(good, out=good["out"] + 0.002), good, 1.32, 20e-6, "here")
+
+
+def test_operating_points_fall_back_to_the_awake_start_and_fail_with_both_reasons(tmp_path, monkeypatch):
+    log = (CASES / "state_wrong.log").read_text()
+    good, wrong = trimmed.read_state(log, "good"), trimmed.read_state(log, "hold_high")
+    nodes = {f"xc.net_{k}": 0.1 * k for k in range(12)}
+    results = {}   # run name -> state that the stand-in run "reaches"
+    runs = []
+
+    def stand_in(folder, name, deck, transient_op=False):
+        runs.append((name, "v(xc.net_11)=1.1" in deck, "v(hold)=0" in deck))
+        lines = [f"{n} = {v:.6e}" for n, v in dict(nodes, **results[name]).items()]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        return ""
+    monkeypatch.setattr(trimmed, "run_ngspice", stand_in)
+    text = "* x1_tail\n"
+    points = [("a\n", 1.32, 20e-6, "at a"), ("b\n", 1.32, 20e-6, "at b")]
+    # the second point from the first's: half-held; again from the awake levels: awake
+    results.update({"op_0": good, "op_1": wrong, "op_1_awake": good})
+    ops = trimmed.operating_points(tmp_path, "op", "", text, points)
+    assert len(ops) == 2 and ops[1]["hold"] == good["hold"]
+    # op_0 from the awake levels, op_1 from op_0's point, op_1_awake from the awake levels
+    assert runs == [("op_0", False, True), ("op_1", True, False), ("op_1_awake", False, True)]
+    # wrong from both starts: fails, naming both runs
+    results["op_1_awake"] = wrong
+    with pytest.raises(RuntimeError, match="op_1: hold.*op_1_awake: hold"):
+        trimmed.operating_points(tmp_path, "op", "", text, points)

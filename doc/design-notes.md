@@ -363,10 +363,11 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   point it lies between its neighbours (0.6597830, 0.6597812, 0.6597793 V at ff_hot in the rz bench). It
   is a start-up state of the solver far from the solution. Fix: the operating-point run
   (trimmed.operating_points; the Verilog-A model's notes below): trim_step and figures now show no gmin
-  stepping and no singular matrix in any of the 45 runs at the five corners and their mismatch samples; only the
-  operating-point run steps gmin at ss_hot and ss_cold, where it converges so. Every printed figure equals
-  CI's run, and a run takes 17 to 35 s instead of 34 to 61 s (`signoff sim signoff/baltrim.toml trimmed
-  --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, extracted core, 2026-12-26 02:33).
+  stepping and no singular matrix in any of the 45 runs at the five corners and their mismatch samples;
+  only the operating-point runs step gmin at ss_hot and ss_cold, where they converge so. Every printed
+  figure equals CI's run, and a run takes 20 to 40 s at -j 3 instead of 34 to 61 s at -j 2 (`signoff sim
+  signoff/baltrim.toml trimmed --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, extracted core,
+  2026-12-26 03:02).
 - **gmin stepping's answer can be a wrong state.** In CI's run of `make trim-yield-short`, seed 2's
   operating point converged by gmin stepping with hold at 0.61 V, holdb at 0.48 V and ibn at 0.34 V
   (the ready detector caught half-way), and the block run started from it: Zt16 read 73.9313 dBOhm,
@@ -595,21 +596,28 @@ unless a one-off run is named.
   the awake state: each analysis went through gmin stepping (24 to 32 times a `trimmed` run), and on
   some draws it failed. A .nodeset of the awake levels alone (bias, core nets by Magic's names) was not
   enough: seed 4 still failed gmin and source stepping at 0 C and 1.08 V. Fix
-  (trimmed.operating_points, op_nodeset): each run first finds every condition's operating point from
-  the awake levels, a transient op accepted there only once its state is checked (hold below 10 % of
-  vdd, run above 90 %, ibn 0.3 to 0.6 V, in within 50 mV of vref, out above vref by the light times 50 to
-  150 % of 74 dBOhm); the runs that measure then start every analysis from their condition's point, as a
-  .nodeset of every node chosen by the parameter opk, check the state again (within 1 mV of the checked
-  point in the yield's block run) and still refuse any fallback. Seeds 1 to 12: 12 ok, no gmin stepping
-  and no transient op in any block run; in the operating-point runs 7 conditions of 6 samples reached
-  their point by the (checked) transient op (`python3 -m baltrim.trim_yield --samples 12 -j 2`, model,
-  extracted core, 2026-12-26 02:31): 41 to 68 s a sample, against about 240 s a sample at -j 8 in the
-  failed run. The `model` bench has the same runs (operating points, trim step, blocks): 46 to 55 s a
-  corner instead of 104 to 206 s, with no gmin stepping after the operating-point run; every printed
-  figure equals CI's run but for the fitted parameters' last digit at ss_cold, ff_cold and ff_hot, and
-  model_bw at ff_hot, 155.931 against 155.930 MHz. Newton's method now stops, within ngspice's tolerance,
-  at a point reached from another start: Rf at each code moves by at most 5e-6 of itself (`signoff sim
-  signoff/baltrim.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, 2026-12-26 02:44).
+  (trimmed.operating_points, op_nodeset): each run first finds every condition's operating point in a
+  short run of its own, from the point before it (the first from the awake levels), a transient op
+  accepted there only once its state is checked (hold below 10 % of vdd, run above 90 %, ibn 0.3 to
+  0.6 V, in within 50 mV of vref, out above vref by the light times 50 to 150 % of 74 dBOhm); the runs
+  that measure then start every analysis from their condition's point, as a .nodeset of every node
+  chosen by the parameter opk, check the state again (within 1 mV of the checked point in the yield's
+  block run) and still refuse any fallback. Seeds 1 to 12: 12 ok, no gmin stepping and no transient op
+  in any block run; one condition (seed 7 at 27 C) reached its point by the checked transient op
+  (`python3 -m baltrim.trim_yield --samples 12 -j 3`, model, extracted core, 2026-12-26 02:56): 42 to
+  72 s a sample (mean 52 s; operating points 10 to 34 s, block run 32 to 39 s), against about 240 s a
+  sample at -j 8 in the failed run. The `model` bench has the same runs (operating points, trim step,
+  blocks): 43 to 54 s a corner at -j 3 instead of 104 to 206 s at -j 1, with no gmin stepping after the
+  operating-point runs; every printed figure equals CI's run but for the fitted parameters' last digit
+  at ss_cold, ff_cold and ff_hot, and model_bw at ff_hot, 155.931 against 155.930 MHz. Newton's method
+  stops, within ngspice's tolerance, at a point reached from another start: Rf at each code moves by at
+  most 5e-6 of itself (`signoff sim signoff/baltrim.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+  -j 3`, 2026-12-26 03:05). The `model` bench's own block run (one corner, with .noise and the wake
+  transient) still keeps every vector: 1.41 GB, not changed here.
+- **From the point before, gmin stepping found hold half-way.** With each condition's operating point
+  started from the previous condition's, seeds 9 and 12 at 85 C and 1.08 V converged by gmin stepping
+  with hold at 0.59 V, and the check refused them (one-off run of seeds 1 to 12). Fix: a point that is
+  not the awake state is sought again from the awake levels (run NAME_K_awake), which reached it for both.
 - **The block runs held 4.3 to 5.0 GB each.** Eight workers exceeded the machine's 23 GB and the kernel
   killed 11 samples. Cause: every analysis keeps every node's vector. A `save` command in the control
   block changed nothing (the `model` bench's block run at tt, one condition and seven resets: 1.44 GB
