@@ -1,8 +1,12 @@
 """The `trimmed` bench's own readers: its header, the printed values, the noise breakdown, the loop readout."""
 
+from pathlib import Path
+
 import pytest
 
 from baltrim import trimmed
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_header_without_temp():
@@ -67,3 +71,100 @@ def test_failed_run_lines():
                  "Error: Transient op failed, timestep too small", "Error: no such vector v(out)",
                  "meas tran x failed!", "Simulation interrupted due to error!"]:
         assert FAILED.search(line), line
+
+
+# ---- the operating point's start and check ------------------------------------------------------------------
+
+def test_the_awake_state_passes_and_each_wrong_state_fails():
+    log = (CASES / "state_wrong.log").read_text()
+    assert trimmed.check_state(trimmed.read_state(log, "good"), 1.32, 20e-6) == []
+    for tag, word in (("hold_high", "hold"), ("ibn_zero", "ibn"), ("out_low", "out")):
+        reasons = trimmed.check_state(trimmed.read_state(log, tag), 1.32, 20e-6)
+        assert any(r.startswith(word) for r in reasons), (tag, reasons)
+        with pytest.raises(RuntimeError, match="not the awake state"):
+            trimmed.require_state(trimmed.read_state(log, tag), 1.32, 20e-6, "here")
+    # hold high also leaves out at vref: both are named
+    assert len(trimmed.check_state(trimmed.read_state(log, "hold_high"), 1.32, 20e-6)) == 2
+    # the good state is wrong with 60 uA of light: out would be 0.3 V above vref
+    assert trimmed.check_state(trimmed.read_state(log, "good"), 1.32, 60e-6)
+
+
+def test_a_state_missing_or_garbled_fails():
+    log = (CASES / "state_wrong.log").read_text()
+    with pytest.raises(RuntimeError):
+        trimmed.read_state(log, "garbled")
+    with pytest.raises(RuntimeError):
+        trimmed.read_state(log, "absent")
+    assert trimmed.check_state({"hold": 0.0, "run": 1.2}, 1.2, 20e-6)
+
+
+def test_awake_nodeset_names_the_netlists_own_nets():
+    extracted = ".subckt tia_core vdd vss in\nX1 x1_n1m x1_tail n1 vss sg13_lv_nmos\n.ends\n"
+    text = trimmed.awake_nodeset(extracted)
+    assert "v(xc.x1_n1m)=0.75" in text and "v(xc.x1_tail)=0.4" in text and "v(hold)=0" in text
+    assert "x2_nd" not in text and "xc.x1.n1m" not in text
+    schematic = ".subckt stage1 vdd vss inp inn n1\nxm1 n1m inn tail vss sg13_lv_nmos\n.ends\n"
+    text = trimmed.awake_nodeset(schematic)
+    assert "v(xc.x1.n1m)=0.75" in text and "v(xc.x1.tail)=0.4" in text and "x1_n1m" not in text
+    assert all(line.startswith(".nodeset ") for line in text.splitlines())
+
+
+def test_op_nodeset_picks_each_point_by_opk():
+    ops = [{f"xc.net_{k}": 0.1 * k + p for k in range(12)} for p in (0.0, 0.01, 0.02)]
+    for op in ops:
+        op.update({"n.xb.xmd1.nsg13_lv_pmos#gp": 0.6, "vdd#branch": -8.8e-4, "@n.x[gm]": 1e-3})
+    text = trimmed.op_nodeset(ops)
+    assert text.startswith(".param opk=0\n")
+    assert "v(xc.net_11)={opk==0 ? 1.1 : opk==1 ? 1.11 : 1.12}" in text
+    assert "#" not in text and "n.xb" not in text and "@" not in text
+    one = trimmed.op_nodeset(ops[:1])
+    assert "v(xc.net_11)=1.1\n" in one and "?" not in one
+    with pytest.raises(RuntimeError):
+        trimmed.op_nodeset([{k: v for k, v in list(ops[0].items())[:5]}])
+    with pytest.raises(RuntimeError):
+        trimmed.op_nodeset([ops[0], dict(ops[1], extra=0.3)])
+
+
+def test_a_transient_op_passes_only_where_its_state_is_checked():
+    from baltrim.trimmed import FAILED, TRANSIENT_OP
+
+    fallback = ["Warning: source stepping failed", "Note: Transient op started",
+                "Note: Transient op finished successfully"]
+    assert all(FAILED.search(line) and TRANSIENT_OP.search(line) for line in fallback)
+    for line in ["Error: Transient op failed, timestep too small", "Error: no such vector v(out)"]:
+        assert FAILED.search(line) and not TRANSIENT_OP.search(line), line
+
+
+def test_a_state_off_the_checked_point_fails():
+    log = (CASES / "state_wrong.log").read_text()
+    good = trimmed.read_state(log, "good")
+    trimmed.require_same(dict(good), good, 1.32, 20e-6, "here")
+    with pytest.raises(RuntimeError, match="not the one checked: out"):
+        trimmed.require_same(dict(good, out=good["out"] + 0.002), good, 1.32, 20e-6, "here")
+
+
+def test_operating_points_fall_back_to_the_awake_start_and_fail_with_both_reasons(tmp_path, monkeypatch):
+    log = (CASES / "state_wrong.log").read_text()
+    good, wrong = trimmed.read_state(log, "good"), trimmed.read_state(log, "hold_high")
+    nodes = {f"xc.net_{k}": 0.1 * k for k in range(12)}
+    results = {}   # run name -> state that the stand-in run "reaches"
+    runs = []
+
+    def stand_in(folder, name, deck, transient_op=False):
+        runs.append((name, "v(xc.net_11)=1.1" in deck, "v(hold)=0" in deck))
+        lines = [f"{n} = {v:.6e}" for n, v in dict(nodes, **results[name]).items()]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        return ""
+    monkeypatch.setattr(trimmed, "run_ngspice", stand_in)
+    text = "* x1_tail\n"
+    points = [("a\n", 1.32, 20e-6, "at a"), ("b\n", 1.32, 20e-6, "at b")]
+    # the second point from the first's: half-held; again from the awake levels: awake
+    results.update({"op_0": good, "op_1": wrong, "op_1_awake": good})
+    ops = trimmed.operating_points(tmp_path, "op", "", text, points)
+    assert len(ops) == 2 and ops[1]["hold"] == good["hold"]
+    # op_0 from the awake levels, op_1 from op_0's point, op_1_awake from the awake levels
+    assert runs == [("op_0", False, True), ("op_1", True, False), ("op_1_awake", False, True)]
+    # wrong from both starts: fails, naming both runs
+    results["op_1_awake"] = wrong
+    with pytest.raises(RuntimeError, match="op_1: hold.*op_1_awake: hold"):
+        trimmed.operating_points(tmp_path, "op", "", text, points)

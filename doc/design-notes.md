@@ -265,6 +265,11 @@ extracted layout say so.
    bench's own check still refusing any state but the awake one: 1.009 at ss_hot, the other four corners
    as before to the three digits printed (0.877, 1.076, 0.794, 0.819), each run about 3 s (23 s with the
    logic levels alone; `signoff sim signoff/baltrim.toml rz --corner C`, extracted, 2026-12-26).
+   The three later analyses (two AC, one transient) still went through gmin stepping from the same guess,
+   26 s a run at tt and ff_hot. Since then the first operating point's own levels (19 nets, set with
+   alterparam after it) are each later analysis's guess, and they converge by Newton's method directly:
+   every printed line equal, 5 to 11 s a run (`signoff sim signoff/baltrim.toml rz --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, extracted, 2026-12-26 02:45).
 17. rz_tracking over mismatch (not fixed, out of reach: doc/attempts/rz_tracking_g.md). Over 24 samples a
    corner the figure runs from 0.708 (ff_cold) to 1.189 (ss_cold) on the schematic and 0.749 to 1.227 on
    the extraction at those two corners, a ratio of 1.62 to 1.68 against the window's 1.5, so no width of
@@ -405,6 +410,26 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   119 to 214 s. With the light flowing since the operating point, wake_extra's
   1 kohm, 100 pF reference (tau 100 ns) is settled when pd falls; before, 0.5 us after the light came on,
   it was 5 tau in, and vref_hiz_sag_mv now reads 0.07 to 0.11 mV more (21.83 against 21.74 at tt).
+- **Every analysis of the `trimmed` bench went through gmin stepping.** CI's clean-clone run of
+  2026-12-26 from 00:21 shows 24 to 32 gmin-stepping lines in each figures.log: from ngspice's default
+  guess no analysis's operating point converged by Newton's method alone, and each `reset` starts again.
+  At ff_cold and ff_hot the first iteration also warned "singular matrix: check node
+  xc.net_13_8_n0_43" (and other nets of Rf's string in the model bench). That net is not floating: it is
+  the Metal1 bar that joins the bottom heads of two rppd units of Rf's series string (columns 5 and 6 of
+  the array at x = 11.5 and 13.8 um, y = -0.43 um; X7 and X3 in the extraction), and in the converged
+  point it lies between its neighbours (0.6597830, 0.6597812, 0.6597793 V at ff_hot in the rz bench). It
+  is a start-up state of the solver far from the solution. Fix: the operating-point run
+  (trimmed.operating_points; the Verilog-A model's notes below): trim_step and figures now show no gmin
+  stepping and no singular matrix in any of the 45 runs at the five corners and their mismatch samples;
+  only the operating-point runs step gmin at ss_hot and ss_cold, where they converge so. Every printed
+  figure equals CI's run, and a run takes 20 to 40 s at -j 3 instead of 34 to 61 s at -j 2 (`signoff sim
+  signoff/baltrim.toml trimmed --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3`, extracted core,
+  2026-12-26 03:02).
+- **gmin stepping's answer can be a wrong state.** In CI's run of `make trim-yield-short`, seed 2's
+  operating point converged by gmin stepping with hold at 0.61 V, holdb at 0.48 V and ibn at 0.34 V
+  (the ready detector caught half-way), and the block run started from it: Zt16 read 73.9313 dBOhm,
+  where the awake state gives 73.9276 (seed 1, awake in both, agrees to every digit). A converged point is
+  not a checked one: the state check above now refuses it.
 
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
@@ -619,3 +644,44 @@ unless a one-off run is named.
   LVS instead: layout/feedback.py places the gate resistors from Cf's left edge, and at some widths a gate
   stub's Metal3 line lands on a switch gate's (gg4 to gg2 joined; also at 28.6u x 14.3u and 20.8u x
   19.65u).
+- **The trim yield's operating points failed on about 80 of 200 samples.** In `make trim-yield JOBS=8`
+  (2026-12-25, 100.7 min, 109 ok, 91 failed) ngspice's operating point failed by gmin and by source
+  stepping on some samples at 27 C and 1.2 V and on most at 1.32 V and 85 C; the transient op that ngspice
+  then runs reached the awake state (seed 4: hold low, ibn 0.42 V, out 0.755 V), but the run refuses an
+  unchecked transient op. Cause: every analysis computes its own operating point, after `reset` from
+  the start again, and from ngspice's default guess (all nodes at zero) Newton's method never reached
+  the awake state: each analysis went through gmin stepping (24 to 32 times a `trimmed` run), and on
+  some draws it failed. A .nodeset of the awake levels alone (bias, core nets by Magic's names) was not
+  enough: seed 4 still failed gmin and source stepping at 0 C and 1.08 V. Fix
+  (trimmed.operating_points, op_nodeset): each run first finds every condition's operating point in a
+  short run of its own, from the point before it (the first from the awake levels), a transient op
+  accepted there only once its state is checked (hold below 10 % of vdd, run above 90 %, ibn 0.3 to
+  0.6 V, in within 50 mV of vref, out above vref by the light times 50 to 150 % of 74 dBOhm); the runs
+  that measure then start every analysis from their condition's point, as a .nodeset of every node
+  chosen by the parameter opk, check the state again (within 1 mV of the checked point in the yield's
+  block run) and still refuse any fallback. Seeds 1 to 12: 12 ok, no gmin stepping and no transient op
+  in any block run; one condition (seed 7 at 27 C) reached its point by the checked transient op
+  (`python3 -m baltrim.trim_yield --samples 12 -j 3`, model, extracted core, 2026-12-26 02:56): 42 to
+  72 s a sample (mean 52 s; operating points 10 to 34 s, block run 32 to 39 s), against about 240 s a
+  sample at -j 8 in the failed run. The `model` bench has the same runs (operating points, trim step,
+  blocks): 43 to 54 s a corner at -j 3 instead of 104 to 206 s at -j 1, with no gmin stepping after the
+  operating-point runs; every printed figure equals CI's run but for the fitted parameters' last digit
+  at ss_cold, ff_cold and ff_hot, and model_bw at ff_hot, 155.931 against 155.930 MHz. Newton's method
+  stops, within ngspice's tolerance, at a point reached from another start: Rf at each code moves by at
+  most 5e-6 of itself (`signoff sim signoff/baltrim.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+  -j 3`, 2026-12-26 03:05). The `model` bench's own block run (one corner, with .noise and the wake
+  transient) still keeps every vector: 1.41 GB, not changed here.
+- **From the point before, gmin stepping found hold half-way.** With each condition's operating point
+  started from the previous condition's, seeds 9 and 12 at 85 C and 1.08 V converged by gmin stepping
+  with hold at 0.59 V, and the check refused them (one-off run of seeds 1 to 12). Fix: a point that is
+  not the awake state is sought again from the awake levels (run NAME_K_awake), which reached it for both.
+- **The block runs held 4.3 to 5.0 GB each.** Eight workers exceeded the machine's 23 GB and the kernel
+  killed 11 samples. Cause: every analysis keeps every node's vector. A `save` command in the control
+  block changed nothing (the `model` bench's block run at tt, one condition and seven resets: 1.44 GB
+  either way), and each `reset` adds about 25 MB besides. Fix: a `.save` card of the eight vectors read (out, fb, in, the probe's
+  current and the state's nodes), which `reset` re-reads: 73 to 74 MB for the five conditions, and each
+  ngspice run's peak memory (the child's ru_maxrss) is printed, its largest a sample in samples.csv and
+  the run's largest in summary.txt.
+- **The operating point's state line came out garbled.** With ngspice's stdout and stderr in one file, a
+  note on stderr landed inside an echoed line ("in 0.65Note: Starting dynamic gmin stepping") and
+  the check could not read it (one-off trimmed run). Fix: run_ngspice reads the two apart, as before.
