@@ -120,20 +120,21 @@ def _control(lines):
 
 def block_steps(index, temp_c, vdd_v, code):
     """Control lines of one condition's block simulations (files closed_N, probe1_N, probe2_N; lines
-    net_N_C = the network's conductance, zt_N_C = |Zt| at 1 MHz, each code C)."""
+    net_N_C = the network's conductance, zt_N_C = |Zt| at 1 MHz, each code C). Each plot is destroyed once
+    read: the model bench keeps every node (its .noise runs on no .save), and held 1.4 GB a run."""
     where = step(temp_c, vdd_v, code)
     lines = [loop_sweeps(where, (f"closed_{index}.txt", [("o", "v(out)"), ("f", "v(fb)"), ("n", "v(in)"),
                                                          ("p", "i(vprobe)")]),
                          (f"probe1_{index}.txt", [("o", "v(out)"), ("p", "i(vprobe)"), ("f", "v(fb)"), ("n", "v(in)")]),
                          (f"probe2_{index}.txt", [("o", "v(out)"), ("p", "i(vprobe)")])).rstrip(),
-             where.rstrip()]
+             "destroy all", where.rstrip()]
     # The code steps set the pins' sources with `alter` rather than alterparam and reset: no reset, so each
     # operating point starts from the last one (five times faster; the same figures, checked on one draw)
     for c in range(fit.NCODES):
         lines += [f"alter vg{k} dc={vdd_v * (c >> k & 1):g}" for k in range(4, -1, -1)]
         lines += ["ac lin 1 1meg 1meg",
                   "let g = real(i(vprobe) / (v(fb) - v(in)))", "let z = mag(v(out))",
-                  f'echo "net_{index}_{c} = $&g"', f'echo "zt_{index}_{c} = $&z"']
+                  f'echo "net_{index}_{c} = $&g"', f'echo "zt_{index}_{c} = $&z"', "destroy all"]
     return "\n".join(lines) + "\n"
 
 
@@ -241,7 +242,7 @@ def model_response(blocks, code, temp_c, vdd_v, folder, osdi=OSDI, sweep=False, 
 def _noise_lines(name):
     """.noise, its input-referred density written to name, its integral echoed as inoise_total_a."""
     return (f"{NOISE}\nsetplot previous\nwrdata {name} inoise_spectrum\nsetplot next\n"
-            "let inz = inoise_total\necho \"inoise_total_a = $&inz\"\n")
+            "let inz = inoise_total\necho \"inoise_total_a = $&inz\"\ndestroy all\n")
 
 
 def _tran_lines(vdd_v, name, vectors):

@@ -27,7 +27,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import trim
+from . import trim, wells
 from .model import VREF_V
 from .trim import MID_CODE, TARGET_DB, TOLERANCE_DB
 from . import trimmed
@@ -567,9 +567,12 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for line in check_draws(out / "draws", models):
         print(f"draw check: {line}")
+    # tia_core's drawn n-wells off vdd, as the model bench adds them: the extraction carries none
+    netlist = wells.write(args.netlist, out)
+    source += ", with tia_core's drawn n-wells (baltrim/wells.py)"
 
     conditions = [TRIM_CONDITION] if args.trim_condition_only else CONDITIONS
-    jobs = [(seed, args.netlist.resolve(), conditions, out / "runs" / f"seed_{seed:03d}", models)
+    jobs = [(seed, netlist.resolve(), conditions, out / "runs" / f"seed_{seed:03d}", models)
             for seed in SEEDS[:args.samples]]
     samples = []
     with multiprocessing.Pool(args.jobs) if args.jobs > 1 else _InProcess() as pool:

@@ -8,6 +8,7 @@ no test runs ngspice; `make trim-yield-short` is the run on the simulator.
 import dataclasses
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -165,6 +166,9 @@ def stand_ins(monkeypatch):
     monkeypatch.setattr(model, "block_parameters", stand_in_blocks)
     monkeypatch.setattr(model, "model_response", stand_in_response)
     monkeypatch.setattr(trim_yield, "check_draws", lambda folder, models=None: [])
+    # the outline netlist has no nets for the wells' diodes: its copy is taken as it is
+    monkeypatch.setattr(trim_yield.wells, "write",
+                        lambda netlist, folder: Path(shutil.copy(netlist, Path(folder) / "cells_wells.spice")))
 
 
 def sample(seed, tmp_path, conditions=trim_yield.CONDITIONS, name=None):
@@ -238,6 +242,7 @@ def test_the_run_writes_its_outputs_and_exits_non_zero_on_a_failed_sample(stand_
     text = (tmp_path / "summary.txt").read_text()
     assert "samples: 4 (ok 2, rejected 1, failed 1)" in text and "  seed 4: RuntimeError" in text
     assert "bias schematic, tia_core extracted" in text and "1 worker(s)" in text
+    assert "with tia_core's drawn n-wells" in text and (tmp_path / "cells_wells.spice").is_file()
 
 
 def test_summarize_an_existing_file(capsys):

@@ -263,8 +263,8 @@ extracted layout say so.
    awake bias's levels the same netlist converges at once. Fix: a .nodeset of those levels (hold at 0, run
    and the inverters' outputs at vdd, ibn, vbp, vbnc and the detector's sources near their values), the
    bench's own check still refusing any state but the awake one: 1.009 at ss_hot, the other four corners
-   as before to the three digits printed (0.877, 1.076, 0.794, 0.819), each run about 3 s (23 s with the
-   logic levels alone; `signoff sim signoff/baltrim.toml rz --corner C`, extracted, 2026-12-26).
+   as before to the three digits printed (0.877, 1.076, 0.794, 0.819) (`signoff sim signoff/baltrim.toml
+   rz --corner C`, extracted, 2026-12-26).
    The three later analyses (two AC, one transient) still went through gmin stepping from the same guess,
    26 s a run at tt and ff_hot. Since then the first operating point's own levels (19 nets, set with
    alterparam after it) are each later analysis's guess, and they converge by Newton's method directly:
