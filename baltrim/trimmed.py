@@ -285,15 +285,19 @@ def operating_points(folder, name, body, netlist_text, points):
     """points: [(control lines that set a condition, vdd_v, light_a, where)]. Returns each point's node
     voltages ({node: V}), each state checked (RuntimeError with the reasons where it is not awake). One
     short run a point (NAME_K), from the point before it, and where that does not reach the awake state,
-    again from the awake levels (NAME_K_awake); the first point from the awake levels."""
+    again from the awake levels (NAME_K_awake); the first point from the awake levels. Where neither does,
+    ngspice's transient op alone (NAME_K_optran: 10 us of the circuit's own start-up from every node at
+    zero, pd low), whose end state is checked as the others."""
     awake = awake_nodeset(netlist_text)
     ops = []
     for k, (lines, vdd_v, light_a, where) in enumerate(points):
-        starts = [(f"{name}_{k}", op_nodeset(ops[-1:]))] if ops else []
+        starts = [(f"{name}_{k}", op_nodeset(ops[-1:]), "")] if ops else []
+        starts += [(f"{name}_{k}_awake" if ops else f"{name}_{k}", awake, ""),
+                   (f"{name}_{k}_optran", "", "optran 0 0 0 100n 10u 0\n")]
         reasons = []
-        for run, guess in starts + [(f"{name}_{k}_awake" if ops else f"{name}_{k}", awake)]:
+        for run, guess, method in starts:
             run_ngspice(folder, run, f"* operating point\n{body}{guess}.control\nset num_threads=1\n"
-                        f"{lines}op\nprint all > {run}.txt\n.endc\n.end\n", transient_op=True)
+                        f"{lines}{method}op\nprint all > {run}.txt\n.endc\n.end\n", transient_op=True)
             op = read_op(Path(folder) / f"{run}.txt")
             reasons += [f"{run}: {r}" for r in check_state(op, vdd_v, light_a)]
             if not check_state(op, vdd_v, light_a):

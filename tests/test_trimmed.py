@@ -143,7 +143,7 @@ def test_a_state_off_the_checked_point_fails():
         trimmed.require_same(dict(good, out=good["out"] + 0.002), good, 1.32, 20e-6, "here")
 
 
-def test_operating_points_fall_back_to_the_awake_start_and_fail_with_both_reasons(tmp_path, monkeypatch):
+def test_operating_points_fall_back_to_the_awake_start_then_the_transient_op_and_fail_with_every_reason(tmp_path, monkeypatch):
     log = (CASES / "state_wrong.log").read_text()
     good, wrong = trimmed.read_state(log, "good"), trimmed.read_state(log, "hold_high")
     nodes = {f"xc.net_{k}": 0.1 * k for k in range(12)}
@@ -152,6 +152,7 @@ def test_operating_points_fall_back_to_the_awake_start_and_fail_with_both_reason
 
     def stand_in(folder, name, deck, transient_op=False):
         runs.append((name, "v(xc.net_11)=1.1" in deck, "v(hold)=0" in deck))
+        assert ("optran 0 0 0" in deck) == name.endswith("_optran") and transient_op
         lines = [f"{n} = {v:.6e}" for n, v in dict(nodes, **results[name]).items()]
         (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
         return ""
@@ -164,7 +165,18 @@ def test_operating_points_fall_back_to_the_awake_start_and_fail_with_both_reason
     assert len(ops) == 2 and ops[1]["hold"] == good["hold"]
     # op_0 from the awake levels, op_1 from op_0's point, op_1_awake from the awake levels
     assert runs == [("op_0", False, True), ("op_1", True, False), ("op_1_awake", False, True)]
-    # wrong from both starts: fails, naming both runs
-    results["op_1_awake"] = wrong
-    with pytest.raises(RuntimeError, match="op_1: hold.*op_1_awake: hold"):
+    # wrong from both starts: the transient op alone, from no guess, reaches the awake state
+    results.update({"op_1_awake": wrong, "op_1_optran": good})
+    runs.clear()
+    ops = trimmed.operating_points(tmp_path, "op", "", text, points)
+    assert ops[1]["hold"] == good["hold"]
+    assert runs[-2:] == [("op_1_awake", False, True), ("op_1_optran", False, False)]
+    # wrong from all three: fails, naming every run
+    results["op_1_optran"] = wrong
+    with pytest.raises(RuntimeError, match="op_1: hold.*op_1_awake: hold.*op_1_optran: hold"):
         trimmed.operating_points(tmp_path, "op", "", text, points)
+    # the first point has no point before it: from the awake levels, then the transient op alone
+    results.update({"op_0": wrong, "op_0_optran": good, "op_1": good})
+    runs.clear()
+    trimmed.operating_points(tmp_path, "op", "", text, points)
+    assert [r[0] for r in runs] == ["op_0", "op_0_optran", "op_1"]

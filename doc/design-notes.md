@@ -669,8 +669,7 @@ unless a one-off run is named.
   at ss_cold, ff_cold and ff_hot, and model_bw at ff_hot, 155.931 against 155.930 MHz. Newton's method
   stops, within ngspice's tolerance, at a point reached from another start: Rf at each code moves by at
   most 5e-6 of itself (`signoff sim signoff/baltrim.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
-  -j 3`, 2026-12-26 03:05). The `model` bench's own block run (one corner, with .noise and the wake
-  transient) still keeps every vector: 1.41 GB, not changed here.
+  -j 3`, 2026-12-26 03:05).
 - **From the point before, gmin stepping found hold half-way.** With each condition's operating point
   started from the previous condition's, seeds 9 and 12 at 85 C and 1.08 V converged by gmin stepping
   with hold at 0.59 V, and the check refused them (one-off run of seeds 1 to 12). Fix: a point that is
@@ -685,3 +684,23 @@ unless a one-off run is named.
 - **The operating point's state line came out garbled.** With ngspice's stdout and stderr in one file, a
   note on stderr landed inside an echoed line ("in 0.65Note: Starting dynamic gmin stepping") and
   the check could not read it (one-off trimmed run). Fix: run_ngspice reads the two apart, as before.
+- **The `model` bench's block run held 1.4 GB, and a `.save` stopped its .noise.** With the yield's
+  `.save` card of the vectors read, the bench's run 2 at tt ended on "no data saved for Noise analysis;
+  analysis not run": .noise writes only its own spectra, which a `.save` of node voltages filters out,
+  and naming them (inoise_spectrum, onoise_spectrum) did not help. Fix: the run keeps every node and
+  destroys each plot once read (after the three sweeps, each code's step and the noise's totals): 292 MB
+  instead of 1377 MB, every printed figure the same (`signoff sim signoff/baltrim.toml model --corner tt`,
+  extracted core, 2026-12-26).
+- **The trim yield left out the drawn n-wells.** The yield simulated the model bench's cells.spice as the
+  tool writes it, while the `model` bench itself adds tia_core's drawn n-wells off vdd (baltrim/wells.py),
+  so the yield's samples were of a core with less capacitance on n1, fb and the trim switches than the one
+  drawn. Fix: the yield writes the wells into its own copy of the netlist (DIR/cells_wells.spice) once, and
+  every sample runs on it; the summary names it.
+- **One sample's first operating point stayed half-held from the awake levels.** In the whole trim yield
+  (`make trim-yield JOBS=8`, 2026-12-26 03:34, 199 of 200 ok) seed 177's point at 27 C and 1.2 V, the first
+  condition, converged by gmin stepping with hold at 0.592 V, and the check refused it: there was no point
+  before it to start from. The macro itself wakes: a transient of the same sample from asleep, pd falling at
+  0.1 us, drops hold 94 ns after pd and settles with y at 0.075 V, ibn 0.396 V and out 0.753 V (one-off
+  run). Fix: where neither start reaches the awake state, ngspice's transient op alone (`optran 0 0 0 100n
+  10u 0`: 10 us of the circuit's own start-up from every node at zero, pd low), checked like the others; for
+  seed 177 it lands on the transient's end state to every printed digit, and the sample is ok (code 22).
