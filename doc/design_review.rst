@@ -139,8 +139,8 @@ Findings
    * - R24
      - The second circuit fault stopped the macro instead of moving the model's figure
      - medium
-     - Fault cf_double (Cf typed at twice its area, drawn so by make gds) fails model_bw with a value; bias_rs_long now fails phase_margin with a value, since the detector on vbn lets the slow macro wake
-     - signoff run faults: no_startup (startup_off and wake), no_stage1_ties and cf_double caught; bias_rs_long takes phase_margin to 48.7 to 50.2 deg at four corners but stops the loop at ff_hot, so the tool does not count it: pending (signoff run in CI's clean-clone run, 2026-12-25 from 18:47, extracted core); cf_double on a patched copy: model_bw 50.8 to 62.5 MHz at every corner (one-off ``signoff sim``).
+     - Fault cf_double (Cf typed at twice its area, drawn so by make gds) fails model_bw with a value; bias_rs_long, whose slow macro stops the loop at ff_hot where ``trimmed`` then exits with an error, is judged on the supply bench's idd_awake (the awake current a third of its design, so the bench prints no figure)
+     - signoff run faults, 5 of 5 caught: no_startup (startup_off and wake), no_stage1_ties, cf_double (model_bw 51.8 to 63.2 MHz at every corner) and bias_rs_long (idd_awake: no value at tt) (CI's clean-clone run, 2026-12-26 from 04:00, extracted core). Before, on phase_margin: 48.7 to 50.2 deg at four corners but no value at ff_hot, not counted (CI's clean-clone run, 2026-12-25 from 18:47).
    * - R25
      - CI's first step failed on a fresh machine whose python3 is externally managed (PEP 668)
      - medium
@@ -150,7 +150,7 @@ Findings
      - CI failed at random when two KLayout runs started together: the kit's PCell library wrote and deleted its preprocessed modules under fixed names in the system's temporary folder, and one run deleted the other's (FileNotFoundError, then SG13_dev has no PCell rppd)
      - high
      - Every KLayout call gets a temporary folder of its own (``make gds``: TMPDIR from mktemp -d, removed afterwards; tests/test_rules.py's KLayout run likewise)
-     - One-off run (2026-12-26): eight copies of the tree, each running ``make gds`` side by side in rounds beside eight busy loops on the 8 cores. Without the fix 3 of 40 starts failed (FileNotFoundError on the kit's via_stack module, then no PCell rppd); with it 0 of 64, each drawing its GDS.
+     - One-off run (2026-12-26): eight copies of the tree, each running ``make gds`` side by side in rounds beside eight busy loops on the 8 cores. Without the fix 3 of 40 starts failed (FileNotFoundError on the kit's via_stack module, then no PCell rppd); with it 0 of 64, each drawing its GDS. CI's time (part of the same finding): ``.ci/run`` on a clean clone, empty HOME, the system's python3 first on PATH, 8 cores, 2026-12-26 from 04:00: green in 12.0 min (65 CPU-min), ``signoff run signoff/baltrim.toml`` 10.7 min (spec 429 s, faults 213 s), where it took 23.2 min before; the wake decks, the start-up ramp and the command benches' operating points were shortened without changing a window, sample, seed or limit (doc/design-notes.md), and the faults aimed at short benches.
    * - R27
      - While held the macro pushes up to 176 uA into vref (ff_hot, about 89 ns), which moves anything else on the same reference: an awake second copy follows the pin by 10.1 mV, 10.2 % of its signal
      - high
@@ -174,8 +174,8 @@ Findings
    * - R31
      - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
      - medium
-     - Mended. Each bench run first finds every condition's operating point (from the point before, else from the awake levels) and checks its state (hold low, run high, ibn, in and out in their windows; a transient op accepted there only so checked); every later analysis starts from its condition's point and refuses any fallback. The block runs keep only the vectors they read (.save). The rz bench's later analyses start from its first operating point. (doc/design-notes.md: the macro's benches, the model's notes, Amplifier stages 16)
-     - ``python3 -m baltrim.trim_yield --samples 12 -j 3`` (seeds 1 to 12, model, extracted core, 2026-12-26 02:56): 12 ok, 0 failed, 42 to 72 s a sample, largest ngspice run 74 MB; no gmin stepping in any block run. ``signoff sim`` trimmed and model (-j 3, 2026-12-26 03:02 and 03:05), rz (-j 2, 02:45) at the five corners: every figure as CI's clean-clone run but model_bw at ff_hot (155.931 against 155.930 MHz) and fitted parameters' last digits. ``make trim-yield`` (200 samples) not rerun. Found: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses.
+     - Mended. Each bench run first finds every condition's operating point (from the point before, else from the awake levels, else by ngspice's transient op alone) and checks its state (hold low, run high, ibn, in and out in their windows; a transient op is accepted only there, and only so checked); every later analysis starts from its condition's point and refuses any fallback. The yield's block runs keep only the vectors they read (.save), the model bench's drop each plot once read; each ngspice run's peak memory is printed. The yield now runs on tia_core with its drawn n-wells, as the model bench. The rz bench's later analyses start from its first operating point. (doc/design-notes.md: the model's notes, the macro's benches, Amplifier stages 16)
+     - ``make trim-yield JOBS=8`` (NETLIST: the model bench's cells at tt, bias schematic, tia_core extracted, with its drawn n-wells; 2026-12-26, ending 04:00): 200 of 200 samples ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 199 of 200 before; 22.0 min on 8 workers, 46 to 72 s a sample, the largest ngspice run 55 MB (the machine's memory in use peaked at 0.9 GB). Its first run on the same tree (ending 03:34) failed seed 177, whose first operating point stayed half-held from the awake levels; the transient op alone then reached the awake state, checked (doc/design-notes.md). Found on the way: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses.
 
 Second review of the plan
 -------------------------
@@ -355,6 +355,6 @@ with scratch decks that are not committed, on the schematic unless named:
   about a quarter of its current (the detector watches the core's own vbn), model_bw reads 121 MHz at tt
   and trimmed's phase margin 52.1 deg at tt, 53.0 at ss_hot (schematic).
 - Not run in this round: ``make crossings`` on the final circuit (rz alone ran at the crossings, on the
-  schematic, before the wake's preset: 0.89 to 1.19); the trim yield's 200 samples (its short run in CI
-  passes).
+  schematic, before the wake's preset: 0.89 to 1.19). The trim yield's 200 samples were rerun after the
+  operating points were mended (R31).
 

@@ -43,7 +43,7 @@ and Mzr beside M6 and Mz, and Cc and Cf as single MIM plates. The bias stays a s
 
 Every row of the specification and of the project's own configuration at the five corners (tt 1.2 V
 27 C; ss_hot 1.08 V 85 C; ss_cold 1.08 V 0 C; ff_cold 1.32 V 0 C; ff_hot 1.32 V 85 C), from
-`signoff run signoff/baltrim.toml` (whole, in CI's clean-clone run of 2026-12-26 from 00:21). In every bench tia_core is its **extracted
+`signoff run signoff/baltrim.toml` (whole, in CI's clean-clone run of 2026-12-26 from 04:00). In every bench tia_core is its **extracted
 layout** (Magic, capacitance only) and the bias is its **schematic** (it is not drawn); the last column
 names the source of each cell that the row's bench holds (the two layout rules are measured on the drawn
 GDS whose extraction the tool hands the bench). The rows model_bandwidth and model_bw are the Verilog-A
@@ -61,11 +61,11 @@ their reasons.
 | peaking | dB | 0.042 | 0.1042 | 0.1473 | 0.0108 | 0.0129 | bias schematic, tia_core extracted |
 | phase_margin | deg | 57.82 | 58.34 | 58.08 | 57.62 | 57.81 | bias schematic, tia_core extracted |
 | noise | nA | 34.31 | 41.85 | 35.54 | 29.76 | 35.53 | bias schematic, tia_core extracted |
-| wake | ns | 104.8 | 143.4 | 130.5 | 81.9 | 97.47 | bias schematic, tia_core extracted |
-| wake_mismatch | ns | 100.7 to 111.1 (24 samples) | 138.3 to 151.3 (24 samples) | 124.4 to 139.6 (24 samples) | 78.71 to 87.06 (24 samples) | 94.36 to 102.2 (24 samples) | bias schematic, tia_core extracted |
+| wake | ns | 104.6 | 143.4 | 130.4 | 81.36 | 97.07 | bias schematic, tia_core extracted |
+| wake_mismatch | ns | 100.5 to 110.8 (24 samples) | 138.3 to 151.3 (24 samples) | 124.1 to 139.4 (24 samples) | 78.2 to 86.48 (24 samples) | 93.98 to 101.9 (24 samples) | bias schematic, tia_core extracted |
 | idd_awake | uA | 868.1 | - | - | - | - | bias schematic, tia_core extracted |
 | idd_asleep | uA | 0.0115 | 0.01604 | 0.005385 | 0.0218 | 0.5013 | bias schematic, tia_core extracted |
-| wake_fast | ns | 104.8 | 143.4 | 130.5 | 81.9 | 97.47 | bias schematic, tia_core extracted |
+| wake_fast | ns | 104.6 | 143.4 | 130.4 | 81.36 | 97.07 | bias schematic, tia_core extracted |
 | linearity | % | 2.554 | 3.659 | 4.282 | 1.953 | 1.601 | bias schematic, tia_core extracted |
 | function_typical | % | 97.73 | - | - | - | - | bias schematic, tia_core extracted |
 | function | % | 97.73 | 91.28 | 91.51 | 98.76 | 98.53 | bias schematic, tia_core extracted |
@@ -76,31 +76,30 @@ their reasons.
 | latchup_tie | um | 8.35 | 8.35 | 8.35 | 8.35 | 8.35 | tia_core extracted |
 | wide_metal_space | um | 0.05 | 0.05 | 0.05 | 0.05 | 0.05 | tia_core extracted |
 | probe_agreement | dB | 0.0004191 | - | - | - | - | bias schematic, tia_core extracted |
-| wake_glitch | % | 5.674 | 6.553 | 13.67 | 5.791 | 4.865 | bias schematic, tia_core extracted |
-| wake_glitch_mismatch | % | 5.264 to 7.112 (24 samples) | 6.026 to 7.089 (24 samples) | 12.23 to 15.96 (24 samples) | 4.586 to 7.343 (24 samples) | 3.917 to 6.235 (24 samples) | bias schematic, tia_core extracted |
-| wake_vref_1k | ns | 104.1 | 279.7 | 268.6 | 334.7 | 422.6 | bias schematic, tia_core extracted |
+| wake_glitch | % | 5.683 | 6.557 | 13.71 | 4.509 | 3.885 | bias schematic, tia_core extracted |
+| wake_glitch_mismatch | % | 5.197 to 6.252 (24 samples) | 6.027 to 7.09 (24 samples) | 12.26 to 15.1 (24 samples) | 3.76 to 5.858 (24 samples) | 3.045 to 4.99 (24 samples) | bias schematic, tia_core extracted |
+| wake_vref_1k | ns | 103.8 | 280.1 | 268 | 333.6 | 422 | bias schematic, tia_core extracted |
 | ready_margin | % | 5.523 to 6.399 (24 samples) | 7.628 to 8.689 (24 samples) | 4.993 to 5.954 (24 samples) | 4.681 to 5.438 (24 samples) | 7.042 to 7.865 (24 samples) | bias schematic, tia_core extracted |
 | rz_tracking |  | 0.8774 | 1.009 | 1.076 | 0.7943 | 0.8192 | bias schematic, tia_core extracted |
 | model_bw | MHz | 138.1 | 120.1 | 122.8 | 158.6 | 155.9 | model (blocks: bias schematic, tia_core extracted) |
-| model_wake | % | 3.944 | 2.356 | 3.155 | 5.229 | 4.955 | model (blocks: bias schematic, tia_core extracted) |
+| model_wake | % | 5.159 | 2.48 | 3.259 | 5.166 | 4.795 | model (blocks: bias schematic, tia_core extracted) |
 <!-- end of generated table -->
 
 rz_tracking (the nulling device's resistance times gm6) misses its window at ff_cold by 0.6 % and, over
 mismatch samples, at ff_cold and ss_cold; it is recorded as out of reach (doc/attempts/rz_tracking_g.md) and
-stands in signoff/pending with wake_vref_1k and the bias_rs_long fault. The loop's phase margin, which the
+stands in signoff/pending with wake_vref_1k. The loop's phase margin, which the
 nulling device protects, is met at every corner and over 24 mismatch samples at the core's thinnest corners.
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
-The production trim on the model over 200 process and mismatch samples (`make trim-yield`, ending
-2026-12-25 13:22, cells of the `model` bench at tt: bias schematic, tia_core extracted): 200 of 200 within
-74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner supplies and temperatures, 199 of 200
-before trim over all five; none rejected (doc/datasheet.md, Trim yield). That run is of the circuit before
-this round's wake preset, reworked replica and drawn wells, and has not been repeated on it; the trim law,
-the feedback network and the trim procedure are unchanged, and CI's 2-sample run passes on the present one.
+The production trim on the model over 200 process and mismatch samples (`make trim-yield JOBS=8`, ending
+2026-12-26 04:00, cells of the `model` bench at tt: bias schematic, tia_core extracted with its drawn
+n-wells): 200 of 200 within 74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner supplies
+and temperatures, 199 of 200 before trim over all five; none rejected and none failed, in 22.0 min on 8
+workers, the largest ngspice run 55 MB (doc/datasheet.md, Trim yield).
 
 The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16, ibn from
-the bias block at the corner, the drawn wells added): 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (in CI's clean-clone run of 2026-12-26 from 00:21); DRC zero errors and LVS matched in the same run. Over 24 mismatch samples: 55.07 to 57.27 deg at ff_cold and 55.42 to 57.17 at ff_hot (`signoff sim signoff/tia_core.toml core --corner C --samples 24`, extracted, 2026-12-26).
+the bias block at the corner, the drawn wells added): 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (in CI's clean-clone run of 2026-12-26 from 04:00); DRC zero errors and LVS matched in the same run. Over 24 mismatch samples: 55.07 to 57.27 deg at ff_cold and 55.42 to 57.17 at ff_hot (`signoff sim signoff/tia_core.toml core --corner C --samples 24`, extracted, 2026-12-26).
 
 Also printed by the benches (no row): the 60 uA wake and its glitch (wake60_ns, glitch60_pct,
 `wake_extra`), the glitch in the dark in mV (glitch_dark_mv), the loop with 60 uA of light at the trimmed
@@ -147,12 +146,20 @@ line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part
 of the specification not built yet.
 
-CI time: `.ci/run` on a clean clone with the system's python3 first on PATH and an empty HOME took 23.4 min
-on 8 cores (129 CPU-min), 2026-12-26 from 00:21, almost all of it `signoff run signoff/baltrim.toml` (its
-spec rows 852 s and its five faults 460 s of wall time); the wake bench's 120 mismatch draws and the
-`model` bench are the largest shares. The tests take about 26 s, `signoff run signoff/tia_core.toml` under
-a minute and the trim yield's 2-sample run under a minute. On 2 cores the whole of CI is estimated from the CPU time
-at 65 to 80 min, within the 120 min that a CI run may take.
+Run times on 8 cores (2026-12-26): `.ci/run` on a clean clone with the system's python3 first on PATH and
+an empty HOME took 12.0 min (65 CPU-min), from 04:00, of which `signoff run signoff/baltrim.toml` is
+10.7 min (spec rows 429 s, its five faults 213 s of wall time); the tests take about 23 s, `signoff run
+signoff/tia_core.toml` about 30 s and the trim yield's 2-sample run 0.3 min. The same run took 23.2 min
+before this round's changes to the runs, none of which changes a window, a sample, a seed or a limit: the
+wake decks (wake, wake_extra and the `model` bench's transient) start with the light flowing at the
+operating point and let pd fall at 0.1 us instead of 0.5 us, and step at most 5 ns with trtol=0.03 instead
+of 0.5 ns; the start-up bench's 110 us supply ramp steps at most 100 ns; every analysis of the command
+benches (`trimmed`, `model`) and of `rz` starts from a checked operating point instead of going through
+gmin stepping; and the bias_rs_long fault is judged on the supply bench (doc/design-notes.md). On 2 cores
+CI is estimated from its CPU time at 35 to 45 min, within the 120 min that a CI run may take. `make`
+takes 2.0 min (9.3 CPU-min) and `make trim-yield JOBS=8` 22.0 min with the largest ngspice run at 55 MB;
+the trim yield took 100.7 min on the tree before, with 91 of its 200 samples failed (doc/design_review.rst,
+R31).
 
 ## Layout of the project
 

@@ -82,7 +82,8 @@ extracted layout say so.
   tt (329 uA at ss_hot) against 860 uA by design, outside the bench's 50 to 150 %, and the bench prints no
   idd_awake_ua (`signoff sim signoff/baltrim.toml supply --corner tt,ss_hot --samples 0` on a patched copy,
   2026-12-26), as the bench's own check of a dead bias does; no_startup_wake is counted in the same way, by
-  its row's missing value. The fault check itself runs only in the whole sign-off run, not run here.
+  its row's missing value. In CI's clean-clone run of 2026-12-26 from 04:00 the fault is caught: "caught by
+  spec:idd_awake: 1 of 1 runs gave no value" (signoff run, faults 5 of 5).
 
 ## Amplifier stages (spice/stage1.sp, stage2.sp, replica.sp; benches/rz.sp, benches/openloop.sp)
 
