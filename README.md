@@ -114,7 +114,7 @@ beside the transistors' (review R3).
 |---|---|---|
 | vdd, vss | supply | 1.2 V +-10 % |
 | in | input | photodiode; photocurrent is drawn from in, so out rises with light |
-| vref | input | the amplifier's non-inverting input and the hold level, about 0.65 V. Asleep the input is held on vref, so vref sources the photocurrent (up to 60 uA); while held at wake it also takes M6's lead over the preset's sinks. Peak current out of the pin at wake with 60 uA of light: 65 to 90 uA over the corners (vref60_peak_ua, `wake_extra`, extracted core). Through 1 kohm with 100 pF the reference falls by 20.3 to 22.8 mV and out comes within 1 % of its signal, judged at the source, in 104 to 423 ns (row wake_vref_1k, open: signoff/pending); with the bench's 50 ohm and 10 pF the wake rows hold |
+| vref | input | the amplifier's non-inverting input and the hold level, about 0.65 V. Asleep the input is held on vref, so vref sources the photocurrent (up to 60 uA); while held at wake it also takes M6's lead over the preset's sinks. Peak current out of the pin at wake with 60 uA of light: 65 to 90 uA over the corners (vref60_peak_ua, `wake_extra`, extracted core). Through 1 kohm with 100 pF the reference falls by 20.4 to 22.9 mV and out comes within 1 % of its signal, judged at the source, in 104 to 422 ns (row wake_vref_1k, open: signoff/pending); with the bench's 50 ohm and 10 pF the wake rows hold |
 | out | output | vref + photocurrent x Zt; drives the post-amplifier (100 fF) |
 | pd | input | high = asleep (every current off, under 2 uA); falling wakes the macro within 200 ns |
 | g4..g0 | input | unsigned trim code, static; a larger code is a larger Rf; code 16 is about 74 dBOhm at typical |

@@ -213,7 +213,7 @@ its reason.
 |---|---|---|
 | tia_core:pex | - | tool: the kit's extraction (Magic, capacitance only) carries no n-well-to-substrate capacitance: PSP has no well junction and the kit's Magic rules leave the n-well's capacitance unset, so no nwell-psub device is extracted. The benches stand in: make gds writes each drawn n-well off vdd with its net, area and perimeter (layout/wells.py: build/gds/tia_core.wells and tia_core_wells.sp), every plain deck on the extracted core adds the kit's ddnwpsub diode for each at the instance's inner nets, and trimmed and model add them inside tia_core of the netlist they write; tests/test_wells.py holds the table against the GDS and every deck's copies against the table. The tool maps a schematic net name in a deck to the extraction's only one instance deep (xc.x4.c0 to xc.x4_c0, not xa.xc.x4.c0), so the decks with the macro name a block's inner nets by the extraction's names |
 | baltrim:spec:rz_tracking | 0.7943 to 1.076 | out of reach over mismatch (doc/attempts/rz_tracking_d.md to _g.md, the stack's headroom in rz_tracking_headroom.md): without mismatch 0.877 tt, 1.009 ss_hot, 1.076 ss_cold, 0.794 ff_cold (the best figure, unmet by 0.6 %) and 0.819 ff_hot against 0.8 to 1.2 (signoff sim rz, extracted core, 2026-12-26), 0.864 to 1.142 at the six crossings; over 24 mismatch samples 0.749 to 0.849 at ff_cold and 0.991 to 1.227 at ss_cold (extracted; 0.708 to 1.189 over the five corners on the schematic), whose greatest is 1.62 to 1.68 times their least against the window's 1.5, so no width of Mz fits every sample; the replica at twice its area (50 uA more) still left 9 of 120 samples outside with Mz centred. The design keeps Mz at 106 fingers, the middle of the corners and crossings |
-| baltrim:spec:wake_vref_1k | 103.8 to 422 ns | unmet at four corners: 104 ns tt, 280 ss_hot, 268 ss_cold, 335 ff_cold, 422 ff_hot against 200 (signoff run, extracted core), judged at the reference's source. Asleep the input hold joins in to vref, so the sleeping light (20 uA) sags the 1 kohm reference by about 21 mV, which recovers with its 100 ns after the release: within 1 mV of the 100 mV signal only after tau x ln 20, about 300 ns, whatever the release does; while held, M6 also leads the preset's sinks by up to 130 to 180 uA into the pin through out's hold (largest at ff). Meeting it means keeping the sleeping light and the held imbalance out of vref (the light sourced from vdd under a loop whose own current stays within the 2 uA asleep budget): not built yet |
+| baltrim:spec:wake_vref_1k | 103.8 to 422 ns | unmet at four corners: 104 ns tt, 280 ss_hot, 268 ss_cold, 334 ff_cold, 422 ff_hot against 200 (signoff run of 2026-12-26, extracted core), judged at the reference's source. Asleep the input hold joins in to vref, so the sleeping light (20 uA) sags the 1 kohm reference by about 21 mV, which recovers with its 100 ns after the release: within 1 mV of the 100 mV signal only after tau x ln 20, about 300 ns, whatever the release does; while held, M6 also leads the preset's sinks by up to 130 to 180 uA into the pin through out's hold (largest at ff). Meeting it means keeping the sleeping light and the held imbalance out of vref (the light sourced from vdd under a loop whose own current stays within the 2 uA asleep budget): not built yet |
 | stretch:wake_fast | 81.36 to 143.4 ns | stretch row, printed and gating nothing: 81.9 to 143.4 ns against 100, missed at tt, ss_hot and ss_cold (signoff run, extracted core); the release now waits for the core's own vbn, which carries M7's and the preset's 145 sink units (doc/design-notes.md, Bias and Layout of tia_core) |
 | stretch:linearity | 1.601 to 4.282 % | stretch row, printed and gating nothing: 1.6 to 4.3 % against 1 % (signoff run, extracted core); the trim switches' resistance moves Zt with the output's DC level (doc/design-notes.md, feedback F2), no attempt made yet |
 <!-- end generated open -->
