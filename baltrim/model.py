@@ -49,11 +49,12 @@ from pathlib import Path
 import numpy as np
 
 from . import fit, measure
-from .benchpost import wake_copy
+from .benchpost import DARK_S, END_S, STEP_S, wake_copy
 from .frequency import ac_figures, phase_margin, tian
 from .trimmed import (CIRCUIT, LOAD, MID_CODE, NOISE, PARTS, PHOTO_DC_A, SWEEP, TRIM_TEMP_C, TRIM_VDD_V,
                       alive, bench_points, environment, header_without_temp, loop_sweeps, op_nodeset, operating_points,
-                      read_columns, read_state, require_same, require_state, run_bench, run_ngspice, runs_text, state_lines,
+                      read_columns, read_state, require_same, require_state, run_bench, run_ngspice, runs_text, STATE_NODES,
+                      state_lines,
                       step, tester_code, value, write_vectors)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,15 +63,16 @@ PHOTODIODE_F = 0.5e-12
 VREF_V = 0.65
 FIT_CROSSOVERS = 4    # A(s), Cf and Cin are fitted up to this multiple of the loop's crossover
 SAME_DRAW = 1e-5      # Zt16 of run 2 against run 1; a different draw moves it by about 1e-3
-# The vectors that the block simulations read; the state's nodes for the operating point's check
-SAVE = ".save v(out) v(fb) v(in) i(vprobe) v(hold) v(run) v(ibn) v(vref)\n"
+# The vectors that the block simulations read, and the state's nodes for the operating point's check
+SAVE = ".save v(fb) i(vprobe) " + " ".join(f"v({n})" for n in STATE_NODES) + "\n"
 # The wake transient, as benches/wake.sp (baltrim/benchpost.py reads it with this timing): light on from
-# the operating point, pd falls at 0.1 us, +10 % at 1.2 us, dark from 1.6 us; the asleep current from the
-# operating point's state before pd falls, the awake one 200 to 400 ns after dark
-PD_FALL_S = 0.1e-6
-LIGHT_PWL = "0 20u 1.2u 20u 1.202u 22u 1.6u 22u 1.602u 0"
-TRAN = "option trtol=0.03\ntran 0.2n 2u 0 5n"
-ASLEEP_S, AWAKE_S = (0.0, 0.1e-6), (1.8e-6, 2.0e-6)
+# the operating point, pd falls at 0.1 us, +10 % at STEP_S, dark from DARK_S; the asleep current from the
+# operating point's state before pd falls, the awake one over the last 200 ns of the dark
+PD_FALL_S, EDGE_S = 0.1e-6, 2e-9
+LIGHT_PWL = (f"0 {PHOTO_DC_A:g} {STEP_S:g} {PHOTO_DC_A:g} {STEP_S + EDGE_S:g} {1.1 * PHOTO_DC_A:g} "
+             f"{DARK_S:g} {1.1 * PHOTO_DC_A:g} {DARK_S + EDGE_S:g} 0")
+TRAN = f"option trtol=0.03\ntran 0.2n {END_S:g} 0 5n"
+ASLEEP_S, AWAKE_S = (0.0, PD_FALL_S), (END_S - 0.2e-6, END_S)
 
 
 @dataclasses.dataclass(frozen=True)

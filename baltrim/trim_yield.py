@@ -27,10 +27,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import trim, wells
+from . import trim, trimmed, wells
 from .model import VREF_V
 from .trim import MID_CODE, TARGET_DB, TOLERANCE_DB
-from . import trimmed
 from .trimmed import TRIM_TEMP_C, TRIM_VDD_V, run_bench, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -214,12 +214,13 @@ def awake_nodeset(netlist_text):
 # ibn is the core's vbn, its NMOS diode (w=2u l=1u) at 5 to 20 uA (10 uA at typical, 0.42 V); the loop
 # closed, in within 50 mV of vref and out above vref by the light times 50 to 150 % of 74 dBOhm.
 IBN_WINDOW_V = (0.3, 0.6)
+STATE_NODES = ("hold", "run", "ibn", "in", "out", "vref")
 
 
 def check_state(state, vdd_v, light_a):
     """Why an operating point (state: hold, run, ibn, in, out, vref in volts) is not the macro awake with
     light_a of photocurrent; [] when it is."""
-    missing = [n for n in ("hold", "run", "ibn", "in", "out", "vref") if not math.isfinite(state.get(n, math.nan))]
+    missing = [n for n in STATE_NODES if not math.isfinite(state.get(n, math.nan))]
     if missing:
         return [f"no {', '.join(missing)} in the operating point"]
     reasons = []
@@ -246,9 +247,8 @@ def require_state(state, vdd_v, light_a, where):
 
 def state_lines(tag):
     """Control lines after an `op`: the state's nodes echoed on one line (read by read_state)."""
-    lets = [f"let st_{n} = v({n})" for n in ("hold", "run", "ibn", "in", "out", "vref")]
-    return "\n".join(lets) + (f'\necho "state {tag}: hold $&st_hold run $&st_run ibn $&st_ibn in $&st_in '
-                             f'out $&st_out vref $&st_vref"\n')
+    lets = [f"let st_{n} = v({n})" for n in STATE_NODES]
+    return "\n".join(lets) + f'\necho "state {tag}: ' + " ".join(f"{n} $&st_{n}" for n in STATE_NODES) + '"\n'
 
 
 def read_state(log, tag):
