@@ -2,7 +2,7 @@
 model against the transistors in the same bench.
 
 Run by the sign-off tool once for each corner, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR as
-the `trimmed` bench (baltrim/trimmed.py): bias + tia_core with the loop probe between out and fb, the same
+the `trimmed` bench (baltrim/trimmed.py): the macro with the loop probe between out and fb, the same
 netlist, header and seed in every run (one mismatch draw).
 
   run 1 (trim): 27 C, 1.2 V, code 16: the operating point, checked, and Zt at 1 MHz ->
@@ -53,7 +53,7 @@ from .benchpost import DARK_S, END_S, STEP_S, wake_copy
 from .frequency import ac_figures, phase_margin, tian
 from .trimmed import (CIRCUIT, LOAD, MID_CODE, NOISE, PARTS, PHOTO_DC_A, SWEEP, TRIM_TEMP_C, TRIM_VDD_V,
                       alive, bench_points, environment, header_without_temp, loop_sweeps, op_nodeset, operating_points,
-                      read_columns, read_state, require_same, require_state, run_bench, run_ngspice, runs_text, STATE_NODES,
+                      read_columns, read_state, require_same, require_state, run_bench, run_ngspice, runs_text, STATE_NETS, STATE_NODES,
                       state_lines,
                       step, tester_code, value, write_vectors)
 
@@ -64,7 +64,7 @@ VREF_V = 0.65
 FIT_CROSSOVERS = 4    # A(s), Cf and Cin are fitted up to this multiple of the loop's crossover
 SAME_DRAW = 1e-5      # Zt16 of run 2 against run 1; a different draw moves it by about 1e-3
 # The vectors that the block simulations read, and the state's nodes for the operating point's check
-SAVE = ".save v(fb) i(vprobe) " + " ".join(f"v({n})" for n in STATE_NODES) + "\n"
+SAVE = ".save v(fb) i(vprobe) " + " ".join(f"v({STATE_NETS[n]})" for n in STATE_NODES) + "\n"
 # The wake transient, as benches/wake.sp (baltrim/benchpost.py reads it with this timing): light on from
 # the operating point, pd falls at 0.1 us, +10 % at STEP_S, dark from DARK_S; the asleep current from the
 # operating point's state before pd falls, the awake one over the last 200 ns of the dark
@@ -184,7 +184,7 @@ def block_parameters(header, netlist, folder, conditions, code=MID_CODE):
     """Block simulations of one sample at each (temp_c, vdd_v) in conditions, in one ngspice run.
 
     header: the text of the model lines, `.option seed` and one .temp (the .temp is taken out: each step
-    sets its own); netlist: the file that holds bias and tia_core; folder: where the decks, logs and data
+    sets its own); netlist: the file that holds the macro (trimmed.bench_netlist); folder: where the decks, logs and data
     files go; code: the code at which the loop probe runs (Rf is stepped through every code).
     A first run finds each condition's operating point and checks it (trimmed.operating_points); every
     analysis of the block run starts from its condition's point. Only the vectors read are kept (.save):
@@ -282,7 +282,8 @@ def main():
              + "alterparam opk=1\n" + step(temp_c, vdd_v, code) + "op\n" + state_lines("corner")
              + block_steps(0, temp_c, vdd_v, code) + step(temp_c, vdd_v, code) + _noise_lines("noise_transistor.txt")
              + step(temp_c, vdd_v, code)
-             + _tran_lines(vdd_v, "wake_transistor.raw", ["v(pd)", "v(out)", "v(vref)", "v(hold)", "i(vdd)"]))
+             + _tran_lines(vdd_v, "wake_transistor.raw", ["v(pd)", "v(out)", "v(vref)", f"v({STATE_NETS['hold']})",
+                                                       "i(vdd)"]))
     log2 = run_ngspice(folder, "blocks", "* model: block simulations\n" + body + _control(lines))
     require_state(read_state(log2, "corner"), vdd_v, PHOTO_DC_A, f"at the corner, code {code}")
     again = value(log2, "zt16_again_ohm")

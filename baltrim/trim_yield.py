@@ -27,7 +27,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import trim, trimmed, wells
+from . import trim, trimmed
 from .model import VREF_V
 from .trim import MID_CODE, TARGET_DB, TOLERANCE_DB
 from .trimmed import TRIM_TEMP_C, TRIM_VDD_V, run_bench, run_ngspice
@@ -522,10 +522,9 @@ def netlist_source(path):
         if found:
             above = lines[k - 1] if k else ""
             kinds[found.group(1)] = "extracted" if "extracted" in above.lower() else "schematic"
-    missing = [cell for cell in ("bias", "tia_core") if cell not in kinds]
-    if missing:
-        raise RuntimeError(f"{path}: no subcircuit {', '.join(missing)}")
-    return f"{path} (bias {kinds['bias']}, tia_core {kinds['tia_core']})"
+    if "baltrim" not in kinds:
+        raise RuntimeError(f"{path}: no subcircuit baltrim")
+    return f"{path} (baltrim {kinds['baltrim']})"
 
 
 def check_netlist(path):
@@ -541,7 +540,7 @@ def check_netlist(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m baltrim.trim_yield", description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", type=Path, default=DEFAULT_NETLIST, help="bias and tia_core (cells.spice)")
+    parser.add_argument("--netlist", type=Path, default=DEFAULT_NETLIST, help="the macro (cells.spice)")
     parser.add_argument("--samples", type=int, default=len(SEEDS), help="seeds 1..N (default %(default)s)")
     parser.add_argument("--trim-condition-only", action="store_true", help="27 C and 1.2 V only")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="workers (default %(default)s)")
@@ -566,9 +565,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for line in check_draws(out / "draws", models):
         print(f"draw check: {line}")
-    # tia_core's drawn n-wells off vdd, as the model bench adds them: the extraction carries none
-    netlist = wells.write(args.netlist, out)
-    source += ", with tia_core's drawn n-wells (baltrim/wells.py)"
+    # the macro's drawn n-wells off vdd and its loop opened for the probe, as the model bench has them
+    netlist = trimmed.bench_netlist(args.netlist, out)
+    source += ", with the macro's drawn n-wells (baltrim/wells.py)"
 
     conditions = [TRIM_CONDITION] if args.trim_condition_only else CONDITIONS
     jobs = [(seed, netlist.resolve(), conditions, out / "runs" / f"seed_{seed:03d}", models)

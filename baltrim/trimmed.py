@@ -2,8 +2,9 @@
 
 Run by the sign-off tool once for each corner and mismatch sample, with $SIGNOFF_HEADER (the corner's model
 lines, seed, temperature and parameters), $SIGNOFF_NETLIST (the blocks) and $SIGNOFF_DIR (the run folder).
-The macro is instantiated as bias + tia_core with a Tian loop-gain probe between out and fb in every step,
-so that the ngspice runs below hold the same netlist, header and seed: the same mismatch draw.
+The macro (xm: baltrim with its loop opened at the feedback network, baltrim/probe.py) is instantiated
+with a Tian loop-gain probe between out and fb in every step, so that the ngspice runs below hold the same
+netlist, header and seed: the same mismatch draw.
 
   run 0 (op): the operating points at 27 C and 1.2 V and at the corner (20 and 60 uA), each checked to be
     the awake state (check_state); every analysis of runs 1 and 2 starts from its condition's point
@@ -32,7 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import trim, wells
+from . import probe, trim, wells
 from .frequency import ac_figures, phase_margin, tian
 
 ZT_TARGET_OHM = 10 ** (74 / 20)
@@ -67,14 +68,10 @@ cpd in 0 0.4p
 cpad in 0 0.1p
 """
 MACRO = """\
-* the macro as bias + tia_core, with baltrim.sp's wire loads, and the loop probe between out and fb:
-* vprobe injects a voltage (run pv = 1), iprobe a current (run pi = 1); both are 0 V / 0 A at DC and in
-* every other step, where they leave fb joined to out.
-xb vdd 0 pd ibn hold run bias
-xc vdd 0 in vref out fb ibn hold run g4 g3 g2 g1 g0 tia_core
-cw_ibn ibn 0 20f
-cw_hold hold 0 20f
-cw_run run 0 20f
+* the macro, with its loop opened at the feedback network (baltrim_probe, baltrim/probe.py) and the probe
+* between out and fb: vprobe injects a voltage (run pv = 1), iprobe a current (run pi = 1); both are 0 V /
+* 0 A at DC and in every other step, where they leave fb joined to out.
+xm vdd 0 in vref out pd g4 g3 g2 g1 g0 fb baltrim_probe
 vprobe out fb dc 0 ac {{pv}}
 iprobe 0 out dc 0 ac {{pi}}
 """
@@ -184,29 +181,36 @@ def runs_text(runs=None):
 
 # The awake state as the first guess (.nodeset) of the operating-point run: the bias running and released
 # (hold low, run high, vbn at its level), the loop closed with in at vref and out above it by the light's
-# drop in Rf. The core's inner nets carry Magic's names in the extraction (x1_n1m) and the hierarchy's in
-# the schematic (x1.n1m); a name absent is left out.
-AWAKE_BIAS = [("hold", "0"), ("run", "{vdd}"), ("ibn", "0.42"), ("xb.yb", "{vdd}"), ("xb.nh", "0"),
-              ("xb.pdb", "{vdd}"), ("xb.pdi", "0"), ("xb.vbp", "{vdd-0.6}"), ("xb.vbnc", "0.6"),
-              ("xb.s2", "{vdd-0.15}"), ("xb.sd", "{vdd-0.17}"), ("xb.x", "0"), ("xb.y", "0.1")]
-AWAKE_CORE = [("in", "{vref}"), ("fb", "{vref+0.1}"), ("out", "{vref+0.1}"), ("xc.holdb", "{vdd}"),
-              ("xc.n1", "0.8"), ("xc.vrz", "0.5"), ("x1/tail", "0.4"), ("x1/n1m", "0.75"), ("x1/s5", "0"),
-              ("x2/x", "0.8"), ("x2/nd", "{vdd-0.07}"), ("x2/s7", "0"), ("x2/gd", "0"), ("x2/sd", "0"),
-              ("x3/n1r", "0.77"), ("x3/sf", "0")]
+# drop in Rf. Nets inside the macro by their schematic paths in baltrim (xc.x1.n1m); the whole extraction
+# is flat and names them x1/n as x1_n (xc_x1_n1m), a name absent from it is left out (inner).
+AWAKE_MACRO = [("hold", "0"), ("run", "{vdd}"), ("ibn", "0.42"), ("xb.yb", "{vdd}"), ("xb.nh", "0"),
+               ("xb.pdb", "{vdd}"), ("xb.pdi", "0"), ("xb.vbp", "{vdd-0.6}"), ("xb.vbnc", "0.6"),
+               ("xb.s2", "{vdd-0.15}"), ("xb.sd", "{vdd-0.17}"), ("xb.x", "0"), ("xb.y", "0.1"),
+               ("xc.holdb", "{vdd}"), ("xc.n1", "0.8"), ("xc.vrz", "0.5"), ("xc.x1.tail", "0.4"),
+               ("xc.x1.n1m", "0.75"), ("xc.x1.s5", "0"), ("xc.x2.x", "0.8"), ("xc.x2.nd", "{vdd-0.07}"),
+               ("xc.x2.s7", "0"), ("xc.x2.gd", "0"), ("xc.x2.sd", "0"), ("xc.x3.n1r", "0.77"), ("xc.x3.sf", "0")]
+AWAKE_BENCH = [("in", "{vref}"), ("fb", "{vref+0.1}"), ("out", "{vref+0.1}")]
+MACRO_NAME = "xm"
+
+
+def inner(path, schematic=True):
+    """The bench's node of a net inside the macro (its path in baltrim's schematic: hold, xc.x1.n1m)."""
+    return f"{MACRO_NAME}.{path if schematic else path.replace('.', '_')}"
+
+
+def is_schematic(netlist_text):
+    """The netlist is the schematic (the blocks' subcircuits), not the flat extraction."""
+    return bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist_text))
 
 
 def awake_nodeset(netlist_text):
-    """.nodeset lines of the awake state for the bench's xb (bias) and xc (tia_core) on this netlist."""
-    schematic = bool(re.search(r"(?im)^\.subckt\s+stage1\b", netlist_text))
+    """.nodeset lines of the awake state for the bench's macro xm on this netlist."""
+    schematic = is_schematic(netlist_text)
     words = set(re.findall(r"[\w.]+", netlist_text.lower()))
-    pairs = []
-    for node, level in AWAKE_BIAS + AWAKE_CORE:
-        if "/" in node:
-            block, net = node.split("/")
-            node, inner = (f"xc.{block}.{net}", net) if schematic else (f"xc.{block}_{net}", f"{block}_{net}")
-            if inner not in words:
-                continue
-        pairs.append(f"v({node})={level}")
+    pairs = [f"v({node})={level}" for node, level in AWAKE_BENCH]
+    for path, level in AWAKE_MACRO:
+        if schematic or path.replace(".", "_") in words:
+            pairs.append(f"v({inner(path, schematic)})={level}")
     return "".join(f".nodeset {' '.join(pairs[k:k + 6])}\n" for k in range(0, len(pairs), 6))
 
 
@@ -215,6 +219,7 @@ def awake_nodeset(netlist_text):
 # closed, in within 50 mV of vref and out above vref by the light times 50 to 150 % of 74 dBOhm.
 IBN_WINDOW_V = (0.3, 0.6)
 STATE_NODES = ("hold", "run", "ibn", "in", "out", "vref")
+STATE_NETS = {n: inner(n) if n in ("hold", "run", "ibn") else n for n in STATE_NODES}   # the bench's nodes
 
 
 def check_state(state, vdd_v, light_a):
@@ -247,7 +252,7 @@ def require_state(state, vdd_v, light_a, where):
 
 def state_lines(tag):
     """Control lines after an `op`: the state's nodes echoed on one line (read by read_state)."""
-    lets = [f"let st_{n} = v({n})" for n in STATE_NODES]
+    lets = [f"let st_{n} = v({STATE_NETS[n]})" for n in STATE_NODES]
     return "\n".join(lets) + f'\necho "state {tag}: ' + " ".join(f"{n} $&st_{n}" for n in STATE_NODES) + '"\n'
 
 
@@ -299,13 +304,18 @@ def operating_points(folder, name, body, netlist_text, points):
             run_ngspice(folder, run, f"* operating point\n{body}{guess}.control\nset num_threads=1\n"
                         f"{lines}{method}op\nprint all > {run}.txt\n.endc\n.end\n", transient_op=True)
             op = read_op(Path(folder) / f"{run}.txt")
-            reasons += [f"{run}: {r}" for r in check_state(op, vdd_v, light_a)]
-            if not check_state(op, vdd_v, light_a):
+            reasons += [f"{run}: {r}" for r in check_state(op_state(op), vdd_v, light_a)]
+            if not check_state(op_state(op), vdd_v, light_a):
                 ops.append(op)
                 break
         else:
             raise RuntimeError(f"the operating point {where} is not the awake state: {'; '.join(reasons)}")
     return ops
+
+
+def op_state(op):
+    """The state's nets of an operating point read by read_op (its nodes by the bench's names)."""
+    return {n: op.get(STATE_NETS[n], math.nan) for n in STATE_NODES}
 
 
 def _is_node(name):
@@ -333,6 +343,7 @@ def op_nodeset(ops):
 def require_same(state, op, vdd_v, light_a, where):
     """A run's state: awake, and within 1 mV of the checked operating point of its condition."""
     require_state(state, vdd_v, light_a, where)
+    op = op_state(op)
     off = [n for n in state if abs(state[n] - op[n]) > 1e-3]
     if off:
         raise RuntimeError(f"the operating point {where} is not the one checked: {', '.join(off)} moved by "
@@ -388,8 +399,9 @@ _MOS_OP = {   # key: (device, its PSP model, the outputs read)
     "zr": ("xc.x3.xmzr", "pmos", "gm gds cgs cgb cgsol"), "6r": ("xc.x3.xm6r", "pmos", "gm gds"),
     "b": ("xc.x3.xmb", "nmos", "gds cgdol cjd"),
 }
-OP_VALUES = [(out + key, device, kind, out) for key, (device, kind, outs) in _MOS_OP.items() for out in outs.split()]
-CAP_VALUES = [("cc", "xc.x2.xcc"), ("cf", "xc.x4.xcf")]
+OP_VALUES = [(out + key, inner(device), kind, out) for key, (device, kind, outs) in _MOS_OP.items()
+             for out in outs.split()]
+CAP_VALUES = [("cc", inner("xc.x2.xcc")), ("cf", inner("xc.x4.xcf"))]
 
 
 def op_lines():
@@ -482,16 +494,25 @@ def tester_code(folder, body, bench, extra=""):
 def environment():
     """What the sign-off tool hands a command bench: (run folder, the corner's header without its .temp,
     the netlist's path, the corner's temperature and supply). The netlist is the run folder's copy of
-    $SIGNOFF_NETLIST with tia_core's drawn n-wells added (baltrim/wells.py)."""
+    $SIGNOFF_NETLIST with the macro's drawn n-wells added (baltrim/wells.py) and baltrim_probe after it."""
     env = os.environ
     folder = Path(env["SIGNOFF_DIR"])
     return (folder, header_without_temp(Path(env["SIGNOFF_HEADER"]).read_text()),
-            wells.write(env["SIGNOFF_NETLIST"], folder), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+            bench_netlist(env["SIGNOFF_NETLIST"], folder), float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+
+
+def bench_netlist(netlist, folder, table=None):
+    """The benches' copy of the macro's netlist in folder: the drawn wells inside baltrim, then baltrim_probe
+    (baltrim/probe.py). Returns its path."""
+    out = Path(folder) / "cells_wells.spice"
+    text = wells.with_wells(Path(netlist).read_text(), wells.read(*([table] if table else [])))
+    out.write_text(probe.with_probe(text))
+    return out
 
 
 def main():
     folder, header, netlist, corner_temp, corner_vdd = environment()
-    schematic = bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist.read_text()))
+    schematic = is_schematic(netlist.read_text())
     body = bench_points(folder, header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A), netlist.read_text(),
                         corner_temp, corner_vdd, light60=True)
 

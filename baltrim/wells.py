@@ -1,20 +1,22 @@
-"""The drawn n-wells of tia_core in the netlists that the command benches write (trimmed, model).
+"""The drawn n-wells of the macro in the netlists that the command benches write (trimmed, model, the trim
+yield).
 
-`make gds` writes build/gds/tia_core.wells (layout/wells.py): each n-well that is not on vdd, its net in
-the extracted tia_core and in the schematic, its area and perimeter. Neither Magic's extraction nor the
-PSP model carries their capacitance to the substrate, so a command bench copies $SIGNOFF_NETLIST into its
-run folder with the kit's ddnwpsub diode for each well inside tia_core, before its .ends, and includes the
-copy. On the extraction a well's net is Magic's name (x4_c0); on the schematic (signoff sim --schematic)
-the same diode goes on the same net by its hierarchical name (x4.c0), so that the schematic, which has no
-well junction either, is loaded alike. A missing, empty or garbled table is an error.
+`make gds` writes build/gds/baltrim.wells (layout/wells.py): each n-well that is not on vdd, its net in
+the whole extraction and in the schematic, its area and perimeter. Neither Magic's extraction nor the PSP
+model carries their capacitance to the substrate, so a command bench copies $SIGNOFF_NETLIST into its run
+folder with the kit's ddnwpsub diode for each well inside baltrim, before its .ends, and includes the
+copy. On the flat extraction a well's net is its flat name (xc_x4_c0); on the schematic (signoff sim
+--schematic) the same diode goes on the same net by its hierarchical name (xc.x4.c0), so that the
+schematic, which has no well junction either, is loaded alike. A missing, empty or garbled table is an
+error.
 """
 
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "build" / "gds" / "tia_core.wells"
-CELL = "tia_core"
+TABLE = ROOT / "build" / "gds" / "baltrim.wells"
+CELL = "baltrim"
 
 
 def read(path=TABLE):
@@ -43,21 +45,27 @@ def read(path=TABLE):
 
 
 def diode_lines(rows, schematic):
-    """One ddnwpsub a well, inside tia_core: first pin the well's net, second the substrate (vss)."""
+    """One ddnwpsub a well, inside the macro: first pin the well's net, second the substrate (vss)."""
     return [f"xdw{k} {row[1] if schematic else row[0]} vss ddnwpsub ab={row[2]:.4f}e-12 pb={row[3]:.4f}e-6"
             for k, row in enumerate(rows, 1)]
 
 
-def with_wells(text, rows):
-    """The netlist text with the wells' diodes inside tia_core, before its .ends. Each well's net must be
-    one of tia_core's: a port or a node of its body (extraction), or an instance's inner net (schematic)."""
-    lines = text.splitlines()
-    start = next((k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{CELL}\s", line)), None)
+def span(lines, cell=CELL):
+    """The line numbers of the cell's .subckt and of its .ends. Raises ValueError where either is missing."""
+    start = next((k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
     if start is None:
-        raise ValueError(f"the netlist holds no .subckt {CELL}")
+        raise ValueError(f"the netlist holds no .subckt {cell}")
     end = next((k for k in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[k])), None)
     if end is None:
-        raise ValueError(f"the netlist's {CELL} has no .ends")
+        raise ValueError(f"the netlist's {cell} has no .ends")
+    return start, end
+
+
+def with_wells(text, rows):
+    """The netlist text with the wells' diodes inside baltrim, before its .ends. Each well's net must be one
+    of baltrim's: a port or a node of its body (extraction), or an instance's inner net (schematic)."""
+    lines = text.splitlines()
+    start, end = span(lines)
     body = [line.split() for line in lines[start + 1:end] if line.strip() and line[0] not in "*+"]
     ports = lines[start].split()[2:]
     nodes = set(ports) | {word for words in body for word in words[1:] if "=" not in word}
@@ -73,10 +81,3 @@ def with_wells(text, rows):
             raise ValueError(f"well net {extracted} is not a net of the extracted {CELL}")
     added = [f"* the drawn n-wells off vdd ({TABLE.relative_to(ROOT)}, baltrim/wells.py)"]
     return "\n".join(lines[:end] + added + diode_lines(rows, schematic) + lines[end:]) + "\n"
-
-
-def write(netlist, folder, table=TABLE):
-    """The bench's copy of the netlist with the wells, in folder; returns its path."""
-    out = Path(folder) / "cells_wells.spice"
-    out.write_text(with_wells(Path(netlist).read_text(), read(table)))
-    return out

@@ -1,20 +1,14 @@
 * loopcheck: the loop-gain probe against a separate open-loop run (design review R2)
-* Two copies of the macro as bias + tia_core at code 16, 20 uA of photocurrent, in one AC analysis at
-* 100 kHz:
+* Two copies of the macro with its loop opened at the feedback network (baltrim_probe: baltrim/probe.py) at
+* code 16, 20 uA of photocurrent, in one AC analysis at 100 kHz:
 *   p: Tian's two-injection probe between out and fb (voltage injection, then current injection), which
 *      breaks Rf and Cf together: t_probe_db.
 *   o: the loop opened for AC by a 1 kH inductor from out to fb (closed at DC), fb driven through 1 F:
 *      the open-loop gain times the feedback factor is v(out)/v(fb): t_open_db.
 * At 100 kHz the input node is capacitive (0.5 pF is 3 Mohm), so the feedback network barely loads out,
 * and the two must agree; t_diff_db is the difference.
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include macro.inc
-* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
-* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist).
-.include ../build/gds/tia_core_wells.sp
-.param vdd=1.2 vref=0.65
+* Run by baltrim/probedeck.py (command bench loopcheck), which puts the corner's models and parameters and
+* the macro's netlist, with its drawn wells and baltrim_probe, before these lines.
 .param pv=1 pi=0
 
 vdd vdd 0 {vdd}
@@ -35,12 +29,7 @@ crp vref_p 0 10p
 ipp in_p 0 dc 20u
 cpdp in_p 0 0.4p
 cpap in_p 0 0.1p
-xbp vdd 0 pd ibn_p hold_p run_p bias
-xcp vdd 0 in_p vref_p out_p fb_p ibn_p hold_p run_p g4 g3 g2 g1 g0 tia_core
-xwp 0 fb_p xcp.n1 vref_p xcp.vrz xcp.x2.nd xcp.x4.c0 xcp.x4.c1 xcp.x4.c2 xcp.x4.c3 tia_core_wells
-cwp1 ibn_p 0 20f
-cwp2 hold_p 0 20f
-cwp3 run_p 0 20f
+xp vdd 0 in_p vref_p out_p pd g4 g3 g2 g1 g0 fb_p baltrim_probe
 vprobe out_p fb_p dc 0 ac {pv}
 iprobe 0 out_p dc 0 ac {pi}
 clp out_p 0 100f
@@ -52,12 +41,7 @@ cro vref_o 0 10p
 ipo in_o 0 dc 20u
 cpdo in_o 0 0.4p
 cpao in_o 0 0.1p
-xbo vdd 0 pd ibn_o hold_o run_o bias
-xco vdd 0 in_o vref_o out_o fb_o ibn_o hold_o run_o g4 g3 g2 g1 g0 tia_core
-xwo 0 fb_o xco.n1 vref_o xco.vrz xco.x2.nd xco.x4.c0 xco.x4.c1 xco.x4.c2 xco.x4.c3 tia_core_wells
-cwo1 ibn_o 0 20f
-cwo2 hold_o 0 20f
-cwo3 run_o 0 20f
+xo vdd 0 in_o vref_o out_o pd g4 g3 g2 g1 g0 fb_o baltrim_probe
 lbreak out_o fb_o 1k
 cdrive fb_o drv 1
 vdrive drv 0 dc 0 ac {pv}

@@ -1,16 +1,20 @@
-Baltrim bias start-up: from vss, from vdd, from the power-down state, and under a 100 us supply ramp
-* Three copies of the bias, each with its ibn feeding the core's NMOS diode (as in tia_core) through a 0 V
-* ammeter, pd held low through 1 kOhm, hold and run loaded with 100 fF each (the gates of the holds and
-* of the footers that run drives), about 20 fF of wire on ibn. One transient of 2 us; each copy starts from its own .ic:
+Baltrim start-up: from vss, from vdd, from the power-down state, and under a 100 us supply ramp
+* Four copies of the whole macro, each with its own vref source (0.65 V through 50 ohm with 10 pF), 0.5 pF
+* on in and 100 fF on out, no light, code 16, pd held low through 1 kohm. ibn, the bias's output into the
+* core's NMOS diode, is a net inside the macro; its current is read by a copy of that diode (w=2u l=1u)
+* outside, held by a 0 V ammeter at ibn's voltage (an ideal buffer: it loads nothing): the diode's current,
+* which the core's sinks mirror, equals ibn once the sinks' gates have charged. One transient of 2 us;
+* each copy starts from its own .ic on the bias's nets (the rest of the macro from the operating point
+* that they leave):
 *   low  - every bias net at vss;  high - every bias net at vdd;
 *   off  - the state that power-down leaves: PMOS gates (vbp) and resistor ends at vdd, NMOS gates (vbnc,
 *          x) at vss, detector output y high, hold high; pd decode awake (pd is low).
 * ibn of each copy is written to startup_low.txt, startup_high.txt, startup_off.txt (time, ibn in A), for
 * baltrim/benchpost.py, which prints from_low_ns, from_high_ns, from_off_ns (time until ibn stays within
 * 1 % of its value at 2 us, only when that value is within +-20 % of design_ibn) and ramp_ok.
-* A fourth copy sees vdd ramp from 0 over 100 us (pd low); its ibn goes to startup_ramp.txt. Its 110 us
-* transient steps at most 100 ns: the ramp is slow, and its figure is ibn at 110 us (ibn_ramp_ua is the
-* same as with 10 ns steps at every corner).
+* A fourth copy sees vdd ramp from 0 over 100 us (pd low, its reference 0.65/1.2 of the supply as a board's
+* divider gives); its ibn goes to startup_ramp.txt. Its 110 us transient steps at most 100 ns: the ramp is
+* slow, and its figure is ibn at 110 us.
 * The deck's own checks, from the same waveforms, against the design current computed here:
 *   design_ibn_deck_ua; ibn_final_{l,h,o,r}_ua (value at the end);
 *   settle_{l,h,o}_ns: time until ibn stays within 1 %  } printed only when the copy's ibn at 2 us lies
@@ -26,55 +30,68 @@ Baltrim bias start-up: from vss, from vdd, from the power-down state, and under 
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
-.include ../spice/bias.sp
+WELLS_INCLUDE
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 0
+vrs vrs 0 {vref}
+vg4 g4 0 {vdd}
+vg0 g0 0 0
 
 * ---- copy from vss ----
 rpdl pdsrc pdl 1k
-xbl vdd 0 pdl ibnl holdl runl bias
-vaml ibnl ibll 0
+rrl vrs vrefl 50
+crl vrefl 0 10p
+cinl inl 0 0.5p
+coutl outl 0 100f
+xl vdd 0 inl vrefl outl pdl g4 g0 g0 g0 g0 baltrim
+WELLS_l
+evl ibnrl 0 xl.ibn 0 1
+vaml ibnrl ibll 0
 xmbnl ibll ibll 0 0 sg13_lv_nmos w=2u l=1u ng=1
-cwl ibnl 0 20f
-chl holdl 0 100f
-chbl runl 0 100f
-.ic v(xbl.pdb)=0 v(xbl.pdi)=0 v(xbl.vbp)=0 v(xbl.s2)=0 v(xbl.vbnc)=0 v(xbl.x)=0
-.ic v(xbl.y)=0 v(xbl.sd)=0 v(xbl.yb)=0 v(xbl.nh)=0 v(holdl)=0 v(runl)=0 v(ibnl)=0 v(ibll)=0
+.ic v(xl.xb.pdb)=0 v(xl.xb.pdi)=0 v(xl.xb.vbp)=0 v(xl.xb.s2)=0 v(xl.xb.vbnc)=0 v(xl.xb.x)=0
+.ic v(xl.xb.y)=0 v(xl.xb.sd)=0 v(xl.xb.yb)=0 v(xl.xb.nh)=0 v(xl.hold)=0 v(xl.run)=0 v(xl.ibn)=0
 
 * ---- copy from vdd ----
 rpdh pdsrc pdh 1k
-xbh vdd 0 pdh ibnh holdh runh bias
-vamh ibnh ibl_h 0
+rrh vrs vrefh 50
+crh vrefh 0 10p
+cinh inh 0 0.5p
+couth outh 0 100f
+xh vdd 0 inh vrefh outh pdh g4 g0 g0 g0 g0 baltrim
+WELLS_h
+evh ibnrh 0 xh.ibn 0 1
+vamh ibnrh ibl_h 0
 xmbnh ibl_h ibl_h 0 0 sg13_lv_nmos w=2u l=1u ng=1
-cwh ibnh 0 20f
-chh holdh 0 100f
-chbh runh 0 100f
-.ic v(xbh.pdb)={vdd} v(xbh.pdi)={vdd} v(xbh.vbp)={vdd} v(xbh.s2)={vdd} v(xbh.vbnc)={vdd}
-.ic v(xbh.x)={vdd} v(xbh.y)={vdd} v(xbh.sd)={vdd} v(xbh.yb)={vdd} v(xbh.nh)={vdd}
-.ic v(holdh)={vdd} v(runh)={vdd} v(ibnh)={vdd} v(ibl_h)={vdd}
+.ic v(xh.xb.pdb)={vdd} v(xh.xb.pdi)={vdd} v(xh.xb.vbp)={vdd} v(xh.xb.s2)={vdd} v(xh.xb.vbnc)={vdd}
+.ic v(xh.xb.x)={vdd} v(xh.xb.y)={vdd} v(xh.xb.sd)={vdd} v(xh.xb.yb)={vdd} v(xh.xb.nh)={vdd}
+.ic v(xh.hold)={vdd} v(xh.run)={vdd} v(xh.ibn)={vdd}
 
 * ---- copy from the power-down state ----
 rpdo pdsrc pdo 1k
-xbo vdd 0 pdo ibno holdo runo bias
-vamo ibno iblo 0
+rro vrs vrefo 50
+cro vrefo 0 10p
+cino ino 0 0.5p
+couto outo 0 100f
+xo vdd 0 ino vrefo outo pdo g4 g0 g0 g0 g0 baltrim
+WELLS_o
+evo ibnro 0 xo.ibn 0 1
+vamo ibnro iblo 0
 xmbno iblo iblo 0 0 sg13_lv_nmos w=2u l=1u ng=1
-cwo ibno 0 20f
-cho holdo 0 100f
-chbo runo 0 100f
-.ic v(xbo.pdb)={vdd} v(xbo.pdi)=0 v(xbo.vbp)={vdd} v(xbo.s2)={vdd} v(xbo.sd)={vdd} v(xbo.vbnc)=0
-.ic v(xbo.x)=0 v(xbo.y)={vdd} v(xbo.yb)=0 v(xbo.nh)=0 v(holdo)={vdd} v(runo)=0
-.ic v(ibno)=0 v(iblo)=0
+.ic v(xo.xb.pdb)={vdd} v(xo.xb.pdi)=0 v(xo.xb.vbp)={vdd} v(xo.xb.s2)={vdd} v(xo.xb.sd)={vdd} v(xo.xb.vbnc)=0
+.ic v(xo.xb.x)=0 v(xo.xb.y)={vdd} v(xo.xb.yb)=0 v(xo.xb.nh)=0 v(xo.hold)={vdd} v(xo.run)=0 v(xo.ibn)=0
 
 * ---- copy under a supply ramp ----
 vddr vddr 0 pwl(0 0 100u {vdd})
+err vrefr 0 vddr 0 {vref/vdd}
 rpdr 0 pdr 1k
-xbr vddr 0 pdr ibnr holdr runr bias
-vamr ibnr iblr 0
+cinr inr 0 0.5p
+coutr outr 0 100f
+xr vddr 0 inr vrefr outr pdr vddr 0 0 0 0 baltrim
+WELLS_r
+evr ibnrr 0 xr.ibn 0 1
+vamr ibnrr iblr 0
 xmbnr iblr iblr 0 0 sg13_lv_nmos w=2u l=1u ng=1
-cwr ibnr 0 20f
-chr holdr 0 100f
-chbr runr 0 100f
 
 * ---- design current: the core's PMOS pair (unit, K = 4) at five branch currents, and Rs ----
 i1a a1 0 3u
@@ -104,7 +121,7 @@ vrca rrc 0 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vaml) i(vamh) i(vamo) i(vamr) v(holdl) v(holdh) v(holdo) v(holdr) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5) i(vrca)
+save v(vdd) i(vaml) i(vamh) i(vamo) i(vamr) v(xl.hold) v(xh.hold) v(xo.hold) v(xr.hold) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5) i(vrca)
 tran 0.05n 2u
 * -- design ibn at this corner: fixed point of I = 0.25 / (K'(I) Rs^2) over the characterised currents --
 meas tran rsv find i(vrca) at=2u
@@ -180,7 +197,7 @@ foreach case l h o
       let tsn = tsx*1e9
       echo settle_{$case}_ns = $&tsn
     end
-    let hn = v(hold$case)/v(vdd)
+    let hn = v(x{$case}.hold)/v(vdd)
     if vecmax(hn) > 0.5
       if hn[n-1] < 0.5
         meas tran thx when hn=0.5 fall=last

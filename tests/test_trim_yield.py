@@ -166,8 +166,8 @@ def stand_ins(monkeypatch):
     monkeypatch.setattr(model, "block_parameters", stand_in_blocks)
     monkeypatch.setattr(model, "model_response", stand_in_response)
     monkeypatch.setattr(trim_yield, "check_draws", lambda folder, models=None: [])
-    # the outline netlist has no nets for the wells' diodes: its copy is taken as it is
-    monkeypatch.setattr(trim_yield.wells, "write",
+    # the outline netlist has no nets for the wells' diodes nor a feedback network: its copy is taken as it is
+    monkeypatch.setattr(trim_yield.trimmed, "bench_netlist",
                         lambda netlist, folder: Path(shutil.copy(netlist, Path(folder) / "cells_wells.spice")))
 
 
@@ -241,8 +241,8 @@ def test_the_run_writes_its_outputs_and_exits_non_zero_on_a_failed_sample(stand_
     assert labels == [T27] and [s.status for s in samples] == ["ok", "ok", "rejected", "failed"]
     text = (tmp_path / "summary.txt").read_text()
     assert "samples: 4 (ok 2, rejected 1, failed 1)" in text and "  seed 4: RuntimeError" in text
-    assert "bias schematic, tia_core extracted" in text and "1 worker(s)" in text
-    assert "with tia_core's drawn n-wells" in text and (tmp_path / "cells_wells.spice").is_file()
+    assert "(baltrim extracted)" in text and "1 worker(s)" in text
+    assert "with the macro's drawn n-wells" in text and (tmp_path / "cells_wells.spice").is_file()
 
 
 def test_summarize_an_existing_file(capsys):
@@ -257,10 +257,10 @@ def test_a_missing_netlist_fails_and_names_how_to_make_it(tmp_path):
         trim_yield.main(["--netlist", str(tmp_path / "cells.spice"), "--samples", "1", "--out", str(tmp_path)])
 
 
-def test_a_netlist_without_both_cells_fails(tmp_path):
+def test_a_netlist_without_the_macro_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text("* bias\n.subckt bias vdd vss pd ibn hold holdb\n.ends\n")
-    with pytest.raises(RuntimeError, match="tia_core"):
+    with pytest.raises(RuntimeError, match="no subcircuit baltrim"):
         trim_yield.check_netlist(path)
 
 

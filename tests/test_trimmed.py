@@ -99,13 +99,14 @@ def test_a_state_missing_or_garbled_fails():
 
 
 def test_awake_nodeset_names_the_netlists_own_nets():
-    extracted = ".subckt tia_core vdd vss in\nX1 x1_n1m x1_tail n1 vss sg13_lv_nmos\n.ends\n"
+    extracted = ".subckt baltrim vdd vss in\nX1 xc_x1_n1m xc_x1_tail xc_n1 vss sg13_lv_nmos\n.ends\n"
     text = trimmed.awake_nodeset(extracted)
-    assert "v(xc.x1_n1m)=0.75" in text and "v(xc.x1_tail)=0.4" in text and "v(hold)=0" in text
-    assert "x2_nd" not in text and "xc.x1.n1m" not in text
-    schematic = ".subckt stage1 vdd vss inp inn n1\nxm1 n1m inn tail vss sg13_lv_nmos\n.ends\n"
+    assert "v(xm.xc_x1_n1m)=0.75" in text and "v(xm.xc_x1_tail)=0.4" in text and "v(xm.xc_n1)=0.8" in text
+    assert "x2_nd" not in text and "xc.x1.n1m" not in text and "v(in)=" in text
+    schematic = ".subckt stage2 vdd vss n1\n.ends\n.subckt stage1 vdd vss inp inn n1\nxm1 n1m inn tail vss sg13_lv_nmos\n.ends\n"
     text = trimmed.awake_nodeset(schematic)
-    assert "v(xc.x1.n1m)=0.75" in text and "v(xc.x1.tail)=0.4" in text and "x1_n1m" not in text
+    assert "v(xm.xc.x1.n1m)=0.75" in text and "v(xm.xc.x1.tail)=0.4" in text and "x1_n1m" not in text
+    assert "v(xm.hold)=0" in text and "v(xm.xb.pdb)=" in text
     assert all(line.startswith(".nodeset ") for line in text.splitlines())
 
 
@@ -138,9 +139,11 @@ def test_a_transient_op_passes_only_where_its_state_is_checked():
 def test_a_state_off_the_checked_point_fails():
     log = (CASES / "state_wrong.log").read_text()
     good = trimmed.read_state(log, "good")
-    trimmed.require_same(dict(good), good, 1.32, 20e-6, "here")
+    op = {trimmed.STATE_NETS[n]: v for n, v in good.items()}     # the bench's node names: xm.hold
+    assert "xm.hold" in op and "out" in op
+    trimmed.require_same(dict(good), op, 1.32, 20e-6, "here")
     with pytest.raises(RuntimeError, match="not the one checked: out"):
-        trimmed.require_same(dict(good, out=good["out"] + 0.002), good, 1.32, 20e-6, "here")
+        trimmed.require_same(dict(good, out=good["out"] + 0.002), op, 1.32, 20e-6, "here")
 
 
 def test_operating_points_fall_back_to_the_awake_start_then_the_transient_op_and_fail_with_every_reason(tmp_path, monkeypatch):
@@ -151,25 +154,26 @@ def test_operating_points_fall_back_to_the_awake_start_then_the_transient_op_and
     runs = []
 
     def stand_in(folder, name, deck, transient_op=False):
-        runs.append((name, "v(xc.net_11)=1.1" in deck, "v(hold)=0" in deck))
+        runs.append((name, "v(xc.net_11)=1.1" in deck, "v(xm.hold)=0" in deck))
         assert ("optran 0 0 0" in deck) == name.endswith("_optran") and transient_op
-        lines = [f"{n} = {v:.6e}" for n, v in dict(nodes, **results[name]).items()]
+        state = {trimmed.STATE_NETS[n]: v for n, v in results[name].items()}
+        lines = [f"{n} = {v:.6e}" for n, v in dict(nodes, **state).items()]
         (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
         return ""
     monkeypatch.setattr(trimmed, "run_ngspice", stand_in)
-    text = "* x1_tail\n"
+    text = "* hold run ibn xc_x1_tail\n"
     points = [("a\n", 1.32, 20e-6, "at a"), ("b\n", 1.32, 20e-6, "at b")]
     # the second point from the first's: half-held; again from the awake levels: awake
     results.update({"op_0": good, "op_1": wrong, "op_1_awake": good})
     ops = trimmed.operating_points(tmp_path, "op", "", text, points)
-    assert len(ops) == 2 and ops[1]["hold"] == good["hold"]
+    assert len(ops) == 2 and ops[1]["xm.hold"] == good["hold"]
     # op_0 from the awake levels, op_1 from op_0's point, op_1_awake from the awake levels
     assert runs == [("op_0", False, True), ("op_1", True, False), ("op_1_awake", False, True)]
     # wrong from both starts: the transient op alone, from no guess, reaches the awake state
     results.update({"op_1_awake": wrong, "op_1_optran": good})
     runs.clear()
     ops = trimmed.operating_points(tmp_path, "op", "", text, points)
-    assert ops[1]["hold"] == good["hold"]
+    assert ops[1]["xm.hold"] == good["hold"]
     assert runs[-2:] == [("op_1_awake", False, True), ("op_1_optran", False, False)]
     # wrong from all three: fails, naming every run
     results["op_1_optran"] = wrong

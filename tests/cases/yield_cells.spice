@@ -1,7 +1,4 @@
-* Test input for tests/test_trim_yield.py: the two cells' outlines as the sign-off tool writes them (no devices)
-* tia_core, extracted by Magic
-.subckt tia_core vdd vss in vref out fb ibn hold holdb g4 g3 g2 g1 g0
-.ends
-* bias
-.subckt bias vdd vss pd ibn hold holdb
+* Test input for tests/test_trim_yield.py: the macro's outline as the sign-off tool writes it (no devices)
+* baltrim, extracted by Magic
+.subckt baltrim vdd vss in vref out pd g4 g3 g2 g1 g0
 .ends
