@@ -297,18 +297,33 @@ def draw(d):
         labels[g] = ports.rect("feedback", g)
     for name, (metal, x1, y1, x2, y2) in labels.items():
         d.pin(top, metal, name, snap(x1), snap(y1), snap(x2), snap(y2))
-    return top, labels
+    # where the level above lands (layout/baltrim.py): points on Metal3 (a column's end or bend) and, for
+    # the supplies, a stretch of their Metal3 columns for a via array
+    assert WEST["vbn"] + 1.0 + 0.5 < drain[0], "ibn's landing misses xmbn's drain line"
+    joins = {
+        "ibn": (snap(WEST["vbn"] + 1.0), drain[1]),   # on xmbn's drain line, beside the vbn column
+        "hold": (WEST["hold"], north["hold"]),
+        "run": (WEST["run"], north["run"]),
+        "vref": (P("stage1", "inp")[0], north["vref"]),
+        "in": (X_IN, snap((labels["in"][2] + labels["in"][4]) / 2)),   # at its label, on the in column
+        "out": P("stage2", "out"),
+        "fb": P("feedback", "fb"),
+        "vdd": (WEST["vdd"] - SUPPLY / 2, snap(P("stage1", "vdd")[1] + 1.0), WEST["vdd"] + SUPPLY / 2,
+                snap(north["vdd"] - 1.0)),
+        "vss": (WEST["vss"] - SUPPLY / 2, snap(SOUTH["vss"] + 1.0), WEST["vss"] + SUPPLY / 2, snap(tap[1] - 1.0)),
+    }
+    return top, labels, joins
 
 
-def picture(path, width=800):
-    """A PNG of the main layers, rendered headless."""
+def picture(path, width=800, gds=GDS):
+    """A PNG of the main layers of a GDS (tia_core's by default), rendered headless."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(LYP)
     shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)}
     it = view.begin_layers()
@@ -324,7 +339,7 @@ def picture(path, width=800):
 
 if __name__ == "__main__":
     drawing = Drawing()
-    cell, pins = draw(drawing)
+    cell, pins, _ = draw(drawing)
     drawing.write(cell, GDS)
     # the n-wells off vdd, for the benches' well diodes (layout/wells.py)
     rows = wells.drawn_wells(drawing.layout, cell, drawing.index["NWell"], drawing.well_net_index)

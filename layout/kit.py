@@ -28,6 +28,8 @@ MN_AREA = 0.144         # Mn.d
 LINE = 0.29             # a line at a via: the 0.19 um cut with 0.05 um around
 GRID = 0.005
 PAD = 0.40              # middle metal of a via stack on a small box
+RING = 0.30             # a p+ ring's band: ptap1 Activ with one row of contacts (Cnt.a, Cnt.d)
+RING_GAP = 0.40         # between a ring's ptap1 pieces: their pSD 0.34 apart (pSD.b 0.31)
 
 
 class Drawing:
@@ -142,6 +144,20 @@ class Drawing:
         self.place(cell, variant, x, y)
         m1 = variant.dbbox_per_layer(self.index["Metal1"])
         return (x + m1.left, y + m1.bottom, x + m1.right, y + m1.top)
+
+    def ring(self, cell, x1, y1, x2, y2, width=RING):
+        """A closed p+ ring on the substrate, (x1, y1, x2, y2) its Activ's outer edge: ptap1 pieces (bottom and
+        top across the whole width, the sides between them) under one closed Metal1 band of the same
+        width. Returns the band's four boxes (bottom, top, west, east)."""
+        x1, y1, x2, y2, w = snap(x1), snap(y1), snap(x2), snap(y2), snap(width)
+        for y in (y1, y2 - w):
+            self.tap(cell, "ptap1", x1, y, x2 - x1, w)
+        for x in (x1, x2 - w):
+            self.tap(cell, "ptap1", x, y1 + w + RING_GAP, w, y2 - y1 - 2 * (w + RING_GAP))
+        bands = [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)]
+        for band in bands:
+            self.box(cell, "Metal1", *band)
+        return bands
 
     def write(self, cell, path):
         """The cell and its children alone, as GDS."""

@@ -30,6 +30,14 @@ X_G7 = 0.8           # M7's gate trunk (vbn)
 X_M7 = 1.6           # M7 rows' left edge
 M7F_GAP = 0.8        # M7 rows to the footer M7f beside them
 
+# p+ rings on vss around the wells on n1, vrz and nd, whose source junctions are forward-biased by up to
+# 0.5 V (at ss_hot): their Activ this far from the well (NW.e 0.24; pSD.b from the devices' pSD), each a
+# band of kit.RING
+RING_GAP = 0.40
+RING_BAND = 0.30
+RING_OFF = RING_GAP + RING_BAND   # the well's edge to the ring's outer edge
+RING_EAST = 1.2      # n1's trunk (x_n1) to the ring's east side: 1 um clear of n1
+
 # Holds: strip nets (source, drain) and gate net, left to right; gates on hold, holdb or run, each
 # group joined by one gate bar
 # n1's preset switch Mh5 first, at n1's entry on the west edge
@@ -130,6 +138,11 @@ class Canvas:
         """A ptap1 or ntap1 with its Activ's lower left at (x, y); returns its Metal1 box."""
         x1, y1, x2, y2 = self.d.tap(self.cell, kind, x - self.dx, y - self.dy, w, l)
         return (x1 + self.dx, y1 + self.dy, x2 + self.dx, y2 + self.dy)
+
+    def ring(self, x1, y1, x2, y2):
+        """A p+ ring on vss (kit.Drawing.ring); returns its Metal1 bands."""
+        bands = self.d.ring(self.cell, x1 - self.dx, y1 - self.dy, x2 - self.dx, y2 - self.dy, RING_BAND)
+        return [(a + self.dx, b + self.dy, c + self.dx, e + self.dy) for a, b, c, e in bands]
 
     def pin(self, metal, name, x1, y1, x2, y2):
         """A port in the cell's own coordinates, returned as (metal, x1, y1, x2, y2) in them."""
@@ -245,12 +258,22 @@ def _stage2(c, s, d):
     # the holds' vdd well: its ntap row along the bottom, on Metal1 on under M6's sources
     c.well("vdd", well_left, yw, hold_right + 0.31, yt + 0.5)
     ntap = c.tap("ntap1", well_left + 0.24, yw + 0.24, hold_right + 0.31 - 0.24 - (well_left + 0.24), 1.0)
-    c.box("Metal1", ntap[0], ntap[1], xr - 0.07, ntap[3])
+    # M6's vdd: a bar under the ring (ring_y1, below), from the ntap's east end, M7's gate bars 0.22 below
+    # (M1.e), the ring 0.22 above
+    ring_y1 = y6 - 0.31 - RING_OFF
+    ring_x1 = (x_out + x_x - RING_BAND) / 2    # midway between the out and x trunks
+    vdd_bar = (ntap[2] - 1.0, yw - 0.18, xr - 0.07, ring_y1 - 0.22)
+    c.box("Metal1", *vdd_bar)
+    c.box("Metal1", vdd_bar[0], vdd_bar[1], ring_x1 - 0.25, ntap[3])
     # M6 in its own n-well on n1, tied on top to its gate bar; the well hugs the device and the tap
     m = c.mos("pmos", m6.w, m6.l, m6.ng, x6, y6)
     c.well("n1", x6 - 0.31, y6 - 0.31, xr + 0.31, well_top)
-    for x1, x2 in m.sources:
-        c.box("Metal1", x1, ntap[1], x2, y6)
+    # its sources over the ring on Metal2 down to the vdd bar
+    y_bar = (vdd_bar[1] + vdd_bar[3]) / 2
+    for span in m.sources:
+        c.via("Metal1", centre(span), y6 + 0.35)
+        c.vline("Metal2", centre(span), y_bar, y6 + 0.35)
+        c.via("Metal1", centre(span), y_bar)
     tracks = max(1, round(f6 / 6))
     for yd in [bus["out"]] + [y6 + f6 * (k + 0.5) / tracks for k in range(1, tracks)]:
         for span in m.drains:
@@ -295,8 +318,14 @@ def _stage2(c, s, d):
         c.vline("Metal3", cx, y, yn1)
         c.stack("Metal1", "Metal3", cx, yn1)
     # n1 enters on the west edge at the height of M6's gate bar, onto the risers' landings
+    # on Metal1 as far as the ring, over it on Metal2 (past the run gate line's end), and on to the gate bar
     x_west = min(cx for cx, _ in risers)
-    c.box("Metal1", x_west - LINE / 2, g6[0], g6_left, g6[1])
+    x_up, x_down = ring_x1 - 0.18 - LINE / 2, x6 - 0.35
+    c.box("Metal1", x_west - LINE / 2, g6[0], x_up + LINE / 2, g6[1])
+    c.box("Metal1", x_down - LINE / 2, g6[0], g6_left, g6[1])
+    for x in (x_up, x_down):
+        c.via("Metal1", x, yn1)
+    c.hline("Metal2", x_up, x_down, yn1)
     c.hline("Metal2", LINE / 2, x_west, yn1)
     ports["n1"] = c.pin("Metal2", "n1", 0.0, yn1 - LINE / 2, 0.6, yn1 + LINE / 2)
     for gate, devices in gates.items():
@@ -356,6 +385,14 @@ def _stage2(c, s, d):
     c.hline("Metal2", centre(vrz_strap), xr + 1.6 - LINE / 2, yv)
     ports["vrz"] = c.pin("Metal2", "vrz", xr + 1.0, yv - LINE / 2, xr + 1.6, yv + LINE / 2)
     c.vline("Metal3", x_n1, g6[0] + LINE / 2, az[-1] + 3 * fz / 4)
+
+    # the ring around M6's well and Mz's: its west side between the out and x trunks, its bottom
+    # between the wells and M6's vdd bar, its east side past M6's gate bar (n1's landing at x_n1)
+    ring = (ring_x1, ring_y1, x_n1 + RING_EAST + RING_BAND, z_top + RING_OFF)
+    assert ring[0] >= hold_right + 0.31 + RING_GAP, "the ring reaches the holds' well"
+    assert ring[0] + RING_BAND <= min(x6, x_z) - 0.31 - RING_GAP, "the ring reaches M6's or Mz's well"
+    assert vdd_bar[3] - vdd_bar[1] >= 0.5, "M6's vdd bar"
+    p.ring = c.ring(*ring)
 
     # Cc: bottom plate (out) at its lower right corner, top plate (x) through a Metal5 island
     mim_right = ref - 2.3
@@ -554,6 +591,10 @@ def _preset_diode(c, s):
     c.hline("Metal2", centre(mn.gates[0]), x_hold, y_hn)
     y_vss = (t[1] + t[3]) / 2
     c.via("Metal1", x_gd + 0.3, y_vss)
+    # the p+ ring around nd's well and Mgd's group, its east side 0.4 um past Mgd0 (Act.b), on the tap row
+    ring = (x6 - 0.31 - RING_OFF, -0.31 - RING_OFF, right + 0.1 + RING_BAND, well_top + RING_OFF)
+    c.ring(*ring)
+    c.box("Metal1", t[2] - 0.1, t[1], ring[2], t[3])
     ports["vss_p"] = c.pin("Metal2", "vss", x_gd, y_vss - LINE / 2, x_gd + 0.6, y_vss + LINE / 2)
     return ports, (centre((d1, d2)), y_gd), y_nd, right, well_top
 
@@ -600,6 +641,19 @@ def _replica(c, r, p):
     c.via("Metal2", x_vrz, ytap)
     # Mzr's well on vrz, its own gate and drain, as Mz's
     c.well("vrz", x0 - 0.31, a - 0.31, x0 + w_tap + 0.31, tap[3] + 0.27)
+    # its p+ ring, joined on Metal2 to the ring around M6 and Mz; its east side halfway between the vrz and
+    # run trunks (x_vrz, x_hb), on a Metal3 column (x_ring) down to the vss line under the sinks
+    x_ring = (x_vrz + x_hb) / 2
+    ring = (x0 - 0.31 - RING_OFF, a - 0.31 - RING_OFF, x_ring + RING_BAND / 2, tap[3] + 0.27 + RING_OFF)
+    c.ring(*ring)
+    y_link = ring[1] + RING_BAND / 2
+    x_core = (p.ring[3][0] + p.ring[3][2]) / 2
+    assert p.ring[3][1] < y_link - LINE / 2 < y_link + LINE / 2 < p.ring[3][3] and p.ring[3][2] + 0.3 < ring[0], \
+        "the rings' link misses"
+    for x in (x_core, ring[0] + RING_BAND / 2):
+        c.via("Metal1", x, y_link)
+    c.hline("Metal2", x_core, ring[0] + RING_BAND / 2, y_link)
+    c.stack("Metal1", "Metal3", x_ring, y_link)
 
     # vdd well: M6r (diode), Mpr and Mpu, ntap row along the bottom
     f6 = m6r.finger
@@ -700,6 +754,9 @@ def _replica(c, r, p):
     c.vline("Metal3", x_vrz, yb + 3 * mb.finger / 4, ytap)
     c.vline("Metal3", x_sf, ya + ma.finger / 4, max(yb + mb.finger / 4, y_sf))
     c.vline("Metal3", x_hb, gf[0] + LINE / 2, gp[0] + LINE / 2)
+    assert x_vrz + 1.5 < x_ring < x_hb - 1.0 and x_ring > tap[2] + 0.55, "the ring's vss column"
+    c.vline("Metal3", x_ring, yv, y_link)
+    c.via("Metal2", x_ring, yv)
     return ports
 
 

@@ -579,6 +579,26 @@ last item below answers.
 - Mpn (nd to vdd, gate hold) drawn in M6d's n-well over its gate bar, west of the ntap: drain onto the bar, source on Metal3 down to M6d's vdd track, gate on hold from Mgd's via; well and latchup_tie (8.35 um) unchanged.
   `signoff run signoff/tia_core.toml -j 2`: SIGNOFF PASS (DRC clean after one M1.d fix at Mpn's source via, LVS matched); extracted nd 64.6 fF (63.8), gd 70.8 fF, hold 17.7 fF.
 
+- **The p+ rings around the wells off vdd first cost 0.09 deg of the core's phase margin.** Review R28: the
+  wells on n1 (M6), vrz (Mz, Mzr) and nd (M6d) forward-bias their source junctions by up to 0.5 V, so
+  each now has a p+ ring on vss (ptap1 pieces under one closed Metal1 band: M6's and Mz's wells in one
+  ring, Mzr's and nd's in their own, nd's taking in Mgd and Mgd0 and tied to their tap row; the two in
+  stage2 joined on Metal2 and taken to the replica's vss line on a Metal3 column). Metal1 can't cross a
+  closed band, so M6's sources reach a vdd bar under the ring through Metal2 jumpers, and n1's entry
+  crosses the west side on Metal2. First cut: pm_deg fell from 56.185 to 56.094 deg at ff_cold and
+  57.715 to 57.631 at tt (`signoff sim signoff/tia_core.toml core --corner ff_cold,tt -j 2`, extracted,
+  2026-12-26), where the 24 mismatch samples at ff_cold had only 0.07 deg over the limit. Causes, from
+  the two extractions net by net: the replica ring's vss column ran 0.24 um beside vrz's Metal3 trunk
+  for about 50 um (vrz +8.7 fF, 9.1 fF of it to vss), and n1's entry, on Metal2 all the way, ran 0.27 um
+  beside run's gate line over the holds (n1 +1.1 fF, 1.6 fF to run). Fix, the ring moved and not the
+  loop: the column halfway between the vrz and run trunks, n1 on Metal1 as before up to the ring and on
+  Metal2 only across it, the bands 0.30 um wide and the west side midway between the out and x trunks,
+  the east side 1.2 um off n1's trunk. Extracted against the core without rings: n1 +0.27 fF (62.7),
+  out +0.36 (60.2), x +0.20 (48.0), vrz +1.2 (30.8). pm_deg 56.167 deg at ff_cold and 57.698 at tt
+  (same command), and over the 24 samples at ff_cold 55.05 to 57.248 deg against 55.07 to 57.27 without
+  the rings (`signoff sim signoff/tia_core.toml core --corner ff_cold --samples 24 -j 3`, extracted,
+  2026-12-26): the rings still cost about 0.02 deg, with 0.05 deg left over the limit.
+
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
 Figures below come from `signoff sim signoff/baltrim.toml model` (bias schematic, tia_core extracted)
