@@ -32,14 +32,17 @@ plots:
 	$(PYTHON) -m baltrim.plots $(ARGS)
 
 # The drawn core: build/gds/tia_core.gds (and doc/tia_core.png) from the kit's PCells, and beside it its n-wells off
-# vdd (tia_core.wells, tia_core_wells.sp: layout/wells.py), which every bench on the core includes
+# vdd (tia_core.wells, tia_core_wells.sp: layout/wells.py), which every bench on the core includes; the drawn
+# bias likewise (build/gds/bias.gds, bias.wells, bias_wells.sp: layout/bias.py).
 # Each KLayout call gets a temporary folder of its own: the kit's PCell library writes and deletes its
 # preprocessed modules under fixed names there, and two runs side by side deleted each other's.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 gds:
 	@mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/core.py; status=$$?; rm -rf "$$tmp"; exit $$status
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/bias.py; status=$$?; rm -rf "$$tmp"; exit $$status
 	@test -s build/gds/tia_core.gds && test -s build/gds/tia_core.wells && test -s build/gds/tia_core_wells.sp
+	@test -s build/gds/bias.gds && test -s build/gds/bias.wells && test -s build/gds/bias_wells.sp
 
 # The Verilog-A model, compiled by OpenVAF; the `model` bench loads build/model/baltrim.osdi
 .PHONY: model

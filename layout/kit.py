@@ -167,8 +167,9 @@ class Drawing:
         gates = spans(self.layout, variant, self.index["GatPoly"])
         bars = []
         for side in ("top", "bottom") if gate == "both" else (gate,):
-            # contact 0.20 um beyond the Activ edge: its Metal1 bar then clears the strips by M1.b
-            edge = finger if side == "top" else 0.0
+            # contact 0.20 um beyond the Activ edge: its Metal1 bar then clears the strips by M1.b (a finger
+            # under 0.3 um has Activ 0.3 um wide at its contacts: the edge is the Activ's, not the finger's)
+            edge = max(finger, round(variant.dbbox_per_layer(self.index["Activ"]).height(), 3)) if side == "top" else 0.0
             sign = 1 if side == "top" else -1
             c1, c2 = sorted((edge + sign * 0.20, edge + sign * 0.36))
             p1, p2 = c1 - CONT_POLY_ENC, c2 + CONT_POLY_ENC
