@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
-.PHONY: all results readme-table plots gds test deps pytest signoff char sizing trim-table crossings clean
+.PHONY: all results readme-table plots gds lef test deps pytest signoff char sizing trim-table crossings clean
 
 # The main job: everything built is built; the burst, wake and trimmed benches run at typical and their
 # figures are printed as a table (from the tool's values.csv of each run).
@@ -33,7 +33,9 @@ plots:
 
 # The drawn core: build/gds/tia_core.gds (and doc/tia_core.png) from the kit's PCells, and beside it its n-wells off
 # vdd (tia_core.wells, tia_core_wells.sp: layout/wells.py), which every bench on the core includes; the drawn
-# bias likewise (build/gds/bias.gds, bias.wells, bias_wells.sp: layout/bias.py).
+# bias likewise (build/gds/bias.gds, bias.wells, bias_wells.sp: layout/bias.py); then the whole macro,
+# build/gds/baltrim.gds (and doc/baltrim.png): tia_core and the bias in one cell (layout/baltrim.py), with both
+# blocks' wells under the whole extraction's names (baltrim.wells, baltrim_wells.sp).
 # Each KLayout call gets a temporary folder of its own: the kit's PCell library writes and deletes its
 # preprocessed modules under fixed names there, and two runs side by side deleted each other's.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -43,6 +45,19 @@ gds:
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/bias.py; status=$$?; rm -rf "$$tmp"; exit $$status
 	@test -s build/gds/tia_core.gds && test -s build/gds/tia_core.wells && test -s build/gds/tia_core_wells.sp
 	@test -s build/gds/bias.gds && test -s build/gds/bias.wells && test -s build/gds/bias_wells.sp
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/baltrim.py; status=$$?; rm -rf "$$tmp"; exit $$status
+	@test -s build/gds/baltrim.gds && test -s build/gds/baltrim.wells && test -s build/gds/baltrim_wells.sp
+
+# The macro's abstract, build/lef/baltrim.lef, by Magic from the GDS: every pin on its metal, and all other
+# metal of every layer under one obstruction the size of the cell (-hide), so nothing is routed over it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+lef: build/lef/baltrim.lef
+build/lef/baltrim.lef: build/gds/baltrim.gds
+	@mkdir -p build/lef
+	printf '%s\n' 'gds readonly true' 'gds read $(CURDIR)/build/gds/baltrim.gds' 'load baltrim' \
+	  'lef write $(CURDIR)/$@ -hide' 'quit -noprompt' > build/lef/baltrim.tcl
+	cd build/lef && magic -dnull -noconsole -rcfile $(MAGICRC) baltrim.tcl > baltrim.log 2>&1 || { cat baltrim.log; exit 1; }
+	@test -s $@ && grep -q '^END baltrim' $@ || { echo "Magic wrote no LEF for baltrim (build/lef/baltrim.log)"; rm -f $@; exit 1; }
 
 # The Verilog-A model, compiled by OpenVAF; the `model` bench loads build/model/baltrim.osdi
 .PHONY: model
@@ -51,9 +66,9 @@ build/model/baltrim.osdi: model/baltrim.va
 	@mkdir -p build/model
 	openvaf model/baltrim.va -o $@
 
-# The tests: Python packages, the drawn core (tests/test_wells.py reads its wells), the project's own tests,
-# then the sign-off check, whole.
-test: deps gds pytest model signoff trim-yield-short
+# The tests: Python packages, the drawn core and macro (tests/test_wells.py reads the core's wells) and the
+# macro's LEF, the project's own tests, then the sign-off check, whole.
+test: deps gds lef pytest model signoff trim-yield-short
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt

@@ -22,8 +22,9 @@ def test_prbs7_refuses_a_zero_seed():
         prbs.prbs7(8, seed=0)
 
 
-def test_burst_deck_holds_the_generated_line():
-    deck = (ROOT / "benches" / "burst.sp").read_text().splitlines()
+@pytest.mark.parametrize("name", ["burst.sp", "macro_burst.sp"])
+def test_burst_deck_holds_the_generated_line(name):
+    deck = (ROOT / "benches" / name).read_text().splitlines()
     assert prbs.source_line() in deck
 
 

@@ -21,7 +21,8 @@ TABLE = GDS.parent / "tia_core.wells"
 NETLIST = GDS.parent / "tia_core_wells.sp"
 PORTS = {"vdd", "vss", "in", "vref", "out", "fb", "ibn", "hold", "run", "g4", "g3", "g2", "g1", "g0"}
 # each drawn cell with wells off vdd: (cell, its port labels)
-CELLS = [("tia_core", PORTS), ("bias", {"vdd", "vss", "pd", "ibn", "hold", "run"})]
+MACRO_PORTS = {"vdd", "vss", "in", "vref", "out", "pd", "g4", "g3", "g2", "g1", "g0"}
+CELLS = [("tia_core", PORTS), ("bias", {"vdd", "vss", "pd", "ibn", "hold", "run"}), ("baltrim", MACRO_PORTS)]
 
 # conductors from the well up: (name, layer), each joined to the next by the cut between them
 STACK = [("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)), ("Via2", (29, 0)),
@@ -175,6 +176,8 @@ def test_every_copy_of_the_core_in_a_deck_has_its_wells():
     extracted = list(dict.fromkeys(r[0] for r in rows))
     checked = 0
     for deck in sorted((ROOT / "benches").glob("*.sp")):
+        if ".include ../build/gds/baltrim_wells.sp" in deck.read_text():
+            continue    # a deck on the whole drawn macro alone (the test below)
         lines = [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*+."]
         cores = [w[0] for w in lines if w[0].lower().startswith("x") and w[-1] in ("tia_core", "baltrim")]
         if not cores:
@@ -196,3 +199,44 @@ def test_every_copy_of_the_core_in_a_deck_has_its_wells():
                 f"{deck.name}: {w[0]} is not on one copy's inner nets {[n for n, _ in inner]}"
             checked += 1
     assert checked >= 9
+
+
+def joined_lines(text):
+    """A deck's element lines, continuation lines joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += line[1:].split()
+        elif line and line[0] not in "*.":
+            lines.append(line.split())
+    return lines
+
+
+@needs_gds
+def test_every_copy_of_the_drawn_macro_in_a_deck_has_its_wells():
+    """A deck on the whole drawn macro alone (the listed cell of signoff/macro.toml) includes the macro's
+    wells file and instantiates baltrim_wells once for each copy of baltrim: the substrate, then each well
+    net of baltrim.wells, inner nets by the copy's path and the whole extraction's flat name (x1.xc_n1), a
+    macro port by the deck's net on that port."""
+    _, table_path, _ = paths("baltrim")
+    rows = read_table(table_path)
+    nets = list(dict.fromkeys(r[0] for r in rows))
+    order = list(re.search(r"^\.subckt baltrim (.*)$", (ROOT / "spice" / "baltrim.sp").read_text(), re.M)
+                 .group(1).split())
+    checked = 0
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        text = deck.read_text()
+        if ".include ../build/gds/baltrim_wells.sp" not in text:
+            continue
+        lines = joined_lines(text)
+        copies = {w[0]: dict(zip(order, w[1:-1])) for w in lines if w[0].lower().startswith("x") and w[-1] == "baltrim"}
+        wells = [w for w in lines if w[0].lower().startswith("x") and w[-1] == "baltrim_wells"]
+        assert copies and len(wells) == len(copies), f"{deck.name}: {len(copies)} macros, {len(wells)} of their wells"
+        for w in wells:
+            nodes = w[1:-1]
+            assert len(nodes) == 1 + len(nets), f"{deck.name}: {w[0]} has {len(nodes)} nodes"
+            owners = [copy for copy, ports in copies.items()
+                      if nodes[1:] == [ports[net] if net in ports else f"{copy}.{net}" for net in nets]]
+            assert len(owners) == 1, f"{deck.name}: {w[0]} is not on one copy's nets: {nodes[1:]}"
+            checked += 1
+    assert checked >= 1

@@ -599,6 +599,36 @@ last item below answers.
   the rings (`signoff sim signoff/tia_core.toml core --corner ff_cold --samples 24 -j 3`, extracted,
   2026-12-26): the rings still cost about 0.02 deg, with 0.05 deg left over the limit.
 
+## Layout of the macro (layout/baltrim.py; build/gds/baltrim.gds and build/lef/baltrim.lef by `make gds lef`)
+
+tia_core as drawn with the bias (layout/bias.py) north of it, over stage1's north tracks, its east edge
+facing the west channel: hold and run continue the core's own Metal3 columns up from their north tracks,
+ibn has a column of its own down to xmbn's drain line; vdd on a Metal5 strap, vss on Metal4, both 2 um
+wide; in and vref on Metal4 to the west edge, out joined to fb on Metal4 and out at the south edge, pd and
+the trim bits on Metal2 to the west edge. 112.03 x 141.66 um, 15871 um^2 (`signoff run signoff/macro.toml
+--only drc,lvs,pex,lef`, 2026-12-26: DRC clean, LVS matched, the LEF check passed; the bounding box holds a
+notch of about 60 x 45 um east of the bias). Extracted (`signoff sim signoff/macro.toml wirecap --corner tt`,
+2026-12-26): ibn 119.3 fF in the whole macro against 80.8 fF in tia_core's own extraction, so the bias's own
+ibn wiring and the wire between add 38.6 fF (about 1.5 ns of wake at R29's 8 ns for 200 fF; the schematic's
+estimate was 20 fF); in 22.3 fF (20.8 in the core alone). The whole macro's burst, on the extraction with
+both blocks' wells: eye_pct 98.2 % at tt (`signoff sim signoff/macro.toml burst --corner tt`, 2026-12-26).
+
+- **ibn stayed open between the blocks (LVS: ibn unmatched, two layout nets).** ibn's column ended on
+  Metal3 over xmbn's Metal2 drain line with no Via2. Cause: the route's end was declared Metal3, which is
+  a Via2 bend on the core's hold and run columns but not on the drain line. Fix: each of the three lines
+  ends on Metal2, with its via.
+- **benches/burst.sp can't serve the drawn macro as it is.** Run once with baltrim as the listed cell
+  (`signoff sim` of a trial configuration, run.sp read): the tool drops the deck's copy of baltrim (from
+  macro.inc) and supplies the extraction; it keeps bias.sp and tia_core.sp from macro.inc as unused
+  subcircuits, and it maps the wells line's x1.xc.n1 to the extraction's x1.xc_n1. But the deck includes
+  tia_core_wells.sp, so the bias's wells (on s2 and sd) are left out. Fix: benches/macro_burst.sp, the same
+  burst with the macro alone, including baltrim_wells.sp (both blocks' wells under the whole extraction's
+  names) and no block of its own; burst.sp stays as signoff/baltrim.toml's.
+- **xschem exited 10 on the symbol's test schematic.** With plain labels (lab_pin) on the inputs, xschem
+  reports each as an undriven node and exits non-zero, though it writes the netlist. Fix: the test
+  schematic uses pin labels (ipin, opin, iopin), which drive their nets; the test requires exit 0 and no
+  error in xschem's log.
+
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
 Figures below come from `signoff sim signoff/baltrim.toml model` (bias schematic, tia_core extracted)
