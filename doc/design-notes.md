@@ -579,6 +579,56 @@ last item below answers.
 - Mpn (nd to vdd, gate hold) drawn in M6d's n-well over its gate bar, west of the ntap: drain onto the bar, source on Metal3 down to M6d's vdd track, gate on hold from Mgd's via; well and latchup_tie (8.35 um) unchanged.
   `signoff run signoff/tia_core.toml -j 2`: SIGNOFF PASS (DRC clean after one M1.d fix at Mpn's source via, LVS matched); extracted nd 64.6 fF (63.8), gd 70.8 fF, hold 17.7 fF.
 
+- **The p+ rings around the wells off vdd first cost 0.09 deg of the core's phase margin.** Review R28: the
+  wells on n1 (M6), vrz (Mz, Mzr) and nd (M6d) forward-bias their source junctions by up to 0.5 V, so
+  each now has a p+ ring on vss (ptap1 pieces under one closed Metal1 band: M6's and Mz's wells in one
+  ring, Mzr's and nd's in their own, nd's taking in Mgd and Mgd0 and tied to their tap row; the two in
+  stage2 joined on Metal2 and taken to the replica's vss line on a Metal3 column). Metal1 can't cross a
+  closed band, so M6's sources reach a vdd bar under the ring through Metal2 jumpers, and n1's entry
+  crosses the west side on Metal2. First cut: pm_deg fell from 56.185 to 56.094 deg at ff_cold and
+  57.715 to 57.631 at tt (`signoff sim signoff/tia_core.toml core --corner ff_cold,tt -j 2`, extracted,
+  2026-12-26), where the 24 mismatch samples at ff_cold had only 0.07 deg over the limit. Causes, from
+  the two extractions net by net: the replica ring's vss column ran 0.24 um beside vrz's Metal3 trunk
+  for about 50 um (vrz +8.7 fF, 9.1 fF of it to vss), and n1's entry, on Metal2 all the way, ran 0.27 um
+  beside run's gate line over the holds (n1 +1.1 fF, 1.6 fF to run). Fix, the ring moved and not the
+  loop: the column halfway between the vrz and run trunks, n1 on Metal1 as before up to the ring and on
+  Metal2 only across it, the bands 0.30 um wide and the west side midway between the out and x trunks,
+  the east side 1.2 um off n1's trunk. Extracted against the core without rings: n1 +0.27 fF (62.7),
+  out +0.36 (60.2), x +0.20 (48.0), vrz +1.2 (30.8). pm_deg 56.167 deg at ff_cold and 57.698 at tt
+  (same command), and over the 24 samples at ff_cold 55.05 to 57.248 deg against 55.07 to 57.27 without
+  the rings (`signoff sim signoff/tia_core.toml core --corner ff_cold --samples 24 -j 3`, extracted,
+  2026-12-26): the rings still cost about 0.02 deg, with 0.05 deg left over the limit.
+
+## Layout of the macro (layout/baltrim.py; build/gds/baltrim.gds and build/lef/baltrim.lef by `make gds lef`)
+
+tia_core as drawn with the bias (layout/bias.py) north of it, over stage1's north tracks, its east edge
+facing the west channel: hold and run continue the core's own Metal3 columns up from their north tracks,
+ibn has a column of its own down to xmbn's drain line; vdd on a Metal5 strap, vss on Metal4, both 2 um
+wide; in and vref on Metal4 to the west edge, out joined to fb on Metal4 and out at the south edge, pd and
+the trim bits on Metal2 to the west edge. 112.03 x 141.66 um, 15871 um^2 (`signoff run signoff/macro.toml
+--only drc,lvs,pex,lef`, 2026-12-26: DRC clean, LVS matched, the LEF check passed; the bounding box holds a
+notch of about 60 x 45 um east of the bias). Extracted (`signoff sim signoff/macro.toml wirecap --corner tt`,
+2026-12-26): ibn 119.3 fF in the whole macro against 80.8 fF in tia_core's own extraction, so the bias's own
+ibn wiring and the wire between add 38.6 fF (about 1.5 ns of wake at R29's 8 ns for 200 fF; the schematic's
+estimate was 20 fF); in 22.3 fF (20.8 in the core alone). The whole macro's burst, on the extraction with
+both blocks' wells: eye_pct 98.2 % at tt (`signoff sim signoff/macro.toml burst --corner tt`, 2026-12-26).
+
+- **ibn stayed open between the blocks (LVS: ibn unmatched, two layout nets).** ibn's column ended on
+  Metal3 over xmbn's Metal2 drain line with no Via2. Cause: the route's end was declared Metal3, which is
+  a Via2 bend on the core's hold and run columns but not on the drain line. Fix: each of the three lines
+  ends on Metal2, with its via.
+- **benches/burst.sp can't serve the drawn macro as it is.** Run once with baltrim as the listed cell
+  (`signoff sim` of a trial configuration, run.sp read): the tool drops the deck's copy of baltrim (from
+  macro.inc) and supplies the extraction; it keeps bias.sp and tia_core.sp from macro.inc as unused
+  subcircuits, and it maps the wells line's x1.xc.n1 to the extraction's x1.xc_n1. But the deck includes
+  tia_core_wells.sp, so the bias's wells (on s2 and sd) are left out. Fix: benches/macro_burst.sp, the same
+  burst with the macro alone, including baltrim_wells.sp (both blocks' wells under the whole extraction's
+  names) and no block of its own; burst.sp stays as signoff/baltrim.toml's.
+- **xschem exited 10 on the symbol's test schematic.** With plain labels (lab_pin) on the inputs, xschem
+  reports each as an undriven node and exits non-zero, though it writes the netlist. Fix: the test
+  schematic uses pin labels (ipin, opin, iopin), which drive their nets; the test requires exit 0 and no
+  error in xschem's log.
+
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
 Figures below come from `signoff sim signoff/baltrim.toml model` (bias schematic, tia_core extracted)
