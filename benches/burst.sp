@@ -6,12 +6,12 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include macro.inc
-* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
-* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist). A block's
-* inner nets by the extraction's names (x4_c0): the sign-off tool maps a schematic name only one level
-* deep, not inside the macro (layout/wells.py).
-.include ../build/gds/tia_core_wells.sp
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -32,7 +32,7 @@ ip in 0 pwl(0.0000n 0u 200.0000n 0u 202.0000n 20u 245.0103n 20u 247.0103n 0u 283
 cpd in 0 0.4p
 cpad in 0 0.1p
 x1 vdd 0 in vref out pd g4 g3 g2 g1 g0 baltrim
-xw1 0 out x1.xc.n1 vref x1.xc.vrz x1.xc.x2_nd x1.xc.x4_c0 x1.xc.x4_c1 x1.xc.x4_c2 x1.xc.x4_c3 tia_core_wells
+xw1 0 out vref x1.xb.s2 x1.xb.sd x1.xc.n1 x1.xc.vrz x1.xc.x2.nd x1.xc.x4.c0 x1.xc.x4.c1 x1.xc.x4.c2 x1.xc.x4.c3 baltrim_wells
 cl out 0 100f
 
 .control

@@ -11,7 +11,12 @@ Baltrim ready: the bias's ready detector, settled awake (row ready_margin, desig
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
-WELLS_INCLUDE
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 0.1u {vdd} 0.1001u 0)
@@ -24,7 +29,7 @@ vg0 g0 0 0
 cin in 0 0.5p
 cout out 0 100f
 xa vdd 0 in vref out pd g4 g0 g0 g0 g0 baltrim
-WELLS_a
+xwa 0 out vref xa.xb.s2 xa.xb.sd xa.xc.n1 xa.xc.vrz xa.xc.x2.nd xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 baltrim_wells
 evr ibnr 0 xa.ibn 0 1
 vam ibnr ibl 0
 xmbn ibl ibl 0 0 sg13_lv_nmos w=2u l=1u ng=1

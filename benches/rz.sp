@@ -14,7 +14,12 @@ Baltrim rz: nulling device resistance x gm6 in the macro at the operating point
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-WELLS_INCLUDE
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -36,7 +41,7 @@ ign 0 xa.xc.n1 dc 0 ac 1
 iac 0 xa.xc.x2.x dc 0 ac 0
 
 xa vdd 0 in vref out pd g4 g0 g0 g0 g0 baltrim
-WELLS_a
+xwa 0 out vref xa.xb.s2 xa.xb.sd xa.xc.n1 xa.xc.vrz xa.xc.x2.nd xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 baltrim_wells
 evr ibnr 0 xa.ibn 0 1
 vibn ibnr ibl 0
 xmbn ibl ibl 0 0 sg13_lv_nmos w=2u l=1u ng=1

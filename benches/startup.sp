@@ -30,7 +30,12 @@ Baltrim start-up: from vss, from vdd, from the power-down state, and under a 100
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vref=0.65
-WELLS_INCLUDE
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 0
@@ -45,7 +50,7 @@ crl vrefl 0 10p
 cinl inl 0 0.5p
 coutl outl 0 100f
 xl vdd 0 inl vrefl outl pdl g4 g0 g0 g0 g0 baltrim
-WELLS_l
+xwl 0 outl vrefl xl.xb.s2 xl.xb.sd xl.xc.n1 xl.xc.vrz xl.xc.x2.nd xl.xc.x4.c0 xl.xc.x4.c1 xl.xc.x4.c2 xl.xc.x4.c3 baltrim_wells
 evl ibnrl 0 xl.ibn 0 1
 vaml ibnrl ibll 0
 xmbnl ibll ibll 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -59,7 +64,7 @@ crh vrefh 0 10p
 cinh inh 0 0.5p
 couth outh 0 100f
 xh vdd 0 inh vrefh outh pdh g4 g0 g0 g0 g0 baltrim
-WELLS_h
+xwh 0 outh vrefh xh.xb.s2 xh.xb.sd xh.xc.n1 xh.xc.vrz xh.xc.x2.nd xh.xc.x4.c0 xh.xc.x4.c1 xh.xc.x4.c2 xh.xc.x4.c3 baltrim_wells
 evh ibnrh 0 xh.ibn 0 1
 vamh ibnrh ibl_h 0
 xmbnh ibl_h ibl_h 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -74,7 +79,7 @@ cro vrefo 0 10p
 cino ino 0 0.5p
 couto outo 0 100f
 xo vdd 0 ino vrefo outo pdo g4 g0 g0 g0 g0 baltrim
-WELLS_o
+xwo 0 outo vrefo xo.xb.s2 xo.xb.sd xo.xc.n1 xo.xc.vrz xo.xc.x2.nd xo.xc.x4.c0 xo.xc.x4.c1 xo.xc.x4.c2 xo.xc.x4.c3 baltrim_wells
 evo ibnro 0 xo.ibn 0 1
 vamo ibnro iblo 0
 xmbno iblo iblo 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -88,7 +93,7 @@ rpdr 0 pdr 1k
 cinr inr 0 0.5p
 coutr outr 0 100f
 xr vddr 0 inr vrefr outr pdr vddr 0 0 0 0 baltrim
-WELLS_r
+xwr 0 outr vrefr xr.xb.s2 xr.xb.sd xr.xc.n1 xr.xc.vrz xr.xc.x2.nd xr.xc.x4.c0 xr.xc.x4.c1 xr.xc.x4.c2 xr.xc.x4.c3 baltrim_wells
 evr ibnrr 0 xr.ibn 0 1
 vamr ibnrr iblr 0
 xmbnr iblr iblr 0 0 sg13_lv_nmos w=2u l=1u ng=1

@@ -13,12 +13,12 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include macro.inc
-* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
-* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist). A block's
-* inner nets by the extraction's names (x4_c0): the sign-off tool maps a schematic name only one level
-* deep, not inside the macro (layout/wells.py).
-.include ../build/gds/tia_core_wells.sp
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -40,7 +40,7 @@ ipa in_a 0 pwl(0 20u 1.2u 20u 1.202u 22u 1.6u 22u 1.602u 0)
 cpda in_a 0 0.4p       $ photodiode
 cpaa in_a 0 0.1p       $ pad
 xa vdd 0 in_a vref_a out_a pd g4 g3 g2 g1 g0 baltrim
-xwa 0 out_a xa.xc.n1 vref_a xa.xc.vrz xa.xc.x2_nd xa.xc.x4_c0 xa.xc.x4_c1 xa.xc.x4_c2 xa.xc.x4_c3 tia_core_wells
+xwa 0 out_a vref_a xa.xb.s2 xa.xb.sd xa.xc.n1 xa.xc.vrz xa.xc.x2.nd xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 baltrim_wells
 cla out_a 0 100f       $ post-amplifier
 
 .control
