@@ -49,23 +49,16 @@ xmpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; pmos gates to vdd: cor
 xmpd2 vbnc pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; nmos mirror gates to vss
 xmpd3 x pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; start-up gate to vss (mst3 is off too)
 xmpd5 y pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; detector output high asleep: not ready
-xmpd6 ibn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; the core's vbn to vss asleep
-*                                                         (M7's gate charge left on vbn after a short sleep
-*                                                         let md4 pull y low before md2 ran: a false release)
+xmpd6 ibn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; the core's vbn to vss asleep: every wake starts
+*                                                         from 0 V, as after a long sleep
 
 * ---- ready detector -----------------------------------------------------------------------------------
 * md2, a full copy of mp2 (with Rd = 1.6 Rs), against md4, half of the core's vbn unit on the ibn pin
 * itself (the core's vbn). At the settled vbp md2 carries only about 0.7 of mp1's current (square law:
 * sqrt(r) + 1.6 r = 2), and md4 carries mp1's current (half of ibn) once vbn has settled, so md4 pulls y
-* low with a margin of about 30 % of the current; y settles low against yb's threshold near vdd/2 over 24
-* mismatch samples at every corner (benches/ready.sp, row ready_margin). Both follow the core's own
-* equation, so the crossing moves with the corner. md4 sits on vbn, not on a copy of the bias core, because
-* the core's vbn carries M7's gate (about 1.5 pF, always on vbn: stage2.sp) and settles after the bias core:
-* a copy of mp1 released the core 31 ns after pd with vbn at 0.27 of 0.42 V (tt), and the loop closed on
-* starved sinks. On vbn the release waits for the core's own bias: 62 ns after pd at tt.
-* With Rd = 1.12 Rs the margin was 8 % of the current: a few mV of mismatch in 1 um^2 devices left y
-* above the threshold and the macro asleep (doc/design-notes.md). md4 is 4 um^2 (L = 2 um: half of the
-* unit's 2u/1u W/L).
+* low with a margin of about 30 % of the current (row ready_margin). Both follow the core's own equation,
+* so the crossing moves with the corner. md4 sits on vbn itself, which carries M7's gate and settles after
+* the bias core, so that the release waits for the core's own bias. History: doc/design-notes.md, Bias.
 xmd4 y ibn vss vss sg13_lv_nmos w=2u l=2u ng=1          ; half of the core's vbn unit: mp1's current
 xmd2 y vbp sd sd sg13_lv_pmos w=8u l=1u ng=4            ; full copy of mp2 (4 x md1), well on its source
 xrd vdd sd vss rppd w=0.5u l=84.8u b=0                  ; Rd = 1.6 Rs

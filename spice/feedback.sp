@@ -21,11 +21,9 @@
 *   Zt(code) = 8 Ru + 31 R1 rho/(1 + rho) + code x R1/(1 + rho): 4.19 k, 5.01 k (code 16), 5.77 k at
 *   20 uA (baltrim/trim_table.csv), a step of 51 ohm and -16 % / +15 % about mid code, which covers rppd
 *   +-10 %, its 170 ppm/K and Ron's drift with process, level and temperature.
-*   The switches add 300 ohm small-signal at code 0 and 150 ohm at code 16 (the table's rsw column; 400
-*   and 200 ohm of DC drop). Ron rises steeply as the channel falls towards 0.65 V (the PMOS then has
-*   only 0.2 V of overdrive, less at ss), so Zt at
-*   code 16 is 5.13 k with no photocurrent and 4.94 k at 60 uA: doubling every switch (rho 0.6 to 0.3)
-*   cut that drift and the trim error that it brings at ss by a third (doc/design-notes.md).
+*   The switches add 300 ohm small-signal at code 0 and 150 ohm at code 16 (the table's rsw column). Ron
+*   rises steeply as the channel falls towards 0.65 V (0.2 V of overdrive, less at ss), so Zt moves with
+*   the light (doc/design-notes.md, F2).
 * Switches: with the channel at 0.65 to 0.95 V a PMOS with its gate at 0 V has 0.2 to 0.5 V of overdrive
 *   at any supply; an NMOS with its gate at vdd (body at vss) would have almost none at 1.08 V. Bit = 1
 *   must open the switch, so each gate simply follows its pin (0 = on, vdd = off): no inverter.
@@ -37,13 +35,9 @@
 *   (0.37 pF on the LSB's gate) the gate floats and follows the channel, so the gates do not load the
 *   chain nodes where the loop crosses over (100 MHz to 1 GHz). benches/feedback_tb.sp measures at most
 *   34 fF from a chain node to ground at 100 MHz (budget 50 fF).
-* Cf: cap_cmim 14.3u x 14.3u, 0.31 pF; top plate on in, bottom plate on fb, the driven end. The first cut
-*   (baltrim/sizing.py, maximally flat on its generic capacitance estimates) gives 0.26 pF; on the
-*   transistors 13.2u x 13.2u (0.26 pF) left 56.1 deg at tt and 55.6 at ff_cold against the 55 deg limit
-*   (bandwidth 160 and 187 MHz). 0.30 pF buys about 3 deg for 11 to 13 % of bandwidth: 59.0 deg and
-*   143 MHz at tt, 58.4 deg at ff_cold, 112.5 MHz at ss_cold (`trimmed`, schematic). On the extracted
-*   core the core's own phase margin at code 16 fell 1.9 deg to 54.2 at ff_hot; 14.3u (+3 % Cf) and two
-*   more fingers of M6 (stage2.sp) brought it to 55.6 (`signoff run signoff/tia_core.toml`).
+* Cf: cap_cmim 14.3u x 14.3u, 0.31 pF; top plate on in, bottom plate on fb, the driven end. Above the
+*   maximally flat first cut (baltrim/sizing.py), for the phase margin on the extracted core
+*   (doc/design-notes.md, F6).
 .subckt feedback in fb vdd vss g4 g3 g2 g1 g0
 * fixed part: 8 units in series
 xrf1 in f1 vss rppd w=2u l=3.49u b=0

@@ -278,6 +278,51 @@ extracted layout say so.
    replica at twice its area (50 uA more) cut it by a fifth only. The design keeps Mz at 106 fingers, about
    the geometric middle of the corners and the crossings (0.794 to 1.142, extracted).
 
+Notes 18 to 24 hold the sizing history that stood beside the devices in spice/stage1.sp, stage2.sp and
+replica.sp; the netlists now give each device's reason alone. Figures are the schematic's, from the bench
+named, at the time of the change (dates were not recorded in the comments).
+
+18. x held on n1m kicked Cc out at the release (Mh2). Cause: with M6's well on n1 (forward body bias),
+   n1 sits about 80 mV under stage1's mirror diode n1m, so x on n1m was that far from n1: glitch 62 to
+   126 % over the corners, 4 to 62 % with x on n1. Fix: Mh2n/Mh2p join x to n1 while held (x held on vref
+   had needed Mz to join it to n1 once vrz was set). Run: wake bench, schematic.
+19. n1 sat under nd through a narrow preset switch (Mh5). Cause: at 2 um n1 sat 55 mV under nd at ss_cold
+   (the junctions on n1 and stage1's error through the switch's few kohm): glitch 62 %. Fix: 8 um, 22 %;
+   16 um no better. Run: wake bench, schematic. The preset's own size (20, 40, 60, 80 units of M7d: 30,
+   22.3, 16.8 and 13.6 % at ss_cold, 12.6 to 14.5 % over 24 samples with 80) is notes 12 and 14.
+   M6d's well went on nd, as M6's on n1, because on vdd M6d's VSG exceeded M6's by the body step.
+20. M7d's gate lagged vbn's ramp (Mgd). Cause: with 40 units (80 um^2) on a 2 um pass (0.4 V of drive at
+   ss_cold) M7d ran about 12 % short of M7 a unit 3 ns before the release, and M6 lagged. Fix: 8 um, glitch
+   18.9 -> 17.5 % at ss_cold; 20 um gave 16.9 % but a larger kick at the release at ff; with 60 units 12 um
+   gave no better than 8 um (16.1 against 16.4 %). Run: scratch runs of the wake deck, schematic. The footer
+   on hold that Mgd/Mgd0 replaced is note 12.
+21. nd floated awake (Mpn). Cause: awake nothing drives nd (M7d off, Mh5 open), and a node left to the
+   leakages stopped the rz bench's operating point at ss_hot. Fix: Mpn, nd to vdd while awake, weak
+   (about 2 uA) so that it does not pull n1 through Mh5 in the fraction of a ns both conduct at the
+   release. Run: rz bench, ss_hot.
+22. Out's hold (Mh3) drops 10 mV at 60 uA at tt and 32 mV at ss_cold; asleep it carries only the Rf current
+   set by stage1's input hold drop, about 1 uA. Not a failure: the figures that sized it (wake_extra's 60 uA
+   copy, schematic).
+23. Cc and the loop's crossover. Sized with the 90 uA tail: the loop's phase margin stayed within 0.5 deg
+   from 10 x 10 to 12 x 12 um (the feedback network's lag falls as the crossover rises, as fast as the
+   amplifier's own grows), while the bandwidth at ss_cold rose about 6 MHz with the earlier replica; so
+   the smallest, 10 x 10 um (0.150 pF at cap_typ, 0.165 at cap_wcs). The amplifier alone at unity feedback
+   keeps 62 deg at tt (benches/openloop.sp; 57 before the replica's rework). M6 at 13 fingers: gm6 11.6 mS
+   at tt with the body term (benches/rz.sp); 13 rather than 11 fingers is the Layout section's phase
+   margin fix. Mz at 106 fingers: rz_gm6 0.91 tt, 1.05 ss_hot, 1.12 ss_cold, 0.82 ff_cold, 0.85 ff_hot and
+   0.89 to 1.19 at the six crossings (benches/rz.sp, schematic, before the wake's preset; the extracted
+   figures are note 16).
+24. The replica's figures (replica.sp's sizes). M6's body step dVB is 0.067 V at ff_hot to 0.082 V at
+   ss_cold at M6's density; with Mzr at 1 uA/um and its well on vrz, vrz sits at 0.10 V at ss_cold and
+   0.18 V at ss_hot, and Rz x gm6 ran 0.82 to 1.12 over the five corners (benches/rz.sp, schematic, before
+   the preset). Mzr's forward body bias takes 0.09 V off its VSG at ss, 0 C. Iz = 30 uA also slews vrz from
+   vdd at wake: at 10 uA the wake took 9 to 13 ns longer (wake bench, schematic). Stage1: M3/M4 give 43 %
+   of the input-referred noise power at ss_hot and M1/M2 29 % (41.0 nA on the schematic, 41.5 nA extracted,
+   `trimmed`); the pair at L = 0.5 um cost 2.6 deg of phase margin through its capacitance on inn and n1m,
+   and below 0.3 um its flicker noise rises; M5f leaves the tail about 2 % low; the input hold drops 7 mV
+   at tt and 16 mV at ss_cold at 60 uA (note 7). M6's source junction, forward-biased by VSG6, feeds
+   0.14 uA into n1 at ss_hot and 1 nA at tt (rz bench, schematic).
+
 ## Feedback network and trim (spice/feedback.sp, baltrim/trim.py, baltrim/trim_table.py)
 
 **F1. Code 15 to 16 stepped only 0.4 LSB (DNL -0.58).** First cut: switches scaled exactly with their
@@ -305,6 +350,15 @@ each copy has its own pin resistors from an ideal 0 V or vdd node.
 **F5. The bench printed nothing or garbage.** Cause: in ngspice's control language > and < are
 redirections, a vector named c is the speed of light, and an echo whose text holds "gnd" lost its spaces.
 Fix: gt, lt and "and" in conditions; no one-letter vector names; the figure is named cground_*.
+
+**F6. Cf at the maximally flat first cut left too little phase margin.** baltrim/sizing.py's first cut, on its
+generic capacitance estimates, gives 0.26 pF; on the transistors 13.2u x 13.2u (0.26 pF) left 56.1 deg at tt
+and 55.6 at ff_cold against the 55 deg limit (bandwidth 160 and 187 MHz). Fix: 0.30 pF buys about 3 deg for
+11 to 13 % of bandwidth: 59.0 deg and 143 MHz at tt, 58.4 deg at ff_cold, 112.5 MHz at ss_cold (`trimmed`,
+schematic). On the extracted core the core's own margin at code 16 fell 1.9 deg to 54.2 at ff_hot; 14.3u
+(+3 % Cf) with two more fingers of M6 brought it to 55.6 (`signoff run signoff/tia_core.toml`; the Layout
+section's item). With the switches at rho 0.6 Zt at code 16 moved 5.13 k to 4.94 k from 0 to 60 uA;
+doubling every switch cut the trim error that this drift brings at ss by a third (F2).
 
 Not a failure, a consequence to watch: Zt at code 16 is 5.13 k at 0 uA and 4.94 k at 60 uA (small-signal),
 a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is expected to miss.
