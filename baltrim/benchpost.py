@@ -1,6 +1,6 @@
 """Figures of the benches that a deck's own .meas can't give, read from the files that the deck wrote.
 
-    python3 -m baltrim.benchpost startup|burst|wake|wake_extra|core [FOLDER]
+    python3 -m baltrim.benchpost startup|burst|wake|wake_extra|vref_share|junctions|core [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the run folder). Each figure is printed as `name = number`. A figure whose
 circuit is not alive in absolute terms is not printed, and a line says why (so its row fails). A missing or
@@ -84,14 +84,17 @@ def glitch(t, t_pd, out, source):
     return measure.excursion(t, out, level, final, t_pd, STEP_S), final - level
 
 
-def glitch_pct(name, t, t_pd, out, source, current):
-    """The glitch in % of the final signal, printed only when that signal is at least half the light times
-    74 dBOhm (a dead macro's would be a ratio of two small numbers)."""
+def glitch_pct(name, t, t_pd, out, source, current, mv_name=None):
+    """The glitch in % of the final signal (and in mV under mv_name, if given), printed only when that
+    signal is at least half the light times 74 dBOhm (a dead macro's would be a ratio of two small
+    numbers)."""
     distance, signal = glitch(t, t_pd, out, source)
     if abs(signal) < 0.5 * current * ZT_DESIGN_OHM:
         print(f"wake: {name}: final signal {signal * 1e3:.2f} mV is under half of {current * ZT_DESIGN_OHM * 1e3:.1f} mV "
               f"(input x 74 dBOhm); no figure")
         return
+    if mv_name:
+        print(f"{mv_name} = {distance * 1e3:.3f}")
     print(f"{name} = {100 * distance / abs(signal):.3f}")
 
 
@@ -106,8 +109,10 @@ def wake(folder, environ):
 def wake_extra(folder, environ):
     """benches/wake_extra.sp: copy b (60 uA) wake60_ns and glitch60_pct; copy c (20 uA, vref through 1 kohm)
     wake_hiz_ns, judged from the vref source's level (the pin's sags with the light); copy d (dark) the
-    glitch in mV, glitch_dark_mv."""
-    t, (pd, out_b, vref_b, vrs_b, out_c, vrs_c, out_d, vrs_d) = measure.read_wrdata(folder / "wake.txt", 8)
+    glitch in mV, glitch_dark_mv; copy e (5 uA) its glitch in mV and in % of its signal, glitch5_mv and
+    glitch5_pct (review R30)."""
+    t, (pd, out_b, vref_b, vrs_b, out_c, vrs_c, out_d, vrs_d, out_e, vrs_e) = \
+        measure.read_wrdata(folder / "wake.txt", 10)
     t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
     wake_copy("wake60_ns", t, t_pd, out_b, vref_b, 60e-6, large_signal=True)
     glitch_pct("glitch60_pct", t, t_pd, out_b, vrs_b, 60e-6)
@@ -115,6 +120,100 @@ def wake_extra(folder, environ):
     distance, signal = glitch(t, t_pd, out_d, vrs_d)
     print(f"dark_offset_mv = {signal * 1e3:.3f}")
     print(f"glitch_dark_mv = {distance * 1e3:.3f}")
+    _, signal = glitch(t, t_pd, out_e, vrs_e)
+    print(f"glitch5_signal_mv = {signal * 1e3:.3f}")
+    glitch_pct("glitch5_pct", t, t_pd, out_e, vrs_e, 5e-6, mv_name="glitch5_mv")
+
+
+# vref_share's timing: pd of copy b falls at 0.1 us as in the wake decks; the run ends at 1.2 us, and the
+# settled levels are means over 50 ns before b's pd fall (a) and over the last 100 ns (both)
+SHARE_END_S = 1.2e-6
+
+
+def _alive(name, signal, current):
+    """True when a copy's signal lies within 50 to 150 % of its light times 74 dBOhm; else says so."""
+    expected = current * ZT_DESIGN_OHM
+    if 0.5 * expected <= signal <= 1.5 * expected:
+        return True
+    print(f"vref_share: {name}'s signal {signal * 1e3:.2f} mV is not within 50 to 150 % of {expected * 1e3:.1f} mV "
+          f"(input x 74 dBOhm); no figure")
+    return False
+
+
+def vref_share(folder, environ):
+    """benches/vref_share.sp: two copies on one reference, a awake, b waking (review R27). a_disturb_mv and
+    a_disturb_pct: the greatest |out_a - its level before b's pd falls| from that fall until b has settled
+    (out_b within 1 % of its final signal, as wake_ns), in mV and in % of a's signal (its level less the
+    source's); vref_held_peak_ua: the greatest current from b's vref pin into the reference while b is held;
+    b_held_ns: b's pd fall to its hold's fall. No figure when either copy's signal is off 20 uA x 74 dBOhm
+    or b is never released."""
+    t, (pd, hold, out_a, out_b, vref, source, i_pin) = measure.read_wrdata(folder / "vref_share.txt", 7)
+    t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
+    level = measure.mean_between(t, source, 0.0, SHARE_END_S)
+    a_level = measure.mean_between(t, out_a, t_pd - 50e-9, t_pd)
+    a_end = measure.mean_between(t, out_a, SHARE_END_S - 0.1e-6, SHARE_END_S)
+    b_end = measure.mean_between(t, out_b, SHARE_END_S - 0.1e-6, SHARE_END_S)
+    a_signal, b_signal = a_level - level, b_end - level
+    print(f"a_signal_mv = {a_signal * 1e3:.3f}")
+    print(f"a_end_signal_mv = {(a_end - level) * 1e3:.3f}")
+    print(f"b_signal_mv = {b_signal * 1e3:.3f}")
+    alive = [_alive(name, signal, 20e-6) for name, signal in
+             (("copy a before b wakes", a_signal), ("copy a at the end", a_end - level), ("copy b at the end", b_signal))]
+    if not all(alive):
+        return
+    if not (hold[0] > 0.9 * pd[0] and abs(out_b[0] - vref[0]) < 0.01):
+        print(f"vref_share: copy b is not asleep at the start (hold {hold[0]:.3f} V, out_b - vref "
+              f"{(out_b[0] - vref[0]) * 1e3:.1f} mV); no figure")
+        return
+    if not np.any(hold[t > t_pd] < hold[0] / 2):
+        print("vref_share: copy b's hold never falls after its pd: b is not released; no figure")
+        return
+    t_hold = measure.crossing(t, hold, hold[0] / 2, rising=False, after=t_pd)
+    settle = measure.settle_time(t, out_b - level, b_signal, 0.01 * abs(b_signal), start=t_pd, stop=SHARE_END_S)
+    print(f"b_wake_ns = {settle * 1e9:.3f}")
+    print(f"b_held_ns = {(t_hold - t_pd) * 1e9:.3f}")
+    print(f"vref_held_peak_ua = {measure.greatest(t, i_pin, t_pd, t_hold) * 1e6:.3f}")
+    print(f"vref_rise_mv = {measure.greatest(t, vref - measure.mean_between(t, vref, t_pd - 50e-9, t_pd), t_pd, t_pd + settle) * 1e3:.3f}")
+    disturbance = measure.excursion(t, out_a, a_level, a_level, t_pd, t_pd + settle)
+    print(f"a_disturb_mv = {disturbance * 1e3:.3f}")
+    print(f"a_disturb_pct = {100 * disturbance / a_signal:.3f}")
+
+
+# junctions: each n-well on a signal net and the p+ nets in it, as drawn (benches/junctions.sp's header)
+WELLS = {"n1": ("n1", ["vdd", "out"]), "nd": ("nd", ["vdd"]),
+         "vrz_mz": ("vrz", ["n1", "x"]), "vrz_mzr": ("vrz", ["n1r"]),
+         "fb": ("out", ["c0"]), "c0": ("c0", ["c1"]), "c1": ("c1", ["c2"]), "c2": ("c2", ["c3"]),
+         "c3": ("c3", ["c4"]), "vref": ("vref", ["in"]), "s2": ("s2", ["vbnc"]), "sd": ("sd", ["y"])}
+JUNCTION_NETS = ["pd", "vdd", "out", "source", "in", "vref", "hold", "n1", "x", "vrz", "n1r", "nd",
+                 "c0", "c1", "c2", "c3", "c4", "s2", "vbnc", "sd", "y"]
+
+
+def junctions(folder, environ):
+    """benches/junctions.sp: fwd_WELL_mv, the greatest forward bias v(p+) - v(well) over the run of any p+
+    junction in each n-well tied to a signal net (60 uA of light, asleep, the wake and settled), and its
+    settled value at the end (fwd_WELL_end_mv); fwd_vrz_mv is the greater of the two wells on vrz. No figure
+    unless the macro was released and its settled signal is within 50 to 150 % of 60 uA x 74 dBOhm."""
+    t, columns = measure.read_wrdata(folder / "junctions.txt", len(JUNCTION_NETS))
+    v = dict(zip(JUNCTION_NETS, columns))
+    t_pd = measure.crossing(t, v["pd"], v["pd"][0] / 2, rising=False)
+    signal = measure.mean_between(t, v["out"] - v["source"], t[-1] - 0.1e-6, t[-1])
+    print(f"signal_mv = {signal * 1e3:.3f}")
+    expected = 60e-6 * ZT_DESIGN_OHM
+    if not 0.5 * expected <= signal <= 1.5 * expected:
+        print(f"junctions: signal {signal * 1e3:.2f} mV is not within 50 to 150 % of {expected * 1e3:.1f} mV "
+              f"(60 uA x 74 dBOhm); no figure")
+        return
+    if not np.all(v["hold"][t > t[-1] - 0.1e-6] < v["vdd"][-1] / 2):
+        print("junctions: hold is not low at the end: the macro was not released; no figure")
+        return
+    print(f"held_ns = {(measure.crossing(t, v['hold'], v['vdd'][0] / 2, rising=False, after=t_pd) - t_pd) * 1e9:.3f}")
+    worst = {}
+    for name, (well, nets) in WELLS.items():
+        bias = np.max([v[net] - v[well] for net in nets], axis=0)
+        worst[name] = measure.greatest(t, bias, t[0], t[-1])
+        print(f"fwd_{name}_mv = {worst[name] * 1e3:.3f}")
+        print(f"fwd_{name}_end_mv = {bias[-1] * 1e3:.3f}")
+    print(f"fwd_vrz_mv = {max(worst['vrz_mz'], worst['vrz_mzr']) * 1e3:.3f}")
 
 
 def burst_delay(t, signal):
@@ -173,7 +272,8 @@ def core(folder, environ):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    jobs = {"startup": startup, "wake": wake, "wake_extra": wake_extra, "burst": burst, "core": core}
+    jobs = {"startup": startup, "wake": wake, "wake_extra": wake_extra, "vref_share": vref_share,
+            "junctions": junctions, "burst": burst, "core": core}
     if not argv or argv[0] not in jobs or len(argv) > 2:
         print(__doc__, file=sys.stderr)
         return 2

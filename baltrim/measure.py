@@ -85,6 +85,17 @@ def settle_time(t, y, final, band, start, stop=None):
     return float(when - start)
 
 
+def greatest(t, y, start, stop):
+    """The greatest value of y over [start, stop], the ends interpolated."""
+    t, y = _checked(t, y)
+    _inside(t, start, "start")
+    _inside(t, stop, "stop")
+    if not stop > start:
+        raise ValueError("a greatest value needs stop after start")
+    keep = (t > start) & (t < stop)
+    return float(np.max(np.concatenate(([np.interp(start, t, y), np.interp(stop, t, y)], y[keep]))))
+
+
 def excursion(t, y, level_a, level_b, start, stop):
     """The greatest distance by which y leaves the band between two levels (in either order) over
     [start, stop], the ends interpolated; 0 when y stays inside. Always >= 0."""

@@ -233,8 +233,8 @@ def plot_zt(runs, out):
 def plot_wake(runs, out):
     figure, axes = _figure("Wake-up: output signal after pd falls", "time from pd falling (ns)", "out - vref (mV)")
     # wake.txt columns: pd, then out, vref (the pin) and the vref source of each copy (benches/wake.sp,
-    # wake_extra.sp: copy b first, then c and d without the pin)
-    cases = [("wake", 4, 1, "20 uA", "tab:blue"), ("wake_extra", 8, 1, "60 uA", "tab:orange")]
+    # wake_extra.sp: copy b first, then c, d and e without the pin)
+    cases = [("wake", 4, 1, "20 uA", "tab:blue"), ("wake_extra", 10, 1, "60 uA", "tab:orange")]
     for corner, style in zip(WAKE_CORNERS, ["-", "--"]):
         for bench, columns, which, light, color in cases:
             t, data = measure.read_wrdata(runs.file(bench, corner, "wake.txt"), columns)

@@ -5,6 +5,8 @@
 *      out judged from the source's level v(vrs_c), 0.65 V: the pin sags with the light while asleep
 *   d: no light, vref through 50 ohm with 10 pF -> glitch_dark_mv, the glitch in mV from the source's level
 *      to out's final level (the dark offset, dark_offset_mv)
+*   e: 5 uA (a weak burst), vref through its own 50 ohm with 10 pF -> glitch5_mv and glitch5_pct, measured
+*      as d's, in % of its own signal (review R30)
 * Timing and step as benches/wake.sp: light from the operating point on, pd falls at 0.1 us, +10 % at
 * 1.2 us, dark from 1.6 us. Copy c's reference (tau 100 ns) has settled at the operating point too.
 * Asleep the input is held on vref, so the vref pin sources the light; vref60_peak_ua and vref_hiz_sag_mv
@@ -63,9 +65,27 @@ xd vdd 0 in_d vref_d out_d pd g4 g3 g2 g1 g0 baltrim
 xwd 0 out_d xd.xc.n1 vref_d xd.xc.vrz xd.xc.x2_nd xd.xc.x4_c0 xd.xc.x4_c1 xd.xc.x4_c2 xd.xc.x4_c3 tia_core_wells
 cld out_d 0 100f
 
+* copy e: 5 uA; pd and the code through pin resistors of its own, so that it couples to no other copy
+* through them
+rpde pdd pd_e 1k
+rg4e g4d g4_e 1k
+rg3e g0d g3_e 1k
+rg2e g0d g2_e 1k
+rg1e g0d g1_e 1k
+rg0e g0d g0_e 1k
+vre vrs_e 0 {vref}
+rre vrs_e vref_e 50
+cre vref_e 0 10p
+ipe in_e 0 pwl(0 5u 1.2u 5u 1.202u 5.5u 1.6u 5.5u 1.602u 0)
+cpde in_e 0 0.4p
+cpae in_e 0 0.1p
+xe vdd 0 in_e vref_e out_e pd_e g4_e g3_e g2_e g1_e g0_e baltrim
+xwe 0 out_e xe.xc.n1 vref_e xe.xc.vrz xe.xc.x2_nd xe.xc.x4_c0 xe.xc.x4_c1 xe.xc.x4_c2 xe.xc.x4_c3 tia_core_wells
+cle out_e 0 100f
+
 .control
 set num_threads=1
-save v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vref_c) v(vrs_c) v(out_d) v(vrs_d) i(vrb)
+save v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vref_c) v(vrs_c) v(out_d) v(vrs_d) v(out_e) v(vrs_e) i(vrb)
 option trtol=0.03
 tran 0.2n 2u 0 5n
 * The vref pin (printed for the pin list, no row): the greatest current that copy b's 60 uA draws out of
@@ -78,6 +98,6 @@ let vref60_peak_ua = -1e6*vrefb_min
 let vref_hiz_sag_mv = 1e3*(vrefc_set - vrefc_min)
 echo "vref60_peak_ua = $&vref60_peak_ua"
 echo "vref_hiz_sag_mv = $&vref_hiz_sag_mv"
-wrdata wake.txt v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vrs_c) v(out_d) v(vrs_d)
+wrdata wake.txt v(pd) v(out_b) v(vref_b) v(vrs_b) v(out_c) v(vrs_c) v(out_d) v(vrs_d) v(out_e) v(vrs_e)
 .endc
 .end

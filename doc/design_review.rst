@@ -154,23 +154,23 @@ Findings
    * - R27
      - While held the macro pushes up to 176 uA into vref (ff_hot, about 89 ns), which moves anything else on the same reference: an awake second copy follows the pin by 10.1 mV, 10.2 % of its signal
      - high
-     - Not mended yet: the held imbalance (M6's VDS against M6d's) is to go to vss in a later round; meanwhile the datasheet gives the pin's current
-     - Open. Printed today: wake_extra's vref60_peak_ua, the pin's peak current at wake with 60 uA of light, 64.9 to 90.4 uA over the corners (signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core). The two-copy bench is not built yet.
+     - Not mended yet: the held imbalance (M6's VDS against M6d's) is to go to vss in a later round; meanwhile the datasheet's pin table and its section on the reference pin give the pin's current asleep and while held (peak and duration)
+     - Open. Bench ``vref_share`` (benches/vref_share.sp, printed, no row): two copies on the specification's bench reference (0.65 V through 50 ohm with 10 pF), a awake with 20 uA, b waking with 20 uA. While b is held (b_held_ns) the current from b's pin into vref peaks at (vref_held_peak_ua) and the awake copy moves by (a_disturb_mv, a_disturb_pct of its signal): tt 95.1 ns, 64.0 uA, 4.39 mV, 4.11 %; ss_hot 131.6 ns, 41.2 uA, 3.31 mV, 2.81 %; ss_cold 118.1 ns, 179.7 uA, 12.58 mV, 10.96 %; ff_cold 73.7 ns, 149.5 uA, 8.80 mV, 9.13 %; ff_hot 89.3 ns, 176.9 uA, 10.15 mV, 10.19 % (``signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, 2026-12-26, bias schematic, tia_core extracted with its drawn n-wells). The largest is at ss_cold, not ff_hot as first reported.
    * - R28
      - The wells tied to gates (M6's on n1, Mz's and Mzr's on vrz, M6d's on nd) forward-bias their source junctions by up to 0.5 V at ss_hot; with the kit's vertical PNP, 33 to 164 nA at 85 C, about 50 uA into the substrate in an overload
      - medium
-     - Not mended yet: a p+ ring on vss around those wells comes with the drawn macro; the datasheet's known limits name the forward-biased wells
-     - Open. No bench prints the forward bias yet.
+     - Not mended yet. Planned fix: a p+ ring on vss around the wells on n1, nd and vrz, drawn in the top cell; its run is to follow. The datasheet's known limits give the forward bias
+     - Open. Bench ``junctions`` (benches/junctions.sp, printed, no row): 60 uA of light, asleep, through the wake and settled; the greatest v(p+) - v(well) of each well on a signal net. At ss_hot: n1 (M6) 501.7 mV, nd (M6d, Mpn) 434.4 mV, vrz 414.6 mV (Mz's well; the replica's Mzr 373.2 mV). Over the five corners n1 371.6 to 530.6 mV, nd 345.1 to 471.5 mV, vrz 342.2 to 453.9 mV, the most at ss_cold; the trim switches' wells (fb, c0 to c3) at most 0.23 mV and the input hold's on vref 4.5 to 12.9 mV (``signoff sim signoff/baltrim.toml junctions --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1``, 2026-12-26, bias schematic, tia_core extracted with its drawn n-wells).
    * - R29
      - The wake waits on ibn's capacitance: the bias's 10 uA charges about 2 pF of sink gates, and each 200 fF of wire on ibn adds about 8 ns to the release
      - low
      - Not mended yet: the bias is to sit at the core's ibn diode in the drawn macro, with ibn's wire capacitance printed
-     - Open. Stretch row wake_fast: 81.9 to 143.4 ns against 100, missed at tt, ss_hot and ss_cold (signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core; pending).
+     - Open. ibn's wire capacitance is to follow from the top cell's extraction, its run named later; until then baltrim.sp carries an estimated 20 fF. Stretch row wake_fast: 81.4 to 143.4 ns against 100, missed at tt, ss_hot and ss_cold (signoff run in CI's clean-clone run, 2026-12-26 from 04:00, extracted core; pending).
    * - R30
      - The quiet wake is quiet only against a 20 uA signal: the dark glitch is a step of 28 to 63 mV that does not shrink with the light
      - medium
-     - Not mended yet: the same cause as R27 (M6 against M6d); the glitch at 5 uA is not printed yet
-     - Open. wake_extra's glitch_dark_mv: 39.3 tt, 28.0 ss_hot, 58.5 ss_cold, 59.8 ff_cold, 62.7 ff_hot mV (signoff run in CI's clean-clone run, 2026-12-26 from 00:21, extracted core).
+     - Not mended yet: the same cause as R27 (M6 against M6d); wake_extra now prints the glitch of a 5 uA copy (e, its own 50 ohm and 10 pF reference) beside the dark one
+     - Open. wake_extra's glitch_dark_mv, then glitch5_mv and glitch5_pct (of the 5 uA copy's own signal, glitch5_signal_mv): tt 39.49 mV, 15.07 mV, 46.3 % of 32.5 mV; ss_hot 28.38 mV, 6.87 mV, 19.0 % of 36.1 mV; ss_cold 58.70 mV, 38.95 mV, 116.1 % of 33.6 mV; ff_cold 60.13 mV, 37.54 mV, 126.8 % of 29.6 mV; ff_hot 62.86 mV, 40.15 mV, 124.4 % of 32.3 mV (``signoff sim signoff/baltrim.toml wake_extra --corner tt,ff_hot -j 1`` and ``--corner ss_hot,ss_cold,ff_cold -j 2``, 2026-12-26, bias schematic, tia_core extracted with its drawn n-wells). At 5 uA the false pulse exceeds the signal at ss_cold, ff_cold and ff_hot. The fifth copy moves the deck's other figures by a few thousandths through the shared time step, wake_vref_1k by at most 0.006 ns (doc/design-notes.md, the macro's benches).
    * - R31
      - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
      - medium

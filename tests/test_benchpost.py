@@ -38,8 +38,8 @@ def _wake_extra_files(folder, taus=(40e-9, 50e-9), zt=5000.0, **kwargs):
     t = np.linspace(0, 2.0e-6, 20001)
     pd = np.where(t < 0.1e-6, 1.2, 0.0)
     ref = np.full(len(t), 0.65)
-    b, c = (_wake_signal(t, current, zt, tau, **kwargs) for current, tau in zip((60e-6, 20e-6), taus))
-    _write(folder / "wake.txt", t, pd, b, ref, ref, c, ref, ref + 0.002 * (t >= 0.1e-6), ref)
+    b, c, e = (_wake_signal(t, current, zt, tau, **kwargs) for current, tau in zip((60e-6, 20e-6, 5e-6), taus + (30e-9,)))
+    _write(folder / "wake.txt", t, pd, b, ref, ref, c, ref, ref + 0.002 * (t >= 0.1e-6), ref, e, ref)
 
 
 def _values(out):
@@ -177,6 +177,120 @@ def test_wake_extra_missing_column_fails(tmp_path):
     t = np.linspace(0, 2.0e-6, 101)
     _write(tmp_path / "wake.txt", t, *[np.full(len(t), 0.65)] * 5)
     assert benchpost.main(["wake_extra", str(tmp_path)]) == 1
+    # the eight columns of the deck before copy e are refused too
+    _write(tmp_path / "wake.txt", t, *[np.full(len(t), 0.65)] * 8)
+    assert benchpost.main(["wake_extra", str(tmp_path)]) == 1
+
+
+def _wake_extra_e(folder, dip, final):
+    """wake.txt of wake_extra whose copy e (the last two columns) dips `dip` V under its source at 0.2 us
+    and then settles on its source's level + final; the other copies as _wake_extra_files."""
+    _wake_extra_files(folder)
+    t, columns = benchpost.measure.read_wrdata(folder / "wake.txt", 10)
+    settle = 1 - np.exp(-np.maximum(t - 0.25e-6, 0.0) / 30e-9)
+    bump = np.maximum(0.0, 1 - np.abs(t - 0.2e-6) / 20e-9)
+    columns[8] = 0.65 + final * settle * (t >= 0.25e-6) - dip * bump
+    _write(folder / "wake.txt", t, *columns)
+
+
+def test_wake_extra_glitch5_in_mv_and_percent(tmp_path, capsys):
+    # 5 uA x 5 kohm = 25 mV of signal; a 10 mV dip under the source: 10 mV, 40 %
+    _wake_extra_e(tmp_path, dip=0.010, final=0.025)
+    benchpost.wake_extra(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    assert float(values["glitch5_mv"]) == pytest.approx(10.0, abs=0.01)
+    assert float(values["glitch5_pct"]) == pytest.approx(40.0, abs=0.1)
+    assert float(values["glitch5_signal_mv"]) == pytest.approx(25.0, abs=0.01)
+
+
+def test_wake_extra_glitch5_of_a_dead_copy_prints_no_figure(tmp_path, capsys):
+    # 2 mV of signal where 5 uA x 74 dBOhm is 25 mV: neither figure
+    _wake_extra_e(tmp_path, dip=0.010, final=0.002)
+    benchpost.wake_extra(tmp_path, {})
+    out = capsys.readouterr().out
+    assert "glitch5_mv =" not in out and "glitch5_pct =" not in out and "no figure" in out
+    assert "glitch_dark_mv =" in out
+
+
+def _share_files(folder, a_signal=0.1, b_signal=0.1, kick=0.010, release=0.19e-6, peak=150e-6, hold_falls=True):
+    """vref_share.txt: b's pd falls at 0.1 us, its hold at `release`; the pin's current from b rises to
+    `peak` while held; out_a steps by `kick` at 0.15 us and recovers with 10 ns; out_b settles from the
+    release with 20 ns onto the source + b_signal."""
+    t = np.linspace(0, 1.2e-6, 12001)
+    pd = np.where(t < 0.1e-6, 1.2, 0.0)
+    hold = np.where((t < release) | (not hold_falls), 1.2, 0.0)
+    source = np.full(len(t), 0.65)
+    after = np.maximum(t - 0.15e-6, 0.0)
+    out_a = 0.65 + a_signal + kick * (t >= 0.15e-6) * np.exp(-after / 10e-9)
+    out_b = 0.65 + b_signal * (t >= release) * (1 - np.exp(-np.maximum(t - release, 0.0) / 20e-9))
+    vref = source + 50 * kick / 50 * (t >= 0.15e-6) * np.exp(-after / 10e-9)
+    i_pin = np.where(t < 0.1e-6, -20e-6, np.where(t < release, peak * np.minimum(1.0, (t - 0.1e-6) / 50e-9), 0.0))
+    _write(folder / "vref_share.txt", t, pd, hold, out_a, out_b, vref, source, i_pin)
+
+
+def test_vref_share_known_answer(tmp_path, capsys):
+    _share_files(tmp_path)
+    benchpost.vref_share(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    assert float(values["a_disturb_mv"]) == pytest.approx(10.0, abs=0.01)
+    assert float(values["a_disturb_pct"]) == pytest.approx(10.0, abs=0.01)
+    assert float(values["b_held_ns"]) == pytest.approx(90.0, abs=0.2)
+    assert float(values["vref_held_peak_ua"]) == pytest.approx(150.0, abs=0.1)
+    assert float(values["b_wake_ns"]) == pytest.approx(90 + 20 * math.log(100), abs=0.5)
+
+
+@pytest.mark.parametrize("case", [dict(a_signal=0.002), dict(b_signal=0.002), dict(a_signal=0.3),
+                                  dict(hold_falls=False), dict(release=0.0)])
+def test_vref_share_of_a_dead_copy_prints_no_figure(tmp_path, capsys, case):
+    _share_files(tmp_path, **case)
+    benchpost.vref_share(tmp_path, {})
+    out = capsys.readouterr().out
+    assert "a_disturb_mv =" not in out and "vref_held_peak_ua =" not in out and "no figure" in out
+
+
+def test_vref_share_missing_file_fails(tmp_path):
+    assert benchpost.main(["vref_share", str(tmp_path)]) == 1
+
+
+def _junction_files(folder, signal=0.3, released=True, n1_dip=0.45):
+    """junctions.txt: asleep to 0.1 us, then n1 falls to vdd - n1_dip; every other well at its p+ level."""
+    t = np.linspace(0, 1.2e-6, 1201)
+    awake = t >= 0.2e-6
+    nets = {name: np.full(len(t), 0.65) for name in benchpost.JUNCTION_NETS}
+    nets["pd"] = np.where(t < 0.1e-6, 1.2, 0.0)
+    nets["vdd"] = np.full(len(t), 1.2)
+    nets["hold"] = np.where(awake & released, 0.0, 1.2)
+    nets["out"] = 0.65 + signal * awake
+    nets["n1"] = np.where(awake, 1.2 - n1_dip, 1.2)
+    nets["nd"] = nets["vdd"].copy()
+    nets["vrz"] = nets["n1"] - 0.3        # Mz's junction on n1 forward by 0.3 V, on x by 0.35 V at one point
+    nets["x"] = nets["n1"] + 0.05 * (np.abs(t - 0.5e-6) < 1e-9)
+    nets["n1r"] = nets["vrz"] + 0.2
+    for name in ("c0", "c1", "c2", "c3", "c4"):
+        nets[name] = nets["out"].copy()
+    for name in ("s2", "vbnc", "sd", "y"):
+        nets[name] = np.full(len(t), 1.0)
+    _write(folder / "junctions.txt", t, *(nets[name] for name in benchpost.JUNCTION_NETS))
+
+
+def test_junctions_known_answer(tmp_path, capsys):
+    _junction_files(tmp_path)
+    benchpost.junctions(tmp_path, {})
+    values = _values(capsys.readouterr().out)
+    assert float(values["fwd_n1_mv"]) == pytest.approx(450.0, abs=0.01)
+    assert float(values["fwd_nd_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert float(values["fwd_vrz_mz_mv"]) == pytest.approx(350.0, abs=0.01)
+    assert float(values["fwd_vrz_mzr_mv"]) == pytest.approx(200.0, abs=0.01)
+    assert float(values["fwd_vrz_mv"]) == pytest.approx(350.0, abs=0.01)
+    assert float(values["fwd_vrz_mz_end_mv"]) == pytest.approx(300.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case", [dict(signal=0.01), dict(released=False)])
+def test_junctions_of_a_dead_macro_prints_no_figure(tmp_path, capsys, case):
+    _junction_files(tmp_path, **case)
+    benchpost.junctions(tmp_path, {})
+    out = capsys.readouterr().out
+    assert "fwd_n1_mv =" not in out and "no figure" in out
 
 
 def _burst_file(folder, zt=5000.0, tau=0.2e-9, delay=2e-9):

@@ -191,3 +191,30 @@ def test_excursion_garbled_input_fails(bad):
         args["y"] = y[:-1]
     with pytest.raises(ValueError):
         measure.excursion(**args)
+
+
+def test_greatest_known_answer_and_window():
+    tri = lambda height, at: height * np.maximum(0.0, 1 - np.abs(T - at) / 50e-9)  # noqa: E731
+    y = tri(0.3, 2e-6) + tri(0.2, 6e-6)
+    assert measure.greatest(T, y, 1e-6, 9e-6) == pytest.approx(0.3, abs=1e-9)
+    assert measure.greatest(T, y, 3e-6, 9e-6) == pytest.approx(0.2, abs=1e-9)
+    # a negative waveform's greatest value is negative, not 0
+    assert measure.greatest(T, -1.0 - y, 3e-6, 9e-6) == pytest.approx(-1.0, abs=1e-9)
+    # the ends are interpolated: a window that starts on a ramp's way down
+    assert measure.greatest(T, y, 2.025e-6, 3e-6) == pytest.approx(0.15, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad", ["nan_value", "window", "order", "length"])
+def test_greatest_garbled_input_fails(bad):
+    y = _bump(0.3)
+    args = dict(t=T, y=y, start=1e-6, stop=9e-6)
+    if bad == "nan_value":
+        args["y"] = np.where(T > 5e-6, np.nan, y)
+    elif bad == "window":
+        args["stop"] = 20e-6
+    elif bad == "order":
+        args["start"], args["stop"] = 9e-6, 1e-6
+    else:
+        args["y"] = y[:-1]
+    with pytest.raises(ValueError):
+        measure.greatest(**args)

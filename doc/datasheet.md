@@ -47,10 +47,42 @@ operating point: out moves from vref to its signal with little overshoot (row wa
 | vdd | supply | 1.2 V +-10 % | supply of every block |
 | vss | supply | 0 V | ground and substrate |
 | in | input (current) | DC at vref; 0 to 60 uA drawn out of the pin | the photodiode's node, the amplifier's inverting input |
-| vref | input | 0.65 V, from a source of at most 1 kohm with 100 pF | the non-inverting input and the level that the holds rest on while asleep; asleep it sources the photocurrent |
+| vref | input | 0.65 V; the wake rows hold with 0.65 V through 50 ohm with 10 pF; through 1 kohm with 100 pF the wake takes up to 422 ns (row wake_vref_1k, pending) | the non-inverting input and the level that the holds rest on while asleep. Asleep the photocurrent flows out of the pin (up to 60 uA). While held at wake the macro pushes current into the pin: up to 41 to 180 uA at its peak, for 74 to 132 ns from pd's fall (The reference pin, below) |
 | out | output | vref + Iin x Zt: 0.65 V dark, about 0.75 V at 20 uA | drives the post-amplifier (100 fF) |
 | pd | input | CMOS, 0 / vdd | high: asleep, every current off; falling: wakes the macro |
 | g4..g0 | input | CMOS, 0 / vdd, static | unsigned trim code; a larger code is a larger Rf; code 16 gives about 74 dBOhm at typical |
+
+### The reference pin
+
+vref carries current in two states besides the awake one, where it carries almost none:
+
+- asleep, the input hold joins in to vref, so the sleeping photocurrent flows out of the pin: up to 60 uA
+  (the pin list's light), 1 mV of sag at 20 uA through the bench's 50 ohm, 20.4 to 22.9 mV through
+  1 kohm (vref_hiz_sag_mv, `wake_extra` in CI's clean-clone run of 2026-12-26 from 04:00, extracted core);
+- while held, from pd's fall until the release, out is held on vref while M6 leads the preset's sinks
+  (M6's VDS, vdd - vref, against its preset diode's VSG), and the difference flows from the macro into the
+  pin. Anything else on the same reference moves with it.
+
+The `vref_share` bench (benches/vref_share.sp, printed, no row) puts two copies on one reference, the
+bench's 0.65 V through 50 ohm with 10 pF: copy a awake with 20 uA of light, copy b waking with 20 uA as in
+the wake bench. It prints b_held_ns (b's pd fall to its hold's fall), vref_held_peak_ua (the greatest
+current from b's vref pin into the reference while b is held), vref_rise_mv (the reference's greatest
+rise over its level before b's pd fall), a_disturb_mv and a_disturb_pct (the awake copy's greatest
+|out - its level before b's pd fall| until b has settled, in mV and in % of a's signal, out less the
+source's level), and no figure when a copy's signal is off 20 uA x 74 dBOhm by more than half or b is never
+released. Run: `signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`
+(2026-12-26; bias schematic, tia_core extracted with its drawn n-wells):
+
+| Corner | Held (ns) | Peak into vref (uA) | vref rise (mV) | Copy a moved (mV) | Copy a moved (% of its signal) | Copy a's signal (mV) |
+|---|---|---|---|---|---|---|
+| tt | 95.1 | 64.0 | 4.17 | 4.39 | 4.11 | 106.7 |
+| ss_hot | 131.6 | 41.2 | 3.27 | 3.31 | 2.81 | 117.9 |
+| ss_cold | 118.1 | 179.7 | 9.95 | 12.58 | 10.96 | 114.8 |
+| ff_cold | 73.7 | 149.5 | 8.42 | 8.80 | 9.13 | 96.5 |
+| ff_hot | 89.3 | 176.9 | 9.80 | 10.15 | 10.19 | 99.5 |
+
+Until the held imbalance is sent to vss (design review R27), a reference shared by several macros should
+be stiffer than the bench's, or a macro should wake only while its neighbours can take a step of this size.
 
 ## Operating conditions
 
@@ -226,7 +258,11 @@ CI's clean-clone run of 2026-12-25 from 18:47 unless named otherwise; bias schem
   and wake_glitch_mismatch, 3.0 to 15.1 % over 24 samples at every corner), 3.7 to 5.9 % with 60 uA, and
   28 to 63 mV about vref in the dark (glitch60_pct and glitch_dark_mv, `wake_extra`; CI's clean-clone run
   of 2026-12-26 from 04:00, whose step control follows the release more closely and reads the glitch up
-  to 1.5 points lower at the ff corners than the run of 2026-12-25: doc/design-notes.md). While the holds keep out on vref, M6 leads the preset's sinks, and the vref
+  to 1.5 points lower at the ff corners than the run of 2026-12-25: doc/design-notes.md). The dark step
+  does not shrink with the light: with 5 uA the glitch is 6.9 to 40.2 mV, 19 to 127 % of its 30 to 36 mV
+  signal, over the signal at ss_cold, ff_cold and ff_hot (glitch5_mv, glitch5_pct, `signoff sim
+  signoff/baltrim.toml wake_extra` at the five corners, 2026-12-26, bias schematic, tia_core extracted;
+  design review R30). While the holds keep out on vref, M6 leads the preset's sinks, and the vref
   pin takes that current: its peak with 60 uA of light is 65 to 90 uA (vref60_peak_ua), and a 1 kohm
   reference sags 20 to 23 mV (vref_hiz_sag_mv), which is why wake_vref_1k is open.
 - **The small-signal rows hold at 20 uA of light.** At 60 uA on the trimmed code the loop keeps 102 to
@@ -237,11 +273,17 @@ CI's clean-clone run of 2026-12-25 from 18:47 unless named otherwise; bias schem
   (868 uA, row idd_awake); the `model` bench prints it at every corner: 1027.5 uA at ff_cold and
   1231.7 uA at ff_hot (790 uA at ss_hot, 628 uA at ss_cold). While held, from pd's fall until the holds
   let go, the preset's 80 sink units draw about 800 uA more at tt.
-- **M6 and the nulling device run with forward-biased wells.** M6's n-well is on its gate n1 and Mz's and
-  Mzr's on vrz (the replica's rework for rz_tracking), so their source junctions are forward-biased by
-  up to VSG6, about 0.35 to 0.58 V: 0.14 uA flows from M6's source into n1 at ss_hot and 24 nA at ff_hot
-  (one-off operating points of the rz bench on the schematic). PSP models the junction; the vertical PNP
-  that it forms with the substrate is not modelled.
+- **M6, its preset diode and the nulling device run with forward-biased wells.** M6's n-well is on its
+  gate n1, M6d's (with Mpn) on nd and Mz's and Mzr's on vrz, so their p+ junctions are forward-biased by up
+  to a VSG. With 60 uA of light, asleep, through the wake and settled, the greatest forward bias is 372 to
+  531 mV on n1, 345 to 471 mV on nd and 342 to 454 mV on vrz over the corners, the most at ss_cold; at
+  ss_hot 502, 434 and 415 mV (bench `junctions`, printed, no row: `signoff sim signoff/baltrim.toml
+  junctions --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`, 2026-12-26, bias schematic, tia_core
+  extracted). The trim switches' wells stay within 0.3 mV of forward bias and the input hold's on vref
+  within 13 mV. 0.14 uA flows from M6's source into n1 at ss_hot and 24 nA at ff_hot (one-off operating
+  points of the rz bench on the schematic). PSP models the junction; the vertical PNP that it forms with
+  the substrate is not modelled. The planned fix is a p+ ring on vss around the wells on n1, nd and vrz,
+  drawn in the macro's top cell (design review R28); its run is to follow.
 - **The model has no large-signal output.** It leaves out the glitch above; its output is an ideal voltage
   source (Behavioural model, above).
 

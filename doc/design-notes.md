@@ -486,6 +486,38 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   where the awake state gives 73.9276 (seed 1, awake in both, agrees to every digit). A converged point is
   not a checked one: the state check above now refuses it.
 
+- **vref_share's operating point fell back to the transient op at ss_cold.** The bench (two copies on one
+  reference, review R27) starts copy a awake at the operating point. From ngspice's default guess it went
+  through gmin and source stepping at tt and to the transient op at ss_cold, which the benches refuse; a
+  .nodeset of the awake bias's and core's levels as benches/rz.sp has them (n1 at vdd - 0.45 V, vrz at
+  vdd - 0.8 V) mended tt, ss_hot and ff_cold but not ss_cold. Cause: the start, far from the slow corner's
+  awake core (ss_cold: n1 0.578 V, vrz 0.101 V, n1r 0.522 V, the tail 0.262 V). Fix: the guess at the slow
+  corners' levels where they differ (n1 and x at vdd - 0.5 V, vrz 0.1 V, n1r and n1m at vdd - 0.56 V,
+  the tail 0.26 V, nd at vdd), which hand runs of the ss_cold deck's operating point found to converge by
+  Newton's method directly; every copy's state is checked by the post script as well (a's signal, b
+  asleep at the start and released). Now four corners converge by Newton's method from the guess and
+  ff_hot by dynamic gmin stepping, as the wake decks do there. The transient op had left copy b's asleep
+  state a little off: at ss_cold b was held 116.9 ns against 118.1 ns from the converged point (its wake
+  129.2 against 130.4 ns, the wake bench's own 130.4 ns), the pin's peak 179.4 against 179.7 uA; the other
+  corners' figures are the same to the digits printed. Runs: `signoff sim signoff/baltrim.toml vref_share
+  --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` with -j 1 (both first guesses) and -j 2 (the last),
+  2026-12-26, bias schematic, tia_core extracted.
+- **A fifth copy in wake_extra moved the other copies' figures in their last digits.** Copy e (5 uA, review
+  R30) has its own reference, and after the first trial its own pd and code pin resistors as well (F4's
+  lesson), yet against CI's clean-clone run of 2026-12-26 from 04:00 the other figures move by a few
+  thousandths: at tt wake60_ns 104.698 -> 104.704, glitch60_pct 5.942 -> 5.943, glitch_dark_mv 39.497 ->
+  39.494, vref60_peak_ua 84.669 -> 84.671; at ff_hot glitch60_pct 5.215 -> 5.216, glitch_dark_mv 62.856 ->
+  62.859, vref60_peak_ua 64.985 -> 64.988. wake_hiz_ns (row wake_vref_1k) is unchanged at both, 103.841 and
+  422.049 ns, as are the transimpedances, offsets and vref_hiz_sag_mv; at the other three corners it moves
+  by at most 0.006 ns (280.101 -> 280.107 at ss_hot, 268.038 -> 268.044 at ss_cold, 333.644 -> 333.643 at
+  ff_cold), and the other figures there by as little. Cause: one
+  transient's time steps serve every copy, and the fifth copy's release takes part in the step control.
+  With copy e on the shared pin resistors the moves were larger at ff_hot (wake_hiz_ns 422.051,
+  glitch_dark_mv 62.864). Not mended: within the step control's own resolution (the wake benches' time
+  step, above); a copy in a deck of its own would keep them to the digit at the cost of a second run.
+  Runs: `signoff sim signoff/baltrim.toml wake_extra --corner tt,ff_hot -j 1` and `--corner
+  ss_hot,ss_cold,ff_cold -j 2`, 2026-12-26, bias schematic, tia_core extracted.
+
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
 Before drawing, each of the loop's nets got a wiring budget beyond the devices' own junctions: in 30 fF,
