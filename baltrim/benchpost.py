@@ -1,6 +1,6 @@
 """Figures of the benches that a deck's own .meas can't give, read from the files that the deck wrote.
 
-    python3 -m baltrim.benchpost startup|burst|wake|wake_extra|vref_share|junctions|core [FOLDER]
+    python3 -m baltrim.benchpost startup|ramp|burst|wake|wake_extra|vref_share|junctions|core [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the run folder). Each figure is printed as `name = number`. A figure whose
 circuit is not alive in absolute terms is not printed, and a line says why (so its row fails). A missing or
@@ -18,12 +18,17 @@ from . import measure, prbs
 ZT_DESIGN_OHM = 10 ** (74 / 20)   # the specification's 74 dBOhm
 
 
-def startup(folder, environ):
-    """from_low_ns, from_high_ns, from_off_ns and ramp_ok (benches/startup.sp)."""
+def _design_ibn(environ):
     from .bias_design import design_ibn
 
     design = design_ibn(environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_TEMP"]), environ["SIGNOFF_RES"])
     print(f"ibn_design_ua = {design * 1e6:.4f}")
+    return design
+
+
+def startup(folder, environ):
+    """from_low_ns, from_high_ns and from_off_ns (benches/startup.sp)."""
+    design = _design_ibn(environ)
     for case in ("low", "high", "off"):
         t, (ibn,) = measure.read_wrdata(folder / f"startup_{case}.txt", 1)
         final = measure.value_at(t, ibn, 2e-6)
@@ -34,6 +39,11 @@ def startup(folder, environ):
             continue
         settle = measure.settle_time(t, ibn, final, 0.01 * final, start=0.0, stop=2e-6)
         print(f"from_{case}_ns = {settle * 1e9:.3f}")
+
+
+def ramp(folder, environ):
+    """ibn_ramp_ua and ramp_ok (benches/ramp.sp)."""
+    design = _design_ibn(environ)
     t, (ibn,) = measure.read_wrdata(folder / "startup_ramp.txt", 1)
     final = ibn[-1]
     print(f"ibn_ramp_ua = {final * 1e6:.4f}")
@@ -272,7 +282,7 @@ def core(folder, environ):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    jobs = {"startup": startup, "wake": wake, "wake_extra": wake_extra, "vref_share": vref_share,
+    jobs = {"startup": startup, "ramp": ramp, "wake": wake, "wake_extra": wake_extra, "vref_share": vref_share,
             "junctions": junctions, "burst": burst, "core": core}
     if not argv or argv[0] not in jobs or len(argv) > 2:
         print(__doc__, file=sys.stderr)

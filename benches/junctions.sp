@@ -5,16 +5,18 @@
 *   n1: M6 (p+ on vdd and out)            nd: M6d and Mpn (vdd, nd)
 *   vrz: Mz's (n1, x) and Mzr's (n1r, vrz), two wells on one net
 *   fb, c0 to c3: the trim switches (each on its segment's fb-side node)
-*   vref: the input hold's PMOS (in, vref)    s2, sd: the bias's mp2 and md2 (schematic, not yet drawn)
+*   vref: the input hold's PMOS (in, vref)    s2, sd: the bias's mp2 and md2
 * baltrim/benchpost.py (junctions) prints, for each well, the greatest v(p+) - v(well) over the run in mV
 * (fwd_n1_mv, fwd_nd_mv, fwd_vrz_mv, ...), once the macro is shown awake with its signal.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include macro.inc
-* The drawn n-wells off vdd that the extraction leaves out (layout/wells.py); inner nets by the
-* extraction's names, as in benches/wake.sp.
-.include ../build/gds/tia_core_wells.sp
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 .param vdd=1.2 vref=0.65
 
 * The inner nets that the figures read, each buffered onto a node of the deck's own (t_NET)
@@ -55,9 +57,9 @@ ipa in_a 0 60u
 cpda in_a 0 0.4p
 cpaa in_a 0 0.1p
 xa vdd 0 in_a vref_a out_a pd g4 g3 g2 g1 g0 baltrim
-xwa 0 out_a xa.xc.n1 vref_a xa.xc.vrz xa.xc.x2_nd xa.xc.x4_c0 xa.xc.x4_c1 xa.xc.x4_c2 xa.xc.x4_c3 tia_core_wells
+xwa 0 out_a vref_a xa.xb.s2 xa.xb.sd xa.xc.n1 xa.xc.vrz xa.xc.x2.nd xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 baltrim_wells
 cla out_a 0 100f
-xta xa.hold xa.xc.n1 xa.xc.x2_x xa.xc.vrz xa.xc.x3_n1r xa.xc.x2_nd xa.xc.x4_c0 xa.xc.x4_c1 xa.xc.x4_c2 xa.xc.x4_c3 xa.xc.x4_c4 xa.xb.s2 xa.xb.vbnc xa.xb.sd xa.xb.y
+xta xa.hold xa.xc.n1 xa.xc.x2.x xa.xc.vrz xa.xc.x3.n1r xa.xc.x2.nd xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 xa.xc.x4.c4 xa.xb.s2 xa.xb.vbnc xa.xb.sd xa.xb.y
 + t_hold t_n1 t_x t_vrz t_n1r t_nd t_c0 t_c1 t_c2 t_c3 t_c4 t_s2 t_vbnc t_sd t_y junction_nets
 
 .control

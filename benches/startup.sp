@@ -1,5 +1,5 @@
-Baltrim start-up: from vss, from vdd, from the power-down state, and under a 100 us supply ramp
-* Four copies of the whole macro, each with its own vref source (0.65 V through 50 ohm with 10 pF), 0.5 pF
+Baltrim start-up: from vss, from vdd and from the power-down state
+* Three copies of the whole macro, each with its own vref source (0.65 V through 50 ohm with 10 pF), 0.5 pF
 * on in and 100 fF on out, no light, code 16, pd held low through 1 kohm. ibn, the bias's output into the
 * core's NMOS diode, is a net inside the macro; its current is read by a copy of that diode (w=2u l=1u)
 * outside, held by a 0 V ammeter at ibn's voltage (an ideal buffer: it loads nothing): the diode's current,
@@ -11,17 +11,14 @@ Baltrim start-up: from vss, from vdd, from the power-down state, and under a 100
 *          x) at vss, detector output y high, hold high; pd decode awake (pd is low).
 * ibn of each copy is written to startup_low.txt, startup_high.txt, startup_off.txt (time, ibn in A), for
 * baltrim/benchpost.py, which prints from_low_ns, from_high_ns, from_off_ns (time until ibn stays within
-* 1 % of its value at 2 us, only when that value is within +-20 % of design_ibn) and ramp_ok.
-* A fourth copy sees vdd ramp from 0 over 100 us (pd low, its reference 0.65/1.2 of the supply as a board's
-* divider gives); its ibn goes to startup_ramp.txt. Its 110 us transient steps at most 100 ns: the ramp is
-* slow, and its figure is ibn at 110 us.
+* 1 % of its value at 2 us, only when that value is within +-20 % of design_ibn). The supply ramp is
+* benches/ramp.sp. Step control as the wake decks': trtol=0.03, at most 5 ns.
 * The deck's own checks, from the same waveforms, against the design current computed here:
 *   design_ibn_deck_ua; ibn_final_{l,h,o,r}_ua (value at the end);
 *   settle_{l,h,o}_ns: time until ibn stays within 1 %  } printed only when the copy's ibn at 2 us lies
 *   hold_{l,h,o}_ns, hold_{l,h,o}_pct: hold's last fall,  } within +-20 % of the design current
 *     and ibn then in % of its value at 2 us;             }
 *   hold_first_{l,h,o}_ns, _pct: the same at its first fall }
-*   ramp_deck_ok: 1 when the ramp copy's ibn at 110 us is within +-20 % of design, else 0.
 * Design current: the constant-gm equation of the core, I = 2 (1 - 1/sqrt(K))^2 / (K' (W/L) Rs^2),
 * ibn = 2 I, with K' fitted on the core's own PMOS pair (unit and K = 4, diodes, wells on sources) at
 * branch currents of 3 to 8 uA, and Rs measured on the core's own resistor, both at this corner, solved for
@@ -86,18 +83,6 @@ xmbno iblo iblo 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .ic v(xo.xb.pdb)={vdd} v(xo.xb.pdi)=0 v(xo.xb.vbp)={vdd} v(xo.xb.s2)={vdd} v(xo.xb.sd)={vdd} v(xo.xb.vbnc)=0
 .ic v(xo.xb.x)=0 v(xo.xb.y)={vdd} v(xo.xb.yb)=0 v(xo.xb.nh)=0 v(xo.hold)={vdd} v(xo.run)=0 v(xo.ibn)=0
 
-* ---- copy under a supply ramp ----
-vddr vddr 0 pwl(0 0 100u {vdd})
-err vrefr 0 vddr 0 {vref/vdd}
-rpdr 0 pdr 1k
-cinr inr 0 0.5p
-coutr outr 0 100f
-xr vddr 0 inr vrefr outr pdr vddr 0 0 0 0 baltrim
-xwr 0 outr vrefr xr.xb.s2 xr.xb.sd xr.xc.n1 xr.xc.vrz xr.xc.x2.nd xr.xc.x4.c0 xr.xc.x4.c1 xr.xc.x4.c2 xr.xc.x4.c3 baltrim_wells
-evr ibnrr 0 xr.ibn 0 1
-vamr ibnrr iblr 0
-xmbnr iblr iblr 0 0 sg13_lv_nmos w=2u l=1u ng=1
-
 * ---- design current: the core's PMOS pair (unit, K = 4) at five branch currents, and Rs ----
 i1a a1 0 3u
 i1b b1 0 3u
@@ -126,8 +111,9 @@ vrca rrc 0 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vaml) i(vamh) i(vamo) i(vamr) v(xl.hold) v(xh.hold) v(xo.hold) v(xr.hold) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5) i(vrca)
-tran 0.05n 2u
+save v(vdd) i(vaml) i(vamh) i(vamo) v(xl.hold) v(xh.hold) v(xo.hold) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5) i(vrca)
+option trtol=0.03
+tran 0.05n 2u 0 5n
 * -- design ibn at this corner: fixed point of I = 0.25 / (K'(I) Rs^2) over the characterised currents --
 meas tran rsv find i(vrca) at=2u
 let rs = 0.14/rsv
@@ -222,17 +208,5 @@ foreach case l h o
   end
 end
 
-* -- supply ramp: vdd from 0 over 100 us, pd low --
-tran 10n 110u 0 100n
-wrdata startup_ramp.txt i(vamr)
-meas tran ifr find i(vamr) at=110u
-let ifru = ifr*1e6
-echo ibn_final_r_ua = $&ifru
-let rok = abs(ifr/$ibn_des - 1) le 0.2
-let rampok = 0
-if rok
-  let rampok = 1
-end
-echo ramp_deck_ok = $&rampok
 .endc
 .end

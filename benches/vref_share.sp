@@ -11,10 +11,12 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include macro.inc
-* The drawn n-wells off vdd that the extraction leaves out, on each copy of tia_core (layout/wells.py);
-* inner nets by the extraction's names, as in benches/wake.sp.
-.include ../build/gds/tia_core_wells.sp
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -48,7 +50,7 @@ ipa in_a 0 20u
 cpda in_a 0 0.4p
 cpaa in_a 0 0.1p
 xa vdd 0 in_a vref out_a pd_a g4_a g3_a g2_a g1_a g0_a baltrim
-xwa 0 out_a xa.xc.n1 vref xa.xc.vrz xa.xc.x2_nd xa.xc.x4_c0 xa.xc.x4_c1 xa.xc.x4_c2 xa.xc.x4_c3 tia_core_wells
+xwa 0 out_a vref xa.xb.s2 xa.xb.sd xa.xc.n1 xa.xc.vrz xa.xc.x2.nd xa.xc.x4.c0 xa.xc.x4.c1 xa.xc.x4.c2 xa.xc.x4.c3 baltrim_wells
 cla out_a 0 100f
 
 * copy b: wakes
@@ -56,13 +58,13 @@ ipb in_b 0 20u
 cpdb in_b 0 0.4p
 cpab in_b 0 0.1p
 xb vdd 0 in_b vref_b out_b pd_b g4_b g3_b g2_b g1_b g0_b baltrim
-xwb 0 out_b xb.xc.n1 vref_b xb.xc.vrz xb.xc.x2_nd xb.xc.x4_c0 xb.xc.x4_c1 xb.xc.x4_c2 xb.xc.x4_c3 tia_core_wells
+xwb 0 out_b vref_b xb.xb.s2 xb.xb.sd xb.xc.n1 xb.xc.vrz xb.xc.x2.nd xb.xc.x4.c0 xb.xc.x4.c1 xb.xc.x4.c2 xb.xc.x4.c3 baltrim_wells
 clb out_b 0 100f
 * b's hold, an inner net of the macro, brought out once
 ehb hold_b 0 xb.hold 0 1
 * Copy a's awake levels as the operating point's first guess (as benches/rz.sp; the slow corners' where
 * they differ): from ngspice's default guess the operating point fell back to the transient op at ss_cold.
-.nodeset v(xa.hold)=0 v(xa.run)={vdd} v(xa.ibn)=0.45 v(xa.xb.vbp)={vdd-0.6} v(xa.xb.vbnc)=0.6 v(xa.xb.s2)={vdd-0.15} v(xa.xb.sd)={vdd-0.17} v(xa.xb.x)=0 v(xa.xb.y)=0.1 v(xa.xb.yb)={vdd} v(xa.xb.nh)=0 v(xa.xb.pdb)={vdd} v(xa.xb.pdi)=0 v(xa.xc.holdb)={vdd} v(xa.xc.n1)={vdd-0.5} v(xa.xc.x2_x)={vdd-0.5} v(xa.xc.vrz)=0.1 v(xa.xc.x2_nd)={vdd} v(xa.xc.x3_n1r)={vdd-0.56} v(xa.xc.x1_tail)=0.26 v(xa.xc.x1_n1m)={vdd-0.56}
+.nodeset v(xa.hold)=0 v(xa.run)={vdd} v(xa.ibn)=0.45 v(xa.xb.vbp)={vdd-0.6} v(xa.xb.vbnc)=0.6 v(xa.xb.s2)={vdd-0.15} v(xa.xb.sd)={vdd-0.17} v(xa.xb.x)=0 v(xa.xb.y)=0.1 v(xa.xb.yb)={vdd} v(xa.xb.nh)=0 v(xa.xb.pdb)={vdd} v(xa.xb.pdi)=0 v(xa.xc.holdb)={vdd} v(xa.xc.n1)={vdd-0.5} v(xa.xc.x2.x)={vdd-0.5} v(xa.xc.vrz)=0.1 v(xa.xc.x2.nd)={vdd} v(xa.xc.x3.n1r)={vdd-0.56} v(xa.xc.x1.tail)=0.26 v(xa.xc.x1.n1m)={vdd-0.56}
 .nodeset v(in_a)={vref} v(out_a)={vref+0.1}
 
 .control

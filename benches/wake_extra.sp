@@ -14,12 +14,12 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include macro.inc
-* The drawn n-wells off vdd that the extraction leaves out: the kit's well-to-substrate diode on each
-* well net of each copy of tia_core (layout/wells.py writes the file in make gds; it must exist). A block's
-* inner nets by the extraction's names (x4_c0): the sign-off tool maps a schematic name only one level
-* deep, not inside the macro (layout/wells.py).
-.include ../build/gds/tia_core_wells.sp
+* The macro is the listed cell, which the sign-off tool supplies (the whole extraction, or spice/baltrim.sp
+* and its blocks with --schematic). The drawn n-wells off vdd that the extraction leaves out: the kit's
+* well-to-substrate diode on each well net of each copy of the macro (layout/wells.py writes the file in
+* make gds; it must exist), inner nets by their schematic paths (xa.xc.n1), which the tool maps to the
+* whole extraction's flat names (xa.xc_n1).
+.include ../build/gds/baltrim_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
@@ -41,7 +41,7 @@ ipb in_b 0 pwl(0 60u 1.2u 60u 1.202u 66u 1.6u 66u 1.602u 0)
 cpdb in_b 0 0.4p
 cpab in_b 0 0.1p
 xb vdd 0 in_b vref_b out_b pd g4 g3 g2 g1 g0 baltrim
-xwb 0 out_b xb.xc.n1 vref_b xb.xc.vrz xb.xc.x2_nd xb.xc.x4_c0 xb.xc.x4_c1 xb.xc.x4_c2 xb.xc.x4_c3 tia_core_wells
+xwb 0 out_b vref_b xb.xb.s2 xb.xb.sd xb.xc.n1 xb.xc.vrz xb.xc.x2.nd xb.xc.x4.c0 xb.xc.x4.c1 xb.xc.x4.c2 xb.xc.x4.c3 baltrim_wells
 clb out_b 0 100f
 
 * copy c
@@ -52,7 +52,7 @@ ipc in_c 0 pwl(0 20u 1.2u 20u 1.202u 22u 1.6u 22u 1.602u 0)
 cpdc in_c 0 0.4p
 cpac in_c 0 0.1p
 xc vdd 0 in_c vref_c out_c pd g4 g3 g2 g1 g0 baltrim
-xwc 0 out_c xc.xc.n1 vref_c xc.xc.vrz xc.xc.x2_nd xc.xc.x4_c0 xc.xc.x4_c1 xc.xc.x4_c2 xc.xc.x4_c3 tia_core_wells
+xwc 0 out_c vref_c xc.xb.s2 xc.xb.sd xc.xc.n1 xc.xc.vrz xc.xc.x2.nd xc.xc.x4.c0 xc.xc.x4.c1 xc.xc.x4.c2 xc.xc.x4.c3 baltrim_wells
 clc out_c 0 100f
 
 * copy d: dark
@@ -62,7 +62,7 @@ crd vref_d 0 10p
 cpdd in_d 0 0.4p
 cpad in_d 0 0.1p
 xd vdd 0 in_d vref_d out_d pd g4 g3 g2 g1 g0 baltrim
-xwd 0 out_d xd.xc.n1 vref_d xd.xc.vrz xd.xc.x2_nd xd.xc.x4_c0 xd.xc.x4_c1 xd.xc.x4_c2 xd.xc.x4_c3 tia_core_wells
+xwd 0 out_d vref_d xd.xb.s2 xd.xb.sd xd.xc.n1 xd.xc.vrz xd.xc.x2.nd xd.xc.x4.c0 xd.xc.x4.c1 xd.xc.x4.c2 xd.xc.x4.c3 baltrim_wells
 cld out_d 0 100f
 
 * copy e: 5 uA; pd and the code through pin resistors of its own, so that it couples to no other copy
@@ -80,7 +80,7 @@ ipe in_e 0 pwl(0 5u 1.2u 5u 1.202u 5.5u 1.6u 5.5u 1.602u 0)
 cpde in_e 0 0.4p
 cpae in_e 0 0.1p
 xe vdd 0 in_e vref_e out_e pd_e g4_e g3_e g2_e g1_e g0_e baltrim
-xwe 0 out_e xe.xc.n1 vref_e xe.xc.vrz xe.xc.x2_nd xe.xc.x4_c0 xe.xc.x4_c1 xe.xc.x4_c2 xe.xc.x4_c3 tia_core_wells
+xwe 0 out_e vref_e xe.xb.s2 xe.xb.sd xe.xc.n1 xe.xc.vrz xe.xc.x2.nd xe.xc.x4.c0 xe.xc.x4.c1 xe.xc.x4.c2 xe.xc.x4.c3 baltrim_wells
 cle out_e 0 100f
 
 .control

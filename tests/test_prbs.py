@@ -22,7 +22,7 @@ def test_prbs7_refuses_a_zero_seed():
         prbs.prbs7(8, seed=0)
 
 
-@pytest.mark.parametrize("name", ["burst.sp", "macro_burst.sp"])
+@pytest.mark.parametrize("name", ["burst.sp"])
 def test_burst_deck_holds_the_generated_line(name):
     deck = (ROOT / "benches" / name).read_text().splitlines()
     assert prbs.source_line() in deck

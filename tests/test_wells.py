@@ -166,39 +166,29 @@ def test_subcircuit_matches_table(cell):
 
 @needs_gds
 def test_every_copy_of_the_core_in_a_deck_has_its_wells():
-    """Each plain deck on tia_core includes the wells file and instantiates tia_core_wells once for each
-    copy of the core, on that copy's nets: the substrate, then each well net of the table (inner nets by
-    the copy's path and, for a copy of tia_core itself, the schematic's name, which the sign-off tool maps
-    to the extraction's; inside a copy of the macro, which it does not map, the extraction's name; ports by
-    the deck's net)."""
+    """Each plain deck on tia_core alone (signoff/tia_core.toml's) includes the core's wells file and
+    instantiates tia_core_wells once for each copy of the core, on that copy's nets: the substrate, then
+    each well net of the table, inner nets by the copy's path and the schematic's name (xc.x4.c0, which the
+    sign-off tool maps to the extraction's), ports by the deck's net."""
     rows = read_table(TABLE)
     schematic = list(dict.fromkeys(r[1] for r in rows))
-    extracted = list(dict.fromkeys(r[0] for r in rows))
     checked = 0
     for deck in sorted((ROOT / "benches").glob("*.sp")):
-        if ".include ../build/gds/baltrim_wells.sp" in deck.read_text():
-            continue    # a deck on the whole drawn macro alone (the test below)
-        lines = [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*+."]
-        cores = [w[0] for w in lines if w[0].lower().startswith("x") and w[-1] in ("tia_core", "baltrim")]
+        lines = joined_lines(deck.read_text())
+        cores = {w[0]: w for w in lines if w[0].lower().startswith("x") and w[-1] == "tia_core"}
         if not cores:
             continue
         assert ".include ../build/gds/tia_core_wells.sp" in deck.read_text(), f"{deck.name}: no wells file"
         wells = [w for w in lines if w[0].lower().startswith("x") and w[-1] == "tia_core_wells"]
         assert len(wells) == len(cores), f"{deck.name}: {len(cores)} copies of the core, {len(wells)} of its wells"
-        paths = {core: (f"{core}." if w[-1] == "tia_core" else f"{core}.xc.")
-                 for core, w in ((w[0], w) for w in lines if w[0] in cores)}
+        order = list(re.search(r"^\.subckt tia_core (.*)$", (ROOT / "spice" / "tia_core.sp").read_text(), re.M)
+                     .group(1).split())
         for w in wells:
-            nodes = w[1:-1]
-            assert len(nodes) == 1 + len(schematic), f"{deck.name}: {w[0]} has {len(nodes)} nodes"
-            two_levels = any(node.startswith(path) for node in nodes for path in paths.values()
-                             if path.endswith(".xc."))
-            names = extracted if two_levels else schematic
-            inner = [(node, net) for node, net in zip(nodes[1:], names) if net not in PORTS]
-            owners = {path for path in paths.values() for node, net in inner if node == path + net}
-            assert len(owners) == 1 and all(any(node == p + net for p in owners) for node, net in inner), \
-                f"{deck.name}: {w[0]} is not on one copy's inner nets {[n for n, _ in inner]}"
+            owners = [core for core, line in cores.items()
+                      if w[2:-1] == [dict(zip(order, line[1:-1])).get(net, f"{core}.{net}") for net in schematic]]
+            assert len(owners) == 1, f"{deck.name}: {w[0]} is not on one copy's nets: {w[2:-1]}"
             checked += 1
-    assert checked >= 9
+    assert checked >= 1
 
 
 def joined_lines(text):
@@ -214,24 +204,26 @@ def joined_lines(text):
 
 @needs_gds
 def test_every_copy_of_the_drawn_macro_in_a_deck_has_its_wells():
-    """A deck on the whole drawn macro alone (the listed cell of signoff/macro.toml) includes the macro's
-    wells file and instantiates baltrim_wells once for each copy of baltrim: the substrate, then each well
-    net of baltrim.wells, inner nets by the copy's path and the whole extraction's flat name (x1.xc_n1), a
-    macro port by the deck's net on that port."""
+    """Each plain deck on the macro (the listed cell of signoff/baltrim.toml and signoff/macro.toml)
+    includes the macro's wells file and instantiates baltrim_wells once for each copy of baltrim: the
+    substrate, then each well net of baltrim.wells, inner nets by the copy's path and the schematic's name
+    (x1.xc.n1, which the sign-off tool maps to the whole extraction's x1.xc_n1), a macro port by the deck's
+    net on that port."""
     _, table_path, _ = paths("baltrim")
     rows = read_table(table_path)
-    nets = list(dict.fromkeys(r[0] for r in rows))
+    nets = list(dict.fromkeys(r[1] for r in rows))
     order = list(re.search(r"^\.subckt baltrim (.*)$", (ROOT / "spice" / "baltrim.sp").read_text(), re.M)
                  .group(1).split())
     checked = 0
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         text = deck.read_text()
-        if ".include ../build/gds/baltrim_wells.sp" not in text:
-            continue
         lines = joined_lines(text)
         copies = {w[0]: dict(zip(order, w[1:-1])) for w in lines if w[0].lower().startswith("x") and w[-1] == "baltrim"}
+        if not copies:
+            continue
+        assert ".include ../build/gds/baltrim_wells.sp" in text, f"{deck.name}: no wells file"
         wells = [w for w in lines if w[0].lower().startswith("x") and w[-1] == "baltrim_wells"]
-        assert copies and len(wells) == len(copies), f"{deck.name}: {len(copies)} macros, {len(wells)} of their wells"
+        assert len(wells) == len(copies), f"{deck.name}: {len(copies)} macros, {len(wells)} of their wells"
         for w in wells:
             nodes = w[1:-1]
             assert len(nodes) == 1 + len(nets), f"{deck.name}: {w[0]} has {len(nodes)} nodes"
@@ -239,4 +231,4 @@ def test_every_copy_of_the_drawn_macro_in_a_deck_has_its_wells():
                       if nodes[1:] == [ports[net] if net in ports else f"{copy}.{net}" for net in nets]]
             assert len(owners) == 1, f"{deck.name}: {w[0]} is not on one copy's nets: {nodes[1:]}"
             checked += 1
-    assert checked >= 1
+    assert checked >= 20
