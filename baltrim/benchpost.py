@@ -1,6 +1,6 @@
 """Figures of the benches that a deck's own .meas can't give, read from the files that the deck wrote.
 
-    python3 -m baltrim.benchpost startup|burst|wake|wake_extra|core [FOLDER]
+    python3 -m baltrim.benchpost startup|bias_start|burst|wake|wake_extra|core [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the run folder). Each figure is printed as `name = number`. A figure whose
 circuit is not alive in absolute terms is not printed, and a line says why (so its row fails). A missing or
@@ -8,6 +8,7 @@ garbled file is an error: the command exits non-zero.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -38,6 +39,37 @@ def startup(folder, environ):
     final = ibn[-1]
     print(f"ibn_ramp_ua = {final * 1e6:.4f}")
     print(f"ramp_ok = {int(abs(final / design - 1) <= 0.2)}")
+
+
+# ngspice's notes when an operating point failed and a transient op stood in for it ("dynamic gmin stepping
+# failed" alone is not one: true gmin and source stepping follow, and a point that they reach is converged)
+TRANSIENT_OP = re.compile(r"(?i)transient op|source stepping failed|timestep too small")
+BIAS_START_END_S = 2.02e-6
+
+
+def bias_start(folder, environ):
+    """startup_ns (benches/bias_start.sp): the bias alone into the core, from the power-down state, pd
+    falling; no figure when ibn's final value is not within 20 % of design or the run's operating point
+    fell back to a transient one (ngspice's log, run.log)."""
+    from .bias_design import design_ibn
+
+    log = (folder / "run.log").read_text(errors="replace")
+    design = design_ibn(environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_TEMP"]), environ["SIGNOFF_RES"])
+    print(f"ibn_design_ua = {design * 1e6:.4f}")
+    t, (pd, ibn) = measure.read_wrdata(folder / "bias_start.txt", 2)
+    t_pd = measure.crossing(t, pd, pd[0] / 2, rising=False)
+    final = measure.value_at(t, ibn, BIAS_START_END_S)
+    print(f"ibn_final_ua = {final * 1e6:.4f}")
+    failed = [line.strip() for line in log.splitlines() if TRANSIENT_OP.search(line)]
+    if failed:
+        print(f"bias_start: the operating point failed ({failed[0]}); no figure")
+        return
+    if abs(final / design - 1) > 0.2:
+        print(f"bias_start: ibn at {BIAS_START_END_S * 1e6:g} us is {final * 1e6:.3f} uA, not within 20 % of the "
+              f"design {design * 1e6:.3f} uA; no figure")
+        return
+    settle = measure.settle_time(t, ibn, final, 0.01 * abs(final), start=t_pd, stop=BIAS_START_END_S)
+    print(f"startup_ns = {settle * 1e9:.3f}")
 
 
 # The wake decks' timing: light on from the operating point, pd falls at 0.1 us, +10 % of the light at 1.2 us,
@@ -173,7 +205,8 @@ def core(folder, environ):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    jobs = {"startup": startup, "wake": wake, "wake_extra": wake_extra, "burst": burst, "core": core}
+    jobs = {"startup": startup, "bias_start": bias_start, "wake": wake, "wake_extra": wake_extra, "burst": burst,
+            "core": core}
     if not argv or argv[0] not in jobs or len(argv) > 2:
         print(__doc__, file=sys.stderr)
         return 2

@@ -1,15 +1,20 @@
 """Cell bias: the constant-gm core, its start-up, power-down switches, ready detector and hold logic
 (spice/bias.sp), drawn flat from the kit's PCells."""
-# Floorplan, south to north: the analog NMOS row (mn1/mn2 and md4 with dummies, the start-up's NMOS), the
-# logic NMOS row, the logic PMOS row in one vdd well, the PMOS row on vbp (mp2 in its well on s2, mp1 and
-# mp3 in a vdd well, md2 in its well on sd, dummies at each well's ends: the three wells keep NW.b1 apart,
-# so mp2 and md2 flank mp1/mp3 symmetrically instead of sharing one row of fingers), and the rppd array:
-# Rs and Rd as 5 and 8 equal units in series, Rd's halves either side of Rs, a dummy at each end.
+# Floorplan, south to north: the logic NMOS row and the logic PMOS row (one vdd well), their gates facing
+# each other across one channel; the analog NMOS row (mn1/mn2 and md4 between dummies, y's inverter NMOS,
+# the start-up's NMOS and the power-down switches of vbnc, x and ibn); the PMOS row on vbp (mp2 in its well
+# on s2; mp1, mp3, y's inverter PMOS and the pull-ups of y and vbp in a vdd well; md2 in its well on sd;
+# dummies at each well's ends: the three wells keep NW.b1 apart, so mp2 and md2 flank mp1/mp3
+# symmetrically instead of sharing one row of fingers); and the rppd array: Rs and Rd as 5 and 8 equal
+# units in series, Rd's halves either side of Rs, a dummy at each end.
 #
 # Wiring: every device terminal rises (or falls) on Metal3 from a Via1/Via2 stack on its Metal1 strip or
 # gate bar into the channel beside its row; each channel carries a Metal2 track a net (left-edge packing,
 # vertical constraints where two Metal3 drops meet); a net in two channels joins its tracks on a Metal3
-# spine east of the rows. Ports: ibn, hold and run on the east edge (towards tia_core's ibn diode), pd on
+# spine east of the rows. The analog NMOS and the PMOS on vbp drop their gates and drains into the one
+# channel between them, so that vbp, vbnc, y and ibn each stay in it, x in the channel under it, none of
+# them beside hold or run (the extracted start-up, benches/bias_start.sp, rests on their capacitance:
+# doc/design-notes.md). Ports: ibn, hold and run on the east edge (towards tia_core's ibn diode), pd on
 # the west edge, vdd and vss at the north and south ends of their spines.
 
 import os
@@ -29,7 +34,11 @@ GDS = os.path.join(ROOT, "build", "gds", CELL + ".gds")
 
 LINE = 0.29          # Metal2 tracks, Metal3 drops and spines: a 0.19 cut with 0.05 around
 PITCH = 0.50         # tracks and drops: LINE + Mn.b (0.21)
-SPINE_PITCH = 0.60
+SPINE_PITCH = 1.20   # spines run 20 to 40 um side by side: 0.9 um apart, not 0.3, halves their coupling
+# quiet nets: each its own clearance either side of its spine, and no two on neighbouring tracks side by
+# side. x is pulled up by 0.3 uA only (mst3); y is the detector's current-mode node, whose coupling to yb
+# its inverter doubles; vbp and vbnc move apart as the core starts
+QUIET = {"x": 2.0, "y": 2.0, "vbp": 2.0, "vbnc": 2.0}
 LONG_PAD = 0.50      # Metal2 pad at a pin: 0.29 x 0.50 (Mn.d 0.144 um2)
 GAP = 0.60           # between devices of a row
 DUMMY_GAP = 0.50     # dummy to its device
@@ -61,17 +70,22 @@ class Item:
 
 
 class Mos(Item):
-    """A MOS PCell (or a dummy finger) with its strips' nets from the left and its gate's net."""
+    """A MOS PCell (or a dummy finger) with its strips' nets from the left and its gate's net. `side`
+    puts its gate bar on a side of its own (else the row's); `up`, a set of nets, drops those strips north
+    and the rest south (else every strip drops away from the bar). A strip that drops past the bar keeps
+    its landing inside the Activ, 0.20 um from the bar."""
 
-    def __init__(self, d, kind, w, l, ng, strip_nets, gate_net, name=""):
+    def __init__(self, d, kind, w, l, ng, strip_nets, gate_net, name="", side=None, up=None):
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.strip_nets, self.gate_net, self.name = strip_nets, gate_net, name
+        self.side, self.up = side, up
         variant = d.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         activ = variant.dbbox_per_layer(d.index["Activ"])
         self.width, self.height = round(activ.width(), 3), round(activ.height(), 3)
         assert len(spans(d.layout, variant, d.index["Metal1"])) == ng + 1, f"{name}: strips"
 
     def place(self, d, cell, x, y, gate_side):
+        gate_side = self.side or gate_side
         m = d.mos(cell, self.kind, self.w, self.l, self.ng, x, y, gate=gate_side)
         (b1, b2), = m.bars
         if self.height > self.w / self.ng + 1e-6:
@@ -83,13 +97,13 @@ class Mos(Item):
                     d.box(cell, "GatPoly", g1, b2 + 0.05, g2, y + 0.05)
         pins = []
         if gate_side == "top":
-            ys, ydir = y + 0.145, -1
             yg, gdir = b1 + 0.145, 1
         else:
-            ys, ydir = y + self.height - 0.145, 1
             yg, gdir = b2 - 0.145, -1
         for (s1, s2), net in zip(m.strips, self.strip_nets):
-            pins.append(Pin(net, snap((s1 + s2) / 2), snap(ys), ydir))
+            direction = -gdir if self.up is None else (1 if net in self.up else -1)
+            ys = y + 0.145 if direction == -1 else y + self.height - 0.145
+            pins.append(Pin(net, snap((s1 + s2) / 2), snap(ys), direction, inner=direction == gdir))
         # gate: a pin at any point along the poly strap (the bar is extended to it)
         centres = [(g1 + g2) / 2 for g1, g2 in m.gates]
         lo, hi = m.gates[0][0] + 0.30, m.gates[-1][1] - 0.30   # clear of the strips' pads
@@ -99,33 +113,26 @@ class Mos(Item):
 
 
 class Tap(Item):
-    def __init__(self, kind, net, w, h):
+    def __init__(self, kind, net, w, h, direction=None):
         self.kind, self.net, self.width, self.height = kind, net, w, h
+        self.direction = direction
 
     def place(self, d, cell, x, y, gate_side):
         m1 = d.tap(cell, self.kind, x, y, self.width, self.height)
         cx = snap((m1[0] + m1[2]) / 2)
-        if gate_side == "top":
+        direction = self.direction or (-1 if gate_side == "top" else 1)
+        if direction == -1:
             return [Pin(self.net, cx, snap(y + 0.145), -1)]
         return [Pin(self.net, cx, snap(y + self.height - 0.145), 1)]
-
-
-class Space(Item):
-    """Room left empty in a row, so that the drops of the rows on either side of a channel line up."""
-
-    def __init__(self, width):
-        self.width, self.height = width, 0.0
-
-    def place(self, d, cell, x, y, gate_side):
-        return []
 
 
 class Pin:
     """A Via1/Via2 stack on a strip, a tap or a gate bar, and the Metal3 drop from it towards its channel
     (direction +1 north, -1 south). A gate pin may slide along its bar (gate = its span)."""
 
-    def __init__(self, net, x, y, direction, gate=None):
+    def __init__(self, net, x, y, direction, gate=None, inner=False):
         self.net, self.x, self.y, self.direction, self.gate = net, x, y, direction, gate
+        self.inner = inner      # a strip landing that must stay inside its Activ (the bar lies beyond)
         self.channel = None
 
     def draw(self, d, cell, y_track):
@@ -136,8 +143,9 @@ class Pin:
             if abs(near - x) > 1e-6:   # Metal1 along the strap from the nearest contact
                 d.box(cell, "Metal1", min(near, x) - 0.13, b1, max(near, x) + 0.13, b2)
         # Metal1 pad 0.29 x 0.36 (M1.d 0.09 um2 on a narrow strip), grown away from the Activ
+        grow_m1 = 0.0 if self.inner else 0.07
         d.box(cell, "Metal1", x - LINE / 2, y - LINE / 2 * self.direction, x + LINE / 2,
-              y + (LINE / 2 + 0.07) * self.direction)
+              y + (LINE / 2 + grow_m1) * self.direction)
         d.centred(cell, "Via1", x, y, 0.19, 0.19)
         grow = LONG_PAD - LINE
         d.box(cell, "Metal2", x - LINE / 2, y - LINE / 2 * self.direction, x + LINE / 2,
@@ -247,44 +255,74 @@ def rows(d, dev):
     """The rows, south to north: (name, gate side, items, wells) where wells are (net, first item, last
     item) spans of items in one n-well."""
     m = lambda name, flip=False: mos_item(d, dev, name, flip)  # noqa: E731
-    ptap = lambda: Tap("ptap1", "vss", TAP_W, 1.0)  # noqa: E731
+    ptap = lambda: Tap("ptap1", "vss", TAP_W, 1.0, direction=1)  # noqa: E731
 
-    # analog NMOS: mn1/mn2 side by side between dummies, md4 between dummies, the start-up's sense and pull
+    # logic NMOS and PMOS, their gates facing each other across one channel in the same order of nets
+    # (pd, pdb, yb, pdi), so that the drops from either side meet their own net's; the PMOS in one vdd well
+    logic_n = [Tap("ptap1", "vss", 1.0, 1.0)] + [m(n) for n in ("xmi1n", "xmi2n", "xmh2n", "xmh1n", "xmrn")]
+    logic_n += [Tap("ptap1", "vss", TAP_W, 1.0)]
+    # the ties as tall as the row: the kit's ntap1 draws its own nBuLay, which must not jut out of the one
+    # that the deck derives from a well over 3 um wide (NBL.a)
+    logic_p = [m(n) for n in ("xmi1p", "xmi2p", "xmh2p", "xmh1p", "xmrp", "xmst3")]
+    tall = max(item.height for item in logic_p)
+    # a tie at each end (LU.a: P+ in the well within 20 um of a tie)
+    logic_p = [Tap("ntap1", "vdd", 1.0, tall)] + logic_p + [Tap("ntap1", "vdd", 1.0, tall)]
+
+    # analog NMOS, its terminals dropped north into the channel that it shares with the PMOS on vbp, so
+    # that vbnc, ibn and y stay in that one channel, and x's south into the channel under it, which holds
+    # mst3's drain (x is pulled up by 0.3 uA: each fF on it delays the start): mn1/mn2 side by side between
+    # dummies, md4 between dummies, y's inverter, the start-up's sense and pull, the switches of vbnc and ibn
+    # (gates south, on pdi) and of x (gate north)
     mn1, mn2, md4 = m("xmn1"), m("xmn2", flip=True), m("xmd4")
+    every = {"vss", "vbp", "vbnc", "y", "ibn"}
     analog_n = [ptap(), dummy(d, mn1, "vss"), mn1, mn2, dummy(d, mn2, "vss"),
-                ptap(), dummy(d, md4, "vss"), md4, dummy(d, md4, "vss"), m("xmst2"), m("xmst1"), ptap()]
+                ptap(), dummy(d, md4, "vss"), md4, dummy(d, md4, "vss")]
+    for item in analog_n:
+        if isinstance(item, Mos):
+            item.up = every
+    for name in ("xmpd2", "xmpd6"):
+        switch = m(name)
+        switch.side, switch.up = "bottom", every
+        analog_n.append(switch)
+    my1n, mst2, mpd3, mst1 = m("xmy1n"), m("xmst2"), m("xmpd3"), m("xmst1")
+    my1n.up = mst2.up = mpd3.up = set()      # strips south, away from their gate bars
+    mst1.side, mst1.up = "bottom", every      # gate (x) south; a 0.15 um finger's landings beyond the Activ
+    analog_n += [my1n, mst2, mpd3, mst1, ptap()]
     # ties at both ends and in the middle: LU.b
     for a, b in zip(analog_n, analog_n[1:]):
         if "dummy" in (a.name, b.name) and isinstance(a, Mos) and isinstance(b, Mos):
             a.gap_after = DUMMY_GAP
-    # logic NMOS and PMOS, their gates facing each other across one channel in the same order of nets
-    # (pd, pdb, y, yb, pdi), so that the drops from either side meet their own net's; the PMOS in one vdd well
-    logic_n = [Tap("ptap1", "vss", 1.0, 1.0)] + [m(n) for n in ("xmi1n", "xmi2n", "xmh2n")]
-    logic_n += [Space(0.2), Tap("ptap1", "vss", 1.0, 1.0)]   # in the room left for the PMOS row's pdb devices
-    logic_n += [m(n) for n in ("xmy1n", "xmh1n", "xmpd2", "xmpd3", "xmpd6", "xmrn")] + [ptap()]
-    # the ties as tall as the row: the kit's ntap1 draws its own nBuLay, which must not jut out of the one
-    # that the deck derives from a well over 3 um wide (NBL.a)
-    logic_p = [m(n) for n in ("xmi1p", "xmi2p", "xmh2p", "xmpd1", "xmpd5", "xmy1p", "xmh1p", "xmrp", "xmst3")]
-    tall = max(item.height for item in logic_p)
-    # a tie at each end (LU.a: P+ in the well within 20 um of a tie)
-    logic_p = [Tap("ntap1", "vdd", 1.0, tall)] + logic_p + [Tap("ntap1", "vdd", 1.0, tall)]
-    # PMOS on vbp: mp2 (well s2) | mp1, mp3 (well vdd) | md2 (well sd), each well with its tie and dummies
+
+    # PMOS on vbp: mp2 (well s2) | mp1, mp3 (well vdd) | md2 (well sd), each well with its tie and dummies;
+    # gates and drains south, sources (s2, vdd, sd) north with the ties and the dummies, to the array. y's
+    # inverter PMOS and the pull-ups of y and vbp share the vdd well, so that y and vbp stay in the channel
+    # south, away from hold and run (hold's fall coupled 9.6 fF into vbp and kicked ibn 16 % at the release)
     mp1, mp2, mp3, md2 = m("xmp1"), m("xmp2"), m("xmp3"), m("xmd2")
     s2, sd = dev["xmp2"].nodes[2], dev["xmd2"].nodes[2]
+    up = {s2, sd, "vdd"}
+    my1p, mpd5, mpd1 = m("xmy1p"), m("xmpd5"), m("xmpd1")
     vbp_row = [Tap("ntap1", s2, 1.0, 1.0), dummy(d, mp2, s2), mp2, dummy(d, mp2, s2),
-               Tap("ntap1", "vdd", 1.0, 1.0), dummy(d, mp1, "vdd"), mp1, mp3, dummy(d, mp3, "vdd"),
-               dummy(d, md2, sd), md2, dummy(d, md2, sd), Tap("ntap1", sd, 1.0, 1.0)]
-    for k in (1, 2, 5, 6, 7, 9, 10):
+               Tap("ntap1", "vdd", 1.0, 1.0), dummy(d, mp1, "vdd"), mp1, mp3, dummy(d, mp3, "vdd"), my1p, mpd5,
+               mpd1, dummy(d, md2, sd), md2, dummy(d, md2, sd), Tap("ntap1", sd, 1.0, 1.0)]
+    for item in vbp_row:
+        if isinstance(item, Mos):
+            item.up = up
+            if item.name == "dummy":
+                item.side = "top"
+    my1p.up = {"vdd", "yb"}                 # gate (y) south, strips north
+    for pull_up in (mpd5, mpd1):
+        pull_up.side, pull_up.up = "top", set()     # gate (pdb) north, strips (y or vbp, vdd) south
+    for k in (1, 2, 5, 6, 7, 12, 13):
         vbp_row[k].gap_after = DUMMY_GAP
     vbp_row[3].gap_after = WELL_GAP + 2 * WELL_ENC
-    vbp_row[8].gap_after = WELL_GAP + 2 * WELL_ENC
+    vbp_row[11].gap_after = WELL_GAP + 2 * WELL_ENC
     w, unit, columns = resistor_columns(dev)
     array = [ResistorArray(d, w, unit, columns)]
     return [
-        ("analog_n", "top", analog_n, []),
         ("logic_n", "top", logic_n, []),
         ("logic_p", "bottom", logic_p, [("vdd", 0, len(logic_p) - 1)]),
-        ("vbp", "bottom", vbp_row, [(s2, 0, 3), ("vdd", 4, 8), (sd, 9, 12)]),
+        ("analog_n", "top", analog_n, []),
+        ("vbp", "bottom", vbp_row, [(s2, 0, 3), ("vdd", 4, 11), (sd, 12, 15)]),
         ("array", "top", array, []),
     ]
 
@@ -326,11 +364,16 @@ def assign_tracks(channel_pins, spines, ports_east, port_west, x_east, x_west):
         ready = sorted((n for n in intervals if n not in placed and above[n] <= placed),
                        key=lambda n: intervals[n][0])
         if not ready:
-            raise ValueError(f"cyclic drops in a channel at x {sorted(p.x for p in channel_pins)[:1]} among {sorted(set(intervals) - placed)}")
+            raise ValueError(f"cyclic drops in a channel among {sorted(set(intervals) - placed)}")
         end = None
         now = []
         for n in ready:
             lo, hi = intervals[n]
+            # two quiet nets never on neighbouring tracks where they run side by side
+            beside = [m for m in QUIET if track.get(m) == k - 1 and n in QUIET
+                      and intervals[m][0] < hi and lo < intervals[m][1]]
+            if beside:
+                continue
             if end is None or lo - LINE / 2 >= end + 0.21 + LINE / 2:
                 now.append(n)
                 end = hi
@@ -375,7 +418,8 @@ def draw(d: Drawing):
                 # one pSD over the well's PMOS (pSD.b between fingers of neighbouring devices)
                 pmos = [k for k in range(a, b + 1) if isinstance(items[k], Mos)]
                 if pmos:
-                    d.box(cell, "pSD", xs[pmos[0]] - 0.18, ys[r] - 0.3, xs[pmos[-1]] + items[pmos[-1]].width + 0.18,
+                    x_end = xs[pmos[-1]] + items[pmos[-1]].width
+                    d.box(cell, "pSD", xs[pmos[0]] - 0.18, ys[r] - 0.3, x_end + 0.18,
                           ys[r] + max(items[k].height for k in pmos) + 0.3)
         return pins
 
@@ -391,8 +435,14 @@ def draw(d: Drawing):
     ports_east, port_west = ("ibn", "hold", "run"), "pd"
     spine_nets = sorted({n for n in set().union(*chan_nets) if sum(n in c for c in chan_nets) > 1}
                         | {"vdd", "vss"}, key=lambda n: (n not in ("vss", "vdd"), n))
-    spines = {n: snap(x_spine0 + k * SPINE_PITCH) for k, n in enumerate(spine_nets)}
-    x_east = snap(x_spine0 + len(spines) * SPINE_PITCH + 0.4)
+    # the quiet nets' spines first (x nearest its devices at the rows' east ends)
+    spine_nets.sort(key=lambda n: (n not in QUIET, list(QUIET).index(n) if n in QUIET else 0))
+    spines, x = {}, x_spine0
+    for n in spine_nets:
+        x = snap(x + QUIET.get(n, 0.0))
+        spines[n] = x
+        x = snap(x + max(SPINE_PITCH, QUIET.get(n, 0.0)))
+    x_east = snap(x + 0.4)
     x_west = 0.0
     # the port nets leave on their track in the lowest channel that holds them
     port_channel = {n: min(c for c in range(n_channels) if n in chan_nets[c]) for n in ports_east + (port_west,)}
@@ -430,17 +480,17 @@ def draw(d: Drawing):
         if name == "array":
             return -0.43 - 0.21, top + 0.43 + 0.21
         well = WELL_ENC + 0.05 if wells_ else 0.0
-        if side == "top":
-            return -0.21 - well, top + 0.70
-        return -0.70, top + max(0.21, well)
+        sides = {getattr(i, "side", None) or side for i in items if isinstance(i, Mos)}
+        low = -0.70 if "bottom" in sides else -0.21 - well       # a gate pin's pads, or a strip's
+        high = top + (0.70 if "top" in sides else max(0.21, well))
+        return low, high
 
-    MIN_GAP = {3: WELL_GAP}   # the logic PMOS's vdd well to the s2 and sd wells (NW.b1)
     y_rows, y_track = [], []
     cur = 0.0
     for c in range(n_channels):
         count = tracks[c][1]
         y_track.append([snap(cur + 0.21 + LINE / 2 + (count - 1 - k) * PITCH) for k in range(count)])
-        gap = max(count * PITCH + 0.21, MIN_GAP.get(c, 1.0))
+        gap = max(count * PITCH + 0.21, 1.0)
         if c < len(layout):
             low, high = extent(c)
             y_rows.append(snap(cur + gap - low))

@@ -1,4 +1,5 @@
-"""The post scripts of the wake and burst benches on synthetic waveform files with known answers."""
+"""The post scripts of the wake, burst and bias start-up benches on synthetic waveform files with known
+answers."""
 
 import math
 
@@ -216,3 +217,49 @@ def test_burst_with_half_the_swing_prints_no_figure(tmp_path, capsys):
 
 def test_unknown_job_is_refused(tmp_path):
     assert benchpost.main(["nothing", str(tmp_path)]) == 2
+
+
+# ---- bias_start: the bias alone into the core, from the power-down state ----
+
+TT = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typ"}
+
+
+def _bias_start_files(folder, final_scale=1.0, tau=20e-9, log="Note: Dynamic gmin stepping completed\n"):
+    """pd falls at 20 ns; ibn rises after 10 ns with a first-order settling to final_scale x design."""
+    from baltrim.bias_design import design_ibn
+
+    t = np.linspace(0, 2.02e-6, 20201)
+    pd = np.where(t < 20e-9, 1.2, 0.0)
+    final = final_scale * design_ibn("tt", 27, "typ")
+    ibn = final * (1 - np.exp(-np.maximum(t - 30e-9, 0.0) / tau))
+    _write(folder / "bias_start.txt", t, pd, ibn)
+    (folder / "run.log").write_text(log)
+
+
+def test_bias_start_known_answer(tmp_path, capsys):
+    _bias_start_files(tmp_path)
+    benchpost.bias_start(tmp_path, TT)
+    # 10 ns of delay after pd's 50 % point, then tau ln 100
+    assert float(_values(capsys.readouterr().out)["startup_ns"]) == pytest.approx(10 + 20 * math.log(100), abs=0.3)
+
+
+@pytest.mark.parametrize("scale", [0.75, 1.25, 0.0])
+def test_bias_start_off_its_design_current_prints_no_figure(tmp_path, capsys, scale):
+    _bias_start_files(tmp_path, final_scale=scale)
+    benchpost.bias_start(tmp_path, TT)
+    assert "startup_ns" not in _values(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "Warning: source stepping failed"])
+def test_bias_start_after_a_failed_operating_point_prints_no_figure(tmp_path, capsys, line):
+    _bias_start_files(tmp_path, log=f"Note: Starting dynamic gmin stepping\n{line}\n")
+    benchpost.bias_start(tmp_path, TT)
+    out = capsys.readouterr().out
+    assert "startup_ns" not in _values(out) and "operating point failed" in out
+
+
+def test_bias_start_missing_log_fails(tmp_path):
+    _bias_start_files(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(OSError):
+        benchpost.bias_start(tmp_path, TT)

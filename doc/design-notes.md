@@ -579,6 +579,47 @@ last item below answers.
 - Mpn (nd to vdd, gate hold) drawn in M6d's n-well over its gate bar, west of the ntap: drain onto the bar, source on Metal3 down to M6d's vdd track, gate on hold from Mgd's via; well and latchup_tie (8.35 um) unchanged.
   `signoff run signoff/tia_core.toml -j 2`: SIGNOFF PASS (DRC clean after one M1.d fix at Mpn's source via, LVS matched); extracted nd 64.6 fF (63.8), gd 70.8 fF, hold 17.7 fF.
 
+## Layout of the bias (layout/bias.py; build/gds/bias.gds by `make gds`; signoff/bias.toml)
+
+Drawn flat in rows (analog NMOS, logic NMOS, logic PMOS, the PMOS on vbp, the rppd array), each terminal
+dropped on Metal3 into the channel beside its row, a Metal2 track a net in each channel and a Metal3 spine
+east of the rows for a net in two channels. Rs and Rd are 5 and 8 units of 10.6 um in series (LVS merges
+them into the schematic's single devices); each unit's heads add 2 x 70 ohm, so the drawn Rs is about 2 %
+above the schematic's and the settled ibn 3 % below it (9.758 against 10.058 uA at tt, benches/bias_start.sp
+extracted and --schematic, 2026-12-26).
+
+- **Two gates floated and a contact sat on the Activ.** mst1 (w=0.15u) and mst3 have a finger under
+  0.3 um, which the kit's PCell draws with 0.3 um of Activ at its contacts; Drawing.mos put the gate
+  contact 0.20 um beyond the finger, 0.05 um from that Activ (Cnt.e), and once moved out its poly strap
+  ended 0.025 um short of the gate's poly (Gat.b; LVS found x and pdi split). Fix: Drawing.mos places the
+  contact beyond the Activ's own edge (tia_core's GDS is unchanged, layer by layer), and bias.py bridges
+  the poly between gate and strap.
+- **NBL.a on the logic PMOS well.** The kit's ntap1 draws its own nBuLay, 0.24 um beyond its Activ; the
+  deck derives nBuLay 1 um inside any well over 3 um wide, and a 1 x 1 um tie's square jutted 0.88 um out
+  of it. Fix: that row's ties as tall as its tallest device (the vbp row's wells are under 3 um tall and
+  derive none).
+- **Drops of one net a fraction of a pitch apart.** A strip's drop and a gate's drop of the same net from
+  opposite sides of a channel landed 0.2 um apart: two Via2 closer than V2.b and a Metal3 notch. Fix: such
+  drops share one Via2 under a Metal3 bar; a gate's drop slides along its strap either onto another drop of
+  its net or a pitch away from every other.
+- **Cyclic drops in the logic channel.** The logic NMOS and PMOS gates face each other across one channel;
+  in schematic order, drops of pdi, y and yb had to lie above one another both ways. Fix: both rows in the
+  same order of gate nets (pd, pdb, y, yb, pdi), so that facing drops meet their own net.
+- **The wiring slowed the start-up past its row at the slow corners.** The first drawing (every net's
+  tracks joined on spines 0.6 um apart; the analog devices' terminals spread over four channels) gave
+  bias_start 187 ns at tt, 281 at ss_hot and 239 at ss_cold extracted, against 122, 158 and 144 ns on the
+  schematic (`signoff sim signoff/bias.toml bias_start`, 2026-12-26). Cause: x, pulled up by mst3's
+  0.3 uA, carried 39 fF (31 fF of it to the spines beside it) and started the core 20 ns late; y carried
+  66 fF, 23 fF of it to yb, which its inverter doubles; vbp carried 72 fF, 20 fF of it to vbnc and 9.6 fF to
+  hold, whose fall at the release moved vbp by about 55 mV and kicked ibn 16 % above its final value.
+  Fix: the analog NMOS row against the PMOS row on vbp with their gates and drains in the one channel
+  between them, y's inverter and the pull-ups of y and vbp beside them, x's devices on the channel under
+  the analog row with mst3's drain, spines 1.2 um apart, and x, y, vbp and vbnc 2 um clear of other spines
+  and never on neighbouring tracks: x 11 fF, y 10 fF, vbp 43 fF (2 fF to vbnc, none to hold). Result:
+  140.6 ns tt, 186.5 ss_hot, 169.6 ss_cold, 113.2 ff_cold, 131.0 ff_hot (`signoff sim signoff/bias.toml
+  bias_start --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-26 05:33, extracted bias): met, 13.5
+  ns to spare at ss_hot.
+
 ## The Verilog-A model and its bench (model/baltrim.va; baltrim/model.py, baltrim/fit.py)
 
 Figures below come from `signoff sim signoff/baltrim.toml model` (bias schematic, tia_core extracted)
