@@ -5,7 +5,9 @@ net, the sum of every capacitor with a terminal on it (to the substrate and to o
 
   ibn_wire_ff   ibn in the whole macro: the bias's own wiring, the wire from the bias to the core, the core's
   ibn_core_ff   ibn in tia_core's own extraction (`signoff extract signoff/tia_core.toml`, into this run's
-                folder), so that ibn_wire_ff less ibn_core_ff is the bias's part and the wire between
+                folder)
+  ibn_bias_ff   ibn in the bias's own extraction (`signoff extract signoff/bias.toml`, likewise), so that
+                ibn_wire_ff less ibn_core_ff and ibn_bias_ff is the wire between the blocks
   in_wire_ff    in in the whole macro: the core's in and its line to the pin
 
 ibn charges about 2 pF of sink gates from 10 uA: every 200 fF on it adds about 8 ns to the wake (review
@@ -64,14 +66,17 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     macro = net_capacitance(netlist, "baltrim")
-    core_dir = folder / "tia_core"
-    run = subprocess.run(["signoff", "extract", "signoff/tia_core.toml", "tia_core", "--to", str(core_dir)],
-                         cwd=ROOT, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise RuntimeError(f"tia_core's extraction failed:\n{run.stdout}{run.stderr}")
-    core = net_capacitance(core_dir / "tia_core.spice", "tia_core")
+    blocks = {}
+    for cell in ("tia_core", "bias"):
+        run = subprocess.run(["signoff", "extract", f"signoff/{cell}.toml", cell, "--to", str(folder / cell)],
+                             cwd=ROOT, capture_output=True, text=True)
+        if run.returncode != 0:
+            raise RuntimeError(f"{cell}'s extraction failed:\n{run.stdout}{run.stderr}")
+        path = folder / cell / f"{cell}.spice"
+        blocks[cell] = figure(net_capacitance(path, cell), "ibn", path)
     print(f"ibn_wire_ff = {figure(macro, 'ibn', netlist):.2f}")
-    print(f"ibn_core_ff = {figure(core, 'ibn', core_dir / 'tia_core.spice'):.2f}")
+    print(f"ibn_core_ff = {blocks['tia_core']:.2f}")
+    print(f"ibn_bias_ff = {blocks['bias']:.2f}")
     print(f"in_wire_ff = {figure(macro, 'in', netlist):.2f}")
 
 

@@ -608,9 +608,10 @@ wide; in and vref on Metal4 to the west edge, out joined to fb on Metal4 and out
 the trim bits on Metal2 to the west edge. 112.03 x 141.66 um, 15871 um^2 (`signoff run signoff/macro.toml
 --only drc,lvs,pex,lef`, 2026-12-26: DRC clean, LVS matched, the LEF check passed; the bounding box holds a
 notch of about 60 x 45 um east of the bias). Extracted (`signoff sim signoff/macro.toml wirecap --corner tt`,
-2026-12-26): ibn 119.3 fF in the whole macro against 80.8 fF in tia_core's own extraction, so the bias's own
-ibn wiring and the wire between add 38.6 fF (about 1.5 ns of wake at R29's 8 ns for 200 fF; the schematic's
-estimate was 20 fF); in 22.3 fF (20.8 in the core alone). The whole macro's burst, on the extraction with
+2026-12-26): ibn 119.3 fF in the whole macro against 80.8 fF in tia_core's own extraction and 33.6 fF in
+the bias's, so the wire between the blocks is about 4.9 fF (the schematic's estimate was 20 fF); with the
+bias's own wiring the drawn bias adds 38.6 fF to the core's, about 1.5 ns of wake at R29's 8 ns for 200 fF.
+in 22.3 fF (20.8 in the core alone). The whole macro's burst, on the extraction with
 both blocks' wells: eye_pct 98.2 % at tt (`signoff sim signoff/macro.toml burst --corner tt`, 2026-12-26).
 
 - **ibn stayed open between the blocks (LVS: ibn unmatched, two layout nets).** ibn's column ended on
