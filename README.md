@@ -123,13 +123,16 @@ beside the transistors' (review R3).
 
     make            # the main job: draws tia_core, runs the burst, wake and trimmed benches at tt and
                     # prints their figures
-    make test       # installs the Python packages the tests import, draws tia_core, runs the tests,
+    make test       # installs the Python packages the tests import, draws tia_core, the bias and the
+                    # whole macro and writes its LEF, runs the tests,
                     # compiles the model, runs `signoff run` whole on each configuration in signoff/,
                     # then the trim yield's 2-sample run (CI: .ci/run calls this inside a virtual
                     # environment of its own, build/venv, so that an externally managed python3 serves)
 
 Other targets: `make gds` (build/gds/tia_core.gds, doc/tia_core.png, and beside the GDS the drawn n-wells
-off vdd, tia_core.wells and tia_core_wells.sp, which every bench on the core loads), `make
+off vdd, tia_core.wells and tia_core_wells.sp, which every bench on the core loads; the bias likewise,
+bias.gds; the whole macro, baltrim.gds and doc/baltrim.png, with both blocks' wells in baltrim.wells and
+baltrim_wells.sp), `make lef` (build/lef/baltrim.lef, the macro's abstract, by Magic from baltrim.gds), `make
 readme-table` (the table above, from the last whole run), `make crossings` (each block's shortest bench at
 the crossings of the ranges, outside CI; recorded in doc/design_review.rst), `make char` (the short
 characterisation of sg13_lv that baltrim/sizing.py's typed-in numbers come from), `make sizing`,
@@ -140,7 +143,8 @@ its 2-sample run at 27 C, `make trim-yield-short`, is part of `make test`), `mak
 datasheet's plots and its generated sections, from the last whole run and the trim yield's output).
 
 Needed tools: ngspice, KLayout (with the kit's PCells, and its Python module for layout/rules.py), Magic
-and netgen (used by `signoff`), OpenVAF (openvaf, for the model), Python 3 with venv, numpy, pytest,
+(the LEF, and used by `signoff`) and netgen (used by `signoff`), xschem (tests/test_symbol.py netlists the
+macro's symbol, xschem/baltrim.sym), OpenVAF (openvaf, for the model), Python 3 with venv, numpy, pytest,
 klayout and matplotlib (requirements-test.txt), the IHP SG13G2 kit under $PDK_ROOT, and **`signoff`**, the project's sign-off tool. `signoff run signoff/baltrim.toml` judges every row; its last
 line is the verdict, and only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is listed in signoff/pending (printed by CI), which holds every figure not met yet and every part

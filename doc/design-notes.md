@@ -597,7 +597,11 @@ last item below answers.
   out +0.36 (60.2), x +0.20 (48.0), vrz +1.2 (30.8). pm_deg 56.167 deg at ff_cold and 57.698 at tt
   (same command), and over the 24 samples at ff_cold 55.05 to 57.248 deg against 55.07 to 57.27 without
   the rings (`signoff sim signoff/tia_core.toml core --corner ff_cold --samples 24 -j 3`, extracted,
-  2026-12-26): the rings still cost about 0.02 deg, with 0.05 deg left over the limit.
+  2026-12-26): the rings still cost about 0.02 deg, with 0.05 deg left over the limit. One-off variants
+  (`signoff sim signoff/tia_core.toml core --corner ff_cold,tt -j 2`, extracted, 2026-12-26, not kept) put
+  0.009 deg of the 0.018 at ff_cold on the west side of M6's and Mz's ring, which must pass between the
+  out and x trunks (0.3 um from each), 0.005 on Mzr's ring and its column, about 0.005 on the rewiring
+  (M6's jumpers, n1's crossing) and none on nd's ring.
 
 ## Layout of the macro (layout/baltrim.py; build/gds/baltrim.gds and build/lef/baltrim.lef by `make gds lef`)
 
