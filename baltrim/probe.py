@@ -10,8 +10,10 @@ tia_core's own fb pin lets the core bench do.
   extraction  flat: every device with a terminal on out whose other terminals reach the feedback network
               (a net of its instance, xc_x4_*: the trim switches, their wells and the Rf units at the fb
               end) or the input (Cf, the MIM capacitor from out to in) has that terminal moved to fb, as
-              has the drawn well diode on out (out has no well of its own: it is the LSB switch's, on fb).
-              Magic's wire capacitance on out stays on out: the probe sits at the network's own devices.
+              have the drawn well diode on out (out has no well of its own: it is the LSB switch's, on fb)
+              and Magic's coupling capacitance from out to in and to the network's own nets (the network
+              is all that joins out to in: in the core's own extraction that coupling is fb's). Magic's
+              other capacitance on out stays on out: the probe sits at the network's own devices.
 
 A netlist without baltrim, or where Cf and the Rf units (or the schematic's tia_core) are not found on
 out, is an error.
@@ -52,6 +54,12 @@ def opened(body):
     result, moved = [], []
     for line in body:
         words = line.split()
+        if (not schematic and words and words[0][0] in "cC" and "out" in words[1:3]
+                and any(n == "in" or n.startswith(FEEDBACK) for n in words[1:3])):
+            words = [words[0]] + ["fb" if w == "out" else w for w in words[1:3]] + words[3:]
+            moved.append("coupling")
+            result.append(" ".join(words))
+            continue
         if not words or words[0][0] not in "xX" or "out" not in words:
             result.append(line)
             continue

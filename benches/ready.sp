@@ -37,7 +37,8 @@ xmbn ibl ibl 0 0 sg13_lv_nmos w=2u l=1u ng=1
 .control
 set num_threads=1
 save v(vdd) i(vam) v(pdsrc) v(xa.hold) v(xa.xb.y)
-tran 0.1n 1.1u
+option trtol=0.03
+tran 0.1n 1.1u 0 5n
 meas tran ifin find i(vam) at=1.1u
 meas tran yfin find v(xa.xb.y) at=1.1u
 let x = ifin*1e6

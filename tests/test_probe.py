@@ -15,6 +15,8 @@ X6 out xc_x2_x cap_cmim w=20u l=20u
 X7 out hold vref vss sg13_lv_nmos w=1u l=0.13u
 C1 out vss 5f
 Cw2 out in 1f
+Cw3 xc_x4_c0 out 0.2f
+Cw4 out xc_n1 0.3f
 xdw1 out vss ddnwpsub ab=171.3906e-12 pb=55.7000e-6
 .ends baltrim
 """
@@ -42,8 +44,10 @@ def test_the_feedback_networks_devices_move_to_fb_on_the_extraction():
     assert on["X4"][1:4] == ["xc_x4_c0", "fb", "vss"]                 # an Rf unit at the fb end
     assert on["X5"][1:3] == ["fb", "in"]                              # Cf
     assert on["xdw1"][1] == "fb"                                      # the LSB switch's well
-    # M6, M7, Cc, the output hold and Magic's wire capacitance stay on out
-    for name in ("X1", "X2", "X6", "X7", "C1", "Cw2"):
+    assert on["Cw2"][1:3] == ["fb", "in"]                             # the feedback wire's coupling to in
+    assert on["Cw3"][1:3] == ["xc_x4_c0", "fb"]                       # and to the network's own nets
+    # M6, M7, Cc, the output hold and Magic's other capacitance on out stay on out
+    for name in ("X1", "X2", "X6", "X7", "C1", "Cw4"):
         assert "fb" not in on[name] and "out" in on[name]
     # the macro itself is left as it was
     assert EXTRACTED.strip() in probe.with_probe(EXTRACTED)

@@ -714,7 +714,9 @@ both blocks' wells: eye_pct 98.2 % at tt (`signoff sim signoff/macro.toml burst 
   subcircuits, and it maps the wells line's x1.xc.n1 to the extraction's x1.xc_n1. But the deck includes
   tia_core_wells.sp, so the bias's wells (on s2 and sd) are left out. Fix: benches/macro_burst.sp, the same
   burst with the macro alone, including baltrim_wells.sp (both blocks' wells under the whole extraction's
-  names) and no block of its own; burst.sp stays as signoff/baltrim.toml's.
+  names) and no block of its own; burst.sp stayed as signoff/baltrim.toml's. Once signoff/baltrim.toml
+  listed the macro alone too, every deck on the macro lost macro.inc and took baltrim_wells.sp, and
+  burst.sp served both configurations: macro_burst.sp went.
 - **xschem exited 10 on the symbol's test schematic.** With plain labels (lab_pin) on the inputs, xschem
   reports each as an undriven node and exits non-zero, though it writes the netlist. Fix: the test
   schematic uses pin labels (ipin, opin, iopin), which drive their nets; the test requires exit 0 and no
