@@ -1,7 +1,8 @@
 * core: loop phase margin of tia_core alone (row core_phase_margin)
-* ibn from the bias block (spice/bias.sp, a schematic here: it is not drawn) at the corner, pd low so that
-* the bias runs and its ready detector has released the holds; code 16, 20 uA of photocurrent, 0.4 pF +
-* 0.1 pF on in, 100 fF on out, and the drawn wells off vdd that the extraction leaves out.
+* ibn from the bias block (spice/bias.sp, a schematic here: signoff/tia_core.toml holds the core alone) at
+* the corner, pd low so that the bias runs and its ready detector has released the holds; code 16, 20 uA of
+* photocurrent, 0.4 pF + 0.1 pF on in, 100 fF on out, and the drawn wells off vdd that the extraction
+* leaves out.
 * Tian's two-injection probe between out and fb breaks Rf and Cf together: vprobe injects a voltage
 * (first sweep), iprobe a current (second sweep); baltrim/benchpost.py forms the loop gain and prints
 * pm_deg, t0_db and fc_mhz, and ibn_ua (the bias's current at the operating point).
@@ -20,14 +21,16 @@
 .param pv=1 pi=0
 
 vdd vdd 0 {vdd}
-* the bias, awake (pd low through 1 kohm), its ibn through a 0 V ammeter; wire loads as in spice/baltrim.sp
+* the bias, awake (pd low through 1 kohm), its ibn through a 0 V ammeter; on ibn, hold and run the drawn
+* bias's own wiring and the wires between the blocks: the whole macro's extraction less the core's own
+* (2026-12-26)
 vpd pdd 0 0
 rpd pdd pd 1k
 xb vdd 0 pd ibn hold run bias
 vibn ibn ibnc 0
-cw_ibn ibn 0 20f
-cw_hold hold 0 20f
-cw_run run 0 20f
+cw_ibn ibn 0 23f
+cw_hold hold 0 50f
+cw_run run 0 35f
 * code 16
 vg4 g4d 0 {vdd}
 rg4 g4d g4 1k

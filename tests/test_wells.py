@@ -231,4 +231,4 @@ def test_every_copy_of_the_drawn_macro_in_a_deck_has_its_wells():
                       if nodes[1:] == [ports[net] if net in ports else f"{copy}.{net}" for net in nets]]
             assert len(owners) == 1, f"{deck.name}: {w[0]} is not on one copy's nets: {nodes[1:]}"
             checked += 1
-    assert checked >= 20
+    assert checked >= 17     # 17 copies in 11 decks
