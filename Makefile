@@ -3,6 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baltrim.toml
 SIM := signoff sim $(CONFIG)
+comma := ,
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
@@ -68,7 +69,7 @@ build/model/baltrim.osdi: model/baltrim.va
 
 # The tests: Python packages, the drawn core and macro (tests/test_wells.py reads the core's wells) and the
 # macro's LEF, the project's own tests, then the sign-off check, whole.
-test: deps gds lef pytest model signoff trim-yield-short
+test: deps gds lef pytest model signoff printed trim-yield-short
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
@@ -86,6 +87,24 @@ signoff:
 	done
 	@echo "== open items (signoff/pending): every figure not met yet and every part not built yet"
 	@cat signoff/pending
+
+# The benches that print and gate nothing, which `signoff run` leaves out as no row uses them: the supply
+# ramp, two copies on one reference (review R27) and the wells' forward bias (R28), at the five corners.
+# Each must print its named figure at every corner (build/printed-BENCH.txt) or the target fails.
+PRINTED := ramp:ramp_ok vref_share:a_disturb_mv junctions:fwd_n1_mv
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+printed:
+	@mkdir -p build
+	@set -o pipefail; for item in $(PRINTED); do \
+	  bench=$${item%%:*}; figure=$${item#*:}; \
+	  echo "== $(SIM) $$bench --corner $(subst $(eval) ,$(comma),$(CORNERS))"; \
+	  $(SIM) $$bench --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 5 --out build/signoff/printed.$$bench \
+	    | tee build/printed-$$bench.txt || exit 1; \
+	  for corner in $(CORNERS); do \
+	    grep -Eq "^$$bench $$corner: (.*, )?$$figure=" build/printed-$$bench.txt \
+	      || { echo "$$bench printed no $$figure at $$corner"; exit 1; }; \
+	  done; \
+	done
 
 # Short runs that feed the typed-in numbers of baltrim/sizing.py and the trim table.
 char:

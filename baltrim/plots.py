@@ -371,8 +371,9 @@ def figures_section(captions, left_out, run, command):
                       f"*{TITLES[name]}.* {text} Run: {own}.", ""]
         else:
             lines += [f"*{TITLES[name]}: not drawn.* {left_out[name]}", ""]
-    lines += ["![tia_core](tia_core.png)", "",
-              "*Layout.* tia_core as drawn by layout/core.py (`make gds`), 99 x 94 um; the bias is not drawn.", ""]
+    lines += ["![baltrim](baltrim.png)", "",
+              "*Layout.* The whole macro as drawn by layout/baltrim.py (`make gds`): tia_core (layout/core.py) "
+              "south, the bias (layout/bias.py) north-west; 116.75 x 137.50 um.", ""]
     return "\n".join(lines).rstrip()
 
 

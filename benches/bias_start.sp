@@ -2,8 +2,8 @@ Baltrim bias alone: start-up from the power-down state into the core (row bias_s
 * The bias (the drawn one in a sign-off run) feeds the core's schematic: ibn through a 0 V ammeter into the
 * core's ibn pin, hold and run straight into the core. The core awake as in the macro: fb joined to out,
 * code 16 through 1 kohm, vref 0.65 V through 50 ohm with 10 pF, the photodiode's 0.4 pF + 0.1 pF on in
-* (dark), 100 fF on out, the core's drawn wells off vdd as their diodes. pd through 1 kohm, falling with a
-* 100 ps edge at 20 ns.
+* (dark), 100 fF on out, the core's and the bias's drawn wells off vdd as their diodes. pd through 1 kohm,
+* falling with a 100 ps edge at 20 ns.
 * Start: the zero-current state that power-down leaves (as benches/startup.sp's from_off case): PMOS gates
 * (vbp) and the resistors' ends at vdd, NMOS gates (vbnc, x) at vss, y high, hold high, run and ibn low;
 * the pd decode as pd high sets it (pdb low, pdi high).
@@ -19,14 +19,17 @@ Baltrim bias alone: start-up from the power-down state into the core (row bias_s
 .include ../spice/replica.sp
 .include ../spice/feedback.sp
 .include ../spice/bias.sp
-* the core's drawn n-wells off vdd, on the schematic core's nets (layout/wells.py, make gds)
+* the drawn n-wells off vdd (layout/wells.py, make gds): the core's on the schematic core's nets, the bias's
+* (mp2's on s2, md2's on sd) on the bias's, by the schematic's names, which the tool maps to the extraction's
 .include ../build/gds/tia_core_wells.sp
+.include ../build/gds/bias_wells.sp
 .param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pdsrc pd 1k
 xb vdd 0 pd ibn hold run bias
+xwb 0 xb.s2 xb.sd bias_wells
 vam ibn ibnc 0
 * code 16
 vg4 g4d 0 {vdd}

@@ -32,12 +32,21 @@ overshoot (row wake_glitch).
               (asleep: in and out on vref, n1, x, vrz at vdd, every current zero)
 ```
 
-tia_core (the amplifier, its compensation, its wake preset and the feedback network) is drawn from the
-kit's PCells by layout/core.py: 108 x 96 um, DRC clean and LVS matched (`signoff run signoff/tia_core.toml`),
-with a common-centroid input pair, an interdigitated mirror, the Rf units in one array with dummies, M6r
-and Mzr beside M6 and Mz, and Cc and Cf as single MIM plates. The bias stays a schematic.
+The whole macro is drawn from the kit's PCells, as one cell (layout/baltrim.py over layout/core.py and
+layout/bias.py): 116.75 x 137.50 um, 16053 um2 (the tool's baltrim.area_um2), DRC clean, LVS matched and its
+LEF abstract checked (`signoff run signoff/macro.toml`); tia_core is 108 x 96 um and the bias 56.0 x
+42.2 um, each signed off on its own too (signoff/tia_core.toml, signoff/bias.toml). tia_core has a
+common-centroid input pair, an interdigitated mirror, the Rf units in one array with dummies, M6r and Mzr
+beside M6 and Mz, Cc and Cf as single MIM plates, and p+ rings on vss around the n-wells tied to n1, nd and
+vrz (review R28); the bias has its vbp PMOS and its NMOS mirror each in one row with dummies and Rs and Rd
+in one rppd array with dummies. The bias sits north of the core, by its west channel and the ibn diode, its ibn, hold and run on
+short lines into the core's own columns. Every pin is labelled on metal at the cell's edge. For an
+integrator: build/lef/baltrim.lef (`make lef`, Magic's `lef write` from the GDS, checked by the tool's lef
+check) and an xschem symbol, xschem/baltrim.sym (its pins in baltrim.sp's order; tests/test_symbol.py
+netlists a schematic that uses it).
 
-![tia_core](doc/tia_core.png)
+![baltrim](doc/baltrim.png)
+
 
 ## Results
 

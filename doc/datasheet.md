@@ -7,10 +7,11 @@ network chip. It turns a photodiode's current into a voltage with 74 dBOhm, trim
 the kit's rppd resistors and cap_cmim capacitors, no clocked logic.
 
 Every figure below names the run that made it and its source: **model** (the Verilog-A model), **schematic**
-(the hand-written SPICE netlist) or **extracted** (the drawn layout, capacitance extracted). In every bench
-of the macro, tia_core is its extracted layout and the bias its schematic; the bias is not drawn. The
-sections marked as generated are rewritten by `make plots` from the sign-off run's folders; the rest is
-written by hand.
+(the hand-written SPICE netlist) or **extracted** (the drawn layout, capacitance extracted). Every bench of
+the macro runs on the whole macro's extraction: bias, tia_core and the wires between them drawn as one cell
+and extracted as one flat netlist, with the drawn n-wells' capacitance added (the kit's extraction leaves
+it out). The sections marked as generated are rewritten by `make plots` from the sign-off run's folders;
+the rest is written by hand.
 
 ## Operation
 
@@ -83,6 +84,29 @@ released. Run: `signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,s
 
 Until the held imbalance is sent to vss (design review R27), a reference shared by several macros should
 be stiffer than the bench's, or a macro should wake only while its neighbours can take a step of this size.
+
+## Layout and views
+
+The macro is one cell, baltrim (build/gds/baltrim.gds, `make gds`): 116.75 x 137.50 um, 16053 um2, DRC
+clean in the kit's deck, LVS matched against spice/baltrim.sp and its blocks, and its abstract checked
+(`signoff run signoff/macro.toml`, 2026-12-26). Every pin is a labelled shape at the cell's edge: in and
+vref on Metal4 at the west edge, pd and g4..g0 on Metal2 at the west edge, out on Metal4 at the south
+edge, vdd on a 2 um Metal5 strap at the north edge and vss on a 2 um Metal4 strap at the south edge. Views
+for an integrator:
+
+- build/lef/baltrim.lef (`make lef`): Magic's `lef write -hide` from the GDS, every pin on its own metal
+  and all other metal under one obstruction the size of the cell; the tool's lef check holds it to the
+  layout (size, each pin on its own net's metal, all metal under a PIN or OBS).
+- xschem/baltrim.sym: a symbol with the kit's conventions (type subcircuit, inputs left, out right,
+  supplies top and bottom), its pins in spice/baltrim.sp's order; tests/test_symbol.py netlists a small
+  schematic that uses it and finds the ports in that order.
+
+The wells off vdd and their rings: M6's n-well (on n1), Mz's and Mzr's (on vrz) and M6d's (on nd) are tied
+to signal nets, not to vdd, and their p+ source junctions are forward-biased while the macro works (bench
+`junctions`, below). With the kit's vertical PNP on the drawn emitter areas that puts nanoamperes into the
+substrate at 85 C, and in an overload, where n1 falls until M6's junction carries the 110 uA tail, about
+50 uA. Each of those wells has a p+ ring on vss around it (ptap1 under a closed Metal1 band), which
+collects what the junction injects before it reaches the neighbouring devices (review R28).
 
 ## Operating conditions
 

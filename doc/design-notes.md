@@ -518,6 +518,43 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   Runs: `signoff sim signoff/baltrim.toml wake_extra --corner tt,ff_hot -j 1` and `--corner
   ss_hot,ss_cold,ff_cold -j 2`, 2026-12-26, bias schematic, tia_core extracted.
 
+- **The whole extraction has no fb to break the loop at.** Once signoff/baltrim.toml listed the drawn
+  macro alone, fb is out inside one flat netlist, so trimmed, model and loopcheck (which probe between out
+  and fb) had no pin for the probe. Fix: baltrim/probe.py adds baltrim_probe to the benches' copy of the
+  netlist, the macro with a port fb and the feedback network's terminals on out moved to it (the trim
+  switches and their wells, the Rf units at the fb end, Cf and the LSB switch's well diode); loopcheck
+  runs as a command bench through baltrim/probedeck.py. rz, which needs no break, holds out on a source and
+  reads gm6 from a current into n1 with in at AC ground, so the network, joined to out, carries no AC
+  current. Run: `signoff sim signoff/baltrim.toml loopcheck --corner tt`, whole extraction, 2026-12-26:
+  t_diff_db 0.0007.
+- **The first split left the feedback wire's coupling to in on the amplifier's side.** Magic's 1.39 fF
+  between the wire and in, fb's in the core's own extraction, is one net with out in the whole one; kept
+  on out it sat across the amplifier as a Miller capacitance, and the model bench fitted Cin at 181 fF
+  (137.5 before) and missed the transistors' bandwidth by 8.7 % at tt (2.4 % before). Cause: the split
+  moved devices only. Fix: Magic's coupling capacitors from out to in and to the network's own nets move
+  to fb as well. Cin 139.2 fF, model_bandwidth 1.8 to 2.6 % at tt, ff_cold, ss_hot and ss_cold (`signoff
+  sim signoff/baltrim.toml model --corner tt,ff_cold,ss_hot,ss_cold -j 4`, whole extraction, 2026-12-26).
+- **The startup bench took minutes a corner on the whole macro.** Its ramp copy made the one deck
+  simulate four macros for 110 us. Fix: the ramp in a deck of its own (benches/ramp.sp, 11 s at tt), and
+  the three start-up copies with the wake decks' step control (trtol=0.03, at most 5 ns): 74 s at ss_hot.
+- **The ready bench took 80 s a run on the whole macro** (0.1 ns asked, no step limit: ngspice's own step
+  control, trtol 7). Its 24 samples at five corners would have taken about 20 minutes of CI on 8 cores.
+  Fix: the wake decks' step control; 14 s, ready_y_pct 5.7516 % both ways and ready_hold_ns 110.86
+  against 110.90 ns at tt (`signoff sim signoff/baltrim.toml ready --corner tt --samples 0`, 2026-12-26).
+- **The startup and ready benches held the bias alone.** With the bias drawn into the macro, a deck that
+  included spice/bias.sp simulated its schematic. Fix: both instantiate the whole macro, as
+  architecture.md's startup bench does, and read ibn's current through a copy of the core's diode outside,
+  held at ibn's voltage by an ideal buffer (the macro has no ibn pin). On the whole macro the start-up is
+  slower (ibn charges the core's sinks too): startup_low 136 ns at tt, 185 ns at ss_hot (`signoff sim
+  signoff/baltrim.toml startup`, 2026-12-26), against 79.6 and 101.9 ns for the schematic bias alone.
+- **The bias's faults patched only its schematic.** With the bias extracted from its drawing, a patch of
+  spice/bias.sp alone would have left the simulated circuit as drawn. Fix: no_startup ties the start-up
+  device's gate to vss (layout/bias.py routes every device's nets from the netlist, so the drawing
+  follows: LVS matched on a patched copy) and bias_rs_long draws Rs as 10 rppd units for 5; both rebuild
+  with `make gds`. Runs on patched copies (2026-12-26, whole extraction): no_startup leaves no from_off_ns
+  and no wake_ns at tt; bias_rs_long gives 347 uA awake at tt and 322 at ss_hot, outside the supply
+  bench's window.
+
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
 Before drawing, each of the loop's nets got a wiring budget beyond the devices' own junctions: in 30 fF,
