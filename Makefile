@@ -3,7 +3,6 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/baltrim.toml
 SIM := signoff sim $(CONFIG)
-comma := ,
 export PDK := ihp-sg13g2
 export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 
@@ -89,18 +88,20 @@ signoff:
 	@cat signoff/pending
 
 # The benches that print and gate nothing, which `signoff run` leaves out as no row uses them: the supply
-# ramp, two copies on one reference (review R27) and the wells' forward bias (R28), at the five corners.
-# Each must print its named figure at every corner (build/printed-BENCH.txt) or the target fails.
-PRINTED := ramp:ramp_ok vref_share:a_disturb_mv junctions:fwd_n1_mv
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+# ramp, two copies on one reference (review R27) and the wells' forward bias (R28) at the five corners, and
+# the macro's wire capacitance (R29; a measurement of the extraction, at tt alone). Each item is
+# CONFIG:BENCH:FIGURE[:CORNERS]; each bench must print its FIGURE at every corner
+# (build/printed-BENCH.txt) or the target fails.
+PRINTED := baltrim:ramp:ramp_ok baltrim:vref_share:a_disturb_mv baltrim:junctions:fwd_n1_mv macro:wirecap:ibn_wire_ff:tt
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 printed:
 	@mkdir -p build
 	@set -o pipefail; for item in $(PRINTED); do \
-	  bench=$${item%%:*}; figure=$${item#*:}; \
-	  echo "== $(SIM) $$bench --corner $(subst $(eval) ,$(comma),$(CORNERS))"; \
-	  $(SIM) $$bench --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 5 --out build/signoff/printed.$$bench \
+	  IFS=: read -r config bench figure corners <<< "$$item"; corners=$${corners:-$(CORNERS)}; \
+	  echo "== signoff sim signoff/$$config.toml $$bench --corner $$corners"; \
+	  signoff sim signoff/$$config.toml $$bench --corner $$corners -j 5 --out build/signoff/printed.$$bench \
 	    | tee build/printed-$$bench.txt || exit 1; \
-	  for corner in $(CORNERS); do \
+	  for corner in $${corners//,/ }; do \
 	    grep -Eq "^$$bench $$corner: (.*, )?$$figure=" build/printed-$$bench.txt \
 	      || { echo "$$bench printed no $$figure at $$corner"; exit 1; }; \
 	  done; \
