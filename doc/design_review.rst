@@ -80,7 +80,7 @@ Findings
      - Benches that named the core's children would break, or simulate the schematic, on the extraction
      - high
      - tia_core only from the tool's netlist (``trimmed``, decks through macro.inc); the loop model's readout only in a --schematic run; ``rz`` measures through nets (xc.n1, xc.x2.x)
-     - Every bench ran on the extraction (each run's cells.spice reads "tia_core, extracted by Magic"; 362 devices, 389 capacitors), signoff run; rz on the extraction reads 1.18 at tt, as on the schematic.
+     - Every bench ran on the extraction (each run's cells.spice reads "tia_core, extracted by Magic"; 362 devices, 389 capacitors), signoff run; rz on the extraction reads 1.18 at tt, as on the schematic. Since the macro is drawn whole, every bench of signoff/baltrim.toml holds the whole macro's flat extraction (cells.spice reads "baltrim, extracted by Magic"; 616 devices, 606 capacitors), decks reach inner nets by their schematic paths, which the tool maps to the flat names (x1.xc.n1 to x1.xc_n1), the startup and ready benches hold the whole macro instead of the bias alone, and the benches that break the loop open it at the feedback network's devices (baltrim/probe.py); signoff run of 2026-12-26 from 06:00 in the development tree.
    * - R13
      - CI time on the extracted core would pass 30 minutes
      - medium
@@ -155,22 +155,22 @@ Findings
      - While held the macro pushes up to 176 uA into vref (ff_hot, about 89 ns), which moves anything else on the same reference: an awake second copy follows the pin by 10.1 mV, 10.2 % of its signal
      - high
      - Not mended yet: the held imbalance (M6's VDS against M6d's) is to go to vss in a later round; meanwhile the datasheet's pin table and its section on the reference pin give the pin's current asleep and while held (peak and duration)
-     - Open. Bench ``vref_share`` (benches/vref_share.sp, printed, no row): two copies on the specification's bench reference (0.65 V through 50 ohm with 10 pF), a awake with 20 uA, b waking with 20 uA. While b is held (b_held_ns) the current from b's pin into vref peaks at (vref_held_peak_ua) and the awake copy moves by (a_disturb_mv, a_disturb_pct of its signal): tt 95.1 ns, 64.0 uA, 4.39 mV, 4.11 %; ss_hot 131.6 ns, 41.2 uA, 3.31 mV, 2.81 %; ss_cold 118.1 ns, 179.7 uA, 12.58 mV, 10.96 %; ff_cold 73.7 ns, 149.5 uA, 8.80 mV, 9.13 %; ff_hot 89.3 ns, 176.9 uA, 10.15 mV, 10.19 % (``signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, 2026-12-26, bias schematic, tia_core extracted with its drawn n-wells). The largest is at ss_cold, not ff_hot as first reported.
+     - Open. Bench ``vref_share`` (benches/vref_share.sp, printed, no row; ``make printed`` runs it in CI): two copies on the specification's bench reference (0.65 V through 50 ohm with 10 pF), a awake with 20 uA, b waking with 20 uA. While b is held (b_held_ns) the current from b's pin into vref peaks at vref_held_peak_ua and the awake copy moves by a_disturb_mv (a_disturb_pct of its signal): tt 110.9 ns, 67.3 uA, 4.53 mV, 4.25 %; ss_hot 158.2 ns, 47.6 uA, 3.62 mV, 3.07 %; ss_cold 141.5 ns, 167.3 uA, 11.72 mV, 10.21 %; ff_cold 84.2 ns, 153.5 uA, 8.94 mV, 9.28 %; ff_hot 102.2 ns, 179.5 uA, 10.23 mV, 10.29 % (``signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5``, 2026-12-26, whole macro extracted). The largest disturbance is at ss_cold, the largest current at ff_hot.
    * - R28
      - The wells tied to gates (M6's on n1, Mz's and Mzr's on vrz, M6d's on nd) forward-bias their source junctions by up to 0.5 V at ss_hot; with the kit's vertical PNP, 33 to 164 nA at 85 C, about 50 uA into the substrate in an overload
      - medium
-     - Not mended yet. Planned fix: a p+ ring on vss around the wells on n1, nd and vrz, drawn in the top cell; its run is to follow. The datasheet's known limits give the forward bias
-     - Open. Bench ``junctions`` (benches/junctions.sp, printed, no row): 60 uA of light, asleep, through the wake and settled; the greatest v(p+) - v(well) of each well on a signal net. At ss_hot: n1 (M6) 501.7 mV, nd (M6d, Mpn) 434.4 mV, vrz 414.6 mV (Mz's well; the replica's Mzr 373.2 mV). Over the five corners n1 371.6 to 530.6 mV, nd 345.1 to 471.5 mV, vrz 342.2 to 453.9 mV, the most at ss_cold; the trim switches' wells (fb, c0 to c3) at most 0.23 mV and the input hold's on vref 4.5 to 12.9 mV (``signoff sim signoff/baltrim.toml junctions --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1``, 2026-12-26, bias schematic, tia_core extracted with its drawn n-wells).
+     - A p+ ring on vss (ptap1 under a closed Metal1 band) around each of those wells, drawn in stage2's and the replica's regions (layout/stage2.py); the forward bias itself stays (it is the circuit's), and the datasheet gives it with the rings. The rings cost the core 0.02 deg of phase margin over 24 samples at ff_cold (doc/design-notes.md, Layout of tia_core)
+     - Mended: rings drawn, DRC and LVS clean (``signoff run signoff/tia_core.toml`` and ``signoff/macro.toml``, 2026-12-26). Bench ``junctions`` (benches/junctions.sp, printed, no row; ``make printed``): 60 uA of light, asleep, through the wake and settled, the greatest v(p+) - v(well) of each well on a signal net. At ss_hot: n1 (M6) 501.3 mV, nd (M6d, Mpn) 436.8 mV, vrz 416.2 mV (Mz's well; Mzr's 372.4 mV); over the five corners n1 369.7 to 530.6 mV, nd 346.2 to 474.4 mV, vrz 340.5 to 456.2 mV, the most at ss_cold; the trim switches' wells (fb, c0 to c3) and the bias's (s2, sd) under 1 mV, the input hold's on vref 4.4 to 12.3 mV (``signoff sim signoff/baltrim.toml junctions --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5``, 2026-12-26, whole macro extracted).
    * - R29
      - The wake waits on ibn's capacitance: the bias's 10 uA charges about 2 pF of sink gates, and each 200 fF of wire on ibn adds about 8 ns to the release
      - low
-     - Not mended yet: the bias is to sit at the core's ibn diode in the drawn macro, with ibn's wire capacitance printed
-     - Open. ibn's wire capacitance is to follow from the top cell's extraction, its run named later; until then baltrim.sp carries an estimated 20 fF. Stretch row wake_fast: 81.4 to 143.4 ns against 100, missed at tt, ss_hot and ss_cold (signoff run in CI's clean-clone run, 2026-12-26 from 04:00, extracted core; pending).
+     - The bias drawn north of the core by its west channel, ibn on a short line into the core's own vbn column at the diode (layout/baltrim.py); ibn's and in's wire capacitance printed by the ``wirecap`` bench of signoff/macro.toml
+     - Mended as planned: ibn carries 102.45 fF in the whole extraction, 80.76 of it the core's own and 16.42 the bias's, so the wire between the blocks is 5.3 fF and the drawn bias adds 21.7 fF, about 0.9 ns of wake; in 22.63 fF (``signoff sim signoff/macro.toml wirecap --corner tt``, 2026-12-26; ``make printed``). The wake still grew with the drawn bias, from its own inner nodes rather than ibn (the start-up node x, y, vbp: doc/design-notes.md, Layout of the bias): wake 120.4 ns at tt and 170.1 at ss_hot against 104.6 and 143.4 with the bias's schematic; stretch row wake_fast 92.1 to 170.1 ns, missed at four corners (signoff run of 2026-12-26 from 06:00 in the development tree, whole macro extracted; pending).
    * - R30
      - The quiet wake is quiet only against a 20 uA signal: the dark glitch is a step of 28 to 63 mV that does not shrink with the light
      - medium
-     - Not mended yet: the same cause as R27 (M6 against M6d); wake_extra now prints the glitch of a 5 uA copy (e, its own 50 ohm and 10 pF reference) beside the dark one
-     - Open. wake_extra's glitch_dark_mv, then glitch5_mv and glitch5_pct (of the 5 uA copy's own signal, glitch5_signal_mv): tt 39.49 mV, 15.07 mV, 46.3 % of 32.5 mV; ss_hot 28.38 mV, 6.87 mV, 19.0 % of 36.1 mV; ss_cold 58.70 mV, 38.95 mV, 116.1 % of 33.6 mV; ff_cold 60.13 mV, 37.54 mV, 126.8 % of 29.6 mV; ff_hot 62.86 mV, 40.15 mV, 124.4 % of 32.3 mV (``signoff sim signoff/baltrim.toml wake_extra --corner tt,ff_hot -j 1`` and ``--corner ss_hot,ss_cold,ff_cold -j 2``, 2026-12-26, bias schematic, tia_core extracted with its drawn n-wells). At 5 uA the false pulse exceeds the signal at ss_cold, ff_cold and ff_hot. The fifth copy moves the deck's other figures by a few thousandths through the shared time step, wake_vref_1k by at most 0.006 ns (doc/design-notes.md, the macro's benches).
+     - Not mended yet: the same cause as R27 (M6 against M6d); wake_extra prints the glitch of a 5 uA copy (e, its own 50 ohm and 10 pF reference) beside the dark one
+     - Open. wake_extra's glitch_dark_mv, then glitch5_mv and glitch5_pct (of the 5 uA copy's own signal, glitch5_signal_mv): tt 38.31 mV, 14.20 mV, 43.7 % of 32.5 mV; ss_hot 29.08 mV, 6.38 mV, 17.7 % of 36.1 mV; ss_cold 48.60 mV, 30.12 mV, 89.9 % of 33.5 mV; ff_cold 60.00 mV, 37.61 mV, 127.3 % of 29.6 mV; ff_hot 63.26 mV, 40.73 mV, 126.5 % of 32.2 mV (signoff run of 2026-12-26 from 06:00 in the development tree, whole macro extracted). At 5 uA the false pulse exceeds the signal at ff_cold and ff_hot and nearly equals it at ss_cold.
    * - R31
      - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
      - medium

@@ -96,10 +96,12 @@ of the run's spec/values.csv; rows not met stand in signoff/pending with their r
 | model_wake | % | 4.872 | 2.393 | 3.101 | 4.67 | 4.918 | model (blocks: baltrim extracted) |
 <!-- end of generated table -->
 
-rz_tracking (the nulling device's resistance times gm6) misses its window at ff_cold by 0.6 % and, over
+rz_tracking (the nulling device's resistance times gm6) misses its window at ff_cold by 1.3 % and, over
 mismatch samples, at ff_cold and ss_cold; it is recorded as out of reach (doc/attempts/rz_tracking_g.md) and
-stands in signoff/pending with wake_vref_1k. The loop's phase margin, which the
-nulling device protects, is met at every corner and over 24 mismatch samples at the core's thinnest corners.
+stands in signoff/pending with wake_vref_1k. The loop's phase margin, which the nulling device protects, is
+met at every corner, and over 24 mismatch samples at ff_cold, the core's thinnest corner, on the whole
+macro (55.93 to 58.16 deg, `signoff sim signoff/baltrim.toml trimmed --corner ff_cold --samples 24`, 2026-12-26) and
+on the core alone (below).
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
@@ -109,8 +111,19 @@ n-wells): 200 of 200 within 74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at 
 and temperatures, 199 of 200 before trim over all five; none rejected and none failed, in 22.0 min on 8
 workers, the largest ngspice run 55 MB (doc/datasheet.md, Trim yield).
 
-The core's own row, core_phase_margin (`signoff run signoff/tia_core.toml`, extracted, code 16, ibn from
-the bias block at the corner, the drawn wells added): 57.7 deg at tt, 59.5 ss_hot, 59.3 ss_cold, 56.2 ff_cold (the closest to its 55 deg limit) and 56.4 ff_hot (in CI's clean-clone run of 2026-12-26 from 04:00); DRC zero errors and LVS matched in the same run. Over 24 mismatch samples: 55.07 to 57.27 deg at ff_cold and 55.42 to 57.17 at ff_hot (`signoff sim signoff/tia_core.toml core --corner C --samples 24`, extracted, 2026-12-26).
+The configurations of the drawn blocks, each with its own row (`signoff run` of each, 2026-12-26 from
+06:20 in the development tree; all SIGNOFF PASS):
+
+- signoff/tia_core.toml, core_phase_margin (extracted core, code 16, ibn from the bias's schematic at the
+  corner with the drawn macro's wiring on ibn, hold and run, the drawn wells added): 57.70 deg at tt,
+  59.53 ss_hot, 59.24 ss_cold, 56.17 ff_cold (the closest to its 55 deg limit) and 56.34 ff_hot; DRC zero
+  errors, LVS matched. Over 24 mismatch samples at ff_cold: 55.05 to 57.25 deg (`signoff sim signoff/tia_core.toml core
+  --corner ff_cold --samples 24`, extracted, 2026-12-26).
+- signoff/bias.toml, bias_startup (extracted bias into the core's schematic, from the power-down state to
+  ibn within 1 %): 140.0 ns at tt, 185.8 ss_hot, 168.8 ss_cold, 112.7 ff_cold, 130.5 ff_hot against 200 ns;
+  DRC zero errors, LVS matched.
+- signoff/macro.toml, macro_function (the burst's eye at tt on the whole drawn macro): 98.07 % against
+  80 %; DRC zero errors, LVS matched, the LEF abstract checked.
 
 Also printed by the benches (no row): the 60 uA wake and its glitch (wake60_ns, glitch60_pct,
 `wake_extra`), the glitch in the dark in mV (glitch_dark_mv), the loop with 60 uA of light at the trimmed
@@ -125,7 +138,7 @@ beside the transistors' (review R3).
 |---|---|---|
 | vdd, vss | supply | 1.2 V +-10 % |
 | in | input | photodiode; photocurrent is drawn from in, so out rises with light |
-| vref | input | the amplifier's non-inverting input and the hold level, about 0.65 V. Asleep the input is held on vref, so vref sources the photocurrent (up to 60 uA); while held at wake it also takes M6's lead over the preset's sinks. Peak current out of the pin at wake with 60 uA of light: 65 to 90 uA over the corners (vref60_peak_ua, `wake_extra`, extracted core). Through 1 kohm with 100 pF the reference falls by 20.4 to 22.9 mV and out comes within 1 % of its signal, judged at the source, in 104 to 422 ns (row wake_vref_1k, open: signoff/pending); with the bench's 50 ohm and 10 pF the wake rows hold |
+| vref | input | the amplifier's non-inverting input and the hold level, about 0.65 V. Asleep the input is held on vref, so vref sources the photocurrent (up to 60 uA); while held at wake the macro pushes current into the pin, 47.6 to 179.5 uA at its peak for 84 to 158 ns from pd's fall, and a second copy awake on the same bench reference moves by 3.6 to 11.7 mV (`vref_share`, review R27). Through 1 kohm with 100 pF the reference falls by 20.5 to 23.1 mV and out comes within 1 % of its signal, judged at the source, in 168 to 453 ns (row wake_vref_1k, open: signoff/pending); with the bench's 50 ohm and 10 pF the wake rows hold. Figures: the whole macro extracted, 2026-12-26 (datasheet, The reference pin) |
 | out | output | vref + photocurrent x Zt; drives the post-amplifier (100 fF) |
 | pd | input | high = asleep (every current off, under 2 uA); falling wakes the macro within 200 ns |
 | g4..g0 | input | unsigned trim code, static; a larger code is a larger Rf; code 16 is about 74 dBOhm at typical |
@@ -137,13 +150,16 @@ beside the transistors' (review R3).
     make test       # installs the Python packages the tests import, draws tia_core, the bias and the
                     # whole macro and writes its LEF, runs the tests,
                     # compiles the model, runs `signoff run` whole on each configuration in signoff/,
-                    # then the trim yield's 2-sample run (CI: .ci/run calls this inside a virtual
+                    # the benches that print and gate nothing (`make printed`), then the trim yield's
+                    # 2-sample run (CI: .ci/run calls this inside a virtual
                     # environment of its own, build/venv, so that an externally managed python3 serves)
 
 Other targets: `make gds` (build/gds/tia_core.gds, doc/tia_core.png, and beside the GDS the drawn n-wells
 off vdd, tia_core.wells and tia_core_wells.sp, which every bench on the core loads; the bias likewise,
 bias.gds; the whole macro, baltrim.gds and doc/baltrim.png, with both blocks' wells in baltrim.wells and
 baltrim_wells.sp), `make lef` (build/lef/baltrim.lef, the macro's abstract, by Magic from baltrim.gds), `make
+printed` (the benches that print and gate nothing, which `signoff run` leaves out: ramp, vref_share,
+junctions and the macro's wirecap; part of `make test`), `make
 readme-table` (the table above, from the last whole run), `make crossings` (each block's shortest bench at
 the crossings of the ranges, outside CI; recorded in doc/design_review.rst), `make char` (the short
 characterisation of sg13_lv that baltrim/sizing.py's typed-in numbers come from), `make sizing`,
@@ -180,23 +196,30 @@ R31).
 
 - spice/: one block a file (bias, stage1, stage2, replica, feedback), hand-written with the reason for each
   size beside the device; tia_core.sp (the drawn cell's schematic) and baltrim.sp above them.
-- layout/: core.py draws tia_core from the regions stage1.py, stage2.py (with the replica) and
-  feedback.py on the primitives of kit.py; wells.py writes the drawn n-wells off vdd for the benches;
-  rules.py measures LU.b and the wide-metal spacing on the GDS.
-- benches/: plain ngspice decks (wake, wake_extra, supply, startup, ready, burst, linearity, loopcheck, rz,
-  core and the blocks' own short benches); crossings.toml, the crossings' configuration; the command
-  benches `trimmed` and `model` are baltrim/trimmed.py and baltrim/model.py.
+- layout/: baltrim.py draws the whole macro from core.py (tia_core, from the regions stage1.py, stage2.py
+  with the replica, and feedback.py) and bias.py, on the primitives of kit.py; wells.py writes the drawn
+  n-wells off vdd for the benches; rules.py measures LU.b and the wide-metal spacing on the GDS.
+- xschem/: baltrim.sym, the macro's symbol.
+- benches/: plain ngspice decks (wake, wake_extra, supply, startup, ramp, ready, burst, linearity, rz,
+  vref_share, junctions, core, bias_start and the blocks' own short benches); crossings.toml, the
+  crossings' configuration; the command benches `trimmed` and `model` are baltrim/trimmed.py and
+  baltrim/model.py, `loopcheck` is benches/loopcheck.sp run by baltrim/probedeck.py on the macro with its
+  loop opened (baltrim/probe.py), and `wirecap` is baltrim/wirecap.py.
 - model/: baltrim.va, the macro's Verilog-A model (OpenVAF; continuous time, no events).
 - baltrim/: sizing.py (two-stage Miller procedure and the whole-loop nodal model), trim.py (production
   trim) with trim_table.py and its output trim_table.csv, bias_design.py (design bias current per corner),
   measure.py (waveforms), frequency.py (bandwidth, peaking, Tian's loop gain and phase margin, shared by
   the benches and the nodal model), benchpost.py, prbs.py, table.py, model.py (the `model` bench and the
   block simulations behind the model's parameters) with fit.py (its fits), wells.py (the drawn wells in the
-  command benches' netlists), trim_yield.py (`make
+  command benches' netlists), probe.py and probedeck.py (the loop opened for the probe), wirecap.py,
+  trim_yield.py (`make
   trim-yield`), plots.py (`make plots`).
-- signoff/: baltrim.toml (cells, benches, project rows, faults), tia_core.toml (the drawn core: DRC, LVS,
-  extraction, its own row), the locked limits (*.limits.toml), pending.
+- signoff/: baltrim.toml (the macro, benches, project rows, faults), tia_core.toml, bias.toml and
+  macro.toml (the drawn core, the drawn bias and the whole drawn macro: DRC, LVS, extraction, each with its
+  own row; macro.toml with the LEF), the limits files (*.limits.toml: baltrim's and tia_core's locked,
+  bias's and macro's copied unchanged to be locked), pending.
 - tests/: Python tests, tests/cases (inputs written for the tests), tests/faults (planted faults).
 - doc/: design_review.rst (each review finding with its severity, fix and test or run), design-notes.md
-  (each design failure, cause and fix), attempts/ (recorded attempts at an unmet row), tia_core.png,
+  (each design failure, cause and fix), attempts/ (recorded attempts at an unmet row), baltrim.png and
+  tia_core.png (layout),
   datasheet.md and its plots/ (generated by `make plots`).

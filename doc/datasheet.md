@@ -48,7 +48,7 @@ operating point: out moves from vref to its signal with little overshoot (row wa
 | vdd | supply | 1.2 V +-10 % | supply of every block |
 | vss | supply | 0 V | ground and substrate |
 | in | input (current) | DC at vref; 0 to 60 uA drawn out of the pin | the photodiode's node, the amplifier's inverting input |
-| vref | input | 0.65 V; the wake rows hold with 0.65 V through 50 ohm with 10 pF; through 1 kohm with 100 pF the wake takes up to 422 ns (row wake_vref_1k, pending) | the non-inverting input and the level that the holds rest on while asleep. Asleep the photocurrent flows out of the pin (up to 60 uA). While held at wake the macro pushes current into the pin: up to 41 to 180 uA at its peak, for 74 to 132 ns from pd's fall (The reference pin, below) |
+| vref | input | 0.65 V; the wake rows hold with 0.65 V through 50 ohm with 10 pF; through 1 kohm with 100 pF the wake takes up to 453 ns (row wake_vref_1k, pending) | the non-inverting input and the level that the holds rest on while asleep. Asleep the photocurrent flows out of the pin (up to 60 uA). While held at wake the macro pushes current into the pin: 48 to 180 uA at its peak, for 84 to 158 ns from pd's fall (The reference pin, below) |
 | out | output | vref + Iin x Zt: 0.65 V dark, about 0.75 V at 20 uA | drives the post-amplifier (100 fF) |
 | pd | input | CMOS, 0 / vdd | high: asleep, every current off; falling: wakes the macro |
 | g4..g0 | input | CMOS, 0 / vdd, static | unsigned trim code; a larger code is a larger Rf; code 16 gives about 74 dBOhm at typical |
@@ -58,8 +58,9 @@ operating point: out moves from vref to its signal with little overshoot (row wa
 vref carries current in two states besides the awake one, where it carries almost none:
 
 - asleep, the input hold joins in to vref, so the sleeping photocurrent flows out of the pin: up to 60 uA
-  (the pin list's light), 1 mV of sag at 20 uA through the bench's 50 ohm, 20.4 to 22.9 mV through
-  1 kohm (vref_hiz_sag_mv, `wake_extra` in CI's clean-clone run of 2026-12-26 from 04:00, extracted core);
+  (the pin list's light), 1 mV of sag at 20 uA through the bench's 50 ohm, 20.5 to 23.1 mV through
+  1 kohm (vref_hiz_sag_mv, `wake_extra` in the whole `signoff run` of 2026-12-26 from 06:00 in the
+  development tree, whole macro extracted);
 - while held, from pd's fall until the release, out is held on vref while M6 leads the preset's sinks
   (M6's VDS, vdd - vref, against its preset diode's VSG), and the difference flows from the macro into the
   pin. Anything else on the same reference moves with it.
@@ -71,16 +72,16 @@ current from b's vref pin into the reference while b is held), vref_rise_mv (the
 rise over its level before b's pd fall), a_disturb_mv and a_disturb_pct (the awake copy's greatest
 |out - its level before b's pd fall| until b has settled, in mV and in % of a's signal, out less the
 source's level), and no figure when a copy's signal is off 20 uA x 74 dBOhm by more than half or b is never
-released. Run: `signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`
-(2026-12-26; bias schematic, tia_core extracted with its drawn n-wells):
+released. Run: `signoff sim signoff/baltrim.toml vref_share --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`
+(`make printed`, 2026-12-26; the whole macro extracted with its drawn n-wells):
 
 | Corner | Held (ns) | Peak into vref (uA) | vref rise (mV) | Copy a moved (mV) | Copy a moved (% of its signal) | Copy a's signal (mV) |
 |---|---|---|---|---|---|---|
-| tt | 95.1 | 64.0 | 4.17 | 4.39 | 4.11 | 106.7 |
-| ss_hot | 131.6 | 41.2 | 3.27 | 3.31 | 2.81 | 117.9 |
-| ss_cold | 118.1 | 179.7 | 9.95 | 12.58 | 10.96 | 114.8 |
-| ff_cold | 73.7 | 149.5 | 8.42 | 8.80 | 9.13 | 96.5 |
-| ff_hot | 89.3 | 176.9 | 9.80 | 10.15 | 10.19 | 99.5 |
+| tt | 110.9 | 67.3 | 4.35 | 4.53 | 4.25 | 106.6 |
+| ss_hot | 158.2 | 47.6 | 3.36 | 3.62 | 3.07 | 117.8 |
+| ss_cold | 141.5 | 167.3 | 9.34 | 11.72 | 10.21 | 114.8 |
+| ff_cold | 84.2 | 153.5 | 8.64 | 8.94 | 9.28 | 96.4 |
+| ff_hot | 102.2 | 179.5 | 9.94 | 10.23 | 10.29 | 99.5 |
 
 Until the held imbalance is sent to vss (design review R27), a reference shared by several macros should
 be stiffer than the bench's, or a macro should wake only while its neighbours can take a step of this size.
@@ -173,8 +174,7 @@ table of the feedback network (baltrim/trim_table.csv, the trim switches' resist
 by `make trim-table` from the schematic of the feedback network at tt, 27 C and 1.2 V), and the code whose
 prediction lies nearest 74 dBOhm in dB is picked. For example, a part that
 measures 73.05 dBOhm at code 16 (the ff process at 27 C and 1.2 V) gets code 27 and then gives 74.04 dBOhm
-at 1.32 V and 85 C (bench `trimmed` at ff_hot, tia_core extracted with the bias schematic, signoff sim of
-2026-12-25).
+at 1.32 V and 85 C (bench `trimmed` at ff_hot, the whole macro extracted, in the whole `signoff run` of 2026-12-26 from 06:00 in the development tree, whole macro extracted).
 
 A part whose needed code lies more than half a step outside 0 to 31 is rejected, not clamped; a missing,
 non-numeric or non-positive measurement is refused. The procedure is `python3 -m baltrim.trim ZT16_OHM`
@@ -201,26 +201,26 @@ g0. It is continuous-time (no events) and reads as its equations:
   90 % of it, timed by tready (pd falling to hold falling in the transistors); the settling after the
   release is the model's own loop's (row model_wake).
 
-Every parameter comes from block simulations of bias and the extracted tia_core at the same corner, in
-the `model` bench (baltrim/model.py, which prints each one); the defaults in the file are from its tt run.
+Every parameter comes from block simulations of the whole extracted macro at the same corner, in the
+`model` bench (baltrim/model.py, which prints each one); the defaults in the file are from its tt run.
 The model's figures against the transistors' at each corner are in the electrical characteristics (rows
 model_bandwidth and model_bw), in the table below and in the noise plot. What it leaves out: the
 preset's small glitch while the holds let go (see Known limits); its output is an ideal voltage, so a
 load other than 100 fF is not modelled. The tt defaults in the file are from `signoff sim
-signoff/baltrim.toml model --corner tt` of 2026-12-25; that run and the whole run give the same
-figures.
+signoff/baltrim.toml model --corner tt` of 2026-12-25 (the extracted core with the bias's schematic); the
+`model` bench sets every parameter from its own fit.
 
 The model against the transistors at each corner, at the code that the production trim picks for the
-corner (bench `model` in the whole `signoff run` of 2026-12-25; model: its parameters from the blocks;
-transistors: bias schematic, tia_core extracted, the same code in the same bench):
+corner (bench `model` in the whole `signoff run` of 2026-12-26 from 06:00 in the development tree; model:
+its parameters from the blocks; transistors: the whole macro extracted, the same code in the same bench):
 
 | Corner | Code | Zt model / transistors (dBOhm) | Bandwidth model / transistors (MHz) | Error (%) | Input noise model / transistors (nA) | Wake model / transistors (ns) | Supply awake, transistors (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 17 | 74.01 / 74.00 | 133.7 / 137.6 | 2.86 | 34.44 / 34.17 | 45.1 / 64.3 | 887.4 |
-| ss_hot | 8 | 74.03 / 74.03 | 114.9 / 117.3 | 2.02 | 41.88 / 41.48 | 80.2 / 98.2 | 802.4 |
-| ss_cold | 8 | 73.95 / 73.96 | 113.8 / 110.8 | 2.66 | 35.87 / 35.60 | 55.8 / 91.2 | 636.9 |
-| ff_cold | 27 | 73.98 / 73.99 | 151.7 / 156.6 | 3.15 | 29.98 / 29.71 | 30.9 / 47.0 | 1052.5 |
-| ff_hot | 27 | 74.04 / 74.04 | 150.1 / 154.6 | 2.93 | 35.70 / 35.40 | 48.6 / 59.6 | 1261.7 |
+| tt | 17 | 74.02 / 74.02 | 138.3 / 141.6 | 2.34 | 34.79 / 34.57 | 114.5 / 120.4 | 844.0 |
+| ss_hot | 8 | 74.04 / 74.05 | 120.1 / 122.4 | 1.90 | 42.29 / 42.16 | 165.5 / 169.6 | 772.4 |
+| ss_cold | 8 | 73.97 / 73.98 | 122.8 / 125.1 | 1.84 | 35.95 / 35.84 | 148.5 / 153.3 | 612.0 |
+| ff_cold | 27 | 73.99 / 74.00 | 159.1 / 163.3 | 2.60 | 30.24 / 29.97 | 88.0 / 92.3 | 994.8 |
+| ff_hot | 27 | 74.06 / 74.06 | 156.3 / 159.9 | 2.25 | 36.06 / 35.76 | 105.0 / 110.5 | 1196.1 |
 
 ## Trim yield
 
@@ -274,40 +274,36 @@ its reason.
 | stretch:linearity | 1.601 to 4.282 % | stretch row, printed and gating nothing: 1.6 to 4.3 % against 1 % (signoff run, extracted core); the trim switches' resistance moves Zt with the output's DC level (doc/design-notes.md, feedback F2), no attempt made yet |
 <!-- end generated open -->
 
-Beyond the open items, what the rows do not hold (written by hand, from the whole `signoff run` of
-CI's clean-clone run of 2026-12-25 from 18:47 unless named otherwise; bias schematic, tia_core extracted):
+Beyond the open items, what the rows do not hold (written by hand, from the whole `signoff run` of 2026-12-26 from 06:00 in the development tree, whole macro extracted, unless named otherwise):
 
-- **The output's glitch at wake-up.** From pd falling until the light's step, out stays within 3.9 to
-  13.7 % of its signal outside the band from vref to its final level with 20 uA of light (rows wake_glitch
-  and wake_glitch_mismatch, 3.0 to 15.1 % over 24 samples at every corner), 3.7 to 5.9 % with 60 uA, and
-  28 to 63 mV about vref in the dark (glitch60_pct and glitch_dark_mv, `wake_extra`; CI's clean-clone run
-  of 2026-12-26 from 04:00, whose step control follows the release more closely and reads the glitch up
-  to 1.5 points lower at the ff corners than the run of 2026-12-25: doc/design-notes.md). The dark step
-  does not shrink with the light: with 5 uA the glitch is 6.9 to 40.2 mV, 19 to 127 % of its 30 to 36 mV
-  signal, over the signal at ss_cold, ff_cold and ff_hot (glitch5_mv, glitch5_pct, `signoff sim
-  signoff/baltrim.toml wake_extra` at the five corners, 2026-12-26, bias schematic, tia_core extracted;
-  design review R30). While the holds keep out on vref, M6 leads the preset's sinks, and the vref
-  pin takes that current: its peak with 60 uA of light is 65 to 90 uA (vref60_peak_ua), and a 1 kohm
-  reference sags 20 to 23 mV (vref_hiz_sag_mv), which is why wake_vref_1k is open.
+- **The output's glitch at wake-up.** From pd falling until the light's step, out stays within 3.5 to
+  13.2 % of its signal outside the band from vref to its final level with 20 uA of light (rows wake_glitch
+  and wake_glitch_mismatch, 2.8 to 14.6 % over 24 samples at every corner), 3.5 to 5.6 % with 60 uA, and
+  29 to 63 mV about vref in the dark (glitch60_pct and glitch_dark_mv, `wake_extra`). The dark step does
+  not shrink with the light: with 5 uA the glitch is 6.4 to 40.7 mV, 18 to 127 % of its 30 to 36 mV
+  signal, over the signal at ff_cold and ff_hot and 90 % of it at ss_cold (glitch5_mv, glitch5_pct; design
+  review R30). While the holds keep out on vref, M6 leads the preset's sinks, and the vref pin takes that
+  current: its peak with 60 uA of light is 64 to 89 uA (vref60_peak_ua), and a 1 kohm reference sags 20.5
+  to 23.1 mV (vref_hiz_sag_mv), which is why wake_vref_1k is open.
 - **The small-signal rows hold at 20 uA of light.** At 60 uA on the trimmed code the loop keeps 102 to
-  161 MHz and 58.5 to 64.3 deg (bw60_mhz, pm60_deg, `trimmed`), but at 1.08 V M6 nears triode there, and
-  at code 31 on the slow corners the bandwidth falls to 56 to 59 MHz (design review R22); a second gain
-  mode for strong light comes later.
-- **The awake supply current exceeds 1 mA at the fast corners.** The specification bounds it at tt only
-  (868 uA, row idd_awake); the `model` bench prints it at every corner: 1027.5 uA at ff_cold and
-  1231.7 uA at ff_hot (790 uA at ss_hot, 628 uA at ss_cold). While held, from pd's fall until the holds
-  let go, the preset's 80 sink units draw about 800 uA more at tt.
+  161 MHz and 58.1 to 64.0 deg (bw60_mhz, pm60_deg, `trimmed`), but at 1.08 V M6 nears triode there, and
+  at code 31 on the slow corners the bandwidth falls to 56 to 59 MHz (design review R22, on the extracted
+  core with the bias's schematic); a second gain mode for strong light comes later.
+- **The awake supply current exceeds 1 mA at ff_hot.** The specification bounds it at tt only (844 uA, row
+  idd_awake); the `model` bench prints it at every corner: 994.8 uA at ff_cold and 1196.1 uA at ff_hot
+  (772.4 uA at ss_hot, 612.0 uA at ss_cold). While held, from pd's fall until the holds let go, the
+  preset's 80 sink units draw about 800 uA more at tt (the extracted core with the bias's schematic).
 - **M6, its preset diode and the nulling device run with forward-biased wells.** M6's n-well is on its
   gate n1, M6d's (with Mpn) on nd and Mz's and Mzr's on vrz, so their p+ junctions are forward-biased by up
-  to a VSG. With 60 uA of light, asleep, through the wake and settled, the greatest forward bias is 372 to
-  531 mV on n1, 345 to 471 mV on nd and 342 to 454 mV on vrz over the corners, the most at ss_cold; at
-  ss_hot 502, 434 and 415 mV (bench `junctions`, printed, no row: `signoff sim signoff/baltrim.toml
-  junctions --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1`, 2026-12-26, bias schematic, tia_core
-  extracted). The trim switches' wells stay within 0.3 mV of forward bias and the input hold's on vref
-  within 13 mV. 0.14 uA flows from M6's source into n1 at ss_hot and 24 nA at ff_hot (one-off operating
-  points of the rz bench on the schematic). PSP models the junction; the vertical PNP that it forms with
-  the substrate is not modelled. The planned fix is a p+ ring on vss around the wells on n1, nd and vrz,
-  drawn in the macro's top cell (design review R28); its run is to follow.
+  to a VSG. With 60 uA of light, asleep, through the wake and settled, the greatest forward bias is 370 to
+  531 mV on n1, 346 to 474 mV on nd and 340 to 456 mV on vrz over the corners, the most at ss_cold; at
+  ss_hot 501, 437 and 416 mV (bench `junctions`, printed, no row: `signoff sim signoff/baltrim.toml
+  junctions --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` in `make printed`, 2026-12-26, whole macro
+  extracted). The trim switches' wells and the bias's stay within 1 mV of forward bias and the input
+  hold's on vref within 13 mV. 0.14 uA flows from M6's source into n1 at ss_hot and 24 nA at ff_hot
+  (one-off operating points of the rz bench on the schematic). PSP models the junction; the vertical PNP
+  that it forms with the substrate is not modelled. Each of these wells has a p+ ring on vss around it in
+  the drawn macro (Layout and views, above; design review R28), which collects what the junctions inject.
 - **The model has no large-signal output.** It leaves out the glitch above; its output is an ideal voltage
   source (Behavioural model, above).
 

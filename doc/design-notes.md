@@ -555,6 +555,14 @@ a 3.8 % change from the switches' Ron, so the stretch linearity row (1 %) is exp
   and no wake_ns at tt; bias_rs_long gives 347 uA awake at tt and 322 at ss_hot, outside the supply
   bench's window.
 
+- **The layout fault stopped failing its row.** no_stage1_ties (stage1's ptap1 ties removed) had pushed
+  the core's tie distance past LU.b's 20 um; on the whole macro the rings drawn around the wells off vdd
+  (review R28) and the bias's ties now lie within 15.6 um of stage1's N+, so the rules bench read 15.57 um
+  on a patched copy and the fault went uncaught (`signoff run signoff/baltrim.toml`, faults, 2026-12-26
+  from 06:00 in the development tree). The drawing now holds LU.b without stage1's own ties. Fix: the
+  layout fault moved to the new drawing, no_bias_ties (the bias's ptap1 ties left out), which reads
+  35.8 um on the whole macro.
+
 ## Layout of tia_core (layout/; build/gds/tia_core.gds by `make gds`)
 
 Before drawing, each of the loop's nets got a wiring budget beyond the devices' own junctions: in 30 fF,
