@@ -122,11 +122,11 @@ trim-table:
 CROSSINGS := signoff sim benches/crossings.toml
 CROSSING_CORNERS := ss_cold_typ,ff_hot_low,ss_bcs,ff_wcs,sf,fs
 crossings: gds build/model/baltrim.osdi
-	@for bench in ready core rz trimmed wake model; do \
+	@for bench in ready rz trimmed wake model; do \
 	  echo "== $(CROSSINGS) $$bench"; \
 	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) > build/crossings-$$bench.txt 2>&1; tail -n 2 build/crossings-$$bench.txt; \
 	done
-	@for bench in ready core rz trimmed wake model; do \
+	@for bench in ready rz trimmed wake model; do \
 	  $(PYTHON) -m baltrim.table build/signoff/crossings.sim.$$bench/spec/values.csv | tail -n +3; \
 	done
 

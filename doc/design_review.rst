@@ -175,7 +175,7 @@ Findings
      - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
      - medium
      - Mended. Each bench run first finds every condition's operating point (from the point before, else from the awake levels, else by ngspice's transient op alone) and checks its state (hold low, run high, ibn, in and out in their windows; a transient op is accepted only there, and only so checked); every later analysis starts from its condition's point and refuses any fallback. The yield's block runs keep only the vectors they read (.save), the model bench's drop each plot once read; each ngspice run's peak memory is printed. The yield now runs on tia_core with its drawn n-wells, as the model bench. The rz bench's later analyses start from its first operating point. (doc/design-notes.md: the model's notes, the macro's benches, Amplifier stages 16)
-     - ``make trim-yield JOBS=8`` (NETLIST: the model bench's cells at tt, bias schematic, tia_core extracted, with its drawn n-wells; 2026-12-26, ending 04:00): 200 of 200 samples ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 199 of 200 before; 22.0 min on 8 workers, 46 to 72 s a sample, the largest ngspice run 55 MB (the machine's memory in use peaked at 0.9 GB). Its first run on the same tree (ending 03:34) failed seed 177, whose first operating point stayed half-held from the awake levels; the transient op alone then reached the awake state, checked (doc/design-notes.md). Found on the way: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses.
+     - ``make trim-yield JOBS=8`` (NETLIST: the model bench's cells at tt, bias schematic, tia_core extracted, with its drawn n-wells; 2026-12-26, ending 04:00): 200 of 200 samples ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 199 of 200 before; 22.0 min on 8 workers, 46 to 72 s a sample, the largest ngspice run 55 MB (the machine's memory in use peaked at 0.9 GB). Its first run on the same tree (ending 03:34) failed seed 177, whose first operating point stayed half-held from the awake levels; the transient op alone then reached the awake state, checked (doc/design-notes.md). Found on the way: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses. On the whole drawn macro: ``make trim-yield JOBS=7`` (NETLIST: the model bench's cells at tt, the whole macro extracted, with its drawn n-wells; 2026-12-26, ending 07:12, beside a sign-off run): 200 of 200 ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 198 of 200 before (seeds 43 and 181 at 85 C); 26.2 min on 7 workers, 49 to 66 s a sample, the largest ngspice run 57 MB.
 
 Second review of the plan
 -------------------------
@@ -204,12 +204,11 @@ Crossings of the ranges
 -----------------------
 
 Each block's shortest bench at the corners that the five sign-off corners do not cross
-(benches/crossings.toml, ``make crossings``, run once outside CI on 2026-12-25 with tia_core extracted and
-the bias as a schematic; the same run on the schematic before the core was drawn gave the same verdicts):
-slow and cold with typical passives (ss_cold_typ: ss, 1.08 V, 0 C), fast and hot at low supply
-(ff_hot_low: ff, 1.08 V, 85 C, bcs passives), passives against transistors (ss_bcs: ss with bcs
-resistors and capacitors; ff_wcs), and skewed N and P (sf, fs; 1.2 V, 27 C). The configuration includes the locked
-limits, so the mismatch rows ran their samples at each crossing too.
+(benches/crossings.toml, ``make crossings``, run once outside CI on 2026-12-26 from 07:17 on the whole
+macro's extraction, 641 s): slow and cold with typical passives (ss_cold_typ: ss, 1.08 V, 0 C), fast and
+hot at low supply (ff_hot_low: ff, 1.08 V, 85 C, bcs passives), passives against transistors (ss_bcs: ss
+with bcs resistors and capacitors; ff_wcs), and skewed N and P (sf, fs; 1.2 V, 27 C). The configuration
+includes the locked limits, so the mismatch rows ran their samples at each crossing too.
 
 .. list-table::
    :header-rows: 1
@@ -222,98 +221,91 @@ limits, so the mismatch rows ran their samples at each crossing too.
      - sf
      - fs
    * - ready_margin (%, at most 30)
-     - 13.36
-     - 19.09
-     - 14.34
-     - 11.30
-     - 12.76
-     - 12.60
-   * - core_phase_margin (deg, at least 55)
-     - 78.11
-     - 56.42
-     - 58.77
-     - 63.28
-     - 60.62
-     - 61.30
+     - 5.651
+     - 8.99
+     - 6.265
+     - 5.308
+     - 5.697
+     - 5.792
    * - rz_tracking (0.8 to 1.2)
-     - **15.10**
-     - 0.968
-     - **2.121**
-     - 0.991
-     - 1.066
-     - **1.473**
+     - 1.122
+     - 0.9762
+     - 0.9041
+     - 0.8593
+     - 0.8666
+     - 0.8814
    * - zt (dBOhm, 73.3 to 74.7)
-     - 73.93
-     - 74.01
-     - 73.94
-     - 73.94
-     - 73.99
-     - 74.02
+     - 73.95
+     - 74.04
+     - 73.96
+     - 73.96
+     - 74
+     - 73.96
    * - bandwidth (MHz, at least 100)
-     - 120.8
-     - 151.5
-     - 152.5
-     - 125.4
-     - 138.2
-     - 136.6
+     - 138.3
+     - 155
+     - 159.9
+     - 129.2
+     - 142.2
+     - 142.2
    * - peaking (dB, at most 1)
-     - 0.052
-     - 0.004
-     - 0.017
-     - 0.014
-     - 0.018
-     - 0.032
+     - 0.1366
+     - 0.0457
+     - 0.0649
+     - 0.0283
+     - 0.0383
+     - 0.0579
    * - phase_margin (deg, at least 55)
-     - 73.33
-     - 60.88
-     - 61.64
-     - 61.44
-     - 60.74
-     - 61.54
+     - 56.96
+     - 57.19
+     - 55.81
+     - 58.68
+     - 57.26
+     - 57.57
    * - noise (nA, at most 45)
-     - 33.83
-     - 36.23
-     - 33.06
-     - 35.20
-     - 34.30
-     - 33.92
+     - 33.93
+     - 36.64
+     - 33.45
+     - 35.6
+     - 34.58
+     - 34.54
    * - wake (ns, at most 200)
-     - 91.01
-     - 73.21
-     - 71.70
-     - 57.56
-     - 65.48
-     - 63.51
+     - 147.1
+     - 128.9
+     - 129.1
+     - 112.9
+     - 122.2
+     - 119.3
    * - zt_mismatch (dBOhm, 8 samples)
-     - 73.94 to 73.97
-     - 74.01 to 74.06
-     - 73.90 to 73.97
-     - 73.95 to 73.99
-     - 73.99 to 74.03
-     - 73.97 to 74.04
+     - 73.97 to 74
+     - 74.05 to 74.08
+     - 73.91 to 73.99
+     - 73.95 to 74.01
+     - 73.96 to 74.04
+     - 73.96 to 74
    * - wake_mismatch (ns, 24 samples)
-     - 85.9 to 95.0
-     - 70.2 to 78.3
-     - 68.9 to 77.0
-     - 55.7 to 60.5
-     - 63.1 to 69.6
-     - 61.4 to 67.5
+     - 140.1 to 156.9
+     - 124.7 to 135.2
+     - 124.1 to 136
+     - 108.5 to 119.1
+     - 117.4 to 129
+     - 114.8 to 125.8
    * - model_bandwidth (%, at most 10; model against transistors)
-     - 5.41
-     - 2.20
-     - 1.63
-     - 3.33
-     - 2.81
-     - 2.84
+     - 1.341
+     - 1.529
+     - 1.39
+     - 2.758
+     - 2.287
+     - 2.288
 
-The model_bandwidth row ran on the model once built (``signoff sim benches/crossings.toml model``,
-2026-12-25, same cells); its worst, 5.41 % at ss_cold_typ, is the model reading high (127.4 MHz against the
-transistors' 120.8), where the slow and cold nulling device leaves the fitted amplifier with one pole and a
-right-half-plane zero, as at the sign-off's ss_cold. No block stopped working at a crossing, and every binding row holds there. rz_tracking (pending, R1 and
-R18) misses at ss_cold_typ, ss_bcs and fs, as it does at the sign-off's slow corners: the replica's stack
-lacks headroom wherever the PMOS is slow. The closest binding figure is the core's phase margin at fast
-and hot at low supply, 56.4 deg, above the sign-off's own ff_hot (55.6 deg), so no crossing is kept as a
-corner.
+No block stopped working at a crossing, and every binding row holds there; the stretch row wake_fast
+misses at all six (112.9 to 147.1 ns), as at the sign-off corners. The closest binding figure is the
+loop's phase margin with passives against transistors (ss_bcs), 55.81 deg: closer to the limit than at any
+sign-off corner (57.23 deg at ff_cold), met with 0.81 deg; the specification names its five corners, so the
+crossing stays a review case and is recorded here. rz_tracking (pending, R1 and R18) holds at every crossing
+on the whole macro (0.859 to 1.122); the run of 2026-12-25 (tia_core extracted, the bias's schematic, an
+earlier circuit) read 15.10, 2.121 and 1.473 at ss_cold_typ, ss_bcs and fs. The core's own bench is not in this configuration, which lists the macro
+alone. The earlier run's figures (2026-12-25) are in git's history of this file.
 
 Review runs outside the project
 -------------------------------

@@ -175,10 +175,11 @@ def test_excursion_outside_the_window_is_not_counted():
     assert measure.excursion(T, y, 0.0, 1.0, start=1e-6, stop=9e-6) == 0.0
 
 
-@pytest.mark.parametrize("bad", ["nan_level", "nan_value", "window", "order", "length"])
-def test_excursion_garbled_input_fails(bad):
+def _garbled(bad, **extra):
+    """A bump's arguments for a window measure with one thing wrong: a nan level or value, a window past
+    the waveform's end or backwards, or a waveform shorter than its time."""
     y = _bump(0.3)
-    args = dict(t=T, y=y, level_a=0.0, level_b=1.0, start=1e-6, stop=9e-6)
+    args = dict(t=T, y=y, start=1e-6, stop=9e-6, **extra)
     if bad == "nan_level":
         args["level_b"] = float("nan")
     elif bad == "nan_value":
@@ -189,8 +190,13 @@ def test_excursion_garbled_input_fails(bad):
         args["start"], args["stop"] = 9e-6, 1e-6
     else:
         args["y"] = y[:-1]
+    return args
+
+
+@pytest.mark.parametrize("bad", ["nan_level", "nan_value", "window", "order", "length"])
+def test_excursion_garbled_input_fails(bad):
     with pytest.raises(ValueError):
-        measure.excursion(**args)
+        measure.excursion(**_garbled(bad, level_a=0.0, level_b=1.0))
 
 
 def test_greatest_known_answer_and_window():
@@ -206,15 +212,5 @@ def test_greatest_known_answer_and_window():
 
 @pytest.mark.parametrize("bad", ["nan_value", "window", "order", "length"])
 def test_greatest_garbled_input_fails(bad):
-    y = _bump(0.3)
-    args = dict(t=T, y=y, start=1e-6, stop=9e-6)
-    if bad == "nan_value":
-        args["y"] = np.where(T > 5e-6, np.nan, y)
-    elif bad == "window":
-        args["stop"] = 20e-6
-    elif bad == "order":
-        args["start"], args["stop"] = 9e-6, 1e-6
-    else:
-        args["y"] = y[:-1]
     with pytest.raises(ValueError):
-        measure.greatest(**args)
+        measure.greatest(**_garbled(bad))

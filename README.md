@@ -105,11 +105,12 @@ on the core alone (below).
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
-The production trim on the model over 200 process and mismatch samples (`make trim-yield JOBS=8`, ending
-2026-12-26 04:00, cells of the `model` bench at tt: bias schematic, tia_core extracted with its drawn
-n-wells): 200 of 200 within 74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner supplies
-and temperatures, 199 of 200 before trim over all five; none rejected and none failed, in 22.0 min on 8
-workers, the largest ngspice run 55 MB (doc/datasheet.md, Trim yield).
+The production trim on the model over 200 process and mismatch samples (`make trim-yield JOBS=7
+NETLIST=...`, ending 2026-12-26 07:12, cells of the `model` bench at tt: the whole macro extracted, with its
+drawn n-wells): 200 of 200 within 74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner
+supplies and temperatures, 198 of 200 before trim over all five (seeds 43 and 181 at 85 C); none rejected
+and none failed, in 26.2 min on 7 workers beside a sign-off run, the largest ngspice run 57 MB
+(doc/datasheet.md, Trim yield).
 
 The configurations of the drawn blocks, each with its own row (`signoff run` of each, 2026-12-26 from
 06:20 in the development tree; all SIGNOFF PASS):

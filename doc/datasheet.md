@@ -224,39 +224,39 @@ its parameters from the blocks; transistors: the whole macro extracted, the same
 
 ## Trim yield
 
-`make trim-yield JOBS=8 NETLIST=build/m-after/spec/model/tt/cells.spice` ran once on the present tree,
-ending 2026-12-26 04:00: 200 samples (seeds 1 to 200 of the kit's statistical libraries, process and
-mismatch drawn together), none failed and none rejected, in 22.0 min of wall time on 8 workers (46 to 72 s
-a sample); the largest ngspice run held 55 MB. The cells are those of `signoff sim signoff/baltrim.toml
-model --corner tt --out build/m-after` of the same day: the bias schematic and the extracted tia_core, to which the run adds
-tia_core's drawn n-wells off vdd as the `model` bench does. For each sample, its own block runs at each
-condition set the model's parameters and its Rf at every code (32 steps of its own network), each from an
-operating point checked to be the awake state; the production trim (baltrim/trim.py) picks the code from
-the model's Zt at code 16 at 27 C and 1.2 V, and Zt at 1 MHz is read from the model before (code 16) and
-after (the picked code) trim. Source: **model**, each sample's parameters from the schematic bias and the
-extracted tia_core.
+`make trim-yield JOBS=7 NETLIST=build/t_model4/spec/model/tt/cells.spice` ran once on the present tree,
+ending 2026-12-26 07:12: 200 samples (seeds 1 to 200 of the kit's statistical libraries, process and
+mismatch drawn together), none failed and none rejected, in 26.2 min of wall time on 7 workers beside a
+sign-off run (49 to 66 s a sample); the largest ngspice run held 57 MB. The cells are those of `signoff sim
+signoff/baltrim.toml model --corner tt,ff_cold,ss_hot,ss_cold --out build/t_model4` of the same day: the
+whole macro extracted, to which the run adds the macro's drawn n-wells off vdd as the `model` bench does.
+For each sample, its own block runs at each condition set the model's parameters and its Rf at every code
+(32 steps of its own network), each from an operating point checked to be the awake state; the production
+trim (baltrim/trim.py) picks the code from the model's Zt at code 16 at 27 C and 1.2 V, and Zt at 1 MHz is
+read from the model before (code 16) and after (the picked code) trim. Source: **model**, each sample's
+parameters from the whole macro's extraction.
 
 | Condition | In window before trim | After trim | Zt before (dBOhm) | Zt after (dBOhm) |
 |---|---|---|---|---|
-| 27 C, 1.2 V (the trim's) | 200 of 200 | 200 of 200 | 73.41 to 74.64 | 73.95 to 74.07 |
-| 85 C, 1.08 V | 200 of 200 | 200 of 200 | 73.45 to 74.69 | 73.99 to 74.11 |
-| 0 C, 1.08 V | 200 of 200 | 200 of 200 | 73.38 to 74.61 | 73.91 to 74.04 |
-| 0 C, 1.32 V | 200 of 200 | 200 of 200 | 73.40 to 74.63 | 73.93 to 74.05 |
-| 85 C, 1.32 V | 199 of 200 | 200 of 200 | 73.47 to 74.71 | 74.01 to 74.13 |
-| all five together | 199 of 200 | 200 of 200 | | |
+| 27 C, 1.2 V (the trim's) | 200 of 200 | 200 of 200 | 73.43 to 74.68 | 73.96 to 74.06 |
+| 85 C, 1.08 V | 199 of 200 | 200 of 200 | 73.46 to 74.72 | 73.99 to 74.10 |
+| 0 C, 1.08 V | 200 of 200 | 200 of 200 | 73.40 to 74.65 | 73.93 to 74.03 |
+| 0 C, 1.32 V | 200 of 200 | 200 of 200 | 73.41 to 74.66 | 73.94 to 74.05 |
+| 85 C, 1.32 V | 198 of 200 | 200 of 200 | 73.48 to 74.74 | 74.01 to 74.12 |
+| all five together | 198 of 200 | 200 of 200 | | |
 
-The codes picked lie from 9 to 23; the worst after-trim error is +0.128 dB (seed 117, 85 C and 1.32 V). At
+The codes picked lie from 9 to 23; the worst after-trim error is +0.120 dB (seed 175, 85 C and 1.32 V). At
 27 C and 1.2 V the standard deviation of Zt falls from 0.245 dB before trim to 0.026 dB after. The model's
-Zt at code 16 lies 0.007 to 0.020 dB below the transistors' of the same sample (both printed in the run's
+Zt at code 16 lies 0.008 to 0.020 dB below the transistors' of the same sample (both printed in the run's
 samples.csv).
 
 The kit's statistical samples spread Zt less than its corners: at code 16, 27 C and 1.2 V the ff corner
-reads 73.07 dBOhm and the ss corner 74.72 dBOhm (zt16_db of the `model` bench at ff_hot and ss_hot in
-CI's clean-clone run of 2026-12-26 from 04:00, bias schematic, tia_core extracted with its drawn n-wells),
-against 73.41 to 74.64 over the 200
-samples. So the untrimmed part falls outside the window only at 85 C and 1.32 V in one sample of 200
-(seed 181, 74.71 dBOhm), and at the process corners; the trim narrows the spread ninefold and brings the
-corners back (row zt, after trim, in the table above).
+reads 73.07 dBOhm and the ss corner 74.72 dBOhm (zt16_db of the `model` bench at ff_hot and ss_hot in the
+whole `signoff run` of 2026-12-26 from 06:00 in the development tree, whole macro extracted), against 73.43
+to 74.68 over the 200 samples. So the untrimmed part falls outside the window only at 85 C in two samples of
+200 (seed 43 at 1.32 V, 74.71 dBOhm; seed 181 at 1.32 V, 74.74, and at 1.08 V, 74.72), and at the process
+corners; the trim narrows the spread ninefold and brings the corners back (row zt, after trim, in the
+table above).
 
 ## Known limits
 
