@@ -2,7 +2,7 @@ Design review
 =============
 
 The design review's findings (R1 to R9 on the plan before any circuit; R10 to R18 on the first circuit and
-on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield; R26 to R31 on the quiet wake's landing, most of them still open) and both cases of the second review of the plan. Each row
+on the plan for the drawn core and the model; R19 to R25 on the drawn core, the model and the trim yield; R26 to R31 on the quiet wake's landing: R27 and R30 still open) and both cases of the second review of the plan. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its result. "signoff run" is ``signoff run signoff/baltrim.toml`` (whole, 2026-12-25, on the extracted
 core unless a row says schematic); "signoff sim BENCH" is ``signoff sim signoff/baltrim.toml BENCH --corner
@@ -140,7 +140,7 @@ Findings
      - The second circuit fault stopped the macro instead of moving the model's figure
      - medium
      - Fault cf_double (Cf typed at twice its area, drawn so by make gds) fails model_bw with a value; bias_rs_long, whose slow macro stops the loop at ff_hot where ``trimmed`` then exits with an error, is judged on the supply bench's idd_awake (the awake current a third of its design, so the bench prints no figure)
-     - signoff run faults, 5 of 5 caught: no_startup (startup_off and wake), no_stage1_ties, cf_double (model_bw 51.8 to 63.2 MHz at every corner) and bias_rs_long (idd_awake: no value at tt) (CI's clean-clone run, 2026-12-26 from 04:00, extracted core). Before, on phase_margin: 48.7 to 50.2 deg at four corners but no value at ff_hot, not counted (CI's clean-clone run, 2026-12-25 from 18:47).
+     - signoff run faults, 5 of 5 caught: no_startup (startup_off and wake), no_stage1_ties, cf_double (model_bw 51.8 to 63.2 MHz at every corner) and bias_rs_long (idd_awake: no value at tt) (CI's clean-clone run, 2026-12-26 from 04:00, extracted core). Before, on phase_margin: 48.7 to 50.2 deg at four corners but no value at ff_hot, not counted (CI's clean-clone run, 2026-12-25 from 18:47). With the macro drawn whole, the bias's faults patch its drawing too (make gds) and the layout fault moved to no_bias_ties, since stage1's ties are no longer needed for LU.b; each was checked on a patched copy (Review runs outside the project, the drawn macro's round), and CI's whole run judges all five.
    * - R25
      - CI's first step failed on a fresh machine whose python3 is externally managed (PEP 668)
      - medium
@@ -350,3 +350,28 @@ with scratch decks that are not committed, on the schematic unless named:
   schematic, before the wake's preset: 0.89 to 1.19). The trim yield's 200 samples were rerun after the
   operating points were mended (R31).
 
+
+Cases outside the project's benches in the round of the drawn macro (R27 to R30), run on 2026-12-26 on the
+whole macro's extraction (scratch decks and configurations in build/, not committed, unless named):
+
+- A power-down pulse during the wake: pd falls at 0.1 us, rises again 60 ns later (before the release)
+  and falls for good at 0.3 us, 20 uA of light, the wake bench's reference. hold stays high through the
+  pulse and falls 109 ns (tt), 157 ns (ss_hot) and 102 ns (ff_hot) after the second fall; out settles
+  within 1 mV of its signal 119, 169 and 110 ns after it, as from a long sleep (wake 120.4, 170.1 and
+  110.1 ns), and leaves the band from vref to its signal by 5.8, 7.0 and 3.5 mV.
+- Mismatch draws of the loop's phase margin on the whole macro: ``trimmed`` over 24 samples at ff_cold,
+  55.93 to 58.16 deg (``signoff sim signoff/baltrim.toml trimmed --corner ff_cold --samples 24``), and the
+  core bench on tia_core alone, 55.05 to 57.25 deg (``signoff sim signoff/tia_core.toml core --corner
+  ff_cold --samples 24``), with the rings and the drawn macro's wiring on ibn, hold and run.
+- ``make crossings`` on the whole macro (above), and trimmed over 24 samples at its closest crossing,
+  ss_bcs: 54.49 to 56.63 deg, two of the 24 samples under the phase_margin row's 55 deg (54.49 and 54.97;
+  ``signoff sim benches/crossings.toml trimmed --corner ss_bcs --samples 24``). The row holds at the
+  specification's five corners, nominal as it asks, and over 24 samples at ff_cold; at this crossing of
+  slow transistors with fast passives the margin rests on matching by about 0.8 deg. Recorded as open, not
+  mended this round (datasheet, Known limits); the loop's compensation is unchanged since the core was
+  drawn.
+- The planted faults on patched copies, one bench each (before CI's whole run of them): no_startup leaves
+  no from_off_ns and no wake_ns at tt; bias_rs_long gives 347 uA awake at tt and 322 at ss_hot (supply
+  bench: no idd_awake_ua); no_bias_ties reads tie_distance_um 35.77 (rules); cf_double reads model_bw
+  56.9 MHz at tt (model). The earlier layout fault, no_stage1_ties, read 15.57 um on the whole macro and
+  was caught no longer (doc/design-notes.md).

@@ -101,7 +101,9 @@ mismatch samples, at ff_cold and ss_cold; it is recorded as out of reach (doc/at
 stands in signoff/pending with wake_vref_1k. The loop's phase margin, which the nulling device protects, is
 met at every corner, and over 24 mismatch samples at ff_cold, the core's thinnest corner, on the whole
 macro (55.93 to 58.16 deg, `signoff sim signoff/baltrim.toml trimmed --corner ff_cold --samples 24`, 2026-12-26) and
-on the core alone (below).
+on the core alone (below); at one crossing of the ranges that the specification does not name (ss_bcs:
+slow transistors, fast passives) two of 24 samples fall under 55 deg, 54.49 at the least (datasheet,
+Known limits).
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
