@@ -60,7 +60,7 @@ xmpd6 ibn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; the core's vbn to vss 
 * so the crossing moves with the corner. md4 sits on vbn itself, which carries M7's gate and settles after
 * the bias core, so that the release waits for the core's own bias. History: doc/design-notes.md, Bias.
 xmd4 y ibn vss vss sg13_lv_nmos w=2u l=2u ng=1          ; half of the core's vbn unit: mp1's current
-xmd2 y vbp sd sd sg13_lv_pmos w=8u l=1u ng=4            ; full copy of mp2 (4 x md1), well on its source
+xmd2 y vbp sd sd sg13_lv_pmos w=8u l=1u ng=4            ; full copy of mp2 (4 units of mp1), well on its source
 xrd vdd sd vss rppd w=0.5u l=84.8u b=0                  ; Rd = 1.6 Rs
 
 * ---- hold logic: hold = not(ready and awake) ---------------------------------------------------------

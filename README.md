@@ -181,19 +181,15 @@ failed is listed in signoff/pending (printed by CI), which holds every figure no
 of the specification not built yet.
 
 Run times on 8 cores (2026-12-26): `.ci/run` on a clean clone with the system's python3 first on PATH and
-an empty HOME took 12.0 min (65 CPU-min), from 04:00, of which `signoff run signoff/baltrim.toml` is
-10.7 min (spec rows 429 s, its five faults 213 s of wall time); the tests take about 23 s, `signoff run
-signoff/tia_core.toml` about 30 s and the trim yield's 2-sample run 0.3 min. The same run took 23.2 min
-before this round's changes to the runs, none of which changes a window, a sample, a seed or a limit: the
-wake decks (wake, wake_extra and the `model` bench's transient) start with the light flowing at the
-operating point and let pd fall at 0.1 us instead of 0.5 us, and step at most 5 ns with trtol=0.03 instead
-of 0.5 ns; the start-up bench's 110 us supply ramp steps at most 100 ns; every analysis of the command
-benches (`trimmed`, `model`) and of `rz` starts from a checked operating point instead of going through
-gmin stepping; and the bias_rs_long fault is judged on the supply bench (doc/design-notes.md). On 2 cores
-CI is estimated from its CPU time at 35 to 45 min, within the 120 min that a CI run may take. `make`
-takes 2.0 min (9.3 CPU-min) and `make trim-yield JOBS=8` 22.0 min with the largest ngspice run at 55 MB;
-the trim yield took 100.7 min on the tree before, with 91 of its 200 samples failed (doc/design_review.rst,
-R31).
+an empty HOME took 21.3 min (111 CPU-min), from 07:42, green: `signoff run signoff/baltrim.toml` SIGNOFF
+OPEN on the two rows of signoff/pending (spec rows 670 s, its five faults 340 s of wall time, 5 of 5
+caught), SIGNOFF PASS for bias, macro and tia_core (under a minute each), the benches that print and gate
+nothing about 1 min, the tests about 32 s and the trim yield's 2-sample run about 1 min. It took 12.0 min
+before the macro was drawn whole: every bench now simulates the whole extraction (616 devices against
+362), startup and ready hold the whole macro rather than the bias alone, and bias.toml, macro.toml and
+`make printed` are new. On 2 cores CI is estimated from its CPU time at about 60 to 70 min, within the
+120 min that a CI run may take. `make trim-yield JOBS=7` took 26.2 min beside a sign-off run, with the
+largest ngspice run at 57 MB.
 
 ## Layout of the project
 
