@@ -21,7 +21,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import probe, trimmed
+from . import probe, trimmed, wells
 
 FIGURE = re.compile(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
@@ -58,7 +58,7 @@ def deck_text(deck, header, netlist):
     if not names:
         raise ValueError(f"the deck has no instance of {probe.PROBE}")
     _, _, body = deck.partition("\n")
-    if not trimmed.is_schematic(Path(netlist).read_text()):
+    if not wells.is_schematic(Path(netlist).read_text()):
         body = flat(body, names)
     return f"{deck.splitlines()[0]}\n{header}\n.include \"{netlist}\"\n{body}"
 

@@ -198,14 +198,9 @@ def inner(path, schematic=True):
     return f"{MACRO_NAME}.{path if schematic else path.replace('.', '_')}"
 
 
-def is_schematic(netlist_text):
-    """The netlist is the schematic (the blocks' subcircuits), not the flat extraction."""
-    return bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist_text))
-
-
 def awake_nodeset(netlist_text):
     """.nodeset lines of the awake state for the bench's macro xm on this netlist."""
-    schematic = is_schematic(netlist_text)
+    schematic = wells.is_schematic(netlist_text)
     words = set(re.findall(r"[\w.]+", netlist_text.lower()))
     pairs = [f"v({node})={level}" for node, level in AWAKE_BENCH]
     for path, level in AWAKE_MACRO:
@@ -512,7 +507,7 @@ def bench_netlist(netlist, folder, table=None):
 
 def main():
     folder, header, netlist, corner_temp, corner_vdd = environment()
-    schematic = is_schematic(netlist.read_text())
+    schematic = wells.is_schematic(netlist.read_text())
     body = bench_points(folder, header + CIRCUIT.format(netlist=netlist, photo=PHOTO_DC_A), netlist.read_text(),
                         corner_temp, corner_vdd, light60=True)
 

@@ -50,6 +50,11 @@ def diode_lines(rows, schematic):
             for k, row in enumerate(rows, 1)]
 
 
+def is_schematic(netlist_text):
+    """The netlist is the schematic (the blocks' subcircuits), not the flat extraction."""
+    return bool(re.search(r"(?im)^\.subckt\s+stage2\b", netlist_text))
+
+
 def span(lines, cell=CELL):
     """The line numbers of the cell's .subckt and of its .ends. Raises ValueError where either is missing."""
     start = next((k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
@@ -70,7 +75,7 @@ def with_wells(text, rows):
     ports = lines[start].split()[2:]
     nodes = set(ports) | {word for words in body for word in words[1:] if "=" not in word}
     instances = {words[0].lower() for words in body if words[0].lower().startswith("x")}
-    schematic = any(re.match(r"(?i)\.subckt\s+stage2\s", line) for line in lines)
+    schematic = is_schematic(text)
     for extracted, hierarchical, _, _ in rows:
         if schematic:
             prefix = hierarchical.split(".")[0].lower()

@@ -14,13 +14,13 @@ n-well-to-substrate diode (ddnwpsub, diodes.lib) for each well from the two file
                        each well net in the table's order; a plain deck instantiates it once a copy of
                        tia_core, on that copy's nets (benches/core.sp)
 
-A deck with tia_core itself (xc, one level) names the nets as the schematic does (xc.x4.c0), which the
-sign-off tool maps to the extraction's names (xc.x4_c0) in an extracted run, so that a --schematic run
-puts the same diodes on the same nets. The tool maps only that one level: in a deck with the macro (xa.xc,
-two levels) it leaves xa.xc.x4.c0 as written, a node of its own that the diode alone loads, so those decks
-name a block's inner nets by the extraction's names (xa.xc.x4_c0), and a --schematic run of them loads
-only tia_core's own nets (n1, vrz, fb, vref). The command benches take the table's schematic names in a
-schematic run (baltrim/wells.py). The files come from the last `make gds`.
+A deck names a well's net by its schematic path (xc.x4.c0 in a deck with tia_core itself, benches/core.sp),
+which the sign-off tool maps to the extraction's name (xc.x4_c0) in an extracted run, so that a
+--schematic run puts the same diodes on the same nets. The whole macro's file (baltrim.wells and
+baltrim_wells.sp, written by layout/baltrim.py from its blocks' wells) names them in the macro
+(xc_x4_c0 and xc.x4.c0), and its decks write x1.xc.x4.c0, which the tool maps to the flat x1.xc_x4_c0. The
+command benches take the table's schematic names in a schematic run (baltrim/wells.py). The files come
+from the last `make gds`.
 
 The bias (layout/bias.py) is drawn flat: its wells (mp2's on s2, md2's on sd) are written the same way
 as bias.wells and bias_wells.sp (subcircuit bias_wells), each net under its own name in both columns.
