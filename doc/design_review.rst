@@ -375,3 +375,13 @@ whole macro's extraction (scratch decks and configurations in build/, not commit
   bench: no idd_awake_ua); no_bias_ties reads tie_distance_um 35.77 (rules); cf_double reads model_bw
   56.9 MHz at tt (model). The earlier layout fault, no_stage1_ties, read 15.57 um on the whole macro and
   was caught no longer (doc/design-notes.md).
+- The start-up over mismatch at its slowest corner, ss_hot, 24 samples: the bias alone into the core's
+  schematic (bias_start) 177.4 to 201.1 ns, sample 9 over the 200 ns of bias_startup by 1.1 ns; a new
+  project row, bias_startup_mismatch in signoff/bias.toml, holds it and stands unmet in signoff/pending
+  (in sample 9 the start-up node takes about 40 ns to turn mst1 on, and ibn's current overshoots by 11 %
+  before the release). On the whole macro (startup, three copies a sample): from_low 177.4 to 199.5 ns,
+  from_off 169.8 to 183.9 ns, from_high 84.9 to 98.8 ns over 23 samples; in the 24th (sample 16) the
+  copy started from vdd settles in 96.6 ns (the bench's own settle_time on its file), but its current, 7.91
+  uA, lies 20.6 % under the corner's nominal design current, so the bench prints no figure there (its
+  window is the nominal design +-20 %). (``signoff sim signoff/bias.toml bias_start`` and ``signoff sim
+  signoff/baltrim.toml startup``, ``--corner ss_hot --samples 24``, 2026-12-26.)

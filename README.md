@@ -115,7 +115,8 @@ and none failed, in 26.2 min on 7 workers beside a sign-off run, the largest ngs
 (doc/datasheet.md, Trim yield).
 
 The configurations of the drawn blocks, each with its own row (`signoff run` of each, 2026-12-26 from
-06:20 in the development tree; all SIGNOFF PASS):
+06:20 in the development tree, and again in CI's clean-clone run from 07:42: SIGNOFF PASS each; bias.toml
+has held a mismatch row of its own since, on which it is OPEN):
 
 - signoff/tia_core.toml, core_phase_margin (extracted core, code 16, ibn from the bias's schematic at the
   corner with the drawn macro's wiring on ibn, hold and run, the drawn wells added): 57.70 deg at tt,
@@ -124,7 +125,10 @@ The configurations of the drawn blocks, each with its own row (`signoff run` of 
   --corner ff_cold --samples 24`, extracted, 2026-12-26).
 - signoff/bias.toml, bias_startup (extracted bias into the core's schematic, from the power-down state to
   ibn within 1 %): 140.0 ns at tt, 185.8 ss_hot, 168.8 ss_cold, 112.7 ff_cold, 130.5 ff_hot against 200 ns;
-  DRC zero errors, LVS matched.
+  DRC zero errors, LVS matched. The start-up rests on the bias's matching, so the project's row
+  bias_startup_mismatch draws 24 samples at ss_hot, its slowest corner: 177.4 to 201.1 ns, one sample
+  1.1 ns over (`signoff sim signoff/bias.toml bias_start --corner ss_hot --samples 24`, extracted,
+  2026-12-26); it stands unmet in signoff/pending.
 - signoff/macro.toml, macro_function (the burst's eye at tt on the whole drawn macro): 98.07 % against
   80 %; DRC zero errors, LVS matched, the LEF abstract checked.
 
@@ -183,13 +187,14 @@ of the specification not built yet.
 Run times on 8 cores (2026-12-26): `.ci/run` on a clean clone with the system's python3 first on PATH and
 an empty HOME took 21.3 min (111 CPU-min), from 07:42, green: `signoff run signoff/baltrim.toml` SIGNOFF
 OPEN on the two rows of signoff/pending (spec rows 670 s, its five faults 340 s of wall time, 5 of 5
-caught), SIGNOFF PASS for bias, macro and tia_core (under a minute each), the benches that print and gate
+caught), SIGNOFF PASS for bias (before its mismatch row, which adds about a minute), macro and tia_core
+(under a minute each), the benches that print and gate
 nothing about 1 min, the tests about 32 s and the trim yield's 2-sample run about 1 min. It took 12.0 min
 before the macro was drawn whole: every bench now simulates the whole extraction (616 devices against
 362), startup and ready hold the whole macro rather than the bias alone, and bias.toml, macro.toml and
 `make printed` are new. On 2 cores CI is estimated from its CPU time at about 60 to 70 min, within the
-120 min that a CI run may take. `make trim-yield JOBS=7` took 26.2 min beside a sign-off run, with the
-largest ngspice run at 57 MB.
+120 min that a CI run may take. `make trim-yield JOBS=8` takes about 22 min alone, with the largest
+ngspice run under 60 MB (doc/datasheet.md, Trim yield).
 
 ## Layout of the project
 

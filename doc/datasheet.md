@@ -291,6 +291,12 @@ Beyond the open items, what the rows do not hold (written by hand, from the whol
   161 MHz and 58.1 to 64.0 deg (bw60_mhz, pm60_deg, `trimmed`), but at 1.08 V M6 nears triode there, and
   at code 31 on the slow corners the bandwidth falls to 56 to 59 MHz (design review R22, on the extracted
   core with the bias's schematic); a second gain mode for strong light comes later.
+- **The bias's start-up over mismatch.** From the power-down state the drawn bias brings ibn within 1 %
+  of its value in 113 to 186 ns over the corners (row bias_startup), but over 24 mismatch samples at
+  ss_hot it takes 177.4 to 201.1 ns, one sample 1.1 ns over 200 (row bias_startup_mismatch, open:
+  `signoff sim signoff/bias.toml bias_start --corner ss_hot --samples 24`, 2026-12-26, the drawn bias
+  extracted into the core's schematic). The macro's own rows hold there: startup_low up to 199.5 ns and
+  startup_off up to 183.9 ns over the same 24 samples, and the wake rows over theirs.
 - **The phase margin rests on matching at one crossing of the ranges.** With slow transistors and fast
   passives (ss_bcs, 1.2 V, 27 C), a corner that the specification does not name, the loop keeps 55.81 deg
   nominally and 54.49 to 56.63 deg over 24 mismatch samples, two of them under 55 (`signoff sim
