@@ -175,7 +175,7 @@ Findings
      - The trim yield no longer runs whole: 109 of 200 samples ok, about 80 failed on ngspice's operating point, 11 killed for memory; the rz bench's missing value at ss_hot was the same operating-point failure
      - medium
      - Mended. Each bench run first finds every condition's operating point (from the point before, else from the awake levels, else by ngspice's transient op alone) and checks its state (hold low, run high, ibn, in and out in their windows; a transient op is accepted only there, and only so checked); every later analysis starts from its condition's point and refuses any fallback. The yield's block runs keep only the vectors they read (.save), the model bench's drop each plot once read; each ngspice run's peak memory is printed. The yield now runs on tia_core with its drawn n-wells, as the model bench. The rz bench's later analyses start from its first operating point. (doc/design-notes.md: the model's notes, the macro's benches, Amplifier stages 16)
-     - ``make trim-yield JOBS=8`` (NETLIST: the model bench's cells at tt, bias schematic, tia_core extracted, with its drawn n-wells; 2026-12-26, ending 04:00): 200 of 200 samples ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 199 of 200 before; 22.0 min on 8 workers, 46 to 72 s a sample, the largest ngspice run 55 MB (the machine's memory in use peaked at 0.9 GB). Its first run on the same tree (ending 03:34) failed seed 177, whose first operating point stayed half-held from the awake levels; the transient op alone then reached the awake state, checked (doc/design-notes.md). Found on the way: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses. On the whole drawn macro: ``make trim-yield JOBS=7`` (NETLIST: the model bench's cells at tt, the whole macro extracted, with its drawn n-wells; 2026-12-26, ending 07:12, beside a sign-off run): 200 of 200 ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 198 of 200 before (seeds 43 and 181 at 85 C); 26.2 min on 7 workers, 49 to 66 s a sample, the largest ngspice run 57 MB.
+     - ``make trim-yield JOBS=8`` (NETLIST: the model bench's cells at tt, bias schematic, tia_core extracted, with its drawn n-wells; 2026-12-26, ending 04:00): 200 of 200 samples ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 199 of 200 before; 22.0 min on 8 workers, 46 to 72 s a sample, the largest ngspice run 55 MB (the machine's memory in use peaked at 0.9 GB). Its first run on the same tree (ending 03:34) failed seed 177, whose first operating point stayed half-held from the awake levels; the transient op alone then reached the awake state, checked (doc/design-notes.md). Found on the way: CI's 2-sample run had measured seed 2 on a half-held operating point (hold 0.61 V), which the check now refuses. On the whole drawn macro: ``make trim-yield JOBS=7`` (NETLIST: the model bench's cells at tt, the whole macro extracted, with its drawn n-wells; 2026-12-26, ending 07:12, beside a sign-off run): 200 of 200 ok, none rejected or failed; 200 of 200 in the window after trim at all five conditions, 198 of 200 before (seeds 43 and 181 at 85 C); 26.2 min on 7 workers, 49 to 66 s a sample, the largest ngspice run 57 MB. Rerun on the cells of CI's clean-clone run of 07:42 (``make trim-yield JOBS=8``, ending 08:45): the same fractions and ranges, 23.4 min on 8 workers, 50 to 75 s a sample, 57 MB.
 
 Second review of the plan
 -------------------------

@@ -107,11 +107,11 @@ Known limits).
 
 The datasheet, with each row's least, typical and greatest value and its limit: [doc/datasheet.md](doc/datasheet.md).
 
-The production trim on the model over 200 process and mismatch samples (`make trim-yield JOBS=7
-NETLIST=...`, ending 2026-12-26 07:12, cells of the `model` bench at tt: the whole macro extracted, with its
-drawn n-wells): 200 of 200 within 74 +- 0.7 dBOhm after trim at 27 C and 1.2 V and at the four corner
-supplies and temperatures, 198 of 200 before trim over all five (seeds 43 and 181 at 85 C); none rejected
-and none failed, in 26.2 min on 7 workers beside a sign-off run, the largest ngspice run 57 MB
+The production trim on the model over 200 process and mismatch samples (`make trim-yield JOBS=8
+NETLIST=...`, ending 2026-12-26 08:45, the `model` bench's cells at tt from CI's clean-clone run of 07:42:
+the whole macro extracted, with its drawn n-wells): 200 of 200 within 74 +- 0.7 dBOhm after trim at 27 C
+and 1.2 V and at the four corner supplies and temperatures, 198 of 200 before trim over all five (seeds 43
+and 181 at 85 C); none rejected and none failed, in 23.4 min on 8 workers, the largest ngspice run 57 MB
 (doc/datasheet.md, Trim yield).
 
 The configurations of the drawn blocks, each with its own row (`signoff run` of each, 2026-12-26 from
@@ -193,8 +193,8 @@ nothing about 1 min, the tests about 32 s and the trim yield's 2-sample run abou
 before the macro was drawn whole: every bench now simulates the whole extraction (616 devices against
 362), startup and ready hold the whole macro rather than the bias alone, and bias.toml, macro.toml and
 `make printed` are new. On 2 cores CI is estimated from its CPU time at about 60 to 70 min, within the
-120 min that a CI run may take. `make trim-yield JOBS=8` takes about 22 min alone, with the largest
-ngspice run under 60 MB (doc/datasheet.md, Trim yield).
+120 min that a CI run may take. `make trim-yield JOBS=8` took 23.4 min, with the largest ngspice run
+at 57 MB.
 
 ## Layout of the project
 
