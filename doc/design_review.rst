@@ -150,7 +150,7 @@ Findings
      - CI failed at random when two KLayout runs started together: the kit's PCell library wrote and deleted its preprocessed modules under fixed names in the system's temporary folder, and one run deleted the other's (FileNotFoundError, then SG13_dev has no PCell rppd)
      - high
      - Every KLayout call gets a temporary folder of its own (``make gds``: TMPDIR from mktemp -d, removed afterwards; tests/test_rules.py's KLayout run likewise)
-     - One-off run (2026-12-26): eight copies of the tree, each running ``make gds`` side by side in rounds beside eight busy loops on the 8 cores. Without the fix 3 of 40 starts failed (FileNotFoundError on the kit's via_stack module, then no PCell rppd); with it 0 of 64, each drawing its GDS. CI's time (part of the same finding): ``.ci/run`` on a clean clone, empty HOME, the system's python3 first on PATH, 8 cores, 2026-12-26 from 04:00: green in 12.0 min (65 CPU-min), ``signoff run signoff/baltrim.toml`` 10.7 min (spec 429 s, faults 213 s), where it took 23.2 min before; the wake decks, the start-up ramp and the command benches' operating points were shortened without changing a window, sample, seed or limit (doc/design-notes.md), and the faults aimed at short benches. With the macro drawn whole (three more configurations, every bench on the whole extraction, the printed benches): green in 21.3 min (111 CPU-min), 2026-12-26 from 07:42, ``signoff run signoff/baltrim.toml`` spec 670 s and faults 340 s (5 of 5), within the 25 min kept for 8 cores.
+     - One-off run (2026-12-26): eight copies of the tree, each running ``make gds`` side by side in rounds beside eight busy loops on the 8 cores. Without the fix 3 of 40 starts failed (FileNotFoundError on the kit's via_stack module, then no PCell rppd); with it 0 of 64, each drawing its GDS. CI's time (part of the same finding): ``.ci/run`` on a clean clone, empty HOME, the system's python3 first on PATH, 8 cores, 2026-12-26 from 04:00: green in 12.0 min (65 CPU-min), ``signoff run signoff/baltrim.toml`` 10.7 min (spec 429 s, faults 213 s), where it took 23.2 min before; the wake decks, the start-up ramp and the command benches' operating points were shortened without changing a window, sample, seed or limit (doc/design-notes.md), and the faults aimed at short benches. With the macro drawn whole (three more configurations, every bench on the whole extraction, the printed benches): green in 21.3 min (111 CPU-min), 2026-12-26 from 07:42, ``signoff run signoff/baltrim.toml`` spec 670 s and faults 340 s (5 of 5), within the 25 min kept for 8 cores. With bias_startup_mismatch's 24 samples added: 22.1 min (119 CPU-min), from 08:46, spec 630 s and faults 347 s (5 of 5).
    * - R27
      - While held the macro pushes up to 176 uA into vref (ff_hot, about 89 ns), which moves anything else on the same reference: an awake second copy follows the pin by 10.1 mV, 10.2 % of its signal
      - high

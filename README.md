@@ -115,8 +115,9 @@ and 181 at 85 C); none rejected and none failed, in 23.4 min on 8 workers, the l
 (doc/datasheet.md, Trim yield).
 
 The configurations of the drawn blocks, each with its own row (`signoff run` of each, 2026-12-26 from
-06:20 in the development tree, and again in CI's clean-clone run from 07:42: SIGNOFF PASS each; bias.toml
-has held a mismatch row of its own since, on which it is OPEN):
+06:20 in the development tree, and in CI's clean-clone runs from 07:42 and 08:46: SIGNOFF PASS for
+tia_core and macro; bias SIGNOFF PASS in the first and OPEN in the second on its own mismatch row,
+added between them):
 
 - signoff/tia_core.toml, core_phase_margin (extracted core, code 16, ibn from the bias's schematic at the
   corner with the drawn macro's wiring on ibn, hold and run, the drawn wells added): 57.70 deg at tt,
@@ -185,16 +186,15 @@ failed is listed in signoff/pending (printed by CI), which holds every figure no
 of the specification not built yet.
 
 Run times on 8 cores (2026-12-26): `.ci/run` on a clean clone with the system's python3 first on PATH and
-an empty HOME took 21.3 min (111 CPU-min), from 07:42, green: `signoff run signoff/baltrim.toml` SIGNOFF
-OPEN on the two rows of signoff/pending (spec rows 670 s, its five faults 340 s of wall time, 5 of 5
-caught), SIGNOFF PASS for bias (before its mismatch row, which adds about a minute), macro and tia_core
-(under a minute each), the benches that print and gate
-nothing about 1 min, the tests about 32 s and the trim yield's 2-sample run about 1 min. It took 12.0 min
-before the macro was drawn whole: every bench now simulates the whole extraction (616 devices against
-362), startup and ready hold the whole macro rather than the bias alone, and bias.toml, macro.toml and
-`make printed` are new. On 2 cores CI is estimated from its CPU time at about 60 to 70 min, within the
-120 min that a CI run may take. `make trim-yield JOBS=8` took 23.4 min, with the largest ngspice run
-at 57 MB.
+an empty HOME took 22.1 min (119 CPU-min), from 08:46, green: `signoff run signoff/baltrim.toml` SIGNOFF
+OPEN on its two rows of signoff/pending (spec rows 630 s, its five faults 347 s of wall time, 5 of 5
+caught), signoff/bias.toml SIGNOFF OPEN on bias_startup_mismatch (its 24 samples at ss_hot: spec 148 s),
+SIGNOFF PASS for macro and tia_core (under a minute each), the benches that print and gate nothing about
+1 min, the tests about 27 s and the trim yield's 2-sample run about 1 min. It took 12.0 min before the
+macro was drawn whole: every bench now simulates the whole extraction (616 devices against 362), startup
+and ready hold the whole macro rather than the bias alone, and bias.toml, macro.toml and `make printed`
+are new. On 2 cores CI is estimated from its CPU time at about 60 to 70 min, within the 120 min that a CI
+run may take. `make trim-yield JOBS=8` took 23.4 min, with the largest ngspice run at 57 MB.
 
 ## Layout of the project
 
